@@ -1,0 +1,66 @@
+CELLS := ota bias tg_in tg_fb tg_rst tg_cm clkgen
+SUBCELLS := boost_n boost_p cmfb
+CONFIG := signoff/comtrah.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/home
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists test unit typed signoff sim design-runs held-clock clean
+
+all: netlists
+	signoff sim $(CONFIG) settle --corner tt
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder in HOME and a per-run undo store, or parallel runs exit without a netlist
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SUBCELLS:%=xschem/%.sch)
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+test: unit typed signoff
+
+# schematics and decks typed out by scripts must equal what their scripts write now
+typed: build/xschem/ota.spice
+	@rm -rf build/typed && mkdir -p build/typed
+	$(PYTHON) xschem/ota_schematic.py build/typed
+	$(PYTHON) xschem/bias_schematic.py build/typed/bias.sch
+	$(PYTHON) xschem/tg_schematic.py build/typed
+	$(PYTHON) xschem/clkgen_schematic.py build/typed
+	$(PYTHON) benches/ota_op_deck.py build/xschem/ota.spice build/typed/ota_op.sp
+	@for file in ota.sch boost_n.sch boost_n.sym boost_p.sch boost_p.sym cmfb.sch cmfb.sym bias.sch \
+	    tg_in.sch tg_fb.sch tg_rst.sch tg_cm.sch clkgen.sch; do \
+	  cmp -s build/typed/$$file xschem/$$file || { echo "xschem/$$file differs from what its script types out"; exit 1; }; done
+	@cmp -s build/typed/ota_op.sp benches/ota_op.sp || { echo "benches/ota_op.sp differs from what its script types out"; exit 1; }
+	@echo "typed files match their scripts"
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+sim: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+design-runs: netlists
+	signoff sim $(CONFIG) ota_op --corner ss_cold
+	signoff sim $(CONFIG) ota_op --corner ff_hot
+	signoff sim $(CONFIG) clkgen --corner tt
+	signoff sim $(CONFIG) switch --corner ss_cold
+
+# the feedthrough testbench with its clock held from the start must refuse to measure
+held-clock:
+	@rm -rf build/held_clock && mkdir -p build/held_clock
+	rsync -a --exclude build --exclude .git ./ build/held_clock/
+	cd build/held_clock && patch -s -p1 < tests/faults/feedthrough_held_clock.patch && $(MAKE) -s netlists
+	-cd build/held_clock && signoff sim $(CONFIG) feedthrough --corner tt > sim.log 2>&1
+	@grep -m1 "Error: " build/held_clock/sim.log || { echo "the testbench measured with its clock held from the start"; exit 1; }
+
+clean:
+	rm -rf build

@@ -1,0 +1,17 @@
+* t&h testbench harness: supplies, source impedances, trim code, next stage
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+vcm_drive vcm_source 0 {vdd/2}
+rcm vcm_source vcm 1k
+ccm vcm 0 10p
+
+rinp vinp_source vinp 100
+rinn vinn_source vinn 100
+rclk clk_source clk 50
+
+.include trim_code.spice
+
+xdut vinp vinn voutp voutn clk vcm trim[3] trim[2] trim[1] trim[0] ibias_test p1 p1b p2 p2b p2a p2ab vdd vss comtrah
+xnext voutp voutn vcm p1 p1b p2 p2b p2a p2ab vdd vss next_stage

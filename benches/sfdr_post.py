@@ -1,0 +1,12 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
+
+from comtrah import measure
+
+folder = os.environ.get("SIGNOFF_DIR", ".")
+level = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
+
+for name, value in measure.sfdr(os.path.join(folder, "sfdr.txt"), level).items():
+    print(f"{name} = {value:.6g}")

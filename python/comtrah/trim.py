@@ -1,0 +1,81 @@
+import csv
+import math
+
+import numpy as np
+
+TARGET_UA = 20.0
+CODES = 16
+NOMINAL_CODE = 8
+
+
+class TrimError(ValueError):
+    pass
+
+
+def read_readings(path):
+    """ibias_test current in uA for each code, indexed by code, from a CSV file with columns code and ibias_test_ua.
+
+    Rows may come in any order, but every code from 0 to 15 must appear exactly once with a finite, positive reading.
+    """
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise TrimError(f"{path}: {error.strerror}") from None
+
+    rows = [row for row in rows if any(cell.strip() for cell in row)]
+    if not rows or [cell.strip().lower() for cell in rows[0]] != ["code", "ibias_test_ua"]:
+        raise TrimError(f"{path}: the first line must be 'code,ibias_test_ua'")
+
+    readings = {}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != 2:
+            raise TrimError(f"{path}: line {number} has {len(row)} fields, not 2")
+        try:
+            code, value = int(row[0]), float(row[1])
+        except ValueError:
+            raise TrimError(f"{path}: line {number} is not a code and a current: {','.join(row)}") from None
+        if not 0 <= code < CODES:
+            raise TrimError(f"{path}: line {number} has code {code}, outside 0 to {CODES - 1}")
+        if code in readings:
+            raise TrimError(f"{path}: code {code} appears twice")
+        if not math.isfinite(value) or value <= 0:
+            raise TrimError(f"{path}: code {code} reads {value} uA, which no working bias gives")
+        readings[code] = value
+
+    missing = [code for code in range(CODES) if code not in readings]
+    if missing:
+        raise TrimError(f"{path}: no reading for code {', '.join(map(str, missing))}")
+    return np.array([readings[code] for code in range(CODES)])
+
+
+def write_readings(path, readings):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "ibias_test_ua"])
+        for code, value in enumerate(readings):
+            writer.writerow([code, f"{value:.6g}"])
+
+
+def pick_code(readings, target=TARGET_UA):
+    """The code whose reading lies nearest the target. A tie goes to the lower code."""
+    readings = np.asarray(readings, dtype=float)
+    if readings.shape != (CODES,) or not np.all(np.isfinite(readings)):
+        raise TrimError(f"need {CODES} finite readings, got {readings.shape[0] if readings.ndim else 0}")
+    return int(np.argmin(np.abs(readings - target)))
+
+
+def error_pct(value, target=TARGET_UA):
+    """Signed error of a current against the target, in percent."""
+    return 100.0 * (value / target - 1.0)
+
+
+def drift_pct(cold, hot, reference):
+    """Change from the cold to the hot reading, relative to the reading at 27 C, in percent."""
+    return 100.0 * (hot - cold) / reference
+
+
+def largest_step_pct(readings):
+    """Largest relative change between neighbouring codes, in percent."""
+    readings = np.asarray(readings, dtype=float)
+    return float(100.0 * np.max(np.abs(np.diff(readings)) / readings[:-1]))

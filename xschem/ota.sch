@@ -1,0 +1,160 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {typed out by xschem/ota_schematic.py from xschem/ota_sizes.py, not edited by hand} 40 -80 0 0 0.3 0.3 {}
+C {devices/ipin.sym} 40 40 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} 40 70 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} 40 100 0 0 {name=p3 lab=outp}
+C {devices/opin.sym} 40 130 0 0 {name=p4 lab=outn}
+C {devices/iopin.sym} 40 160 0 0 {name=p5 lab=cmfb}
+C {devices/ipin.sym} 40 190 0 0 {name=p6 lab=vcm}
+C {devices/ipin.sym} 40 220 0 0 {name=p7 lab=p1}
+C {devices/ipin.sym} 40 250 0 0 {name=p8 lab=p1b}
+C {devices/ipin.sym} 40 280 0 0 {name=p9 lab=p2}
+C {devices/ipin.sym} 40 310 0 0 {name=p10 lab=p2b}
+C {devices/ipin.sym} 40 340 0 0 {name=p11 lab=vbn}
+C {devices/ipin.sym} 40 370 0 0 {name=p12 lab=vbt}
+C {devices/ipin.sym} 40 400 0 0 {name=p13 lab=vbp}
+C {devices/ipin.sym} 40 430 0 0 {name=p14 lab=vcn}
+C {devices/ipin.sym} 40 460 0 0 {name=p15 lab=vcp}
+C {devices/ipin.sym} 40 490 0 0 {name=p16 lab=vbcm}
+C {devices/iopin.sym} 40 520 0 0 {name=p17 lab=vdd}
+C {devices/iopin.sym} 40 550 0 0 {name=p18 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M0 W=300 L=0.5 nf=30 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l1 lab=tail}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l2 lab=vbt}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l4 lab=vss}
+T {1.7 uA/um, Vdsat 0.08: 50 mV left at ss_cold with x at vcm - 0.1 V} 450 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 200 0 0 {name=M1 W=120 L=0.5 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 840 170 0 1 {name=l5 lab=foldn}
+C {devices/lab_pin.sym} 800 200 0 0 {name=l6 lab=inp}
+C {devices/lab_pin.sym} 840 230 0 1 {name=l7 lab=tail}
+C {devices/lab_pin.sym} 840 200 0 1 {name=l8 lab=vss}
+T {gm/Id 17, 4.4 mS, W for the tail headroom} 870 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 200 0 0 {name=M2 W=120 L=0.5 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1260 170 0 1 {name=l9 lab=foldp}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=l10 lab=inn}
+C {devices/lab_pin.sym} 1260 230 0 1 {name=l11 lab=tail}
+C {devices/lab_pin.sym} 1260 200 0 1 {name=l12 lab=vss}
+T {gm/Id 17, 4.4 mS, W for the tail headroom} 1290 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 200 0 0 {name=M3 W=180 L=0.35 nf=18 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1680 170 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 1640 200 0 0 {name=l14 lab=vbp}
+C {devices/lab_pin.sym} 1680 230 0 1 {name=l15 lab=foldp}
+C {devices/lab_pin.sym} 1680 200 0 1 {name=l16 lab=vdd}
+T {fold source 0.6 mA, 30x the vbp replica} 1710 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 200 0 0 {name=M4 W=180 L=0.35 nf=18 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2100 170 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 2060 200 0 0 {name=l18 lab=vbp}
+C {devices/lab_pin.sym} 2100 230 0 1 {name=l19 lab=foldn}
+C {devices/lab_pin.sym} 2100 200 0 1 {name=l20 lab=vdd}
+T {fold source 0.6 mA, 30x the vbp replica} 2130 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 200 0 0 {name=M5 W=87.5 L=0.35 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2520 170 0 1 {name=l21 lab=foldp}
+C {devices/lab_pin.sym} 2480 200 0 0 {name=l22 lab=gpp}
+C {devices/lab_pin.sym} 2520 230 0 1 {name=l23 lab=outp}
+C {devices/lab_pin.sym} 2520 200 0 1 {name=l24 lab=vdd}
+T {gm/Id 8, fold-node pole 2.4 GHz} 2550 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 520 0 0 {name=M6 W=87.5 L=0.35 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 490 0 1 {name=l25 lab=foldn}
+C {devices/lab_pin.sym} 380 520 0 0 {name=l26 lab=gpn}
+C {devices/lab_pin.sym} 420 550 0 1 {name=l27 lab=outn}
+C {devices/lab_pin.sym} 420 520 0 1 {name=l28 lab=vdd}
+T {gm/Id 8, fold-node pole 2.4 GHz} 450 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 520 0 0 {name=M7 W=52.5 L=0.15 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 840 490 0 1 {name=l29 lab=outp}
+C {devices/lab_pin.sym} 800 520 0 0 {name=l30 lab=gnp}
+C {devices/lab_pin.sym} 840 550 0 1 {name=l31 lab=sinkp}
+C {devices/lab_pin.sym} 840 520 0 1 {name=l32 lab=vss}
+T {gm/Id 15, low Vgs keeps boost_n off its ceiling} 870 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 520 0 0 {name=M8 W=52.5 L=0.15 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1260 490 0 1 {name=l33 lab=outn}
+C {devices/lab_pin.sym} 1220 520 0 0 {name=l34 lab=gnn}
+C {devices/lab_pin.sym} 1260 550 0 1 {name=l35 lab=sinkn}
+C {devices/lab_pin.sym} 1260 520 0 1 {name=l36 lab=vss}
+T {gm/Id 15, low Vgs keeps boost_n off its ceiling} 1290 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 520 0 0 {name=M9 W=62 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1680 490 0 1 {name=l37 lab=sinkp}
+C {devices/lab_pin.sym} 1640 520 0 0 {name=l38 lab=cmfb}
+C {devices/lab_pin.sym} 1680 550 0 1 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 1680 520 0 1 {name=l40 lab=vss}
+T {0.33 mA, the bias cell rebuilds this current for vbcm} 1710 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 520 0 0 {name=M10 W=62 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2100 490 0 1 {name=l41 lab=sinkn}
+C {devices/lab_pin.sym} 2060 520 0 0 {name=l42 lab=cmfb}
+C {devices/lab_pin.sym} 2100 550 0 1 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 2100 520 0 1 {name=l44 lab=vss}
+T {0.33 mA, the bias cell rebuilds this current for vbcm} 2130 460 0 0 0.2 0.2 {}
+C {boost_n.sym} 2500 520 0 0 {name=xbn}
+C {devices/lab_pin.sym} 2420 420 0 0 {name=l45 lab=sinkn}
+C {devices/lab_pin.sym} 2420 440 0 0 {name=l46 lab=sinkp}
+C {devices/lab_pin.sym} 2420 460 0 0 {name=l47 lab=gnp}
+C {devices/lab_pin.sym} 2420 480 0 0 {name=l48 lab=gnn}
+C {devices/lab_pin.sym} 2420 500 0 0 {name=l49 lab=vbn}
+C {devices/lab_pin.sym} 2420 520 0 0 {name=l50 lab=vbp}
+C {devices/lab_pin.sym} 2420 540 0 0 {name=l51 lab=vcn}
+C {devices/lab_pin.sym} 2420 560 0 0 {name=l52 lab=vcp}
+C {devices/lab_pin.sym} 2420 580 0 0 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 2420 600 0 0 {name=l54 lab=vss}
+T {senses the sinks, drives the NMOS cascodes} 2550 460 0 0 0.2 0.2 {}
+C {boost_p.sym} 400 840 0 0 {name=xbp}
+C {devices/lab_pin.sym} 320 740 0 0 {name=l55 lab=foldn}
+C {devices/lab_pin.sym} 320 760 0 0 {name=l56 lab=foldp}
+C {devices/lab_pin.sym} 320 780 0 0 {name=l57 lab=gpp}
+C {devices/lab_pin.sym} 320 800 0 0 {name=l58 lab=gpn}
+C {devices/lab_pin.sym} 320 820 0 0 {name=l59 lab=vbn}
+C {devices/lab_pin.sym} 320 840 0 0 {name=l60 lab=vbp}
+C {devices/lab_pin.sym} 320 860 0 0 {name=l61 lab=vcn}
+C {devices/lab_pin.sym} 320 880 0 0 {name=l62 lab=vcp}
+C {devices/lab_pin.sym} 320 900 0 0 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 320 920 0 0 {name=l64 lab=vss}
+T {senses the fold nodes, drives the PMOS cascodes} 450 780 0 0 0.2 0.2 {}
+C {cmfb.sym} 820 840 0 0 {name=xcm}
+C {devices/lab_pin.sym} 740 740 0 0 {name=l65 lab=outp}
+C {devices/lab_pin.sym} 740 760 0 0 {name=l66 lab=outn}
+C {devices/lab_pin.sym} 740 780 0 0 {name=l67 lab=cmfb}
+C {devices/lab_pin.sym} 740 800 0 0 {name=l68 lab=vcm}
+C {devices/lab_pin.sym} 740 820 0 0 {name=l69 lab=vbcm}
+C {devices/lab_pin.sym} 740 840 0 0 {name=l70 lab=p1}
+C {devices/lab_pin.sym} 740 860 0 0 {name=l71 lab=p1b}
+C {devices/lab_pin.sym} 740 880 0 0 {name=l72 lab=p2}
+C {devices/lab_pin.sym} 740 900 0 0 {name=l73 lab=p2b}
+C {devices/lab_pin.sym} 740 920 0 0 {name=l74 lab=vdd}
+C {devices/lab_pin.sym} 740 940 0 0 {name=l75 lab=vss}

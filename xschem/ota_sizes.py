@@ -1,0 +1,95 @@
+N, NL, P, PL = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"
+BOOST_PORTS = [("in", "inp"), ("in", "inn"), ("out", "outp"), ("out", "outn"), ("in", "vbn"), ("in", "vbp"),
+               ("in", "vcn"), ("in", "vcp"), ("io", "vdd"), ("io", "vss")]
+CELLS = {}
+
+CELLS["ota"] = {
+    "ports": [("in", "inp"), ("in", "inn"), ("out", "outp"), ("out", "outn"), ("io", "cmfb"), ("in", "vcm"),
+              ("in", "p1"), ("in", "p1b"), ("in", "p2"), ("in", "p2b"), ("in", "vbn"), ("in", "vbt"), ("in", "vbp"),
+              ("in", "vcn"), ("in", "vcp"), ("in", "vbcm"), ("io", "vdd"), ("io", "vss")],
+    "items": [
+        (N, "M0", 300, 0.5, 30, "tail vbt vss vss", "1.7 uA/um, Vdsat 0.08: 50 mV left at ss_cold with x at vcm - 0.1 V"),
+        (NL, "M1", 120, 0.5, 12, "foldn inp tail vss", "gm/Id 17, 4.4 mS, W for the tail headroom"),
+        (NL, "M2", 120, 0.5, 12, "foldp inn tail vss", "gm/Id 17, 4.4 mS, W for the tail headroom"),
+        (P, "M3", 180, 0.35, 18, "foldp vbp vdd vdd", "fold source 0.6 mA, 30x the vbp replica"),
+        (P, "M4", 180, 0.35, 18, "foldn vbp vdd vdd", "fold source 0.6 mA, 30x the vbp replica"),
+        (PL, "M5", 87.5, 0.35, 7, "outp gpp foldp vdd", "gm/Id 8, fold-node pole 2.4 GHz"),
+        (PL, "M6", 87.5, 0.35, 7, "outn gpn foldn vdd", "gm/Id 8, fold-node pole 2.4 GHz"),
+        (N, "M7", 52.5, 0.15, 7, "outp gnp sinkp vss", "gm/Id 15, low Vgs keeps boost_n off its ceiling"),
+        (N, "M8", 52.5, 0.15, 7, "outn gnn sinkn vss", "gm/Id 15, low Vgs keeps boost_n off its ceiling"),
+        (N, "M9", 62, 0.5, 10, "sinkp cmfb vss vss", "0.33 mA, the bias cell rebuilds this current for vbcm"),
+        (N, "M10", 62, 0.5, 10, "sinkn cmfb vss vss", "0.33 mA, the bias cell rebuilds this current for vbcm"),
+        ("sub", "xbn", "boost_n", "sinkn sinkp gnp gnn vbn vbp vcn vcp vdd vss", "senses the sinks, drives the NMOS cascodes"),
+        ("sub", "xbp", "boost_p", "foldn foldp gpp gpn vbn vbp vcn vcp vdd vss", "senses the fold nodes, drives the PMOS cascodes"),
+        ("sub", "xcm", "cmfb", "outp outn cmfb vcm vbcm p1 p1b p2 p2b vdd vss", None),
+    ],
+}
+
+CELLS["boost_n"] = {
+    "ports": BOOST_PORTS,
+    "items": [
+        (P, "M0", 16.5, 0.35, 3, "tail vbp vdd vdd", "about 60 uA, 15 uA of it returns through the CMFB pair"),
+        (PL, "M1", 20, 0.35, 2, "foldn inp tail tail", "gm/Id 12"),
+        (PL, "M2", 20, 0.35, 2, "foldp inn tail tail", "gm/Id 12"),
+        (N, "M3", 8, 0.5, 1, "foldp vbn vss vss", "40 uA"),
+        (N, "M4", 8, 0.5, 1, "foldn vbn vss vss", "40 uA"),
+        (N, "M5", 3, 0.15, 1, "outp vcn foldp vss", "main cascode density"),
+        (N, "M6", 3, 0.15, 1, "outn vcn foldn vss", "main cascode density"),
+        (PL, "M7", 10, 0.35, 2, "outp vcp topp vdd", "half the main cascode density: 40 mV more Vsd above"),
+        (PL, "M8", 10, 0.35, 2, "outn vcp topn vdd", "half the main cascode density: 40 mV more Vsd above"),
+        (P, "M9", 6, 0.35, 1, "topp vbp vdd vdd", "20 uA"),
+        (P, "M10", 6, 0.35, 1, "topn vbp vdd vdd", "20 uA"),
+        (N, "M11", 3, 0.5, 1, "cta vbn vss vss", "15 uA, range for the mirror errors"),
+        (N, "M12", 3, 0.5, 1, "ctb vbn vss vss", "15 uA"),
+        (N, "M13", 2, 0.5, 1, "tail outp cta vss", "CMFB current taken from the input tail, no mirror pole"),
+        (N, "M14", 2, 0.5, 1, "vdd vcn cta vss", "reference side, std Vt for drain room at ff_hot"),
+        (N, "M15", 2, 0.5, 1, "tail outn ctb vss", "std Vt for drain room at ff_hot"),
+        (N, "M16", 2, 0.5, 1, "vdd vcn ctb vss", "reference side"),
+    ],
+}
+
+CELLS["boost_p"] = {
+    "ports": BOOST_PORTS,
+    "items": [
+        (N, "M0", 9, 0.5, 1, "tail vbn vss vss", "about 50 uA, 15 uA of it from the CMFB pair"),
+        (NL, "M1", 6, 0.5, 1, "foldn inp tail vss", "gm/Id 15"),
+        (NL, "M2", 6, 0.5, 1, "foldp inn tail vss", "gm/Id 15"),
+        (P, "M3", 12, 0.35, 2, "foldp vbp vdd vdd", "40 uA"),
+        (P, "M4", 12, 0.35, 2, "foldn vbp vdd vdd", "40 uA"),
+        (PL, "M5", 10, 0.35, 2, "outp vcp foldp vdd", "half the main cascode density: 40 mV more Vsd above"),
+        (PL, "M6", 10, 0.35, 2, "outn vcp foldn vdd", "half the main cascode density: 40 mV more Vsd above"),
+        (N, "M7", 3, 0.15, 1, "outp vcn botp vss", "main cascode density"),
+        (N, "M8", 3, 0.15, 1, "outn vcn botn vss", "main cascode density"),
+        (N, "M9", 4, 0.5, 1, "botp vbn vss vss", "20 uA"),
+        (N, "M10", 4, 0.5, 1, "botn vbn vss vss", "20 uA"),
+        (P, "M11", 4.5, 0.35, 1, "cta vbp vdd vdd", "15 uA, range for the mirror errors"),
+        (P, "M12", 4.5, 0.35, 1, "ctb vbp vdd vdd", "15 uA"),
+        (PL, "M13", 4, 0.35, 1, "tail outp cta cta", "CMFB current fed to the input tail, no mirror pole"),
+        (PL, "M14", 4, 0.35, 1, "vss vcp cta cta", "reference side"),
+        (PL, "M15", 4, 0.35, 1, "tail outn ctb ctb", "LVT: the gate sits near 0.6 V at ss_cold"),
+        (PL, "M16", 4, 0.35, 1, "vss vcp ctb ctb", "reference side"),
+    ],
+}
+
+def gate(name, a, b, on, onb, note=None):
+    return [(NL, f"{name}n", 1, 0.15, 1, f"{a} {on} {b} vss", note or "small: it only moves 50 fF"),
+            (PL, f"{name}p", 2, 0.35, 1, f"{b} {onb} {a} vdd", "2x the NMOS for a flat Ron at mid-rail")]
+
+CELLS["cmfb"] = {
+    "ports": [("in", "outp"), ("in", "outn"), ("io", "cmfb"), ("in", "vcm"), ("in", "vbcm"), ("in", "p1"), ("in", "p1b"),
+              ("in", "p2"), ("in", "p2b"), ("io", "vdd"), ("io", "vss")],
+    "items": [
+        ("cap", "C1", 9.85, 9.85, "cmfb outp", "Cc 200 fF"),
+        ("cap", "C2", 9.85, 9.85, "cmfb outn", "Cc 200 fF"),
+        ("cap", "C3", 6.85, 6.85, "tp bp", "Cs,cm 100 fF, a third of the CM error goes each cycle, so 16 warm-up cycles settle at every corner"),
+        ("cap", "C4", 6.85, 6.85, "tn bn", "Cs,cm 100 fF"),
+        *gate("M1", "bp", "outp", "p1", "p1b", "charge share in track"),
+        *gate("M2", "tp", "cmfb", "p1", "p1b"),
+        *gate("M3", "bn", "outn", "p1", "p1b"),
+        *gate("M4", "tn", "cmfb", "p1", "p1b"),
+        *gate("M5", "bp", "vcm", "p2", "p2b", "refresh in hold"),
+        *gate("M6", "tp", "vbcm", "p2", "p2b"),
+        *gate("M7", "bn", "vcm", "p2", "p2b"),
+        *gate("M8", "tn", "vbcm", "p2", "p2b"),
+    ],
+}
