@@ -24,7 +24,7 @@ vinp_drive vinp_source 0 pwl(0 {vdd/2-full} {tstep1-edge/2} {vdd/2-full} {tstep1
 vinn_drive vinn_source 0 pwl(0 {vdd/2+full} {tstep1-edge/2} {vdd/2+full} {tstep1+edge/2} {vdd/2-full}
 + {tstep2-edge/2} {vdd/2-full} {tstep2+edge/2} {vdd/2+full})
 
-.tran 10p {tstop} 0 50p
+.tran 10p {tstop} 0 100p
 
 * cmfb has no dc path, so it starts near the sink bias with the cmfb capacitors charged
 * to their steady level, and the warm-up only trims the rest

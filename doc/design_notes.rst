@@ -10,7 +10,7 @@ The plan (the architecture and its review) was followed except in the points bel
 
 * **Input switch sizing.** The plan sizes S1 for equal Ron at vcm and vcm + 0.25 V. Sized that way (NMOS L 0.5 um, Wp = 2 Wn), a tracking transient of both sides through 100 ohm onto 1 pF at -1 dBFS and 19.06 MHz gave HD3 of -66 dBc at tt and -60 dBc at ss_cold, against the -69 dBc allocation. The Ron(v) rule leaves out the signal-dependent channel charge of the two devices, which flows through Ron and the source resistance and does not shrink with a wider switch. A grid of 87 sizings at three corners found that L 0.35 um for both devices with Wp = 1.25 Wn cancels the two errors. tg_in now has an HD3 83.5 dB below the fundamental at tt and 88.4 dB at ss_cold (switch design run), with a Ron ratio of 1.62 at tt, so the ratio is no longer the linearity check.
 * **CMFB sampling capacitors.** Cs,cm is 100 fF per side, not 50 fF. With 50 fF the SC CMFB removes a fifth of its error each cycle, and a bench warm-up of 16 cycles from an initial condition set for tt left 5 to 11 mV of common-mode error at ss_cold and ff_hot. 100 fF removes about a third each cycle. Cs,cm loads the outputs only in track.
-* **CMFB reference.** The SC CMFB stores vcm - vbcm. vbcm comes from a branch in the bias cell that rebuilds the sink current as the OTA makes it (a fold-source replica less a half-tail replica into a sink replica, all at 1/30 of the OTA). The sink replica is 25 % wider than 1/30 of a sink, set from the settle runs, because a single narrow finger needs more Vgs than the sink fingers and the CMFB switches lift the output common mode by a few mV.
+* **CMFB reference.** The SC CMFB stores vcm - vbcm. vbcm comes from a branch in the bias cell that rebuilds the sink current as the OTA makes it (a fold-source replica less a half-tail replica into a sink replica, at 1/6 of the OTA in fingers of the 1/30 size). The sink replica fingers are 25 % wider than 1/30 of a sink, set from the settle runs, because a narrow finger needs more Vgs than the sink fingers and the CMFB switches lift the output common mode by a few mV. The branch was first built at 1/30, where the mismatch of its small devices moved the output common mode of 2 of 5 mismatch samples beyond 5 mV.
 * **Trim range.** The trim spans -31 % to +50 % in current at tt, not -35 % to +45 %, because with equal resistor units and a current that goes as 1/Rb^2 a largest step of 7 % and a low end of -35 % cannot both hold. The unit was sized for the step. No sample of the 60 in the trim run needed an end code.
 * **Trim pins.** trim[3:0] is four separate pins in the bias schematic, because xschem writes a bus pin with commas, which a SPICE reader takes as one port.
 * **Worst headroom case.** The least tail margin at ss_cold occurs with x at vcm - 0.1 V, not at vin_cm = vcm + 0.1 V as the plan assumed. ota_op runs both.
@@ -137,3 +137,23 @@ Testbenches
    * - Start-up time read as 9.5 us for a 10 us supply ramp
      - The deck counted from the start of the ramp, where the supply is still far below its range.
      - The start-up time counts from the end of the ramp and reads 0 when the current settled while the supply was still rising.
+
+Open misses
+-----------
+
+**sfdr_mismatch.** With mismatch, the output common mode at the start of the sfdr record moves by a few mV from sample to sample, because the SC CMFB holds the difference between the outputs and the sink gates, so any mismatch between the sinks, the fold sources, the tail and the devices that make vbcm appears at the output. A sample that ends more than 5 mV from vcm stops at the testbench's check and gives no SFDR. The attempts so far, each a run of ``signoff sim signoff/comtrah.toml sfdr --corner tt`` with its 5 samples:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - vbcm branch at 1/30 of the OTA, single fingers
+     - 2 of 5 samples stop at the check (7.3 and 7.5 mV).
+   * - vbcm branch at 1/6 of the OTA, in fingers of the 1/30 size
+     - 1 of 5 stops (5.8 mV). The others read 1.8 to 4.8 mV and 82.3 to 82.9 dB of SFDR. The common-mode error at the three corners without mismatch is +1.4, +1.3 and -3.9 mV (settle).
+
+The spread left after the second attempt is larger than the replica alone explains, so the next attempt has to find the dominant mismatch term (the sink pair, the fold sources or the CMFB switch injection) before it sizes anything.
+
+**noise.** The stretch row reads 244 uV at tt, 253 uV at ss_cold and 265 uV at ff_hot (noise testbench) against 250 uV. The OTA's own noise in hold is about 225 uV, above the plan's 150 to 180 uV estimate.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding came with a failing case worked by hand from the kit's model cards. A second reading of the plan against the specification added four more cases (S1 to S4). The table keeps every finding with its severity, the fix or the reason for none, and the run that covers it. Every run named here is a schematic simulation with ``signoff sim signoff/comtrah.toml BENCH --corner CORNER`` unless it says otherwise. The results of those runs are in `Runs of the serious findings`_ and in the run-time table of :doc:`runtime`.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding came with a failing case worked by hand from the kit's model cards. A second reading of the plan against the specification added four more cases (S1 to S4). The table keeps every finding with its severity, the fix or the reason for none, and the run that covers it. Every run named here is a schematic simulation with ``signoff sim signoff/comtrah.toml BENCH --corner CORNER`` unless it says otherwise. The results of those runs are in `Runs of the serious findings`_ and in the run-time table of Run times.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - SFDR-length transients dominate CI, which would exceed 30 minutes on 8 cores.
      - serious
      - Run-time table with a CPU target per run, second circuit fault aimed at the short ota_ac bench.
-     - Every bench's CPU time on one thread at tt, in :doc:`runtime`.
+     - Every bench's CPU time on one thread at tt, in Run times.
    * - R5
      - A model whose only nonlinearity is Ron(v) reads about 4 dB better SFDR than the transistors.
      - serious
@@ -50,7 +50,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R8
      - Ron within 20 % over the swing cannot hold with LVT devices at ss_cold.
      - minor
-     - S1 sized for HD3 by a simulated tracking run, which also counts the signal-dependent channel charge that the Ron ratio misses (see :doc:`design_notes`).
+     - S1 sized for HD3 by a simulated tracking run, which also counts the signal-dependent channel charge that the Ron ratio misses (see Design notes).
      - switch at ss_cold (hd3_suppression_db), and sfdr.
    * - R9
      - The OTA noise in hold is about 150 to 180 uV, not 100 uV.
@@ -92,3 +92,39 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Every T&H and OTA bench picks its code at 27 C from the test pin of its own bias cell, by the trim procedure's rule, then runs at the corner's temperature.
      - Every bench prints trim_code and trim_reading_ua.
+
+Runs of the serious findings
+----------------------------
+
+Each run below was made once on the schematic of this landing, at the code that the testbench picks at 27 C (code 8 at tt, 13 at ss_cold and 1 at ff_hot).
+
+**R1, headroom.** ota_op at ss_cold holds x at vcm - 0.1 V and vcm + 0.1 V, each with the outputs at vcm - 0.25 V and vcm + 0.25 V. The least Vds - Vdsat over the 45 devices of the OTA and its boosters is 60.1 mV, on the tail with x at vcm - 0.1 V, against 50 mV. It is 77.1 mV at tt and 66.1 mV at ff_hot. The fallback of the plan is therefore not taken. The settle and sfdr runs at ss_cold with vin_cm = vcm + 0.1 V are crossing runs and are not made yet.
+
+**R2, booster reach.** The same ota_op runs give the distance of each booster output to its floor and ceiling, read as the Vds - Vdsat of its output cascode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mV
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - boost_n floor, ceiling
+     - 743, 246
+     - 749, 208
+     - 746, 227
+     - 150
+   * - boost_p floor, ceiling
+     - 625, 355
+     - 424, 519
+     - 817, 152
+     - 150
+
+Every output keeps 150 mV, but the boost_p ceiling at ff_hot has only 1.7 mV to spare. ota_gain is 90.5 dB at ss_cold and boost_p_high is 4.83 there (signoff run). The least boost_p output during an ss_cold settle run is not recorded yet, because the settle testbench does not save the booster outputs.
+
+**R3, loop sign.** In the settle run at tt, which starts from the operating point with the input at minus full scale, the differential output stays within 0.017 mV of zero through the first track phase and reaches -499.98 mV in the first hold. The loop testbench gives lf_gain_db = 83.1 dB at tt, positive for negative feedback.
+
+**R4, run time.** Every testbench's CPU time on one thread at tt is in Run times. The whole signoff run takes about 6 minutes on 8 cores.
+
+**Minor findings.** clkgen gives clk to p2 of 0.95 ns at tt, 1.18 ns at ss_cold and 0.81 ns at ff_hot, non-overlaps of 0.33 ns or more, and 19 ps or less of skew between a phase and its complement (R6). settle at ss_cold reads 0.123 mV (R7). switch at ss_cold gives the tracking HD3 88.4 dB and HD5 69.5 dB below the fundamental (R8). noise reads 244 uV at tt, with 227 uV from the OTA in hold and 91 uV of sampled kT/C (R9). trim at ss_cold with 20 samples picks codes 12 and 13, none at an end, with a worst error of 3.14 % (R10). With the clock held low from the start (``make held-clock``, which applies a planted testbench bug to a copy), feedthrough stops with "the held output is 378.9 mV from the input at the last clock fall" (R11). settle prints a common-mode error of +1.4, +1.3 and -3.9 mV at the three corners (R12).

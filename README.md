@@ -17,7 +17,30 @@ The OTA is defined by outp - outn = A (inp - inn), so x+ drives inn and both S3 
 
 ## Results
 
-RESULTS
+Every figure below comes from `signoff run signoff/comtrah.toml` on this landing, simulated on the schematic (no layout is extracted yet), with each corner at the trim code that it picks at 27 C. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high resistors and capacitors) and ff_hot (1.89 V, 70 C, low resistors and capacitors).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| settle_tt, settle: error 10 ns into hold, full-scale step | 0.49 mV max | 0.0041 mV | 0.122 mV | 0.0007 mV | met |
+| sfdr at -1 dBFS, 19.06 MHz | 60 dB min | 82.7 dB | 69.2 dB | 80.3 dB | met |
+| sfdr_mismatch, 5 samples at tt | 60 dB min | 82.3 to 82.9 dB in 4 samples, sample 3 stopped by the 5 mV common-mode check (5.8 mV) | | | open |
+| ota_gain | 70 dB min | 87.6 dB | 90.5 dB | 82.7 dB | met |
+| feedthrough, full-scale 19.06 MHz in hold | -65 dB max | -77.5 dB | -78.8 dB | -76.8 dB | met |
+| bias_trim, 20 samples at 27 C | 5 % max | 2.70 % worst | 3.14 % worst | 2.60 % worst | met |
+| bias_spread before trim, 60 samples (printed) | | -3.0 to 3.5 % | -25.3 to -19.6 % | 34.3 to 41.8 % | printed |
+| bias_drift 0 to 70 C at the trimmed code (printed) | | 30.3 to 32.7 % over all 60 samples | | | printed |
+| power at 40 MS/s | 5 mW max | 3.40 mW | | | met |
+| loop_pm, main loop in hold | 60 deg min | 81.9 deg | 87.9 deg | 76.7 deg | met |
+| cm_pm | 45 deg min | 101.7 deg | 106.0 deg | 101.6 deg | met |
+| boost_n_low, boost_n_high | 1 min | 3.02, 3.38 | 3.11, 3.25 | 2.67, 3.58 | met |
+| boost_p_low, boost_p_high | 1 min | 2.04, 5.00 | 2.10, 4.83 | 1.82, 5.26 | met |
+| boost_n_cm_pm, boost_p_cm_pm | 45 deg min | 84.5, 87.5 deg | 84.1, 87.5 deg | 86.7, 88.0 deg | met |
+| startup after a 10 us ramp, 0 C and 70 C | 5 us max | 0 us (settled before the ramp ends) | 0 us | 0 us | met |
+| startup_off, 0 C and 70 C | 1 % max | 0.016 % worst | 0.008 % worst | 0.023 % worst | met |
+| noise in hold, .noise estimate with sampled kT/C (stretch) | 250 uV max | 244 uV | 253 uV | 265 uV | missed, gates nothing |
+| sndr and model_sfdr (model) | 59 dB min, 3 dB max | | | | not built |
+
+The settle row names the extracted core, which is not drawn yet, so it is judged on the schematic until the layout of ota lands. The feedthrough figure rests on an estimate of 5 fF between the input and node s of each S1, because the schematic has no other path from the input to the held node.
 
 ## Getting started
 
