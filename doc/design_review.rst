@@ -86,12 +86,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The next stage needs the T&H phases, which comtrah did not bring out, so a user's own clock could sample a collapsing output.
      - serious
      - comtrah brings out p1, p2 and p2a with their complements. p2a falls before p2. The benches clock the next stage from these pins.
-     - clkgen (p2a lead and lag), and every transient bench.
+     - The row next_stage_phase of the project's configuration (p2a falls 0.1 ns or more before p2, clkgen at every corner), and every transient bench.
    * - S4
      - No bench said which trim code it runs at, so a corner could run at code 8 with 35 % too much current.
      - serious
      - Every T&H and OTA bench picks its code at 27 C from the test pin of its own bias cell, by the trim procedure's rule, then runs at the corner's temperature.
-     - Every bench prints trim_code and trim_reading_ua.
+     - Every bench prints trim_code and trim_reading_ua, and the row bench_trim of the project's configuration holds the settle testbench's reading within 19.3 to 20.7 uA at every corner.
 
 Runs of the serious findings
 ----------------------------

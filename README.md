@@ -38,6 +38,8 @@ Every figure below comes from `signoff run signoff/comtrah.toml` on this landing
 | startup after a 10 us ramp, 0 C and 70 C | 5 us max | 0 us (settled before the ramp ends) | 0 us | 0 us | met |
 | startup_off, 0 C and 70 C | 1 % max | 0.016 % worst | 0.008 % worst | 0.023 % worst | met |
 | noise in hold, .noise estimate with sampled kT/C (stretch) | 250 uV max | 244 uV | 253 uV | 265 uV | missed, gates nothing |
+| next_stage_phase: p2a falls before p2 (project row) | 0.1 ns min | 0.23 ns | 0.27 ns | 0.19 ns | met |
+| bench_trim: test-pin current at each testbench's code (project row) | 19.3 to 20.7 uA | 20.01 uA | 20.39 uA | 19.64 uA | met |
 | sndr and model_sfdr (model) | 59 dB min, 3 dB max | | | | not built |
 
 The settle row names the extracted core, which is not drawn yet, so it is judged on the schematic until the layout of ota lands. The feedthrough figure rests on an estimate of 5 fF between the input and node s of each S1, because the schematic has no other path from the input to the held node.
