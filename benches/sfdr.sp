@@ -16,10 +16,6 @@ vinn_drive vinn_source 0 sin({vdd/2} {-amplitude} {fin})
 
 .tran 10p {tstop} 0 100p
 
-* cmfb has no dc path, so it starts near the sink bias with the cmfb capacitors charged
-* to their steady level, and the warm-up only trims the rest
-.ic v(xdut.cmfb)={vdd/2-0.14} v(voutp)={vdd/2} v(voutn)={vdd/2}
-
 
 * measurement windows for the control section
 .csparam bias_from={tstart-period}

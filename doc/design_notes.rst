@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor cut was brought up, with its cause and the fix that is now in the design. Figures name the bench and corner that showed them. All are schematic simulations.
+Each entry is a failure met while the first transistor cut was brought up, with its cause and the fix that is now in the design. All figures are schematic simulations. A figure names the testbench and corner that showed it. Figures of the OTA and the input switch from before the cells were joined came from scratch decks around a single block (the OTA with an ideal 20 uA into each bias replica, the switch driven through 100 ohm onto 1 pF), which are not kept in the repository, and they describe cells that have since changed.
 
 Where the design departs from the plan
 --------------------------------------
@@ -134,6 +134,12 @@ Testbenches
    * - The feedthrough testbench measured a plausible figure with its clock held low from the start (make held-clock)
      - The initial conditions that shorten the warm-up put the outputs at vcm, so the common-mode and rail checks passed without any track phase.
      - The testbench also checks that the held output equals the input at the last clock fall within 50 mV, which fails when nothing was tracked.
+   * - ota_op printed no figure once the testbenches picked their own trim code
+     - The trim search left its last operating-point plot current, so the running minimums that ota_op makes with ``let`` were lost at its first reset.
+     - The trim search ends by returning to the constant plot, where vectors made afterwards survive every later analysis.
+   * - noise printed no figure
+     - The input source of the noise analysis had no AC value, and the integrated-noise plot was read by a fixed name that ngspice numbers differently after earlier analyses.
+     - The input source is given an AC magnitude, the integrated noise is read from the current plot, and the temperature for kT/C is carried in a variable.
    * - Start-up time read as 9.5 us for a 10 us supply ramp
      - The deck counted from the start of the ramp, where the supply is still far below its range.
      - The start-up time counts from the end of the ramp and reads 0 when the current settled while the supply was still rising.

@@ -23,7 +23,3 @@ def hold_errors(time, clock, differential, level, delay=10e-9, least_hold=100e-9
         raise waveform.WaveformError("no hold longer than %.0f ns in the record" % (least_hold * 1e9))
     return np.array(errors)
 
-
-def worst_error(time, clock, differential, level, delay=10e-9):
-    errors = hold_errors(time, clock, differential, level, delay)
-    return float(np.max(np.abs(errors)))
