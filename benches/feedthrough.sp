@@ -14,8 +14,8 @@ comtrah hold-mode feedthrough, full-scale 19.06 MHz input, clock stopped in hold
 * the clock runs for the warm-up and then stays low, so the last sample is held
 vclk_warm clk_warm 0 pulse(0 {vdd} {-edge/2} {edge} {edge} {half-edge} {period})
 bclk clk_source 0 v = time < {tstopped+1n} ? v(clk_warm) : 0
-vinp_drive vinp_source 0 sin({vdd/2} {full} {fin})
-vinn_drive vinn_source 0 sin({vdd/2} {-full} {fin})
+vinp_drive vinp_source 0 sin({vin_cm} {full} {fin})
+vinn_drive vinn_source 0 sin({vin_cm} {-full} {fin})
 
 .tran 20p {tstop} 0 100p
 

@@ -7,6 +7,10 @@ vcm_drive vcm_source 0 {vdd/2}
 rcm vcm_source vcm 1k
 ccm vcm 0 10p
 
+* input common mode, vcm unless a row moves it within the port range
+.param cm_offset=0
+.param vin_cm={vdd/2+cm_offset}
+
 rinp vinp_source vinp 100
 rinn vinn_source vinn 100
 rclk clk_source clk 50

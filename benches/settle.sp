@@ -19,10 +19,10 @@ vclk_step clk_step 0 pwl(0 0 {tstep1-edge/2} 0 {tstep1+edge/2} {vdd} {tstep1+hal
 bclk clk_source 0 v = time < {tstep1-period/4} ? v(clk_warm) : v(clk_step)
 
 * input: minus full scale, up at the first step, down at the second
-vinp_drive vinp_source 0 pwl(0 {vdd/2-full} {tstep1-edge/2} {vdd/2-full} {tstep1+edge/2} {vdd/2+full}
-+ {tstep2-edge/2} {vdd/2+full} {tstep2+edge/2} {vdd/2-full})
-vinn_drive vinn_source 0 pwl(0 {vdd/2+full} {tstep1-edge/2} {vdd/2+full} {tstep1+edge/2} {vdd/2-full}
-+ {tstep2-edge/2} {vdd/2-full} {tstep2+edge/2} {vdd/2+full})
+vinp_drive vinp_source 0 pwl(0 {vin_cm-full} {tstep1-edge/2} {vin_cm-full} {tstep1+edge/2} {vin_cm+full}
++ {tstep2-edge/2} {vin_cm+full} {tstep2+edge/2} {vin_cm-full})
+vinn_drive vinn_source 0 pwl(0 {vin_cm+full} {tstep1-edge/2} {vin_cm+full} {tstep1+edge/2} {vin_cm-full}
++ {tstep2-edge/2} {vin_cm-full} {tstep2+edge/2} {vin_cm+full})
 
 .tran 10p {tstop} 0 100p
 

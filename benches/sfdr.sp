@@ -11,8 +11,8 @@ comtrah sfdr and power, 61 cycles in 128 samples at -1 dBFS
 .param tstop={(warmup+samples)*period}
 
 vclk_drive clk_source 0 pulse(0 {vdd} {-edge/2} {edge} {edge} {half-edge} {period})
-vinp_drive vinp_source 0 sin({vdd/2} {amplitude} {fin})
-vinn_drive vinn_source 0 sin({vdd/2} {-amplitude} {fin})
+vinp_drive vinp_source 0 sin({vin_cm} {amplitude} {fin})
+vinn_drive vinn_source 0 sin({vin_cm} {-amplitude} {fin})
 
 .tran 10p {tstop} 0 100p
 
