@@ -15,10 +15,10 @@ vp2b p2b 0 0
 
 * bias at the code picked at 27 C
 .include trim_code.spice
-xbias trim[3] trim[2] trim[1] trim[0] ibias_test vbn vbt vbp vcn vcp vbcm vdd vss bias
+xbias trim[3] trim[2] trim[1] trim[0] ibias_test vbn vbt vbp vcn vcp vdd vss bias
 
 * x+ drives inn and x- drives inp
-xdut xn xp outp_ota outn_ota cmfb vcm p1 p1b p2 p2b vbn vbt vbp vcn vcp vbcm vdd vss ota
+xdut xn xp outp_ota outn_ota cmfb vcm p1 p1b p2 p2b vbn vbt vbp vcn vcp vdd vss ota
 
 * output split for the loop probes
 vmp outp_ota outp 0
@@ -68,7 +68,7 @@ bxp xdcp 0 v = v(vcm) + xshift - 0.01*(vod - v(outp) + v(outn))
 bxn xdcn 0 v = v(vcm) + xshift + 0.01*(vod - v(outp) + v(outn))
 lxp xdcp xp 1G
 lxn xdcn xn 1G
-bservo cmfbdc 0 v = max(0, min(v(vdd), v(vbcm) + 10*((v(outp)+v(outn))/2 - v(vcm))))
+bservo cmfbdc 0 v = max(0, min(v(vdd), v(xdut.vbcm) + 10*((v(outp)+v(outn))/2 - v(vcm))))
 lservo cmfbdc cmfb 1G
 
 * start the operating point near the hold state, because the servos alone do not always converge

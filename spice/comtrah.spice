@@ -5,10 +5,10 @@
 
 xclkgen clk p1 p1b p1a p1ab p2 p2b p2a p2ab vdd vss clkgen
 
-xbias trim[3] trim[2] trim[1] trim[0] ibias_test vbn vbt vbp vcn vcp vbcm vdd vss bias
+xbias trim[3] trim[2] trim[1] trim[0] ibias_test vbn vbt vbp vcn vcp vdd vss bias
 
 * x+ drives the inverting input, so S3 in track and S2 in hold both close negative loops
-xota xn xp voutp voutn cmfb vcm p1 p1b p2 p2b vbn vbt vbp vcn vcp vbcm vdd vss ota
+xota xn xp voutp voutn cmfb vcm p1 p1b p2 p2b vbn vbt vbp vcn vcp vdd vss ota
 
 * p side
 xs1p vinp sp p1 p1b vdd vss tg_in
@@ -58,7 +58,6 @@ cvbt vbt vss 10f
 cvbp vbp vss 10f
 cvcn vcn vss 10f
 cvcp vcp vss 10f
-cvbcm vbcm vss 10f
 ctrim3 trim[3] vss 10f
 ctrim2 trim[2] vss 10f
 ctrim1 trim[1] vss 10f

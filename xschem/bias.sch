@@ -15,9 +15,8 @@ C {devices/opin.sym} 40 220 0 0 {name=p7 lab=vbt}
 C {devices/opin.sym} 40 250 0 0 {name=p8 lab=vbp}
 C {devices/opin.sym} 40 280 0 0 {name=p9 lab=vcn}
 C {devices/opin.sym} 40 310 0 0 {name=p10 lab=vcp}
-C {devices/opin.sym} 40 340 0 0 {name=p11 lab=vbcm}
-C {devices/iopin.sym} 40 370 0 0 {name=p12 lab=vdd}
-C {devices/iopin.sym} 40 400 0 0 {name=p13 lab=vss}
+C {devices/iopin.sym} 40 340 0 0 {name=p11 lab=vdd}
+C {devices/iopin.sym} 40 370 0 0 {name=p12 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M1 W=8 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -407,61 +406,3 @@ C {devices/lab_pin.sym} 1320 1600 0 0 {name=l195 lab=vbp}
 C {devices/lab_pin.sym} 1360 1570 0 1 {name=l196 lab=vdd}
 C {devices/lab_pin.sym} 1360 1600 0 1 {name=l197 lab=vdd}
 T {replica of the ota pmos sources} 1380 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1600 0 0 {name=MCF W=30 L=0.35 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 1630 0 1 {name=l198 lab=cf}
-C {devices/lab_pin.sym} 1580 1600 0 0 {name=l199 lab=vbp}
-C {devices/lab_pin.sym} 1620 1570 0 1 {name=l200 lab=vdd}
-C {devices/lab_pin.sym} 1620 1600 0 1 {name=l201 lab=vdd}
-T {1/6 of an ota fold source} 1640 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 1600 0 0 {name=MCFC W=14.575 L=0.35 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1880 1630 0 1 {name=l202 lab=vbcm}
-C {devices/lab_pin.sym} 1840 1600 0 0 {name=l203 lab=vcp}
-C {devices/lab_pin.sym} 1880 1570 0 1 {name=l204 lab=cf}
-C {devices/lab_pin.sym} 1880 1600 0 1 {name=l205 lab=vdd}
-T {1/6 of the ota pmos cascode, keeps cf at the fold node level} 1900 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 1600 0 0 {name=MCTC W=15 L=0.15 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2140 1570 0 1 {name=l206 lab=cf}
-C {devices/lab_pin.sym} 2100 1600 0 0 {name=l207 lab=vcn}
-C {devices/lab_pin.sym} 2140 1630 0 1 {name=l208 lab=ct}
-C {devices/lab_pin.sym} 2140 1600 0 1 {name=l209 lab=vss}
-T {stands in for the input device, holds ct near the ota tail level} 2160 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 1600 0 0 {name=MCT W=25 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2400 1570 0 1 {name=l210 lab=ct}
-C {devices/lab_pin.sym} 2360 1600 0 0 {name=l211 lab=vbt}
-C {devices/lab_pin.sym} 2400 1630 0 1 {name=l212 lab=vss}
-C {devices/lab_pin.sym} 2400 1600 0 1 {name=l213 lab=vss}
-T {1/6 of half the ota tail} 2420 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2640 1600 0 0 {name=MCSC W=8.75 L=0.15 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2660 1570 0 1 {name=l214 lab=vbcm}
-C {devices/lab_pin.sym} 2620 1600 0 0 {name=l215 lab=vcn}
-C {devices/lab_pin.sym} 2660 1630 0 1 {name=l216 lab=cs}
-C {devices/lab_pin.sym} 2660 1600 0 1 {name=l217 lab=vss}
-T {1/6 of the ota nmos cascode, holds cs near the sink drains} 2680 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1860 0 0 {name=MCS W=12.95 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 1830 0 1 {name=l218 lab=cs}
-C {devices/lab_pin.sym} 280 1860 0 0 {name=l219 lab=vbcm}
-C {devices/lab_pin.sym} 320 1890 0 1 {name=l220 lab=vss}
-C {devices/lab_pin.sym} 320 1860 0 1 {name=l221 lab=vss}
-T {sink replica, gate is vbcm. Fingers 25 % over 1/30 of a sink, because a 2.6 um finger needs more Vgs than the 6.2 um sink fingers and the cmfb switches lift the output common mode by a few mV. 1/6 rather than 1/30 because the mismatch of this branch goes straight to the output common mode.} 340 1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1860 0 0 {name=CBCM model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 1830 0 1 {name=l222 lab=vbcm}
-C {devices/lab_pin.sym} 560 1890 0 1 {name=l223 lab=vss}
-T {1 pF against the cmfb refresh kick} 600 1900 0 0 0.2 0.2 {}

@@ -66,7 +66,7 @@ MIRROR_NOTE = "lvt copy of M3, 20 uA, L 6 for matching"
 SINK_NOTE = "copy of MNR and MNRC, 20 uA"
 
 ports += [("ipin", "trim[3]"), ("ipin", "trim[2]"), ("ipin", "trim[1]"), ("ipin", "trim[0]"), ("iopin", "ibias_test"),
-          ("opin", "vbn"), ("opin", "vbt"), ("opin", "vbp"), ("opin", "vcn"), ("opin", "vcp"), ("opin", "vbcm"),
+          ("opin", "vbn"), ("opin", "vbt"), ("opin", "vbp"), ("opin", "vcn"), ("opin", "vcp"),
           ("iopin", "vdd"), ("iopin", "vss")]
 
 # constant-gm core, K = 4
@@ -133,16 +133,5 @@ mos("MK1", "nfet_01v8", 40, 4, 8, "k1", "nb", "vss", note=SINK_NOTE)
 mos("MK1C", "nfet_01v8", 20, 2, 4, "vbp", "nbc", "k1", note=SINK_NOTE)
 mos("MRPC", "pfet_01v8_lvt", 5, 0.35, 1, "vbp", "vcp", "bp", note="same as MRCP")
 mos("MRP", "pfet_01v8", 6, 0.35, 1, "bp", "vbp", "vdd", note="replica of the ota pmos sources")
-
-# cmfb reference, the ota sink current rebuilt at 1/6 as fold source less half the tail, in fingers
-# of the 1/30 size so that each finger runs at the density of the ota devices
-mos("MCF", "pfet_01v8", 30, 0.35, 5, "cf", "vbp", "vdd", note="1/6 of an ota fold source")
-mos("MCFC", "pfet_01v8_lvt", 14.575, 0.35, 5, "vbcm", "vcp", "cf", note="1/6 of the ota pmos cascode, keeps cf at the fold node level")
-mos("MCTC", "nfet_01v8", 15, 0.15, 5, "cf", "vcn", "ct", note="stands in for the input device, holds ct near the ota tail level")
-mos("MCT", "nfet_01v8", 25, 0.5, 5, "ct", "vbt", "vss", note="1/6 of half the ota tail")
-mos("MCSC", "nfet_01v8", 8.75, 0.15, 5, "vbcm", "vcn", "cs", note="1/6 of the ota nmos cascode, holds cs near the sink drains")
-mos("MCS", "nfet_01v8", 12.95, 0.5, 5, "cs", "vbcm", "vss",
-    note="sink replica, gate is vbcm. Fingers 25 % over 1/30 of a sink, because a 2.6 um finger needs more Vgs than the 6.2 um sink fingers and the cmfb switches lift the output common mode by a few mV. 1/6 rather than 1/30 because the mismatch of this branch goes straight to the output common mode.")
-cap("CBCM", 22, 22, "vbcm", "vss", note="1 pF against the cmfb refresh kick")
 
 write(sys.argv[1] if len(sys.argv) > 1 else "bias.sch")

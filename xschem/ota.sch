@@ -20,10 +20,9 @@ C {devices/ipin.sym} 40 370 0 0 {name=p12 lab=vbt}
 C {devices/ipin.sym} 40 400 0 0 {name=p13 lab=vbp}
 C {devices/ipin.sym} 40 430 0 0 {name=p14 lab=vcn}
 C {devices/ipin.sym} 40 460 0 0 {name=p15 lab=vcp}
-C {devices/ipin.sym} 40 490 0 0 {name=p16 lab=vbcm}
-C {devices/iopin.sym} 40 520 0 0 {name=p17 lab=vdd}
-C {devices/iopin.sym} 40 550 0 0 {name=p18 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M0 W=300 L=0.5 nf=30 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/iopin.sym} 40 490 0 0 {name=p16 lab=vdd}
+C {devices/iopin.sym} 40 520 0 0 {name=p17 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M0 W=320 L=0.5 nf=32 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -31,7 +30,7 @@ C {devices/lab_pin.sym} 420 170 0 1 {name=l1 lab=tail}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l2 lab=vbt}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l4 lab=vss}
-T {1.7 uA/um, Vdsat 0.08: 50 mV left at ss_cold with x at vcm - 0.1 V} 450 140 0 0 0.2 0.2 {}
+T {1.6 uA/um, Vdsat 0.08: 50 mV left at ss_cold with x at vcm - 0.1 V} 450 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 200 0 0 {name=M1 W=120 L=0.5 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -112,7 +111,7 @@ C {devices/lab_pin.sym} 1680 490 0 1 {name=l37 lab=sinkp}
 C {devices/lab_pin.sym} 1640 520 0 0 {name=l38 lab=cmfb}
 C {devices/lab_pin.sym} 1680 550 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1680 520 0 1 {name=l40 lab=vss}
-T {0.33 mA, the bias cell rebuilds this current for vbcm} 1710 460 0 0 0.2 0.2 {}
+T {0.33 mA, rebuilt at half scale for vbcm} 1710 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 520 0 0 {name=M10 W=62 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -121,40 +120,121 @@ C {devices/lab_pin.sym} 2100 490 0 1 {name=l41 lab=sinkn}
 C {devices/lab_pin.sym} 2060 520 0 0 {name=l42 lab=cmfb}
 C {devices/lab_pin.sym} 2100 550 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 2100 520 0 1 {name=l44 lab=vss}
-T {0.33 mA, the bias cell rebuilds this current for vbcm} 2130 460 0 0 0.2 0.2 {}
-C {boost_n.sym} 2500 520 0 0 {name=xbn}
-C {devices/lab_pin.sym} 2420 420 0 0 {name=l45 lab=sinkn}
-C {devices/lab_pin.sym} 2420 440 0 0 {name=l46 lab=sinkp}
-C {devices/lab_pin.sym} 2420 460 0 0 {name=l47 lab=gnp}
-C {devices/lab_pin.sym} 2420 480 0 0 {name=l48 lab=gnn}
-C {devices/lab_pin.sym} 2420 500 0 0 {name=l49 lab=vbn}
-C {devices/lab_pin.sym} 2420 520 0 0 {name=l50 lab=vbp}
-C {devices/lab_pin.sym} 2420 540 0 0 {name=l51 lab=vcn}
-C {devices/lab_pin.sym} 2420 560 0 0 {name=l52 lab=vcp}
-C {devices/lab_pin.sym} 2420 580 0 0 {name=l53 lab=vdd}
-C {devices/lab_pin.sym} 2420 600 0 0 {name=l54 lab=vss}
-T {senses the sinks, drives the NMOS cascodes} 2550 460 0 0 0.2 0.2 {}
-C {boost_p.sym} 400 840 0 0 {name=xbp}
-C {devices/lab_pin.sym} 320 740 0 0 {name=l55 lab=foldn}
-C {devices/lab_pin.sym} 320 760 0 0 {name=l56 lab=foldp}
-C {devices/lab_pin.sym} 320 780 0 0 {name=l57 lab=gpp}
-C {devices/lab_pin.sym} 320 800 0 0 {name=l58 lab=gpn}
-C {devices/lab_pin.sym} 320 820 0 0 {name=l59 lab=vbn}
-C {devices/lab_pin.sym} 320 840 0 0 {name=l60 lab=vbp}
-C {devices/lab_pin.sym} 320 860 0 0 {name=l61 lab=vcn}
-C {devices/lab_pin.sym} 320 880 0 0 {name=l62 lab=vcp}
-C {devices/lab_pin.sym} 320 900 0 0 {name=l63 lab=vdd}
-C {devices/lab_pin.sym} 320 920 0 0 {name=l64 lab=vss}
-T {senses the fold nodes, drives the PMOS cascodes} 450 780 0 0 0.2 0.2 {}
-C {cmfb.sym} 820 840 0 0 {name=xcm}
-C {devices/lab_pin.sym} 740 740 0 0 {name=l65 lab=outp}
-C {devices/lab_pin.sym} 740 760 0 0 {name=l66 lab=outn}
-C {devices/lab_pin.sym} 740 780 0 0 {name=l67 lab=cmfb}
-C {devices/lab_pin.sym} 740 800 0 0 {name=l68 lab=vcm}
-C {devices/lab_pin.sym} 740 820 0 0 {name=l69 lab=vbcm}
-C {devices/lab_pin.sym} 740 840 0 0 {name=l70 lab=p1}
-C {devices/lab_pin.sym} 740 860 0 0 {name=l71 lab=p1b}
-C {devices/lab_pin.sym} 740 880 0 0 {name=l72 lab=p2}
-C {devices/lab_pin.sym} 740 900 0 0 {name=l73 lab=p2b}
-C {devices/lab_pin.sym} 740 920 0 0 {name=l74 lab=vdd}
-C {devices/lab_pin.sym} 740 940 0 0 {name=l75 lab=vss}
+T {0.33 mA, rebuilt at half scale for vbcm} 2130 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 520 0 0 {name=M11 W=90 L=0.35 nf=9 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2520 490 0 1 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 2480 520 0 0 {name=l46 lab=vbp}
+C {devices/lab_pin.sym} 2520 550 0 1 {name=l47 lab=rfold}
+C {devices/lab_pin.sym} 2520 520 0 1 {name=l48 lab=vdd}
+T {vbcm replica: half a fold source, in its fingers} 2550 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 840 0 0 {name=M12 W=30 L=0.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 810 0 1 {name=l49 lab=rfold}
+C {devices/lab_pin.sym} 380 840 0 0 {name=l50 lab=inp}
+C {devices/lab_pin.sym} 420 870 0 1 {name=l51 lab=rtail}
+C {devices/lab_pin.sym} 420 840 0 1 {name=l52 lab=vss}
+T {half an input device, split over both inputs so rtail follows the tail} 450 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 840 0 0 {name=M13 W=30 L=0.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 840 810 0 1 {name=l53 lab=rfold}
+C {devices/lab_pin.sym} 800 840 0 0 {name=l54 lab=inn}
+C {devices/lab_pin.sym} 840 870 0 1 {name=l55 lab=rtail}
+C {devices/lab_pin.sym} 840 840 0 1 {name=l56 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 840 0 0 {name=M14 W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1260 810 0 1 {name=l57 lab=rtail}
+C {devices/lab_pin.sym} 1220 840 0 0 {name=l58 lab=vbt}
+C {devices/lab_pin.sym} 1260 870 0 1 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 1260 840 0 1 {name=l60 lab=vss}
+T {a quarter of the tail} 1290 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 840 0 0 {name=M15 W=25 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1680 810 0 1 {name=l61 lab=rfold}
+C {devices/lab_pin.sym} 1640 840 0 0 {name=l62 lab=gpp}
+C {devices/lab_pin.sym} 1680 870 0 1 {name=l63 lab=vbcm}
+C {devices/lab_pin.sym} 1680 840 0 1 {name=l64 lab=vdd}
+T {cascodes on the booster outputs hold rfold and rsink at the fold and sink levels} 1710 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 840 0 0 {name=M16 W=25 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2100 810 0 1 {name=l65 lab=rfold}
+C {devices/lab_pin.sym} 2060 840 0 0 {name=l66 lab=gpn}
+C {devices/lab_pin.sym} 2100 870 0 1 {name=l67 lab=vbcm}
+C {devices/lab_pin.sym} 2100 840 0 1 {name=l68 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 840 0 0 {name=M17 W=15 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2520 810 0 1 {name=l69 lab=vbcm}
+C {devices/lab_pin.sym} 2480 840 0 0 {name=l70 lab=gnp}
+C {devices/lab_pin.sym} 2520 870 0 1 {name=l71 lab=rsink}
+C {devices/lab_pin.sym} 2520 840 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1160 0 0 {name=M18 W=15 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 1130 0 1 {name=l73 lab=vbcm}
+C {devices/lab_pin.sym} 380 1160 0 0 {name=l74 lab=gnn}
+C {devices/lab_pin.sym} 420 1190 0 1 {name=l75 lab=rsink}
+C {devices/lab_pin.sym} 420 1160 0 1 {name=l76 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 820 1160 0 0 {name=M19 W=31 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 840 1130 0 1 {name=l77 lab=rsink}
+C {devices/lab_pin.sym} 800 1160 0 0 {name=l78 lab=vbcm}
+C {devices/lab_pin.sym} 840 1190 0 1 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 840 1160 0 1 {name=l80 lab=vss}
+T {half a sink, so vbcm is the sink gate that the ota needs} 870 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1160 0 0 {name=C1 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 1130 0 1 {name=l81 lab=vbcm}
+C {devices/lab_pin.sym} 1240 1190 0 1 {name=l82 lab=vss}
+T {1 pF against the cmfb refresh kick} 1290 1100 0 0 0.2 0.2 {}
+C {boost_n.sym} 1660 1160 0 0 {name=xbn}
+C {devices/lab_pin.sym} 1580 1060 0 0 {name=l83 lab=sinkn}
+C {devices/lab_pin.sym} 1580 1080 0 0 {name=l84 lab=sinkp}
+C {devices/lab_pin.sym} 1580 1100 0 0 {name=l85 lab=gnp}
+C {devices/lab_pin.sym} 1580 1120 0 0 {name=l86 lab=gnn}
+C {devices/lab_pin.sym} 1580 1140 0 0 {name=l87 lab=vbn}
+C {devices/lab_pin.sym} 1580 1160 0 0 {name=l88 lab=vbp}
+C {devices/lab_pin.sym} 1580 1180 0 0 {name=l89 lab=vcn}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l90 lab=vcp}
+C {devices/lab_pin.sym} 1580 1220 0 0 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 1580 1240 0 0 {name=l92 lab=vss}
+T {senses the sinks, drives the NMOS cascodes} 1710 1100 0 0 0.2 0.2 {}
+C {boost_p.sym} 2080 1160 0 0 {name=xbp}
+C {devices/lab_pin.sym} 2000 1060 0 0 {name=l93 lab=foldn}
+C {devices/lab_pin.sym} 2000 1080 0 0 {name=l94 lab=foldp}
+C {devices/lab_pin.sym} 2000 1100 0 0 {name=l95 lab=gpp}
+C {devices/lab_pin.sym} 2000 1120 0 0 {name=l96 lab=gpn}
+C {devices/lab_pin.sym} 2000 1140 0 0 {name=l97 lab=vbn}
+C {devices/lab_pin.sym} 2000 1160 0 0 {name=l98 lab=vbp}
+C {devices/lab_pin.sym} 2000 1180 0 0 {name=l99 lab=vcn}
+C {devices/lab_pin.sym} 2000 1200 0 0 {name=l100 lab=vcp}
+C {devices/lab_pin.sym} 2000 1220 0 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 2000 1240 0 0 {name=l102 lab=vss}
+T {senses the fold nodes, drives the PMOS cascodes} 2130 1100 0 0 0.2 0.2 {}
+C {cmfb.sym} 2500 1160 0 0 {name=xcm}
+C {devices/lab_pin.sym} 2420 1060 0 0 {name=l103 lab=outp}
+C {devices/lab_pin.sym} 2420 1080 0 0 {name=l104 lab=outn}
+C {devices/lab_pin.sym} 2420 1100 0 0 {name=l105 lab=cmfb}
+C {devices/lab_pin.sym} 2420 1120 0 0 {name=l106 lab=vcm}
+C {devices/lab_pin.sym} 2420 1140 0 0 {name=l107 lab=vbcm}
+C {devices/lab_pin.sym} 2420 1160 0 0 {name=l108 lab=p1}
+C {devices/lab_pin.sym} 2420 1180 0 0 {name=l109 lab=p1b}
+C {devices/lab_pin.sym} 2420 1200 0 0 {name=l110 lab=p2}
+C {devices/lab_pin.sym} 2420 1220 0 0 {name=l111 lab=p2b}
+C {devices/lab_pin.sym} 2420 1240 0 0 {name=l112 lab=vdd}
+C {devices/lab_pin.sym} 2420 1260 0 0 {name=l113 lab=vss}

@@ -6,9 +6,9 @@ CELLS = {}
 CELLS["ota"] = {
     "ports": [("in", "inp"), ("in", "inn"), ("out", "outp"), ("out", "outn"), ("io", "cmfb"), ("in", "vcm"),
               ("in", "p1"), ("in", "p1b"), ("in", "p2"), ("in", "p2b"), ("in", "vbn"), ("in", "vbt"), ("in", "vbp"),
-              ("in", "vcn"), ("in", "vcp"), ("in", "vbcm"), ("io", "vdd"), ("io", "vss")],
+              ("in", "vcn"), ("in", "vcp"), ("io", "vdd"), ("io", "vss")],
     "items": [
-        (N, "M0", 300, 0.5, 30, "tail vbt vss vss", "1.7 uA/um, Vdsat 0.08: 50 mV left at ss_cold with x at vcm - 0.1 V"),
+        (N, "M0", 320, 0.5, 32, "tail vbt vss vss", "1.6 uA/um, Vdsat 0.08: 50 mV left at ss_cold with x at vcm - 0.1 V"),
         (NL, "M1", 120, 0.5, 12, "foldn inp tail vss", "gm/Id 17, 4.4 mS, W for the tail headroom"),
         (NL, "M2", 120, 0.5, 12, "foldp inn tail vss", "gm/Id 17, 4.4 mS, W for the tail headroom"),
         (P, "M3", 180, 0.35, 18, "foldp vbp vdd vdd", "fold source 0.6 mA, 30x the vbp replica"),
@@ -17,8 +17,18 @@ CELLS["ota"] = {
         (PL, "M6", 87.5, 0.35, 7, "outn gpn foldn vdd", "gm/Id 8, fold-node pole 2.4 GHz"),
         (N, "M7", 52.5, 0.15, 7, "outp gnp sinkp vss", "gm/Id 15, low Vgs keeps boost_n off its ceiling"),
         (N, "M8", 52.5, 0.15, 7, "outn gnn sinkn vss", "gm/Id 15, low Vgs keeps boost_n off its ceiling"),
-        (N, "M9", 62, 0.5, 10, "sinkp cmfb vss vss", "0.33 mA, the bias cell rebuilds this current for vbcm"),
-        (N, "M10", 62, 0.5, 10, "sinkn cmfb vss vss", "0.33 mA, the bias cell rebuilds this current for vbcm"),
+        (N, "M9", 62, 0.5, 10, "sinkp cmfb vss vss", "0.33 mA, rebuilt at half scale for vbcm"),
+        (N, "M10", 62, 0.5, 10, "sinkn cmfb vss vss", "0.33 mA, rebuilt at half scale for vbcm"),
+        (P, "M11", 90, 0.35, 9, "rfold vbp vdd vdd", "vbcm replica: half a fold source, in its fingers"),
+        (NL, "M12", 30, 0.5, 3, "rfold inp rtail vss", "half an input device, split over both inputs so rtail follows the tail"),
+        (NL, "M13", 30, 0.5, 3, "rfold inn rtail vss", None),
+        (N, "M14", 80, 0.5, 8, "rtail vbt vss vss", "a quarter of the tail"),
+        (PL, "M15", 25, 0.35, 2, "vbcm gpp rfold vdd", "cascodes on the booster outputs hold rfold and rsink at the fold and sink levels"),
+        (PL, "M16", 25, 0.35, 2, "vbcm gpn rfold vdd", None),
+        (N, "M17", 15, 0.15, 2, "vbcm gnp rsink vss", None),
+        (N, "M18", 15, 0.15, 2, "vbcm gnn rsink vss", None),
+        (N, "M19", 31, 0.5, 5, "rsink vbcm vss vss", "half a sink, so vbcm is the sink gate that the ota needs"),
+        ("cap", "C1", 22.21, 22.21, "vbcm vss", "1 pF against the cmfb refresh kick"),
         ("sub", "xbn", "boost_n", "sinkn sinkp gnp gnn vbn vbp vcn vcp vdd vss", "senses the sinks, drives the NMOS cascodes"),
         ("sub", "xbp", "boost_p", "foldn foldp gpp gpn vbn vbp vcn vcp vdd vss", "senses the fold nodes, drives the PMOS cascodes"),
         ("sub", "xcm", "cmfb", "outp outn cmfb vcm vbcm p1 p1b p2 p2b vdd vss", None),
@@ -72,8 +82,8 @@ CELLS["boost_p"] = {
 }
 
 def gate(name, a, b, on, onb, note=None):
-    return [(NL, f"{name}n", 1, 0.15, 1, f"{a} {on} {b} vss", note or "small: it only moves 50 fF"),
-            (PL, f"{name}p", 2, 0.35, 1, f"{b} {onb} {a} vdd", "2x the NMOS for a flat Ron at mid-rail")]
+    return [(NL, f"{name}n", 0.42, 0.15, 1, f"{a} {on} {b} vss", note or "least size: its channel charge lands on cmfb"),
+            (PL, f"{name}p", 0.42, 0.35, 1, f"{b} {onb} {a} vdd", "least size, some kohm against 100 fF is enough")]
 
 CELLS["cmfb"] = {
     "ports": [("in", "outp"), ("in", "outn"), ("io", "cmfb"), ("in", "vcm"), ("in", "vbcm"), ("in", "p1"), ("in", "p1b"),
