@@ -15,10 +15,10 @@ vp2b p2b 0 0
 
 * bias at the code picked at 27 C
 .include trim_code.spice
-xbias trim[3] trim[2] trim[1] trim[0] ibias_test vbn vbt vbp vcn vcp vdd vss bias
+xbias trim[3] trim[2] trim[1] trim[0] ibias_test vbn vbp vcn vcp vdd vss bias
 
 * x+ drives inn and x- drives inp
-xdut xn xp outp_ota outn_ota cmfb vcm p1 p1b p2 p2b vbn vbt vbp vcn vcp vdd vss ota
+xdut xn xp outp_ota outn_ota cmfb vcm p1 p1b p2 p2b vbn vbp vcn vcp vdd vss ota
 
 * output split for the loop probes
 vmp outp_ota outp 0

@@ -14,12 +14,11 @@ rtest ibias_test test_source 1k
 
 * ota gate loads, rough estimates until the ota layout is extracted
 cvbn vbn 0 0.15p
-cvbt vbt 0 0.6p
 cvbp vbp 0 0.9p
 cvcn vcn 0 0.03p
 cvcp vcp 0 0.03p
 
-xbias trim[3] trim[2] trim[1] trim[0] ibias_test vbn vbt vbp vcn vcp vdd vss bias
+xbias trim[3] trim[2] trim[1] trim[0] ibias_test vbn vbp vcn vcp vdd vss bias
 
 .tran 10n 20u
 

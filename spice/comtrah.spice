@@ -5,10 +5,10 @@
 
 xclkgen clk p1 p1b p1a p1ab p2 p2b p2a p2ab vdd vss clkgen
 
-xbias trim[3] trim[2] trim[1] trim[0] ibias_test vbn vbt vbp vcn vcp vdd vss bias
+xbias trim[3] trim[2] trim[1] trim[0] ibias_test vbn vbp vcn vcp vdd vss bias
 
 * x+ drives the inverting input, so S3 in track and S2 in hold both close negative loops
-xota xn xp voutp voutn cmfb vcm p1 p1b p2 p2b vbn vbt vbp vcn vcp vdd vss ota
+xota xn xp voutp voutn cmfb vcm p1 p1b p2 p2b vbn vbp vcn vcp vdd vss ota
 
 * p side
 xs1p vinp sp p1 p1b vdd vss tg_in
@@ -54,7 +54,6 @@ cclk clk vss 10f
 * 200 um for vcm, 100 um for each bias line, trim bit and the test pin
 cvcm vcm vss 20f
 cvbn vbn vss 10f
-cvbt vbt vss 10f
 cvbp vbp vss 10f
 cvcn vcn vss 10f
 cvcp vcp vss 10f

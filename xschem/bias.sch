@@ -11,12 +11,11 @@ C {devices/ipin.sym} 40 100 0 0 {name=p3 lab=trim[1]}
 C {devices/ipin.sym} 40 130 0 0 {name=p4 lab=trim[0]}
 C {devices/iopin.sym} 40 160 0 0 {name=p5 lab=ibias_test}
 C {devices/opin.sym} 40 190 0 0 {name=p6 lab=vbn}
-C {devices/opin.sym} 40 220 0 0 {name=p7 lab=vbt}
-C {devices/opin.sym} 40 250 0 0 {name=p8 lab=vbp}
-C {devices/opin.sym} 40 280 0 0 {name=p9 lab=vcn}
-C {devices/opin.sym} 40 310 0 0 {name=p10 lab=vcp}
-C {devices/iopin.sym} 40 340 0 0 {name=p11 lab=vdd}
-C {devices/iopin.sym} 40 370 0 0 {name=p12 lab=vss}
+C {devices/opin.sym} 40 220 0 0 {name=p7 lab=vbp}
+C {devices/opin.sym} 40 250 0 0 {name=p8 lab=vcn}
+C {devices/opin.sym} 40 280 0 0 {name=p9 lab=vcp}
+C {devices/iopin.sym} 40 310 0 0 {name=p10 lab=vdd}
+C {devices/iopin.sym} 40 340 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M1 W=8 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -311,98 +310,71 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1340 0 0 {name=CBN model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1080 1310 0 1 {name=l153 lab=vbn}
 C {devices/lab_pin.sym} 1080 1370 0 1 {name=l154 lab=vss}
 T {1 pF against the cmfb refresh kick} 1120 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 1340 0 0 {name=M8 W=48 L=6 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1340 1340 0 0 {name=MK2 W=40 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1360 1370 0 1 {name=l155 lab=vbt}
-C {devices/lab_pin.sym} 1320 1340 0 0 {name=l156 lab=pg}
-C {devices/lab_pin.sym} 1360 1310 0 1 {name=l157 lab=vdd}
-C {devices/lab_pin.sym} 1360 1340 0 1 {name=l158 lab=vdd}
-T {lvt copy of M3, 20 uA, L 6 for matching} 1380 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1340 0 0 {name=MRTC W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1360 1310 0 1 {name=l155 lab=k2}
+C {devices/lab_pin.sym} 1320 1340 0 0 {name=l156 lab=nb}
+C {devices/lab_pin.sym} 1360 1370 0 1 {name=l157 lab=vss}
+C {devices/lab_pin.sym} 1360 1340 0 1 {name=l158 lab=vss}
+T {copy of MNR and MNRC, 20 uA} 1380 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1340 0 0 {name=MK2C W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 1310 0 1 {name=l159 lab=vbt}
-C {devices/lab_pin.sym} 1580 1340 0 0 {name=l160 lab=vcn}
-C {devices/lab_pin.sym} 1620 1370 0 1 {name=l161 lab=bt}
+C {devices/lab_pin.sym} 1620 1310 0 1 {name=l159 lab=vcp}
+C {devices/lab_pin.sym} 1580 1340 0 0 {name=l160 lab=nbc}
+C {devices/lab_pin.sym} 1620 1370 0 1 {name=l161 lab=k2}
 C {devices/lab_pin.sym} 1620 1340 0 1 {name=l162 lab=vss}
-T {same as MRCN} 1640 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 1340 0 0 {name=MRT W=12 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {copy of MNR and MNRC, 20 uA} 1640 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 1340 0 0 {name=MRCP W=5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1880 1310 0 1 {name=l163 lab=bt}
-C {devices/lab_pin.sym} 1840 1340 0 0 {name=l164 lab=vbt}
-C {devices/lab_pin.sym} 1880 1370 0 1 {name=l165 lab=vss}
-C {devices/lab_pin.sym} 1880 1340 0 1 {name=l166 lab=vss}
-T {1/25 of the 300 um tail} 1900 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 1340 0 0 {name=MK2 W=40 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1880 1370 0 1 {name=l163 lab=vcp}
+C {devices/lab_pin.sym} 1840 1340 0 0 {name=l164 lab=vcp}
+C {devices/lab_pin.sym} 1880 1310 0 1 {name=l165 lab=cp}
+C {devices/lab_pin.sym} 1880 1340 0 1 {name=l166 lab=vdd}
+T {replica of the ota lvt pmos cascodes} 1900 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2120 1340 0 0 {name=RCP L=52.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2120 1310 0 1 {name=l167 lab=vdd}
+C {devices/lab_pin.sym} 2120 1370 0 1 {name=l168 lab=cp}
+C {devices/lab_pin.sym} 2100 1340 0 0 {name=l169 lab=vss}
+T {12.3 k, 0.245 V at 20 uA. Set 5 mV under 0.25 V so that vcp holds 30 mV at ff_hot, where the reference runs 17 % high.} 2160 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 1340 0 0 {name=MK1 W=40 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2140 1310 0 1 {name=l167 lab=k2}
-C {devices/lab_pin.sym} 2100 1340 0 0 {name=l168 lab=nb}
-C {devices/lab_pin.sym} 2140 1370 0 1 {name=l169 lab=vss}
-C {devices/lab_pin.sym} 2140 1340 0 1 {name=l170 lab=vss}
-T {copy of MNR and MNRC, 20 uA} 2160 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 1340 0 0 {name=MK2C W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2400 1310 0 1 {name=l171 lab=vcp}
-C {devices/lab_pin.sym} 2360 1340 0 0 {name=l172 lab=nbc}
-C {devices/lab_pin.sym} 2400 1370 0 1 {name=l173 lab=k2}
-C {devices/lab_pin.sym} 2400 1340 0 1 {name=l174 lab=vss}
+C {devices/lab_pin.sym} 2400 1310 0 1 {name=l170 lab=k1}
+C {devices/lab_pin.sym} 2360 1340 0 0 {name=l171 lab=nb}
+C {devices/lab_pin.sym} 2400 1370 0 1 {name=l172 lab=vss}
+C {devices/lab_pin.sym} 2400 1340 0 1 {name=l173 lab=vss}
 T {copy of MNR and MNRC, 20 uA} 2420 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 1340 0 0 {name=MRCP W=5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2640 1340 0 0 {name=MK1C W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2660 1370 0 1 {name=l175 lab=vcp}
-C {devices/lab_pin.sym} 2620 1340 0 0 {name=l176 lab=vcp}
-C {devices/lab_pin.sym} 2660 1310 0 1 {name=l177 lab=cp}
-C {devices/lab_pin.sym} 2660 1340 0 1 {name=l178 lab=vdd}
-T {replica of the ota lvt pmos cascodes} 2680 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 300 1600 0 0 {name=RCP L=52.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 1570 0 1 {name=l179 lab=vdd}
-C {devices/lab_pin.sym} 300 1630 0 1 {name=l180 lab=cp}
-C {devices/lab_pin.sym} 280 1600 0 0 {name=l181 lab=vss}
-T {12.3 k, 0.245 V at 20 uA. Set 5 mV under 0.25 V so that vcp holds 30 mV at ff_hot, where the reference runs 17 % high.} 340 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 1600 0 0 {name=MK1 W=40 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2660 1310 0 1 {name=l174 lab=vbp}
+C {devices/lab_pin.sym} 2620 1340 0 0 {name=l175 lab=nbc}
+C {devices/lab_pin.sym} 2660 1370 0 1 {name=l176 lab=k1}
+C {devices/lab_pin.sym} 2660 1340 0 1 {name=l177 lab=vss}
+T {copy of MNR and MNRC, 20 uA} 2680 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1600 0 0 {name=MRPC W=5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 580 1570 0 1 {name=l182 lab=k1}
-C {devices/lab_pin.sym} 540 1600 0 0 {name=l183 lab=nb}
-C {devices/lab_pin.sym} 580 1630 0 1 {name=l184 lab=vss}
-C {devices/lab_pin.sym} 580 1600 0 1 {name=l185 lab=vss}
-T {copy of MNR and MNRC, 20 uA} 600 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 1600 0 0 {name=MK1C W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 320 1630 0 1 {name=l178 lab=vbp}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l179 lab=vcp}
+C {devices/lab_pin.sym} 320 1570 0 1 {name=l180 lab=bp}
+C {devices/lab_pin.sym} 320 1600 0 1 {name=l181 lab=vdd}
+T {same as MRCP} 340 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 1600 0 0 {name=MRP W=6 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 840 1570 0 1 {name=l186 lab=vbp}
-C {devices/lab_pin.sym} 800 1600 0 0 {name=l187 lab=nbc}
-C {devices/lab_pin.sym} 840 1630 0 1 {name=l188 lab=k1}
-C {devices/lab_pin.sym} 840 1600 0 1 {name=l189 lab=vss}
-T {copy of MNR and MNRC, 20 uA} 860 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1600 0 0 {name=MRPC W=5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1100 1630 0 1 {name=l190 lab=vbp}
-C {devices/lab_pin.sym} 1060 1600 0 0 {name=l191 lab=vcp}
-C {devices/lab_pin.sym} 1100 1570 0 1 {name=l192 lab=bp}
-C {devices/lab_pin.sym} 1100 1600 0 1 {name=l193 lab=vdd}
-T {same as MRCP} 1120 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 1600 0 0 {name=MRP W=6 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1360 1630 0 1 {name=l194 lab=bp}
-C {devices/lab_pin.sym} 1320 1600 0 0 {name=l195 lab=vbp}
-C {devices/lab_pin.sym} 1360 1570 0 1 {name=l196 lab=vdd}
-C {devices/lab_pin.sym} 1360 1600 0 1 {name=l197 lab=vdd}
-T {replica of the ota pmos sources} 1380 1640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 580 1630 0 1 {name=l182 lab=bp}
+C {devices/lab_pin.sym} 540 1600 0 0 {name=l183 lab=vbp}
+C {devices/lab_pin.sym} 580 1570 0 1 {name=l184 lab=vdd}
+C {devices/lab_pin.sym} 580 1600 0 1 {name=l185 lab=vdd}
+T {replica of the ota pmos sources} 600 1640 0 0 0.2 0.2 {}

@@ -66,7 +66,7 @@ MIRROR_NOTE = "lvt copy of M3, 20 uA, L 6 for matching"
 SINK_NOTE = "copy of MNR and MNRC, 20 uA"
 
 ports += [("ipin", "trim[3]"), ("ipin", "trim[2]"), ("ipin", "trim[1]"), ("ipin", "trim[0]"), ("iopin", "ibias_test"),
-          ("opin", "vbn"), ("opin", "vbt"), ("opin", "vbp"), ("opin", "vcn"), ("opin", "vcp"),
+          ("opin", "vbn"), ("opin", "vbp"), ("opin", "vcn"), ("opin", "vcp"),
           ("iopin", "vdd"), ("iopin", "vss")]
 
 # constant-gm core, K = 4
@@ -117,9 +117,6 @@ mos("M7", *PMOS_REF, "vbn", "pg", "vdd", note=MIRROR_NOTE)
 mos("MRNC", "nfet_01v8", 3, 0.15, 1, "vbn", "vcn", "bn", note="same as MRCN")
 mos("MRN", "nfet_01v8", 4, 0.5, 1, "bn", "vbn", "vss", note="replica of the ota nmos sources")
 cap("CBN", 22, 22, "vbn", "vss", note="1 pF against the cmfb refresh kick")
-mos("M8", *PMOS_REF, "vbt", "pg", "vdd", note=MIRROR_NOTE)
-mos("MRTC", "nfet_01v8", 3, 0.15, 1, "vbt", "vcn", "bt", note="same as MRCN")
-mos("MRT", "nfet_01v8", 12, 0.5, 1, "bt", "vbt", "vss", note="1/25 of the 300 um tail")
 
 # cascode gate vcp, replica source held below vdd by rcp
 mos("MK2", "nfet_01v8", 40, 4, 8, "k2", "nb", "vss", note=SINK_NOTE)

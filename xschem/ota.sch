@@ -16,21 +16,20 @@ C {devices/ipin.sym} 40 250 0 0 {name=p8 lab=p1b}
 C {devices/ipin.sym} 40 280 0 0 {name=p9 lab=p2}
 C {devices/ipin.sym} 40 310 0 0 {name=p10 lab=p2b}
 C {devices/ipin.sym} 40 340 0 0 {name=p11 lab=vbn}
-C {devices/ipin.sym} 40 370 0 0 {name=p12 lab=vbt}
-C {devices/ipin.sym} 40 400 0 0 {name=p13 lab=vbp}
-C {devices/ipin.sym} 40 430 0 0 {name=p14 lab=vcn}
-C {devices/ipin.sym} 40 460 0 0 {name=p15 lab=vcp}
-C {devices/iopin.sym} 40 490 0 0 {name=p16 lab=vdd}
-C {devices/iopin.sym} 40 520 0 0 {name=p17 lab=vss}
+C {devices/ipin.sym} 40 370 0 0 {name=p12 lab=vbp}
+C {devices/ipin.sym} 40 400 0 0 {name=p13 lab=vcn}
+C {devices/ipin.sym} 40 430 0 0 {name=p14 lab=vcp}
+C {devices/iopin.sym} 40 460 0 0 {name=p15 lab=vdd}
+C {devices/iopin.sym} 40 490 0 0 {name=p16 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M0 W=320 L=0.5 nf=32 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l1 lab=tail}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l2 lab=vbt}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l2 lab=tgate}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l4 lab=vss}
-T {1.6 uA/um, Vdsat 0.08: 50 mV left at ss_cold with x at vcm - 0.1 V} 450 140 0 0 0.2 0.2 {}
+T {Vdsat 0.08: 50 mV left at ss_cold with x at vcm - 0.1 V} 450 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 200 0 0 {name=M1 W=120 L=0.5 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -121,120 +120,164 @@ C {devices/lab_pin.sym} 2060 520 0 0 {name=l42 lab=cmfb}
 C {devices/lab_pin.sym} 2100 550 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 2100 520 0 1 {name=l44 lab=vss}
 T {0.33 mA, rebuilt at half scale for vbcm} 2130 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 520 0 0 {name=M11 W=90 L=0.35 nf=9 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2500 520 0 0 {name=M20 W=40 L=0.35 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2520 490 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 2480 520 0 0 {name=l46 lab=vbp}
-C {devices/lab_pin.sym} 2520 550 0 1 {name=l47 lab=rfold}
+C {devices/lab_pin.sym} 2520 550 0 1 {name=l47 lab=tsource}
 C {devices/lab_pin.sym} 2520 520 0 1 {name=l48 lab=vdd}
-T {vbcm replica: half a fold source, in its fingers} 2550 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 840 0 0 {name=M12 W=30 L=0.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {a quarter of the tail in fold-source fingers, so the sinks carry a PMOS difference} 2550 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 840 0 0 {name=M21 W=37.5 L=0.35 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 810 0 1 {name=l49 lab=rfold}
-C {devices/lab_pin.sym} 380 840 0 0 {name=l50 lab=inp}
-C {devices/lab_pin.sym} 420 870 0 1 {name=l51 lab=rtail}
-C {devices/lab_pin.sym} 420 840 0 1 {name=l52 lab=vss}
-T {half an input device, split over both inputs so rtail follows the tail} 450 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 840 0 0 {name=M13 W=30 L=0.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 420 810 0 1 {name=l49 lab=tsource}
+C {devices/lab_pin.sym} 380 840 0 0 {name=l50 lab=vcp}
+C {devices/lab_pin.sym} 420 870 0 1 {name=l51 lab=tgate}
+C {devices/lab_pin.sym} 420 840 0 1 {name=l52 lab=vdd}
+T {holds tsource near the fold level} 450 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 840 0 0 {name=M12 W=30 L=0.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 840 810 0 1 {name=l53 lab=rfold}
-C {devices/lab_pin.sym} 800 840 0 0 {name=l54 lab=inn}
+C {devices/lab_pin.sym} 840 810 0 1 {name=l53 lab=tgate}
+C {devices/lab_pin.sym} 800 840 0 0 {name=l54 lab=inp}
 C {devices/lab_pin.sym} 840 870 0 1 {name=l55 lab=rtail}
 C {devices/lab_pin.sym} 840 840 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 840 0 0 {name=M14 W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+T {half an input device on each input, so rtail sits at the tail level in hold too} 870 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 840 0 0 {name=M13 W=30 L=0.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1260 810 0 1 {name=l57 lab=rtail}
-C {devices/lab_pin.sym} 1220 840 0 0 {name=l58 lab=vbt}
-C {devices/lab_pin.sym} 1260 870 0 1 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 1260 810 0 1 {name=l57 lab=tgate}
+C {devices/lab_pin.sym} 1220 840 0 0 {name=l58 lab=inn}
+C {devices/lab_pin.sym} 1260 870 0 1 {name=l59 lab=rtail}
 C {devices/lab_pin.sym} 1260 840 0 1 {name=l60 lab=vss}
-T {a quarter of the tail} 1290 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 840 0 0 {name=M15 W=25 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1660 840 0 0 {name=M14 W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1680 810 0 1 {name=l61 lab=rfold}
-C {devices/lab_pin.sym} 1640 840 0 0 {name=l62 lab=gpp}
-C {devices/lab_pin.sym} 1680 870 0 1 {name=l63 lab=vbcm}
-C {devices/lab_pin.sym} 1680 840 0 1 {name=l64 lab=vdd}
-T {cascodes on the booster outputs hold rfold and rsink at the fold and sink levels} 1710 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 840 0 0 {name=M16 W=25 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 1680 810 0 1 {name=l61 lab=rtail}
+C {devices/lab_pin.sym} 1640 840 0 0 {name=l62 lab=tgate}
+C {devices/lab_pin.sym} 1680 870 0 1 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 1680 840 0 1 {name=l64 lab=vss}
+T {a quarter of the tail. The loop sets tgate for its current at the tail's own Vds} 1710 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 840 0 0 {name=M11 W=90 L=0.35 nf=9 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2100 810 0 1 {name=l65 lab=rfold}
-C {devices/lab_pin.sym} 2060 840 0 0 {name=l66 lab=gpn}
-C {devices/lab_pin.sym} 2100 870 0 1 {name=l67 lab=vbcm}
+C {devices/lab_pin.sym} 2100 810 0 1 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} 2060 840 0 0 {name=l66 lab=vbp}
+C {devices/lab_pin.sym} 2100 870 0 1 {name=l67 lab=rfold}
 C {devices/lab_pin.sym} 2100 840 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 840 0 0 {name=M17 W=15 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {vbcm replica: half a fold source, in its fingers} 2130 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 840 0 0 {name=M22 W=30 L=0.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2520 810 0 1 {name=l69 lab=vbcm}
-C {devices/lab_pin.sym} 2480 840 0 0 {name=l70 lab=gnp}
-C {devices/lab_pin.sym} 2520 870 0 1 {name=l71 lab=rsink}
+C {devices/lab_pin.sym} 2520 810 0 1 {name=l69 lab=rfold}
+C {devices/lab_pin.sym} 2480 840 0 0 {name=l70 lab=inp}
+C {devices/lab_pin.sym} 2520 870 0 1 {name=l71 lab=rcopy}
 C {devices/lab_pin.sym} 2520 840 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1160 0 0 {name=M18 W=15 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {as M12 and M13, so rcopy sits at the tail level} 2550 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1160 0 0 {name=M23 W=30 L=0.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 1130 0 1 {name=l73 lab=vbcm}
-C {devices/lab_pin.sym} 380 1160 0 0 {name=l74 lab=gnn}
-C {devices/lab_pin.sym} 420 1190 0 1 {name=l75 lab=rsink}
+C {devices/lab_pin.sym} 420 1130 0 1 {name=l73 lab=rfold}
+C {devices/lab_pin.sym} 380 1160 0 0 {name=l74 lab=inn}
+C {devices/lab_pin.sym} 420 1190 0 1 {name=l75 lab=rcopy}
 C {devices/lab_pin.sym} 420 1160 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 820 1160 0 0 {name=M19 W=31 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 820 1160 0 0 {name=M24 W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 840 1130 0 1 {name=l77 lab=rsink}
-C {devices/lab_pin.sym} 800 1160 0 0 {name=l78 lab=vbcm}
+C {devices/lab_pin.sym} 840 1130 0 1 {name=l77 lab=rcopy}
+C {devices/lab_pin.sym} 800 1160 0 0 {name=l78 lab=tgate}
 C {devices/lab_pin.sym} 840 1190 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 840 1160 0 1 {name=l80 lab=vss}
-T {half a sink, so vbcm is the sink gate that the ota needs} 870 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1160 0 0 {name=C1 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 1130 0 1 {name=l81 lab=vbcm}
-C {devices/lab_pin.sym} 1240 1190 0 1 {name=l82 lab=vss}
-T {1 pF against the cmfb refresh kick} 1290 1100 0 0 0.2 0.2 {}
-C {boost_n.sym} 1660 1160 0 0 {name=xbn}
-C {devices/lab_pin.sym} 1580 1060 0 0 {name=l83 lab=sinkn}
-C {devices/lab_pin.sym} 1580 1080 0 0 {name=l84 lab=sinkp}
-C {devices/lab_pin.sym} 1580 1100 0 0 {name=l85 lab=gnp}
-C {devices/lab_pin.sym} 1580 1120 0 0 {name=l86 lab=gnn}
-C {devices/lab_pin.sym} 1580 1140 0 0 {name=l87 lab=vbn}
-C {devices/lab_pin.sym} 1580 1160 0 0 {name=l88 lab=vbp}
-C {devices/lab_pin.sym} 1580 1180 0 0 {name=l89 lab=vcn}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=l90 lab=vcp}
-C {devices/lab_pin.sym} 1580 1220 0 0 {name=l91 lab=vdd}
-C {devices/lab_pin.sym} 1580 1240 0 0 {name=l92 lab=vss}
-T {senses the sinks, drives the NMOS cascodes} 1710 1100 0 0 0.2 0.2 {}
-C {boost_p.sym} 2080 1160 0 0 {name=xbp}
-C {devices/lab_pin.sym} 2000 1060 0 0 {name=l93 lab=foldn}
-C {devices/lab_pin.sym} 2000 1080 0 0 {name=l94 lab=foldp}
-C {devices/lab_pin.sym} 2000 1100 0 0 {name=l95 lab=gpp}
-C {devices/lab_pin.sym} 2000 1120 0 0 {name=l96 lab=gpn}
-C {devices/lab_pin.sym} 2000 1140 0 0 {name=l97 lab=vbn}
-C {devices/lab_pin.sym} 2000 1160 0 0 {name=l98 lab=vbp}
-C {devices/lab_pin.sym} 2000 1180 0 0 {name=l99 lab=vcn}
-C {devices/lab_pin.sym} 2000 1200 0 0 {name=l100 lab=vcp}
-C {devices/lab_pin.sym} 2000 1220 0 0 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 2000 1240 0 0 {name=l102 lab=vss}
-T {senses the fold nodes, drives the PMOS cascodes} 2130 1100 0 0 0.2 0.2 {}
-C {cmfb.sym} 2500 1160 0 0 {name=xcm}
-C {devices/lab_pin.sym} 2420 1060 0 0 {name=l103 lab=outp}
-C {devices/lab_pin.sym} 2420 1080 0 0 {name=l104 lab=outn}
-C {devices/lab_pin.sym} 2420 1100 0 0 {name=l105 lab=cmfb}
-C {devices/lab_pin.sym} 2420 1120 0 0 {name=l106 lab=vcm}
-C {devices/lab_pin.sym} 2420 1140 0 0 {name=l107 lab=vbcm}
-C {devices/lab_pin.sym} 2420 1160 0 0 {name=l108 lab=p1}
-C {devices/lab_pin.sym} 2420 1180 0 0 {name=l109 lab=p1b}
-C {devices/lab_pin.sym} 2420 1200 0 0 {name=l110 lab=p2}
-C {devices/lab_pin.sym} 2420 1220 0 0 {name=l111 lab=p2b}
-C {devices/lab_pin.sym} 2420 1240 0 0 {name=l112 lab=vdd}
-C {devices/lab_pin.sym} 2420 1260 0 0 {name=l113 lab=vss}
+T {as M14: a quarter of the tail taken from the replica, so M20 cancels} 870 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 1160 0 0 {name=M15 W=25 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1260 1130 0 1 {name=l81 lab=rfold}
+C {devices/lab_pin.sym} 1220 1160 0 0 {name=l82 lab=gpp}
+C {devices/lab_pin.sym} 1260 1190 0 1 {name=l83 lab=vbcm}
+C {devices/lab_pin.sym} 1260 1160 0 1 {name=l84 lab=vdd}
+T {cascodes on the booster outputs hold rfold and rsink at the fold and sink levels} 1290 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 1160 0 0 {name=M16 W=25 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1680 1130 0 1 {name=l85 lab=rfold}
+C {devices/lab_pin.sym} 1640 1160 0 0 {name=l86 lab=gpn}
+C {devices/lab_pin.sym} 1680 1190 0 1 {name=l87 lab=vbcm}
+C {devices/lab_pin.sym} 1680 1160 0 1 {name=l88 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1160 0 0 {name=M17 W=15 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2100 1130 0 1 {name=l89 lab=vbcm}
+C {devices/lab_pin.sym} 2060 1160 0 0 {name=l90 lab=gnp}
+C {devices/lab_pin.sym} 2100 1190 0 1 {name=l91 lab=rsink}
+C {devices/lab_pin.sym} 2100 1160 0 1 {name=l92 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1160 0 0 {name=M18 W=15 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2520 1130 0 1 {name=l93 lab=vbcm}
+C {devices/lab_pin.sym} 2480 1160 0 0 {name=l94 lab=gnn}
+C {devices/lab_pin.sym} 2520 1190 0 1 {name=l95 lab=rsink}
+C {devices/lab_pin.sym} 2520 1160 0 1 {name=l96 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1480 0 0 {name=M19 W=31 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 1450 0 1 {name=l97 lab=rsink}
+C {devices/lab_pin.sym} 380 1480 0 0 {name=l98 lab=vbcm}
+C {devices/lab_pin.sym} 420 1510 0 1 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 420 1480 0 1 {name=l100 lab=vss}
+T {half a sink, so vbcm is the sink gate that the ota needs} 450 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 1480 0 0 {name=C1 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1450 0 1 {name=l101 lab=vbcm}
+C {devices/lab_pin.sym} 820 1510 0 1 {name=l102 lab=vss}
+T {1 pF against the cmfb refresh kick} 870 1420 0 0 0.2 0.2 {}
+C {boost_n.sym} 1240 1480 0 0 {name=xbn}
+C {devices/lab_pin.sym} 1160 1380 0 0 {name=l103 lab=sinkn}
+C {devices/lab_pin.sym} 1160 1400 0 0 {name=l104 lab=sinkp}
+C {devices/lab_pin.sym} 1160 1420 0 0 {name=l105 lab=gnp}
+C {devices/lab_pin.sym} 1160 1440 0 0 {name=l106 lab=gnn}
+C {devices/lab_pin.sym} 1160 1460 0 0 {name=l107 lab=vbn}
+C {devices/lab_pin.sym} 1160 1480 0 0 {name=l108 lab=vbp}
+C {devices/lab_pin.sym} 1160 1500 0 0 {name=l109 lab=vcn}
+C {devices/lab_pin.sym} 1160 1520 0 0 {name=l110 lab=vcp}
+C {devices/lab_pin.sym} 1160 1540 0 0 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 1160 1560 0 0 {name=l112 lab=vss}
+T {senses the sinks, drives the NMOS cascodes} 1290 1420 0 0 0.2 0.2 {}
+C {boost_p.sym} 1660 1480 0 0 {name=xbp}
+C {devices/lab_pin.sym} 1580 1380 0 0 {name=l113 lab=foldn}
+C {devices/lab_pin.sym} 1580 1400 0 0 {name=l114 lab=foldp}
+C {devices/lab_pin.sym} 1580 1420 0 0 {name=l115 lab=gpp}
+C {devices/lab_pin.sym} 1580 1440 0 0 {name=l116 lab=gpn}
+C {devices/lab_pin.sym} 1580 1460 0 0 {name=l117 lab=vbn}
+C {devices/lab_pin.sym} 1580 1480 0 0 {name=l118 lab=vbp}
+C {devices/lab_pin.sym} 1580 1500 0 0 {name=l119 lab=vcn}
+C {devices/lab_pin.sym} 1580 1520 0 0 {name=l120 lab=vcp}
+C {devices/lab_pin.sym} 1580 1540 0 0 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} 1580 1560 0 0 {name=l122 lab=vss}
+T {senses the fold nodes, drives the PMOS cascodes} 1710 1420 0 0 0.2 0.2 {}
+C {cmfb.sym} 2080 1480 0 0 {name=xcm}
+C {devices/lab_pin.sym} 2000 1380 0 0 {name=l123 lab=outp}
+C {devices/lab_pin.sym} 2000 1400 0 0 {name=l124 lab=outn}
+C {devices/lab_pin.sym} 2000 1420 0 0 {name=l125 lab=cmfb}
+C {devices/lab_pin.sym} 2000 1440 0 0 {name=l126 lab=vcm}
+C {devices/lab_pin.sym} 2000 1460 0 0 {name=l127 lab=vbcm}
+C {devices/lab_pin.sym} 2000 1480 0 0 {name=l128 lab=p1}
+C {devices/lab_pin.sym} 2000 1500 0 0 {name=l129 lab=p1b}
+C {devices/lab_pin.sym} 2000 1520 0 0 {name=l130 lab=p2}
+C {devices/lab_pin.sym} 2000 1540 0 0 {name=l131 lab=p2b}
+C {devices/lab_pin.sym} 2000 1560 0 0 {name=l132 lab=vdd}
+C {devices/lab_pin.sym} 2000 1580 0 0 {name=l133 lab=vss}
