@@ -1,10 +1,11 @@
 * trim pins and test pin, with the code picked at 27 C from the test pin before the bench runs
 
 .param code=8
-vtrim3 trim[3] 0 {vdd*floor(code/8)}
-vtrim2 trim[2] 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vtrim1 trim[1] 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vtrim0 trim[0] 0 {vdd*(code-2*floor(code/2))}
+* the bits follow the supply, as logic on the same rail would during a supply ramp
+etrim3 trim[3] 0 vdd 0 {floor(code/8)}
+etrim2 trim[2] 0 vdd 0 {floor(code/4)-2*floor(code/8)}
+etrim1 trim[1] 0 vdd 0 {floor(code/2)-2*floor(code/4)}
+etrim0 trim[0] 0 vdd 0 {code-2*floor(code/2)}
 
 vtest test_source 0 0.9
 rtest ibias_test test_source 100
