@@ -1,5 +1,8 @@
 * comtrah track-and-hold, hand-written above the leaf cells
 
+* input to node s coupling of each S1, an estimate until S1 is drawn
+.param s1_coupling=5f
+
 .subckt comtrah vinp vinn voutp voutn clk vcm trim[3] trim[2] trim[1] trim[0] ibias_test
 + p1 p1b p2 p2b p2a p2ab vdd vss
 
@@ -31,8 +34,8 @@ cxp xp vss 3f
 cxn xn vss 3f
 * S1 drain and source straps, 23 metal 1 finger pairs of 8 um side by side, about 0.03 fF/um
 * across each gap, are the path by which the input reaches s in hold
-cs1p vinp sp 5f
-cs1n vinn sn 5f
+cs1p vinp sp {s1_coupling}
+cs1n vinn sn {s1_coupling}
 * 50 um of metal 3 from the pad side to S1
 cvinp vinp vss 5f
 cvinn vinn vss 5f
