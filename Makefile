@@ -62,5 +62,26 @@ held-clock:
 	-cd build/held_clock && signoff sim $(CONFIG) feedthrough --corner tt > sim.log 2>&1
 	@grep -m1 "Error: " build/held_clock/sim.log || { echo "the testbench measured with its clock held from the start"; exit 1; }
 
+# crossings of the supply and temperature ranges, run once outside CI
+CROSSING_CONFIG := crossings/comtrah_crossings.toml
+CROSSINGS := ss_hot_1v71 ff_hot_1v71 ff_cold_1v89 ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := settle ota_ac loop trim startup switch clkgen
+CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/logs/$(crossing)/%.log))
+
+.PHONY: crossings crossing-runs
+
+crossings: netlists
+	rm -rf build/crossings
+	$(MAKE) -j2 crossing-runs
+	$(PYTHON) crossings/table.py build/crossings "$(CROSSINGS)" "$(CROSSING_BENCHES)"
+
+crossing-runs: $(CROSSING_LOGS)
+
+# a run that stops with an error is a result, so its exit status goes into the log and make carries on
+build/crossings/logs/%.log:
+	@mkdir -p $(@D)
+	signoff sim $(CROSSING_CONFIG) $(*F) --corner $(*D) --samples 0 -j 1 --out build/crossings/runs/$* > $@.part 2>&1; \
+	  echo "exit status $$?" >> $@.part; mv $@.part $@
+
 clean:
 	rm -rf build
