@@ -30,7 +30,7 @@ def read_log(path):
                     name, _, value = pair.partition("=")
                     figures.append((where, name, value))
                 continue
-            if PROBLEM.search(line):
+            if PROBLEM.search(line) and not line.startswith("Not a sign-off."):
                 problems.append(line.strip())
     return figures, rows, problems, status
 
@@ -49,18 +49,20 @@ def main():
             figures, rows, problems, status = read_log(path)
 
             # a run that stopped is a result, so its message goes in the table
-            if status == 0 and figures and not problems:
-                run = "finished"
-            else:
+            if problems or not figures:
                 message = "; ".join(problems) or "no figure printed"
                 run = f"stopped (exit {status}): {message}"
+            elif any(not verdict.startswith("met") for _, verdict, _ in rows):
+                run = f"finished (exit {status}), misses a row"
+            else:
+                run = f"finished (exit {status})"
 
             shown = [f"{where + ' ' if where else ''}{name}={value}" for where, name, value in figures]
             judged = [f"{name} {verdict}: {detail}" for name, verdict, detail in rows]
             lines.append(f"| {crossing} | {bench} | {run} | {'<br>'.join(shown)} | {'<br>'.join(judged)} |")
             records += [[crossing, bench, where, name, value] for where, name, value in figures]
             records += [[crossing, bench, "", f"row {name}", f"{verdict}: {detail}"] for name, verdict, detail in rows]
-            if run != "finished":
+            if not run.startswith("finished (exit 0)"):
                 records.append([crossing, bench, "", "run", run])
 
     with open(os.path.join(folder, "table.md"), "w") as handle:
