@@ -62,7 +62,7 @@ make          # netlists every cell and runs the settling testbench at tt, print
 make test     # unit tests, the check of typed-out schematics, and the whole signoff run
 ```
 
-The last line of `signoff run signoff/comtrah.toml` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which `.ci/run` prints. While designing, `make sim BENCH=settle CORNER=ss_cold` runs one testbench at one corner, and `make design-runs` runs the operating-point, clock and switch design runs.
+The last line of `signoff run signoff/comtrah.toml` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which `.ci/run` prints. While designing, `make sim BENCH=settle CORNER=ss_cold` runs one testbench at one corner, and `make design-runs` runs the operating-point, clock and switch design runs. `make crossings` runs the shortest testbenches of every block once at the five crossings of process, supply, temperature and passives, outside CI, and tabulates them in build/crossings/.
 
 ## Ports
 
@@ -91,4 +91,5 @@ The bias current is trimmed once, at 27 C. The procedure (`python/comtrah/trim.p
 | python/comtrah/ | measurement code: waveform reading, settling error, spectrum and SFDR, trim search |
 | tests/ | unit tests of the measurement code, on synthetic inputs in tests/cases/ |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
+| crossings/ | the crossing corners in a configuration of their own, outside signoff/ so that CI does not run them, and the script that tabulates their runs |
 | doc/ | design notes, design review and run times |
