@@ -13,9 +13,10 @@ BENCHES = Path(__file__).resolve().parent
 PROBES = {
     "main": (("outp_ota", "outp"), ("outn_ota", "outn")),
     "cm": (("cmfb", "xdut.cmfb_gate"),),
-    "bn": (("xdut.xbn.outp_drive", "xdut.gnp"), ("xdut.xbn.outn_drive", "xdut.gnn")),
-    "bp": (("xdut.xbp.outp_drive", "xdut.gpp"), ("xdut.xbp.outn_drive", "xdut.gpn")),
+    "bn": (("xdut.gnp_drive", "xdut.gnp"), ("xdut.gnn_drive", "xdut.gnn")),
+    "bp": (("xdut.gpp_drive", "xdut.gpp"), ("xdut.gpn_drive", "xdut.gpn")),
 }
+BOOSTER_OUTPUTS = ("gnp", "gnn", "gpp", "gpn")
 
 # loop run: series sources, shunt current sources, phase of the n side for a differential run
 LOOPS = [("main_dm", ("vmp", "vmn"), ("imainp", "imainn"), 180),
@@ -26,24 +27,95 @@ LOOPS = [("main_dm", ("vmp", "vmn"), ("imainp", "imainn"), 180),
          ("bp_cm", ("vbpp", "vbpn"), ("ibpp", "ibpn"), None)]
 
 
-def split_netlist(text):
-    """The booster outputs split at their drains and the CMFB node at the sink gates, so that probes fit between."""
-    lines, cell = [], None
+TOKEN = re.compile(r"[^\s'{]*(?:'[^']*'|\{[^}]*\})\S*|\S+")
+
+
+def cells(text):
+    """Subcircuits of a netlist: name to (ports, body lines), continuation lines joined."""
+    joined = []
     for line in text.split("\n"):
-        words = line.split()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    found, name = {}, None
+    for line in joined:
+        words = TOKEN.findall(line)
         if words and words[0].lower() in (".subckt", "**.subckt"):
-            cell = words[1].lower()
-        if words and words[0][:1] in "xX" and len(words) > 5 and words[5].lower().startswith("sky130_fd_pr__"):
-            if cell == "ota" and words[2] == "cmfb":
+            name = words[1].lower()
+            found[name] = ([word for word in words[2:] if "=" not in word], [])
+        elif words and words[0].lower() in (".ends", "**.ends"):
+            name = None
+        elif name and words and not words[0].startswith("*"):
+            found[name][1].append(words)
+    return found
+
+
+def flat(found, name, nets=None, prefix=""):
+    """Device lines of a cell with every instance of another cell of the netlist expanded, inner nets
+    named as an extraction names them (x1/n becomes x1_n)."""
+    ports, body = found[name]
+    nets = nets or {port: port for port in ports}
+    devices = []
+    for words in body:
+        bare = [word for word in words if "=" not in word]
+        if words[0][0] in "xX" and bare[-1].lower() in found:
+            inner = dict(zip(found[bare[-1].lower()][0], [nets.get(net, prefix + net) for net in bare[1:-1]]))
+            devices += flat(found, bare[-1].lower(), inner, f"{prefix}{words[0]}_")
+        else:
+            renamed = [nets.get(word, prefix + word) if 0 < k < len(bare) - 1 else word for k, word in enumerate(words)]
+            devices.append([renamed[0][0] + prefix + renamed[0][1:]] + renamed[1:])
+    return devices
+
+
+def width(words):
+    """Total channel width in um of a MOS line, counting m and mult."""
+    values = {key.lower(): value for key, _, value in (word.partition("=") for word in words if "=" in word)}
+    total = float(values.get("w", "0").rstrip("u"))
+    total *= 1e6 if total < 1e-3 else 1
+    for key in ("m", "mult"):
+        total *= float(values.get(key, "1"))
+    return total
+
+
+def probe_widths(devices):
+    """Widths that the probes split: gates on cmfb, and the diffusions on each booster output."""
+    split = {"cmfb": 0.0, **{net: 0.0 for net in BOOSTER_OUTPUTS}}
+    for words in devices:
+        if len(words) > 5 and "fet" in words[5].lower():
+            if words[2] == "cmfb":
+                split["cmfb"] += width(words)
+            for terminal in (1, 3):
+                if words[terminal] in BOOSTER_OUTPUTS:
+                    split[words[terminal]] += width(words)
+    return split
+
+
+def split_netlist(text, schematic):
+    """ota flattened, and split by net so that probes fit between: the gates on cmfb move to cmfb_gate, and
+    whichever diffusion terminal sits on a booster output moves to its drive side (an extraction keeps no
+    drain and source order)."""
+    found = cells(text)
+    devices = flat(found, "ota")
+    expected = probe_widths(flat(cells(schematic), "ota"))
+    if probe_widths(devices).keys() != expected.keys() or any(
+            abs(probe_widths(devices)[net] - expected[net]) > 0.01 * expected[net] + 1e-6 for net in expected):
+        sys.exit(f"loop: widths on the probe nets {probe_widths(devices)} differ from the schematic's {expected}")
+    lines = []
+    for words in devices:
+        if len(words) > 5 and "fet" in words[5].lower():
+            if words[2] == "cmfb":
                 words[2] = "cmfb_gate"
-            if cell in ("boost_n", "boost_p") and words[1] in ("outp", "outn"):
-                words[1] += "_drive"
-            line = " ".join(words)
-        lines.append(line)
-    found = "\n".join(lines)
-    if found.count("cmfb_gate") != 2 or found.count("_drive") != 8:
-        sys.exit("loop: the ota netlist does not have the expected sink and booster output devices")
-    return found.replace("**.subckt", ".subckt").replace("**.ends", ".ends")
+            for terminal in (1, 3):
+                if words[terminal] in BOOSTER_OUTPUTS:
+                    words[terminal] += "_drive"
+        lines.append(" ".join(words))
+    body = [".subckt ota " + " ".join(found["ota"][0]), *lines, ".ends ota"]
+    others = []
+    for name, (ports, cell_body) in found.items():
+        if name != "ota":
+            others += [f".subckt {name} " + " ".join(ports), *(" ".join(words) for words in cell_body), f".ends {name}"]
+    return "\n".join(others + body) + "\n"
 
 
 def deck(header, netlist, folder):
@@ -128,8 +200,9 @@ def margin(frequency, gain):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    schematic = Path("build/xschem/ota.spice").read_text()
     netlist = folder / "loop_netlist.spice"
-    netlist.write_text(split_netlist(text))
+    netlist.write_text(split_netlist(text, schematic))
     path = folder / "loop.sp"
     path.write_text(deck(os.environ["SIGNOFF_HEADER"], netlist, folder))
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
