@@ -15,7 +15,7 @@ C {devices/ipin.sym} 40 220 0 0 {name=p7 lab=vcn}
 C {devices/ipin.sym} 40 250 0 0 {name=p8 lab=vcp}
 C {devices/iopin.sym} 40 280 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 40 310 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M0 W=16.5 L=0.35 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M0 W=19 L=0.35 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 420 170 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l4 lab=vdd}
-T {about 60 uA, 15 uA of it returns through the CMFB pair} 450 140 0 0 0.2 0.2 {}
+T {about 75 uA, 28 uA of it returns through the CMFB pair} 450 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 200 0 0 {name=M1 W=20 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 2060 520 0 0 {name=l42 lab=vbp}
 C {devices/lab_pin.sym} 2100 550 0 1 {name=l43 lab=topn}
 C {devices/lab_pin.sym} 2100 520 0 1 {name=l44 lab=vdd}
 T {20 uA} 2130 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 520 0 0 {name=M11 W=3 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2500 520 0 0 {name=M11 W=6 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -122,8 +122,8 @@ C {devices/lab_pin.sym} 2520 490 0 1 {name=l45 lab=cta}
 C {devices/lab_pin.sym} 2480 520 0 0 {name=l46 lab=vbn}
 C {devices/lab_pin.sym} 2520 550 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 2520 520 0 1 {name=l48 lab=vss}
-T {15 uA, range for the mirror errors} 2550 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 840 0 0 {name=M12 W=3 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {28 uA, range for the mismatch of the booster and its bias lines} 2550 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 840 0 0 {name=M12 W=6 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -131,8 +131,8 @@ C {devices/lab_pin.sym} 420 810 0 1 {name=l49 lab=ctb}
 C {devices/lab_pin.sym} 380 840 0 0 {name=l50 lab=vbn}
 C {devices/lab_pin.sym} 420 870 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 420 840 0 1 {name=l52 lab=vss}
-T {15 uA} 450 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 840 0 0 {name=M13 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {28 uA} 450 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 840 0 0 {name=M13 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 800 840 0 0 {name=l54 lab=outp}
 C {devices/lab_pin.sym} 840 870 0 1 {name=l55 lab=cta}
 C {devices/lab_pin.sym} 840 840 0 1 {name=l56 lab=vss}
 T {CMFB current taken from the input tail, no mirror pole} 870 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 840 0 0 {name=M14 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1240 840 0 0 {name=M14 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 1220 840 0 0 {name=l58 lab=vcn}
 C {devices/lab_pin.sym} 1260 870 0 1 {name=l59 lab=cta}
 C {devices/lab_pin.sym} 1260 840 0 1 {name=l60 lab=vss}
 T {reference side, std Vt for drain room at ff_hot} 1290 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 840 0 0 {name=M15 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1660 840 0 0 {name=M15 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 1640 840 0 0 {name=l62 lab=outn}
 C {devices/lab_pin.sym} 1680 870 0 1 {name=l63 lab=ctb}
 C {devices/lab_pin.sym} 1680 840 0 1 {name=l64 lab=vss}
 T {std Vt for drain room at ff_hot} 1710 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 840 0 0 {name=M16 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2080 840 0 0 {name=M16 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 1680 170 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1640 200 0 0 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} 1680 230 0 1 {name=l15 lab=foldp}
 C {devices/lab_pin.sym} 1680 200 0 1 {name=l16 lab=vdd}
-T {fold source 0.6 mA, 30x the vbp replica} 1710 140 0 0 0.2 0.2 {}
+T {fold source 0.6 mA, 30x the vbp replica, L 0.35 for the fold-node pole} 1710 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 200 0 0 {name=M4 W=180 L=0.35 nf=18 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 2100 170 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 2060 200 0 0 {name=l18 lab=vbp}
 C {devices/lab_pin.sym} 2100 230 0 1 {name=l19 lab=foldn}
 C {devices/lab_pin.sym} 2100 200 0 1 {name=l20 lab=vdd}
-T {fold source 0.6 mA, 30x the vbp replica} 2130 140 0 0 0.2 0.2 {}
+T {fold source 0.6 mA, 30x the vbp replica, L 0.35 for the fold-node pole} 2130 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 200 0 0 {name=M5 W=87.5 L=0.35 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 1220 520 0 0 {name=l34 lab=gnn}
 C {devices/lab_pin.sym} 1260 550 0 1 {name=l35 lab=sinkn}
 C {devices/lab_pin.sym} 1260 520 0 1 {name=l36 lab=vss}
 T {gm/Id 15, low Vgs keeps boost_n off its ceiling} 1290 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 520 0 0 {name=M9 W=62 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1660 520 0 0 {name=M9 W=124 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -110,8 +110,8 @@ C {devices/lab_pin.sym} 1680 490 0 1 {name=l37 lab=sinkp}
 C {devices/lab_pin.sym} 1640 520 0 0 {name=l38 lab=cmfb}
 C {devices/lab_pin.sym} 1680 550 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1680 520 0 1 {name=l40 lab=vss}
-T {0.33 mA, rebuilt at half scale for vbcm} 1710 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 520 0 0 {name=M10 W=62 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+T {0.33 mA at gm/Id 15, so a current error moves the gate to vbcm little} 1710 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 520 0 0 {name=M10 W=124 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 2100 490 0 1 {name=l41 lab=sinkn}
 C {devices/lab_pin.sym} 2060 520 0 0 {name=l42 lab=cmfb}
 C {devices/lab_pin.sym} 2100 550 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 2100 520 0 1 {name=l44 lab=vss}
-T {0.33 mA, rebuilt at half scale for vbcm} 2130 460 0 0 0.2 0.2 {}
+T {0.33 mA at gm/Id 15, so a current error moves the gate to vbcm little} 2130 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 520 0 0 {name=M20 W=40 L=0.35 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} 2520 1130 0 1 {name=l93 lab=vbcm}
 C {devices/lab_pin.sym} 2480 1160 0 0 {name=l94 lab=gnn}
 C {devices/lab_pin.sym} 2520 1190 0 1 {name=l95 lab=rsink}
 C {devices/lab_pin.sym} 2520 1160 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1480 0 0 {name=M19 W=31 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 1480 0 0 {name=M19 W=62 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
