@@ -1,0 +1,795 @@
+# device table: name model finger_width l fingers, as in xschem/ota_sizes.py
+array set size {
+    M0   {nfet_01v8      10    0.5  32}
+    M1   {nfet_01v8_lvt  10    0.5  12}
+    M2   {nfet_01v8_lvt  10    0.5  12}
+    M3   {pfet_01v8      10    0.35 18}
+    M4   {pfet_01v8      10    0.35 18}
+    M5   {pfet_01v8_lvt  12.5  0.35 7}
+    M6   {pfet_01v8_lvt  12.5  0.35 7}
+    M7   {nfet_01v8      7.5   0.15 7}
+    M8   {nfet_01v8      7.5   0.15 7}
+    M9   {nfet_01v8      6.2   0.5  10}
+    M10  {nfet_01v8      6.2   0.5  10}
+    M11  {pfet_01v8      10    0.35 9}
+    M12  {nfet_01v8_lvt  10    0.5  3}
+    M13  {nfet_01v8_lvt  10    0.5  3}
+    M14  {nfet_01v8      10    0.5  8}
+    M15  {pfet_01v8_lvt  12.5  0.35 2}
+    M16  {pfet_01v8_lvt  12.5  0.35 2}
+    M17  {nfet_01v8      7.5   0.15 2}
+    M18  {nfet_01v8      7.5   0.15 2}
+    M19  {nfet_01v8      6.2   0.5  5}
+    bn.M0  {pfet_01v8     5.5  0.35 3}
+    bn.M1  {pfet_01v8_lvt 10   0.35 2}
+    bn.M2  {pfet_01v8_lvt 10   0.35 2}
+    bn.M3  {nfet_01v8     8    0.5  1}
+    bn.M4  {nfet_01v8     8    0.5  1}
+    bn.M5  {nfet_01v8     3    0.15 1}
+    bn.M6  {nfet_01v8     3    0.15 1}
+    bn.M7  {pfet_01v8_lvt 5    0.35 2}
+    bn.M8  {pfet_01v8_lvt 5    0.35 2}
+    bn.M9  {pfet_01v8     6    0.35 1}
+    bn.M10 {pfet_01v8     6    0.35 1}
+    bn.M11 {nfet_01v8     3    0.5  1}
+    bn.M12 {nfet_01v8     3    0.5  1}
+    bn.M13 {nfet_01v8     2    0.5  1}
+    bn.M14 {nfet_01v8     2    0.5  1}
+    bn.M15 {nfet_01v8     2    0.5  1}
+    bn.M16 {nfet_01v8     2    0.5  1}
+    bp.M0  {nfet_01v8     9    0.5  1}
+    bp.M1  {nfet_01v8_lvt 6    0.5  1}
+    bp.M2  {nfet_01v8_lvt 6    0.5  1}
+    bp.M3  {pfet_01v8     6    0.35 2}
+    bp.M4  {pfet_01v8     6    0.35 2}
+    bp.M5  {pfet_01v8_lvt 5    0.35 2}
+    bp.M6  {pfet_01v8_lvt 5    0.35 2}
+    bp.M7  {nfet_01v8     3    0.15 1}
+    bp.M8  {nfet_01v8     3    0.15 1}
+    bp.M9  {nfet_01v8     4    0.5  1}
+    bp.M10 {nfet_01v8     4    0.5  1}
+    bp.M11 {pfet_01v8     4.5  0.35 1}
+    bp.M12 {pfet_01v8     4.5  0.35 1}
+    bp.M13 {pfet_01v8_lvt 4    0.35 1}
+    bp.M14 {pfet_01v8_lvt 4    0.35 1}
+    bp.M15 {pfet_01v8_lvt 4    0.35 1}
+    bp.M16 {pfet_01v8_lvt 4    0.35 1}
+    cm.n   {nfet_01v8_lvt 0.42 0.15 1}
+    cm.p   {pfet_01v8_lvt 0.42 0.35 1}
+    C1     {22.21}
+    cm.C1  {9.85}
+    cm.C3  {6.85}
+}
+
+# pitches and rules in um
+set trackpitch 0.7
+set trackwidth 0.34
+set trunkpitch 0.9
+set unitgap 0.4
+set wellgap 2.6
+set tapheight 0.8
+
+proc snapgrid {value} {expr {round($value * 200.0) / 200.0}}
+
+proc paintbox {layer x0 y0 x1 y1} {
+    set x0 [snapgrid $x0]; set y0 [snapgrid $y0]; set x1 [snapgrid $x1]; set y1 [snapgrid $y1]
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+# vias centred on a point
+proc via1at {x y} {
+    paintbox via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paintbox metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    paintbox metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+
+proc via2at {x y} {
+    paintbox via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    paintbox metal2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    paintbox metal3 [expr {$x - 0.19}] [expr {$y - 0.17}] [expr {$x + 0.19}] [expr {$y + 0.17}]
+}
+
+proc via3at {x y} {
+    paintbox via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    paintbox metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    paintbox metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# unit geometry: diffusion width and the x of stripe k from the diffusion edge
+proc halfpitch {l} {expr {$l / 2.0 + 0.145}}
+proc unitwidth {l nf} {expr {0.29 + 2.0 * $nf * [halfpitch $l]}}
+
+# units of a row: dev {name model wf l nf gate diffs well}, dummy {model wf l tie well}, wtap {net}, gap {width}
+proc dev {name gate diffs {well vdd}} {
+    global size
+    set key [regsub {_[0-9]+$} $name {}]
+    regexp {^cm\.M[0-9]+([np])$} $name -> key
+    if {[string length $key] == 1} {set key cm.$key}
+    lassign $size($key) model wf l
+    return [list dev $name $model $wf $l [expr {[llength $diffs] - 1}] $gate $diffs $well]
+}
+proc dummy {name tie {well vdd}} {
+    global size
+    lassign $size($name) model wf l
+    return [list dummy $model $wf $l $tie $well]
+}
+
+# row of fingers units from x; splits a device into nf 2 units around its middle net
+proc fingers {name gate outer middle count {well vdd}} {
+    set units {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend units [dev ${name}_$i $gate [list $outer $middle $outer] $well]
+    }
+    return $units
+}
+
+# pass 1: x placement of one region of a row, returns the units with their x
+proc placeunits {units x} {
+    global unitgap wellgap
+    set placed {}
+    set lastwell ""
+    foreach unit $units {
+        set kind [lindex $unit 0]
+        switch $kind {
+            gap {
+                set x [expr {$x + [lindex $unit 1]}]
+                continue
+            }
+            wtap {
+                lappend placed [list wtap $x [lindex $unit 1]]
+                set x [expr {$x + 0.6 + $unitgap}]
+                continue
+            }
+            dev {
+                lassign $unit kind name model wf l nf gate diffs well
+            }
+            dummy {
+                lassign $unit kind model wf l tie well
+                set nf [dummyfingers $l]
+            }
+        }
+        set width [unitwidth $l $nf]
+        lappend placed [concat $unit [list [snapgrid $x]]]
+        set x [expr {$x + $width + $unitgap}]
+    }
+    return [list $placed $x]
+}
+
+# the kit interleaves gate contacts of short multi-finger devices, so those dummies get one finger
+proc dummyfingers {l} {expr {$l < 0.26 ? 1 : 2}}
+
+proc stripex {x l k} {expr {$x + 0.145 + 2.0 * $k * [halfpitch $l]}}
+proc gatex {x l k} {expr {$x + 0.145 + (2.0 * $k + 1) * [halfpitch $l]}}
+
+# connection points of a placed unit: {sd|g net x}
+proc unitpins {unit tapnet} {
+    set pins {}
+    switch [lindex $unit 0] {
+        dev {
+            lassign $unit kind name model wf l nf gate diffs well x
+            set k 0
+            foreach net $diffs {
+                if {$net ne $tapnet} {lappend pins [list sd $net [stripex $x $l $k]]}
+                incr k
+            }
+            lappend pins [list g $gate [gatex $x $l 0]]
+        }
+        dummy {
+            lassign $unit kind model wf l tie well x
+            if {$tie ne $tapnet} {
+                lappend pins [list sd $tie [stripex $x $l 0]] [list sd $tie [stripex $x $l [dummyfingers $l]]]
+            }
+        }
+        wtap {
+            lassign $unit kind x net
+            lappend pins [list sd $net [expr {$x + 0.3}]]
+        }
+    }
+    return $pins
+}
+
+# left-edge packing of net intervals into tracks; returns dict net -> track index
+proc packtracks {intervals} {
+    set order [lsort -real -index 1 $intervals]
+    set ends {}
+    set assign [dict create]
+    foreach item $order {
+        lassign $item net x0 x1
+        set placed 0
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            if {[lindex $ends $t] + 0.6 < $x0} {
+                lset ends $t $x1
+                dict set assign $net $t
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            dict set assign $net [llength $ends]
+            lappend ends $x1
+        }
+    }
+    return [list $assign [llength $ends]]
+}
+
+# x ranges of the tap strip that stay clear of wells on other nets
+proc tapsegments {kind placed} {
+    global xmin xmax
+    set blocked {}
+    if {$kind eq "p"} {
+        foreach unit $placed {
+            switch [lindex $unit 0] {
+                wtap {lappend blocked [lindex $unit 1] [expr {[lindex $unit 1] + 0.6}]}
+                dev - dummy {
+                    if {[lindex $unit end-1] ne "vdd"} {
+                        set x [lindex $unit end]
+                        set nf [expr {[lindex $unit 0] eq "dev" ? [lindex $unit 5] : [dummyfingers [lindex $unit 3]]}]
+                        lappend blocked $x [expr {$x + [unitwidth [lindex $unit [expr {[lindex $unit 0] eq "dev" ? 4 : 3}]] $nf]}]
+                    }
+                }
+            }
+        }
+    }
+    set segments {}
+    set start $xmin
+    foreach {a b} [lsort -real -stride 2 $blocked] {
+        if {$a - 2.3 > $start + 1.0} {lappend segments $start [expr {$a - 2.3}]}
+        set start [expr {max($start, $b + 2.3)}]
+    }
+    if {$xmax > $start + 1.0} {lappend segments $start $xmax}
+    return $segments
+}
+
+proc tapstrip {kind x0 x1 y segments} {
+    global tapheight
+    paintbox metal1 $x0 $y [expr {$x1}] [expr {$y + $tapheight}]
+    if {$kind eq "p"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
+    set yc [expr {$y + $tapheight / 2.0}]
+    foreach {s0 s1} $segments {
+        paintbox $diff $s0 [expr {$yc - 0.25}] $s1 [expr {$yc + 0.25}]
+        paintbox $cont [expr {$s0 + 0.15}] [expr {$yc - 0.085}] [expr {$s1 - 0.15}] [expr {$yc + 0.085}]
+        paintbox locali [expr {$s0 + 0.1}] [expr {$yc - 0.17}] [expr {$s1 - 0.1}] [expr {$yc + 0.17}]
+        paintbox mcon [expr {$s0 + 0.15}] [expr {$yc - 0.085}] [expr {$s1 - 0.15}] [expr {$yc + 0.085}]
+        if {$kind eq "p"} {
+            paintbox nwell [expr {$s0 - 0.3}] [expr {$yc - 0.55}] [expr {$s1 + 0.3}] [expr {$yc + 0.55}]
+        }
+    }
+}
+
+# pass 2: draw one row; rowdata holds the placed units of every region
+proc drawrow {row kind tapnet ybase placed sdtracks ntrack gtracks ngate} {
+    global trackpitch tapheight xmin xmax wellgap
+    set ytrack0 [expr {$ybase + $tapheight + 0.55}]
+    set ydiff [snapgrid [expr {$ytrack0 + $ntrack * $trackpitch + 0.2}]]
+    set padoff [expr {$kind eq "n" ? 0.275 : 0.32}]
+    set wmax 0
+    foreach unit $placed {
+        if {[lindex $unit 0] in {dev dummy}} {set wmax [expr {max($wmax, [lindex $unit 3])}]}
+    }
+    set ygate0 [snapgrid [expr {$ydiff + $wmax + $padoff + 0.115 + 0.55}]]
+    set top [expr {$ygate0 + $ngate * $trackpitch + 0.2}]
+    global toptap
+    set toptap($row) $top
+
+    # tap strip under the row, broken under wells of other nets
+    set clean [tapsegments $kind $placed]
+    tapstrip $kind $xmin $xmax $ybase $clean
+    tapstrip $kind $xmin $xmax $top $clean
+    if {$kind eq "p"} {
+        foreach {a b} $clean {
+            paintbox nwell [expr {$a - 0.3}] [expr {$ybase - 0.8}] [expr {$b + 0.3}] [expr {$top + $tapheight + 0.2}]
+        }
+    }
+
+    foreach unit $placed {
+        switch [lindex $unit 0] {
+            dev {
+                lassign $unit kind0 name model wf l nf gate diffs well x
+            }
+            dummy {
+                lassign $unit kind0 model wf l tie well x
+                set nf [dummyfingers $l]
+                set gate $tie
+                set diffs [lrepeat [expr {$nf + 1}] $tie]
+                set name ""
+            }
+            wtap {
+                lassign $unit kind0 x net
+                paintbox nsd $x $ydiff [expr {$x + 0.6}] [expr {$ydiff + 2.0}]
+                paintbox nsc [expr {$x + 0.215}] [expr {$ydiff + 0.2}] [expr {$x + 0.385}] [expr {$ydiff + 1.8}]
+                paintbox locali [expr {$x + 0.215}] [expr {$ydiff + 0.1}] [expr {$x + 0.385}] [expr {$ydiff + 1.9}]
+                paintbox mcon [expr {$x + 0.215}] [expr {$ydiff + 0.2}] [expr {$x + 0.385}] [expr {$ydiff + 1.8}]
+                set yt [dict get $sdtracks $net]
+                paintbox metal1 [expr {$x + 0.185}] [expr {$yt - 0.16}] [expr {$x + 0.415}] [expr {$ydiff + 1.85}]
+                via1at [expr {$x + 0.3}] $yt
+                paintbox nwell [expr {$x - 0.5}] [expr {$ydiff - 0.4}] [expr {$x + 1.1}] [expr {$ydiff + 2.4}]
+                continue
+            }
+        }
+        set width [unitwidth $l $nf]
+        if {$kind eq "p"} {
+            box [snapgrid [expr {$x - 0.18}]]um [snapgrid [expr {$ydiff - 0.31}]]um [snapgrid [expr {$x - 0.18}]]um [snapgrid [expr {$ydiff - 0.31}]]um
+        } else {
+            box ${x}um [snapgrid [expr {$ydiff - 0.13}]]um ${x}um [snapgrid [expr {$ydiff - 0.13}]]um
+        }
+        if {$name eq ""} {
+            global dummycount
+            incr dummycount
+            set name dummy$dummycount
+        }
+        magic::gencell sky130::sky130_fd_pr__$model $name w $wf l $l nf $nf m 1 guard 0 topc 1 botc 0
+        set ypad [expr {$ydiff + $wf + $padoff}]
+
+        # source and drain stripes down to their tracks or the tap strip
+        set k 0
+        foreach net $diffs {
+            set xs [stripex $x $l $k]
+            if {$net eq $tapnet} {
+                paintbox metal1 [expr {$xs - 0.115}] [expr {$ybase + 0.2}] [expr {$xs + 0.115}] [expr {$ydiff + 0.2}]
+            } else {
+                set yt [dict get $sdtracks $net]
+                paintbox metal1 [expr {$xs - 0.115}] [expr {$yt - 0.16}] [expr {$xs + 0.115}] [expr {$ydiff + 0.2}]
+                via1at $xs $yt
+            }
+            incr k
+        }
+
+        # gate bar and riser, or the dummy's short
+        set g0 [gatex $x $l 0]
+        set g1 [gatex $x $l [expr {$nf - 1}]]
+        set padhalf [expr {max(0.145, $l / 2.0 - 0.02)}]
+        if {[lindex $unit 0] eq "dummy"} {
+            paintbox metal1 [expr {[stripex $x $l 0] - 0.115}] [expr {$ydiff + $wf - 0.3}] [expr {[stripex $x $l $nf] + 0.115}] [expr {$ypad + 0.115}]
+        } else {
+            paintbox metal1 [expr {$g0 - $padhalf}] [expr {$ypad - 0.115}] [expr {$g1 + $padhalf}] [expr {$ypad + 0.115}]
+            set yt [dict get $gtracks $gate]
+            paintbox metal1 [expr {$g0 - 0.13}] [expr {$ypad - 0.115}] [expr {$g0 + 0.13}] [expr {$yt + 0.16}]
+            via1at $g0 $yt
+        }
+
+        # wells
+        if {$kind eq "p"} {
+            if {$well eq "vdd"} {
+                paintbox nwell [expr {$x - 0.6}] [expr {$ybase - 0.8}] [expr {$x + $width + 0.6}] [expr {$top + $tapheight + 0.2}]
+            } else {
+                paintbox nwell [expr {$x - 0.5}] [expr {$ydiff - 0.6}] [expr {$x + $width + 0.5}] [expr {$ypad + 0.45}]
+            }
+        }
+    }
+    return [expr {$top + $tapheight}]
+}
+
+proc interleave {a b} {
+    set out {}
+    foreach x $a y $b {
+        if {$x ne ""} {lappend out $x}
+        if {$y ne ""} {lappend out $y}
+    }
+    return $out
+}
+
+# single-finger units of a pair, source and drain mirrored about the middle
+proc pairfingers {nameA gateA sourceA drainA nameB gateB sourceB drainB count} {
+    set units {}
+    for {set i 0} {$i < 2 * $count} {incr i} {
+        set half [expr {$i < $count ? 0 : 1}]
+        if {$i % 2 == 0} {
+            set name ${nameA}_[expr {$i / 2}]; set gate $gateA; set s $sourceA; set d $drainA
+        } else {
+            set name ${nameB}_[expr {$i / 2}]; set gate $gateB; set s $sourceB; set d $drainB
+        }
+        set diffs [expr {$half ? [list $d $s] : [list $s $d]}]
+        lappend units [dev $name $gate $diffs]
+    }
+    return $units
+}
+
+# rows, bottom up: kind, tap net and units of each region
+set A1 [fingers M0 vbt vss tail 8]
+set A2 {}
+for {set i 8} {$i < 16} {incr i} {lappend A2 [dev M0_$i vbt {vss tail vss}]}
+set sinks {}
+for {set i 0} {$i < 5} {incr i} {
+    lappend sinks [dev M9_$i cmfb {vss sinkp vss}] [dev M10_$i cmfb {vss sinkn vss}]
+}
+set rows(A) [list n vss [dict create \
+    core [concat [list [dummy M0 vss]] $A1 [list {gap 3.0} [dummy M9 vss]] $sinks [list [dummy M9 vss] {gap 3.0}] $A2 [list [dummy M0 vss]]] \
+    rep [concat [list {gap 2.0} [dummy M14 vss]] [fingers M14 vbt vss rtail 4] \
+        [list [dev M19_0 vbcm {vss rsink vss}] [dev M19_1 vbcm {vss rsink vss}] [dev M19_2 vbcm {rsink vss}] [dummy M19 vss]]]]]
+
+# input pair, common centroid over two rows
+proc pairunit {side i} {
+    if {$side eq "A"} {return [dev M1_$i inp {tail foldn tail}]}
+    return [dev M2_$i inn {tail foldp tail}]
+}
+set B1 [list [dummy M1 vss]]
+set B2 [list [dummy M1 vss]]
+set i 0
+foreach top {A B B A A B} bottom {B A A B B A} {
+    lappend B1 [pairunit $top $i]
+    lappend B2 [pairunit $bottom [expr {$i + 6}]]
+    incr i
+}
+lappend B1 [dummy M1 vss]
+lappend B2 [dummy M1 vss]
+set rows(B1) [list n vss [dict create core $B1 \
+    rep [list {gap 2.0} [dev M12_0 inp {rtail rfold rtail}] [dev M12_1 inp {rfold rtail}] [dummy M12 vss]]]]
+set rows(B2) [list n vss [dict create core $B2 \
+    rep [list {gap 2.0} [dev M13_0 inn {rtail rfold rtail}] [dev M13_1 inn {rfold rtail}] [dummy M13 vss]]]]
+
+set rows(D) [list n vss [dict create \
+    bn [list [dev bn.M3 vbn {vss bn.foldp}] [dev bn.M5 vcn {bn.foldp gnp}] [dev bn.M6 vcn {gnn bn.foldn}] \
+        [dev bn.M4 vbn {bn.foldn vss}] [dev bn.M11 vbn {vss bn.cta}] [dev bn.M13 gnp {bn.cta bn.tail}] \
+        [dev bn.M14 vcn {vdd bn.cta}] [dev bn.M12 vbn {vss bn.ctb}] [dev bn.M15 gnn {bn.ctb bn.tail}] \
+        [dev bn.M16 vcn {vdd bn.ctb}]] \
+    core [concat [list [dummy M7 vss]] [pairfingers M7 gnp sinkp outp M8 gnn sinkn outn 7] [list [dummy M7 vss]]] \
+    rep [list {gap 2.0} [dev M17_0 gnp {rsink vbcm}] [dev M17_1 gnp {vbcm rsink}] \
+        [dev M18_0 gnn {rsink vbcm}] [dev M18_1 gnn {vbcm rsink}]] \
+    cm [list [dev cm.M1n p1 {outp cm.bp}] [dev cm.M5n p2 {cm.bp vcm}] [dev cm.M3n p1 {outn cm.bn}] \
+        [dev cm.M7n p2 {cm.bn vcm}] [dev cm.M2n p1 {cmfb cm.tp}] [dev cm.M6n p2 {cm.tp vbcm}] \
+        [dev cm.M4n p1 {cmfb cm.tn}] [dev cm.M8n p2 {cm.tn vbcm}]] \
+    bp [list [dummy bp.M1 vss] [dev bp.M1 foldn {bp.foldn bp.tail}] [dev bp.M2 foldp {bp.tail bp.foldp}] \
+        [dummy bp.M1 vss] [dev bp.M0 vbn {vss bp.tail}] [dev bp.M7 vcn {gpp bp.botp}] \
+        [dev bp.M9 vbn {bp.botp vss}] [dev bp.M8 vcn {gpn bp.botn}] [dev bp.M10 vbn {bp.botn vss}]]]]
+
+set tail bn.tail
+set rows(E) [list p vdd [dict create \
+    bn [list [dev bn.M0_0 vbp {vdd bn.tail vdd}] [dev bn.M0_1 vbp {bn.tail vdd}] [dev bn.M9 vbp {vdd bn.topp}] \
+        [dev bn.M7 vcp {bn.topp gnp bn.topp}] [dev bn.M8 vcp {bn.topn gnn bn.topn}] [dev bn.M10 vbp {bn.topn vdd}] \
+        {gap 2.2} [list wtap $tail] [dummy bn.M1 $tail $tail] \
+        [dev bn.M1_0 sinkn {bn.foldn bn.tail} $tail] [dev bn.M2_0 sinkp {bn.tail bn.foldp} $tail] \
+        [dev bn.M2_1 sinkp {bn.foldp bn.tail} $tail] [dev bn.M1_1 sinkn {bn.tail bn.foldn} $tail] \
+        [dummy bn.M1 $tail $tail]] \
+    core [concat [list [dummy M5 vdd]] [pairfingers M5 gpp foldp outp M6 gpn foldn outn 7] [list [dummy M5 vdd]]] \
+    rep [list {gap 2.0} [dev M15 gpp {rfold vbcm rfold}] [dev M16 gpn {rfold vbcm rfold}]] \
+    cm [list [dev cm.M1p p1b {outp cm.bp}] [dev cm.M5p p2b {cm.bp vcm}] [dev cm.M3p p1b {outn cm.bn}] \
+        [dev cm.M7p p2b {cm.bn vcm}] [dev cm.M2p p1b {cmfb cm.tp}] [dev cm.M6p p2b {cm.tp vbcm}] \
+        [dev cm.M4p p1b {cmfb cm.tn}] [dev cm.M8p p2b {cm.tn vbcm}]] \
+    bp [list [list wtap bp.cta] [dev bp.M13 gpp {bp.tail bp.cta} bp.cta] [dev bp.M14 vcp {bp.cta vss} bp.cta] \
+        {gap 2.2} [list wtap bp.ctb] [dev bp.M15 gpn {bp.tail bp.ctb} bp.ctb] [dev bp.M16 vcp {bp.ctb vss} bp.ctb] \
+        {gap 2.2} [dev bp.M11 vbp {vdd bp.cta}] [dev bp.M12 vbp {vdd bp.ctb}] [dev bp.M3 vbp {vdd bp.foldp vdd}] \
+        [dev bp.M5 vcp {bp.foldp gpp bp.foldp}] [dev bp.M6 vcp {bp.foldn gpn bp.foldn}] [dev bp.M4 vbp {vdd bp.foldn vdd}]]]]
+
+set folds {}
+for {set i 0} {$i < 9} {incr i} {
+    lappend folds [dev M3_$i vbp {vdd foldp vdd}] [dev M4_$i vbp {vdd foldn vdd}]
+}
+set rows(F) [list p vdd [dict create \
+    core [concat [list [dummy M3 vdd]] $folds [list [dummy M3 vdd]]] \
+    rep [concat [list {gap 2.0}] [fingers M11 vbp vdd rfold 4] [list [dev M11_4 vbp {rfold vdd}] [dummy M11 vdd]]]]]
+
+set roworder {A B1 B2 D E F}
+set regions {bn core rep cm bp}
+
+# region widths
+foreach region $regions {set regionwidth($region) 0}
+foreach row $roworder {
+    foreach region $regions {
+        set units {}
+        if {[dict exists [lindex $rows($row) 2] $region]} {set units [dict get [lindex $rows($row) 2] $region]}
+        lassign [placeunits $units 0] placed extent
+        set width($row,$region) $extent
+        set regionwidth($region) [expr {max($regionwidth($region), $extent)}]
+    }
+}
+
+# trunk channels: nets in order, left to right
+set channel(L)  {vss.l vdd.l vbp}
+set channel(C1) {bn.tail bn.foldp bn.foldn gnp gnn sinkp sinkn inp inn tail}
+set channel(C2) {rtail rsink rfold vbcm foldp foldn outp outn cmfb}
+set channel(C3) {cm.bp cm.bn cm.tp cm.tn vcm gpp gpn}
+set channel(C4) {bp.tail bp.foldp bp.foldn vdd.r vss.r}
+set powerwidth 1.6
+
+proc placechannel {name x} {
+    global channel trunkx trunkpitch powerwidth
+    set x [expr {$x + 0.6}]
+    foreach net $channel($name) {
+        if {[regexp {^(vss|vdd)\.} $net]} {
+            set x [expr {$x + $powerwidth / 2.0}]
+            set trunkx($net) [snapgrid $x]
+            set x [expr {$x + $powerwidth / 2.0 + 0.8}]
+        } else {
+            set trunkx($net) [snapgrid $x]
+            set x [expr {$x + $trunkpitch}]
+        }
+    }
+    return [expr {$x + 0.6}]
+}
+
+set xmin 0.0
+set x [placechannel L 0.5]
+set regionx(bn) $x
+set x [placechannel C1 [expr {$x + $regionwidth(bn)}]]
+set x [expr {$x + 2.5}]
+set axis [snapgrid [expr {$x + $regionwidth(core) / 2.0}]]
+set regionx(rep) [expr {$axis + $regionwidth(core) / 2.0 + 1.5}]
+set x [placechannel C2 [expr {$regionx(rep) + $regionwidth(rep)}]]
+set regionx(cm) $x
+set x [placechannel C3 [expr {$x + $regionwidth(cm)}]]
+set regionx(bp) [expr {$x + 1.0}]
+set x [placechannel C4 [expr {$regionx(bp) + $regionwidth(bp)}]]
+set xmax [snapgrid $x]
+set xcaps [expr {$xmax + 2.0}]
+
+# source and drain tracks on a supply go to the nearer of its two trunks
+array set supplytrunk {vss vss.r vdd vdd.l}
+set trunkx(vss) $trunkx(vss.r)
+set trunkx(vdd) $trunkx(vdd.l)
+proc trunkname {net} {
+    global supplytrunk
+    if {[info exists supplytrunk($net)]} {return $supplytrunk($net)}
+    return $net
+}
+set edgenets {vbn vcn vcp vbt vbp}
+
+# absolute placement, pins and track packing per row
+foreach row $roworder {
+    lassign $rows($row) kind tapnet unitsets
+    set placed {}
+    foreach region $regions {
+        if {![dict exists $unitsets $region]} continue
+        if {$region eq "core"} {
+            set x0 [expr {$axis - $width($row,core) / 2.0}]
+        } else {
+            set x0 $regionx($region)
+        }
+        lassign [placeunits [dict get $unitsets $region] $x0] units end
+        set placed [concat $placed $units]
+    }
+    set rowunits($row) $placed
+    set spans [dict create]
+    foreach unit $placed {
+        foreach pin [unitpins $unit $tapnet] {
+            lassign $pin type net x
+            set key $type,$net
+            if {[dict exists $spans $key]} {
+                lassign [dict get $spans $key] a b
+                dict set spans $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+            } else {
+                dict set spans $key [list $x $x]
+            }
+        }
+    }
+    set sdlist {}
+    set glist {}
+    dict for {key span} $spans {
+        lassign [split $key ,] type net
+        lassign $span a b
+        if {[info exists trunkx($net)]} {
+            set a [expr {min($a, $trunkx($net))}]
+            set b [expr {max($b, $trunkx($net))}]
+        }
+        if {$net in $edgenets} {set a 0.0}
+        dict set spans $key [list $a $b]
+        if {$type eq "sd"} {lappend sdlist [list $net [expr {$a - 0.3}] [expr {$b + 0.3}]]}
+        if {$type eq "g"} {lappend glist [list $net [expr {$a - 0.3}] [expr {$b + 0.3}]]}
+    }
+    set rowspans($row) $spans
+    set packsd($row) [packtracks $sdlist]
+    set packg($row) [packtracks $glist]
+}
+
+# vertical placement and drawing
+file mkdir build/layout
+cd build/layout
+foreach old [glob -nocomplain *.mag *.gds] {file delete $old}
+load ota -silent
+edit
+set dummycount 0
+set railheight 3.0
+paintbox psd $xmin 0.3 $xmax 2.7
+paintbox psc [expr {$xmin + 0.3}] 0.6 [expr {$xmax - 0.3}] 2.4
+paintbox locali [expr {$xmin + 0.2}] 0.5 [expr {$xmax - 0.2}] 2.5
+paintbox mcon [expr {$xmin + 0.3}] 0.6 [expr {$xmax - 0.3}] 2.4
+paintbox metal1 $xmin 0.3 $xmax 2.7
+paintbox metal2 $xmin 0.3 $xmax 2.7
+
+for {set xv [expr {$xmin + 1.0}]} {$xv < $xmax - 1.0} {set xv [expr {$xv + 4.0}]} {
+    via1at $xv 1.0
+    via1at $xv 2.0
+}
+
+set y [expr {$railheight + 1.0}]
+set tracks {}
+foreach row $roworder {
+    lassign $rows($row) kind tapnet unitsets
+    if {$row eq "B1"} {set y [expr {$y + 2.0}]}
+    if {$row eq "E"} {set y [expr {$y + 1.0}]}
+    lassign $packsd($row) sdassign nsd
+    lassign $packg($row) gassign ng
+    set ytrack0 [expr {$y + $tapheight + 0.55}]
+    set ydiff [snapgrid [expr {$ytrack0 + $nsd * $trackpitch + 0.2}]]
+    set padoff [expr {$kind eq "n" ? 0.275 : 0.32}]
+    set wmax 0
+    foreach unit $rowunits($row) {
+        if {[lindex $unit 0] in {dev dummy}} {set wmax [expr {max($wmax, [lindex $unit 3])}]}
+    }
+    set ygate0 [snapgrid [expr {$ydiff + $wmax + $padoff + 0.115 + 0.55}]]
+    set sdy [dict create]
+    dict for {net t} $sdassign {dict set sdy $net [snapgrid [expr {$ytrack0 + $t * $trackpitch}]]}
+    set gy [dict create]
+    dict for {net t} $gassign {dict set gy $net [snapgrid [expr {$ygate0 + $t * $trackpitch}]]}
+    set rowbase($row) $y
+    set top [drawrow $row $kind $tapnet $y $rowunits($row) $sdy $nsd $gy $ng]
+    dict for {key span} $rowspans($row) {
+        lassign [split $key ,] type net
+        set yt [expr {$type eq "sd" ? [dict get $sdy $net] : [dict get $gy $net]}]
+        lassign $span a b
+        paintbox metal2 [expr {$a - 0.3}] [expr {$yt - $trackwidth / 2.0}] [expr {$b + 0.3}] [expr {$yt + $trackwidth / 2.0}]
+        lappend tracks [list [trunkname $net] $yt $row]
+    }
+    set rowtop($row) $top
+    set y [expr {$top + 0.6}]
+    if {$row eq "B2"} {set y [expr {$y + 2.0}]}
+}
+set ytop [expr {$y + 0.4}]
+
+# vdd rail with its well ties
+paintbox nwell $xmin [expr {$ytop - 1.2}] $xmax [expr {$ytop + 3.4}]
+paintbox nsd [expr {$xmin + 0.3}] [expr {$ytop + 0.3}] [expr {$xmax - 0.3}] [expr {$ytop + 2.7}]
+paintbox nsc [expr {$xmin + 0.6}] [expr {$ytop + 0.6}] [expr {$xmax - 0.6}] [expr {$ytop + 2.4}]
+paintbox locali [expr {$xmin + 0.5}] [expr {$ytop + 0.5}] [expr {$xmax - 0.5}] [expr {$ytop + 2.5}]
+paintbox mcon [expr {$xmin + 0.6}] [expr {$ytop + 0.6}] [expr {$xmax - 0.6}] [expr {$ytop + 2.4}]
+paintbox metal1 $xmin [expr {$ytop + 0.3}] $xmax [expr {$ytop + 2.7}]
+paintbox metal2 $xmin [expr {$ytop + 0.3}] $xmax [expr {$ytop + 2.7}]
+set yvdd [expr {$ytop + 1.5}]
+for {set xv [expr {$xmin + 1.0}]} {$xv < $xmax - 1.0} {set xv [expr {$xv + 4.0}]} {
+    via1at $xv [expr {$yvdd - 0.5}]
+    via1at $xv [expr {$yvdd + 0.5}]
+}
+set height [expr {$ytop + 3.4}]
+
+# guard ring of the input pair
+set ring0 [expr {$axis - $width(B1,core) / 2.0 - 1.4}]
+set ring1 [expr {$axis + $width(B1,core) / 2.0 + 1.0}]
+set ringb [expr {$rowbase(B1) - 1.6}]
+set ringt [expr {$rowtop(B2) + 1.6}]
+foreach {a b c d} [list $ring0 $ringb $ring1 [expr {$ringb + 0.8}] $ring0 [expr {$ringt - 0.8}] $ring1 $ringt \
+        $ring0 $ringb [expr {$ring0 + 0.8}] $ringt [expr {$ring1 - 0.8}] $ringb $ring1 $ringt] {
+    paintbox psd $a $b $c $d
+    paintbox psc [expr {$a + 0.3}] [expr {$b + 0.3}] [expr {$c - 0.3}] [expr {$d - 0.3}]
+    paintbox locali [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
+    paintbox mcon [expr {$a + 0.3}] [expr {$b + 0.3}] [expr {$c - 0.3}] [expr {$d - 0.3}]
+    paintbox metal1 $a $b $c $d
+}
+
+# capacitors right of the channels; leads on metal4 back to the trunks
+proc placecap {name size x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+    return [list [expr {$x + 0.2 + $size / 2.0}] [expr {$y + $size + 0.4}]]
+}
+set leads {}
+proc toplead {cx ytop ylead net} {
+    global leads
+    paintbox metal4 [expr {$cx - 1.0}] [expr {$ytop - 1.2}] [expr {$cx + 1.0}] [expr {$ylead + 0.3}]
+    lappend leads [list $net $cx $ylead]
+}
+proc bottomlead {cx ybottom ylead net} {
+    global leads
+    paintbox metal3 [expr {$cx - 1.0}] [expr {$ylead - 0.3}] [expr {$cx + 1.0}] [expr {$ybottom + 0.1}]
+    via3at $cx $ylead
+    lappend leads [list $net $cx $ylead]
+}
+lassign $size(C1) big
+lassign $size(cm.C1) sum
+lassign $size(cm.C3) ref
+set ycap [expr {$railheight + 3.0}]
+lassign [placecap C1 $big $xcaps $ycap] cx ytop
+bottomlead $cx $ycap [expr {$ycap - 1.2}] vss
+toplead $cx $ytop [expr {$ytop + 1.0}] vbcm
+set ypair [expr {$ytop + 4.0}]
+lassign [placecap cm.C1 $sum $xcaps $ypair] cx1 ytop1
+set xright [expr {$xcaps + $sum + 1.86 + 1.5}]
+lassign [placecap cm.C2 $sum $xright $ypair] cx2 ytop1
+bottomlead $cx1 $ypair [expr {$ypair - 1.0}] outp
+bottomlead $cx2 $ypair [expr {$ypair - 2.0}] outn
+toplead $cx1 $ytop1 [expr {$ytop1 + 1.0}] cmfb
+toplead $cx2 $ytop1 [expr {$ytop1 + 1.0}] cmfb
+set yref [expr {$ytop1 + 4.0}]
+lassign [placecap cm.C3 $ref $xcaps $yref] cx3 ytop3
+lassign [placecap cm.C4 $ref $xright $yref] cx4 ytop3
+bottomlead $cx3 $yref [expr {$yref - 1.0}] cm.bp
+bottomlead $cx4 $yref [expr {$yref - 2.0}] cm.bn
+toplead $cx3 $ytop3 [expr {$ytop3 + 1.0}] cm.tp
+toplead $cx4 $ytop3 [expr {$ytop3 + 2.0}] cm.tn
+foreach lead $leads {
+    lassign $lead net cx yl
+    set xt $trunkx($net)
+    paintbox metal4 $xt [expr {$yl - 0.3}] $cx [expr {$yl + 0.3}]
+    via3at $xt $yl
+    lappend tracks [list [trunkname $net] $yl lead]
+}
+
+# trunks
+proc stack {x y} {
+    via1at $x $y
+    via2at $x $y
+}
+foreach {row yc} [concat {*}[lmap row $roworder {list $row [expr {$rowbase($row) + $tapheight / 2.0}] $row [expr {$toptap($row) + $tapheight / 2.0}]}]] {
+    if {[lindex $rows($row) 0] eq "n"} {
+        set supply vss
+    } else {
+        set supply vdd
+    }
+    foreach net [list $supply.l $supply.r] {
+        lappend tracks [list $net $yc tap]
+        stack $trunkx($net) $yc
+    }
+}
+foreach net {vss.l vss.r} {
+    lappend tracks [list $net 1.0 rail] [list $net 2.0 rail]
+    via2at $trunkx($net) 1.0
+    via2at $trunkx($net) 2.0
+}
+foreach net {vdd.l vdd.r} {
+    lappend tracks [list $net [expr {$yvdd - 0.5}] rail] [list $net [expr {$yvdd + 0.5}] rail]
+    via2at $trunkx($net) [expr {$yvdd - 0.5}]
+    via2at $trunkx($net) [expr {$yvdd + 0.5}]
+}
+foreach net [array names trunkx] {
+    if {$net in {vss vdd}} continue
+    set ys {}
+    foreach track $tracks {
+        lassign $track tnet yt kind
+        if {$tnet ne $net} continue
+        lappend ys $yt
+        if {$kind ni {tap rail lead}} {via2at $trunkx($net) $yt}
+    }
+    if {$net in {inp inn}} {lappend ys 0.0}
+    if {[llength $ys] == 0} continue
+    set half [expr {[regexp {^(vss|vdd)} $net] ? $powerwidth / 2.0 : 0.2}]
+    set y0 [tcl::mathfunc::min {*}$ys]
+    set y1 [tcl::mathfunc::max {*}$ys]
+    paintbox metal3 [expr {$trunkx($net) - $half}] [expr {$y0 - 0.3}] [expr {$trunkx($net) + $half}] [expr {$y1 + 0.3}]
+    set trunkspan($net) [list $y0 $y1]
+}
+
+# pins in the schematic's order, then names of inner nets
+proc pin {name layer x y index} {
+    box [snapgrid [expr {$x - 0.1}]]um [snapgrid [expr {$y - 0.1}]]um [snapgrid [expr {$x + 0.1}]]um [snapgrid [expr {$y + 0.1}]]um
+    label $name c $layer
+    if {$index > 0} {
+        port make $index
+    }
+}
+proc trackend {net} {
+    global tracks rowspans
+    foreach track $tracks {
+        lassign $track tnet yt row
+        if {$tnet eq $net && [info exists rowspans($row)]} {
+            foreach key [list g,$net sd,$net] {
+                if {[dict exists $rowspans($row) $key]} {
+                    return [list [lindex [dict get $rowspans($row) $key] 0] $yt]
+                }
+            }
+        }
+    }
+}
+set index 0
+foreach net {inp inn outp outn cmfb vcm p1 p1b p2 p2b vbn vbt vbp vcn vcp vdd vss} {
+    incr index
+    if {$net eq "vss"} {
+        pin vss metal2 [expr {$xmin + 1.0}] 1.5 $index
+    } elseif {$net eq "vdd"} {
+        pin vdd metal2 [expr {$xmin + 1.0}] $yvdd $index
+    } elseif {$net in {inp inn}} {
+        pin $net metal3 $trunkx($net) 0.0 $index
+    } elseif {[info exists trunkx($net)] && $net ni $edgenets} {
+        pin $net metal3 $trunkx($net) [lindex $trunkspan($net) 1] $index
+    } else {
+        lassign [trackend $net] x yt
+        pin $net metal2 [expr {$net in $edgenets ? 0.2 : $x}] $yt $index
+    }
+}
+foreach net {foldp foldn sinkp sinkn tail gnp gnn gpp gpn vbcm rfold rtail rsink} {
+    pin $net metal3 $trunkx($net) [lindex $trunkspan($net) 0] 0
+}
+
+puts "ota size [format %.2f [expr {$xcaps + $big + 1.86 - $xmin}]] x [format %.2f $height] um"
+select top cell
+writeall force
+gds write ota.gds
+quit -noprompt
