@@ -6,10 +6,12 @@ PYTHON ?= python3
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_FIXTURES := bias tg_fb tg_in tg_cm
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 XSCHEM_HOME := $(CURDIR)/build/home
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test unit typed signoff sim design-runs held-clock clean layout
+.PHONY: all netlists test unit typed signoff sim design-runs held-clock clean layout layout-png
 
 all: netlists
 	signoff sim $(CONFIG) settle --corner tt
@@ -24,12 +26,22 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SUBCELLS:%=xschem/
 	  -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-layout: build/layout/ota.gds
+layout: build/layout/ota.gds build/layout/hold_fixtures.spice
 
 build/layout/ota.gds: layout/ota.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# the undrawn cells of the hold testbench as plain subcircuits, which signoff/ota.toml includes
+build/layout/hold_fixtures.spice: $(LAYOUT_FIXTURES:%=build/xschem/%.spice)
+	@mkdir -p build/layout
+	sed 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/; /^\.end$$/d' $^ > $@
+
+layout-png: doc/ota_layout.png
+
+doc/ota_layout.png: build/layout/ota.gds layout/ota_png.py
+	$(KLAYOUT_PYTHON) layout/ota_png.py build/layout/ota.gds $@
 
 test: unit typed signoff
 
