@@ -476,8 +476,9 @@ foreach row $roworder {
 
 # trunk channels: nets in order, left to right
 set channel(L)  {vss.l vdd.l vbp}
-set channel(C1) {bn.tail bn.foldp bn.foldn gnp gnn sinkp sinkn inp inn tail}
-set channel(C2) {rtail rsink rfold vbcm foldp foldn outp outn cmfb}
+set channel(C1) {bn.tail bn.foldp bn.foldn gnp gnn sinkp sinkn}
+set channel(Cm) {foldp rtail rfold foldn outp rsink vbcm outn}
+set channel(C2) {cmfb}
 set channel(C3) {cm.bp cm.bn cm.tp cm.tn vcm gpp gpn}
 set channel(C4) {bp.tail bp.foldp bp.foldn vdd.r vss.r}
 set powerwidth 1.6
@@ -504,13 +505,21 @@ set regionx(bn) $x
 set x [placechannel C1 [expr {$x + $regionwidth(bn)}]]
 set x [expr {$x + 2.5}]
 set axis [snapgrid [expr {$x + $regionwidth(core) / 2.0}]]
-set regionx(rep) [expr {$axis + $regionwidth(core) / 2.0 + 1.5}]
+set x [placechannel Cm [expr {$axis + $regionwidth(core) / 2.0}]]
+set regionx(rep) [expr {$x + 0.5}]
 set x [placechannel C2 [expr {$regionx(rep) + $regionwidth(rep)}]]
 set regionx(cm) $x
 set x [placechannel C3 [expr {$x + $regionwidth(cm)}]]
 set regionx(bp) [expr {$x + 1.0}]
 set x [placechannel C4 [expr {$regionx(bp) + $regionwidth(bp)}]]
 set xmax [snapgrid $x]
+
+# inputs rise from below on either side of the input pair, the tail beside the left one
+set ringleft [expr {$axis - $width(B1,core) / 2.0 - 1.4}]
+set ringright [expr {$axis + $width(B1,core) / 2.0 + 1.0}]
+set trunkx(inp) [snapgrid [expr {$ringleft - 1.2}]]
+set trunkx(inn) [snapgrid [expr {$ringright + 1.2}]]
+set trunkx(tail) [snapgrid [expr {$ringleft - 2.4}]]
 set xcaps [expr {$xmax + 2.0}]
 
 # source and drain tracks on a supply go to the nearer of its two trunks
@@ -642,8 +651,8 @@ for {set xv [expr {$xmin + 1.0}]} {$xv < $xmax - 1.0} {set xv [expr {$xv + 4.0}]
 set height [expr {$ytop + 3.4}]
 
 # guard ring of the input pair
-set ring0 [expr {$axis - $width(B1,core) / 2.0 - 1.4}]
-set ring1 [expr {$axis + $width(B1,core) / 2.0 + 1.0}]
+set ring0 $ringleft
+set ring1 $ringright
 set ringb [expr {$rowbase(B1) - 1.6}]
 set ringt [expr {$rowtop(B2) + 1.6}]
 foreach {a b c d} [list $ring0 $ringb $ring1 [expr {$ringb + 0.8}] $ring0 [expr {$ringt - 0.8}] $ring1 $ringt \
