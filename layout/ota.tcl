@@ -71,8 +71,9 @@ set tapheight 0.8
 
 proc snapgrid {value} {expr {round($value * 200.0) / 200.0}}
 
-proc paintbox {layer x0 y0 x1 y1} {
-    set x0 [snapgrid $x0]; set y0 [snapgrid $y0]; set x1 [snapgrid $x1]; set y1 [snapgrid $y1]
+proc paintbox {layer xa ya xb yb} {
+    set x0 [snapgrid [expr {min($xa, $xb)}]]; set x1 [snapgrid [expr {max($xa, $xb)}]]
+    set y0 [snapgrid [expr {min($ya, $yb)}]]; set y1 [snapgrid [expr {max($ya, $yb)}]]
     box ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
 }
@@ -520,7 +521,6 @@ set ringright [expr {$axis + $width(B1,core) / 2.0 + 1.0}]
 set trunkx(inp) [snapgrid [expr {$ringleft - 1.2}]]
 set trunkx(inn) [snapgrid [expr {$ringright + 1.2}]]
 set trunkx(tail) [snapgrid [expr {$ringleft - 2.4}]]
-set xcaps [expr {$xmax + 2.0}]
 
 # source and drain tracks on a supply go to the nearer of its two trunks
 array set supplytrunk {vss vss.r vdd vdd.l}
@@ -685,7 +685,9 @@ proc bottomlead {cx ybottom ylead net} {
 lassign $size(C1) big
 lassign $size(cm.C1) sum
 lassign $size(cm.C3) ref
-set ycap [expr {$railheight + 3.0}]
+# under the booster row, clear of every trunk that comes down there
+set xcaps [expr {$regionx(bp) - 1.0}]
+set ycap [expr {$railheight + 2.0}]
 lassign [placecap C1 $big $xcaps $ycap] cx ytop
 bottomlead $cx $ycap [expr {$ycap - 1.2}] vss
 toplead $cx $ytop [expr {$ytop + 1.0}] vbcm
@@ -710,6 +712,17 @@ foreach lead $leads {
     paintbox metal4 $xt [expr {$yl - 0.3}] $cx [expr {$yl + 0.3}]
     via3at $xt $yl
     lappend tracks [list [trunkname $net] $yl lead]
+}
+
+# outputs leave on the right edge
+foreach net {outp outn} offset {2.0 5.0} {
+    set yl [expr {$rowbase(E) + $offset}]
+    paintbox metal4 $trunkx($net) [expr {$yl - 0.3}] [expr {$xmax - 0.2}] [expr {$yl + 0.3}]
+    via3at $trunkx($net) $yl
+    via3at [expr {$xmax - 0.4}] $yl
+    paintbox metal3 [expr {$xmax - 0.7}] [expr {$yl - 0.3}] [expr {$xmax - 0.1}] [expr {$yl + 0.3}]
+    lappend tracks [list $net $yl lead]
+    set edgey($net) $yl
 }
 
 # trunks
@@ -784,6 +797,8 @@ foreach net {inp inn outp outn cmfb vcm p1 p1b p2 p2b vbn vbt vbp vcn vcp vdd vs
         pin vss metal2 [expr {$xmin + 1.0}] 1.5 $index
     } elseif {$net eq "vdd"} {
         pin vdd metal2 [expr {$xmin + 1.0}] $yvdd $index
+    } elseif {$net in {outp outn}} {
+        pin $net metal3 [expr {$xmax - 0.4}] $edgey($net) $index
     } elseif {$net in {inp inn}} {
         pin $net metal3 $trunkx($net) 0.0 $index
     } elseif {[info exists trunkx($net)] && $net ni $edgenets} {
@@ -797,7 +812,7 @@ foreach net {foldp foldn sinkp sinkn tail gnp gnn gpp gpn vbcm rfold rtail rsink
     pin $net metal3 $trunkx($net) [lindex $trunkspan($net) 0] 0
 }
 
-puts "ota size [format %.2f [expr {$xcaps + $big + 1.86 - $xmin}]] x [format %.2f $height] um"
+puts "ota size [format %.2f [expr {$xmax - $xmin}]] x [format %.2f $height] um"
 select top cell
 writeall force
 gds write ota.gds
