@@ -116,12 +116,19 @@ proc dummy {name tie {well vdd}} {
     return [list dummy $model $wf $l $tie $well]
 }
 
-# row of fingers units from x; splits a device into nf 2 units around its middle net
-proc fingers {name gate outer middle count {well vdd}} {
+# a device from the table as two-finger units around its middle net, one finger left over when nf is odd;
+# devices shorter than 0.26 um are single fingers, because the kit interleaves their gate contacts
+proc fingers {name gate outer middle {well vdd}} {
+    global size
+    lassign $size($name) model wf l nf
     set units {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend units [dev ${name}_$i $gate [list $outer $middle $outer] $well]
+    set i 0
+    if {$l < 0.26} {
+        for {} {$i < $nf} {incr i} {lappend units [dev ${name}_$i $gate [list $outer $middle] $well]}
+        return $units
     }
+    for {} {$i < $nf / 2} {incr i} {lappend units [dev ${name}_$i $gate [list $outer $middle $outer] $well]}
+    if {$nf % 2} {lappend units [dev ${name}_$i $gate [list $middle $outer] $well]}
     return $units
 }
 
@@ -370,95 +377,96 @@ proc interleave {a b} {
     return $out
 }
 
-# single-finger units of a pair, source and drain mirrored about the middle
-proc pairfingers {nameA gateA sourceA drainA nameB gateB sourceB drainB count} {
+# single fingers of a pair in the order of pattern (A, B), source and drain mirrored about the middle
+proc pairfingers {pattern nameA gateA sourceA drainA nameB gateB sourceB drainB {well vdd}} {
     set units {}
-    for {set i 0} {$i < 2 * $count} {incr i} {
-        set half [expr {$i < $count ? 0 : 1}]
-        if {$i % 2 == 0} {
-            set name ${nameA}_[expr {$i / 2}]; set gate $gateA; set s $sourceA; set d $drainA
+    set count [dict create A 0 B 0]
+    set half [expr {[string length $pattern] / 2.0}]
+    set i 0
+    foreach side [split $pattern ""] {
+        if {$side eq "A"} {
+            set name ${nameA}_[dict get $count A]; set gate $gateA; set s $sourceA; set d $drainA
         } else {
-            set name ${nameB}_[expr {$i / 2}]; set gate $gateB; set s $sourceB; set d $drainB
+            set name ${nameB}_[dict get $count B]; set gate $gateB; set s $sourceB; set d $drainB
         }
-        set diffs [expr {$half ? [list $d $s] : [list $s $d]}]
-        lappend units [dev $name $gate $diffs]
+        dict incr count $side
+        set diffs [expr {$i < $half ? [list $s $d] : [list $d $s]}]
+        lappend units [dev $name $gate $diffs $well]
+        incr i
     }
     return $units
 }
 
+proc repeatpattern {unit length} {string range [string repeat $unit $length] 0 [expr {$length - 1}]}
+
 # rows, bottom up: kind, tap net and units of each region
-set A1 [fingers M0 vbt vss tail 8]
-set A2 {}
-for {set i 8} {$i < 16} {incr i} {lappend A2 [dev M0_$i vbt {vss tail vss}]}
-set sinks {}
-for {set i 0} {$i < 5} {incr i} {
-    lappend sinks [dev M9_$i cmfb {vss sinkp vss}] [dev M10_$i cmfb {vss sinkn vss}]
-}
+set tailunits [fingers M0 vbt vss tail]
+set half [expr {([llength $tailunits] + 1) / 2}]
 set rows(A) [list n vss [dict create \
-    core [concat [list [dummy M0 vss]] $A1 [list {gap 3.0} [dummy M9 vss]] $sinks [list [dummy M9 vss] {gap 3.0}] $A2 [list [dummy M0 vss]]] \
-    rep [concat [list {gap 2.0} [dummy M14 vss]] [fingers M14 vbt vss rtail 4] \
-        [list [dev M19_0 vbcm {vss rsink vss}] [dev M19_1 vbcm {vss rsink vss}] [dev M19_2 vbcm {rsink vss}] [dummy M19 vss]]]]]
+    core [concat [list [dummy M0 vss]] [lrange $tailunits 0 [expr {$half - 1}]] [list {gap 3.0} [dummy M9 vss]] \
+        [interleave [fingers M9 cmfb vss sinkp] [fingers M10 cmfb vss sinkn]] [list [dummy M9 vss] {gap 3.0}] \
+        [lrange $tailunits $half end] [list [dummy M0 vss]]] \
+    rep [concat [list [dummy M14 vss]] [fingers M14 vbt vss rtail] [fingers M19 vbcm vss rsink] [list [dummy M19 vss]]]]]
 
-# input pair, common centroid over two rows
-proc pairunit {side i} {
-    if {$side eq "A"} {return [dev M1_$i inp {tail foldn tail}]}
-    return [dev M2_$i inn {tail foldp tail}]
+# input pair in common centroid over two rows, two fingers a unit
+set pairunits [expr {[lindex $size(M1) 3] / 2}]
+set pattern [repeatpattern ABBA $pairunits]
+set count [dict create A 0 B 0]
+foreach row {B1 B2} replica {M12 M13} gate {inp inn} {
+    set units [list [dummy M1 vss]]
+    foreach side [split $pattern ""] {
+        set i [dict get $count $side]
+        dict incr count $side
+        if {$side eq "A"} {
+            lappend units [dev M1_$i inp {tail foldn tail}]
+        } else {
+            lappend units [dev M2_$i inn {tail foldp tail}]
+        }
+    }
+    lappend units [dummy M1 vss]
+    set rows($row) [list n vss [dict create core $units \
+        rep [concat [fingers $replica $gate rtail rfold] [list [dummy $replica vss]]]]]
+    set pattern [string map {A B B A} $pattern]
 }
-set B1 [list [dummy M1 vss]]
-set B2 [list [dummy M1 vss]]
-set i 0
-foreach top {A B B A A B} bottom {B A A B B A} {
-    lappend B1 [pairunit $top $i]
-    lappend B2 [pairunit $bottom [expr {$i + 6}]]
-    incr i
-}
-lappend B1 [dummy M1 vss]
-lappend B2 [dummy M1 vss]
-set rows(B1) [list n vss [dict create core $B1 \
-    rep [list {gap 2.0} [dev M12_0 inp {rtail rfold rtail}] [dev M12_1 inp {rfold rtail}] [dummy M12 vss]]]]
-set rows(B2) [list n vss [dict create core $B2 \
-    rep [list {gap 2.0} [dev M13_0 inn {rtail rfold rtail}] [dev M13_1 inn {rfold rtail}] [dummy M13 vss]]]]
 
+set cascodes [expr {2 * [lindex $size(M7) 3]}]
 set rows(D) [list n vss [dict create \
-    bn [list [dev bn.M3 vbn {vss bn.foldp}] [dev bn.M5 vcn {bn.foldp gnp}] [dev bn.M6 vcn {gnn bn.foldn}] \
-        [dev bn.M4 vbn {bn.foldn vss}] [dev bn.M11 vbn {vss bn.cta}] [dev bn.M13 gnp {bn.cta bn.tail}] \
-        [dev bn.M14 vcn {vdd bn.cta}] [dev bn.M12 vbn {vss bn.ctb}] [dev bn.M15 gnn {bn.ctb bn.tail}] \
-        [dev bn.M16 vcn {vdd bn.ctb}]] \
-    core [concat [list [dummy M7 vss]] [pairfingers M7 gnp sinkp outp M8 gnn sinkn outn 7] [list [dummy M7 vss]]] \
-    rep [list {gap 2.0} [dev M17_0 gnp {rsink vbcm}] [dev M17_1 gnp {vbcm rsink}] \
-        [dev M18_0 gnn {rsink vbcm}] [dev M18_1 gnn {vbcm rsink}]] \
+    bn [concat [fingers bn.M3 vbn vss bn.foldp] [fingers bn.M5 vcn gnp bn.foldp] [fingers bn.M6 vcn gnn bn.foldn] \
+        [fingers bn.M4 vbn vss bn.foldn] [fingers bn.M11 vbn vss bn.cta] [fingers bn.M13 gnp bn.tail bn.cta] \
+        [fingers bn.M14 vcn vdd bn.cta] [fingers bn.M12 vbn vss bn.ctb] [fingers bn.M15 gnn bn.tail bn.ctb] \
+        [fingers bn.M16 vcn vdd bn.ctb]] \
+    core [concat [list [dummy M7 vss]] [pairfingers [repeatpattern AB $cascodes] M7 gnp sinkp outp M8 gnn sinkn outn] \
+        [list [dummy M7 vss]]] \
+    rep [concat [fingers M17 gnp rsink vbcm] [fingers M18 gnn rsink vbcm]] \
     cm [list [dev cm.M1n p1 {outp cm.bp}] [dev cm.M5n p2 {cm.bp vcm}] [dev cm.M3n p1 {outn cm.bn}] \
         [dev cm.M7n p2 {cm.bn vcm}] [dev cm.M2n p1 {cmfb cm.tp}] [dev cm.M6n p2 {cm.tp vbcm}] \
         [dev cm.M4n p1 {cmfb cm.tn}] [dev cm.M8n p2 {cm.tn vbcm}]] \
-    bp [list [dummy bp.M1 vss] [dev bp.M1 foldn {bp.foldn bp.tail}] [dev bp.M2 foldp {bp.tail bp.foldp}] \
-        [dummy bp.M1 vss] [dev bp.M0 vbn {vss bp.tail}] [dev bp.M7 vcn {gpp bp.botp}] \
-        [dev bp.M9 vbn {bp.botp vss}] [dev bp.M8 vcn {gpn bp.botn}] [dev bp.M10 vbn {bp.botn vss}]]]]
+    bp [concat [list [dummy bp.M1 vss]] \
+        [pairfingers [repeatpattern ABBA [expr {2 * [lindex $size(bp.M1) 3]}]] bp.M1 foldn bp.tail bp.foldn bp.M2 foldp bp.tail bp.foldp] \
+        [list [dummy bp.M1 vss]] [fingers bp.M0 vbn vss bp.tail] [fingers bp.M7 vcn bp.botp gpp] \
+        [fingers bp.M9 vbn vss bp.botp] [fingers bp.M8 vcn bp.botn gpn] [fingers bp.M10 vbn vss bp.botn]]]]
 
-set tail bn.tail
+set well bn.tail
 set rows(E) [list p vdd [dict create \
-    bn [list [dev bn.M0_0 vbp {vdd bn.tail vdd}] [dev bn.M0_1 vbp {bn.tail vdd}] [dev bn.M9 vbp {vdd bn.topp}] \
-        [dev bn.M7 vcp {bn.topp gnp bn.topp}] [dev bn.M8 vcp {bn.topn gnn bn.topn}] [dev bn.M10 vbp {bn.topn vdd}] \
-        {gap 2.2} [list wtap $tail] [dummy bn.M1 $tail $tail] \
-        [dev bn.M1_0 sinkn {bn.foldn bn.tail} $tail] [dev bn.M2_0 sinkp {bn.tail bn.foldp} $tail] \
-        [dev bn.M2_1 sinkp {bn.foldp bn.tail} $tail] [dev bn.M1_1 sinkn {bn.tail bn.foldn} $tail] \
-        [dummy bn.M1 $tail $tail]] \
-    core [concat [list [dummy M5 vdd]] [pairfingers M5 gpp foldp outp M6 gpn foldn outn 7] [list [dummy M5 vdd]]] \
-    rep [list {gap 2.0} [dev M15 gpp {rfold vbcm rfold}] [dev M16 gpn {rfold vbcm rfold}]] \
+    bn [concat [fingers bn.M0 vbp vdd bn.tail] [fingers bn.M9 vbp vdd bn.topp] [fingers bn.M7 vcp bn.topp gnp] \
+        [fingers bn.M8 vcp bn.topn gnn] [fingers bn.M10 vbp vdd bn.topn] \
+        [list {gap 2.2} [list wtap $well] [dummy bn.M1 $well $well]] \
+        [pairfingers [repeatpattern ABBA [expr {2 * [lindex $size(bn.M1) 3]}]] bn.M1 sinkn $well bn.foldn bn.M2 sinkp $well bn.foldp $well] \
+        [list [dummy bn.M1 $well $well]]] \
+    core [concat [list [dummy M5 vdd]] [pairfingers [repeatpattern AB $cascodes] M5 gpp foldp outp M6 gpn foldn outn] \
+        [list [dummy M5 vdd]]] \
+    rep [concat [fingers M15 gpp rfold vbcm] [fingers M16 gpn rfold vbcm]] \
     cm [list [dev cm.M1p p1b {outp cm.bp}] [dev cm.M5p p2b {cm.bp vcm}] [dev cm.M3p p1b {outn cm.bn}] \
         [dev cm.M7p p2b {cm.bn vcm}] [dev cm.M2p p1b {cmfb cm.tp}] [dev cm.M6p p2b {cm.tp vbcm}] \
         [dev cm.M4p p1b {cmfb cm.tn}] [dev cm.M8p p2b {cm.tn vbcm}]] \
-    bp [list [list wtap bp.cta] [dev bp.M13 gpp {bp.tail bp.cta} bp.cta] [dev bp.M14 vcp {bp.cta vss} bp.cta] \
-        {gap 2.2} [list wtap bp.ctb] [dev bp.M15 gpn {bp.tail bp.ctb} bp.ctb] [dev bp.M16 vcp {bp.ctb vss} bp.ctb] \
-        {gap 2.2} [dev bp.M11 vbp {vdd bp.cta}] [dev bp.M12 vbp {vdd bp.ctb}] [dev bp.M3 vbp {vdd bp.foldp vdd}] \
-        [dev bp.M5 vcp {bp.foldp gpp bp.foldp}] [dev bp.M6 vcp {bp.foldn gpn bp.foldn}] [dev bp.M4 vbp {vdd bp.foldn vdd}]]]]
+    bp [concat [list [list wtap bp.cta]] [fingers bp.M13 gpp bp.cta bp.tail bp.cta] [fingers bp.M14 vcp bp.cta vss bp.cta] \
+        [list {gap 2.2} [list wtap bp.ctb]] [fingers bp.M15 gpn bp.ctb bp.tail bp.ctb] [fingers bp.M16 vcp bp.ctb vss bp.ctb] \
+        [list {gap 2.2}] [fingers bp.M11 vbp vdd bp.cta] [fingers bp.M12 vbp vdd bp.ctb] [fingers bp.M3 vbp vdd bp.foldp] \
+        [fingers bp.M5 vcp bp.foldp gpp] [fingers bp.M6 vcp bp.foldn gpn] [fingers bp.M4 vbp vdd bp.foldn]]]]
 
-set folds {}
-for {set i 0} {$i < 9} {incr i} {
-    lappend folds [dev M3_$i vbp {vdd foldp vdd}] [dev M4_$i vbp {vdd foldn vdd}]
-}
 set rows(F) [list p vdd [dict create \
-    core [concat [list [dummy M3 vdd]] $folds [list [dummy M3 vdd]]] \
-    rep [concat [list {gap 2.0}] [fingers M11 vbp vdd rfold 4] [list [dev M11_4 vbp {rfold vdd}] [dummy M11 vdd]]]]]
+    core [concat [list [dummy M3 vdd]] [interleave [fingers M3 vbp vdd foldp] [fingers M4 vbp vdd foldn]] [list [dummy M3 vdd]]] \
+    rep [concat [fingers M11 vbp vdd rfold] [list [dummy M11 vdd]]]]]
 
 set roworder {A B1 B2 D E F}
 set regions {bn core rep cm bp}
