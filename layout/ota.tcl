@@ -66,7 +66,6 @@ set trackpitch 0.7
 set trackwidth 0.34
 set trunkpitch 0.9
 set unitgap 0.4
-set wellgap 2.6
 set tapheight 0.8
 
 proc snapgrid {value} {expr {round($value * 200.0) / 200.0}}
@@ -134,9 +133,8 @@ proc fingers {name gate outer middle {well vdd}} {
 
 # pass 1: x placement of one region of a row, returns the units with their x
 proc placeunits {units x} {
-    global unitgap wellgap
+    global unitgap
     set placed {}
-    set lastwell ""
     foreach unit $units {
         set kind [lindex $unit 0]
         switch $kind {
@@ -265,9 +263,9 @@ proc tapstrip {kind x0 x1 y segments} {
     }
 }
 
-# pass 2: draw one row; rowdata holds the placed units of every region
-proc drawrow {row kind tapnet ybase placed sdtracks ntrack gtracks ngate} {
-    global trackpitch tapheight xmin xmax wellgap
+# pass 2: one row drawn from ybase up, given the track of each net; returns its top and the track heights
+proc drawrow {kind tapnet ybase placed sdassign ntrack gassign ngate} {
+    global trackpitch tapheight xmin xmax
     set ytrack0 [expr {$ybase + $tapheight + 0.55}]
     set ydiff [snapgrid [expr {$ytrack0 + $ntrack * $trackpitch + 0.2}]]
     set padoff [expr {$kind eq "n" ? 0.275 : 0.32}]
@@ -277,10 +275,12 @@ proc drawrow {row kind tapnet ybase placed sdtracks ntrack gtracks ngate} {
     }
     set ygate0 [snapgrid [expr {$ydiff + $wmax + $padoff + 0.115 + 0.55}]]
     set top [expr {$ygate0 + $ngate * $trackpitch + 0.2}]
-    global toptap
-    set toptap($row) $top
+    set sdtracks [dict create]
+    dict for {net t} $sdassign {dict set sdtracks $net [snapgrid [expr {$ytrack0 + $t * $trackpitch}]]}
+    set gtracks [dict create]
+    dict for {net t} $gassign {dict set gtracks $net [snapgrid [expr {$ygate0 + $t * $trackpitch}]]}
 
-    # tap strip under the row, broken under wells of other nets
+    # tap strips below and above the row, broken under wells of other nets
     set clean [tapsegments $kind $placed]
     tapstrip $kind $xmin $xmax $ybase $clean
     tapstrip $kind $xmin $xmax $top $clean
@@ -315,6 +315,8 @@ proc drawrow {row kind tapnet ybase placed sdtracks ntrack gtracks ngate} {
                 continue
             }
         }
+        # the generator puts the cell's corner at the box, 0.18 um left of a pfet's diffusion and
+        # 0.31 um below it (its well), 0.13 um below an nfet's diffusion (the poly end)
         set width [unitwidth $l $nf]
         if {$kind eq "p"} {
             box [snapgrid [expr {$x - 0.18}]]um [snapgrid [expr {$ydiff - 0.31}]]um [snapgrid [expr {$x - 0.18}]]um [snapgrid [expr {$ydiff - 0.31}]]um
@@ -365,7 +367,7 @@ proc drawrow {row kind tapnet ybase placed sdtracks ntrack gtracks ngate} {
             }
         }
     }
-    return [expr {$top + $tapheight}]
+    return [list $top $sdtracks $gtracks]
 }
 
 proc interleave {a b} {
@@ -596,6 +598,8 @@ load ota -silent
 edit
 set dummycount 0
 set railheight 3.0
+
+# vss rail with its substrate ties
 paintbox psd $xmin 0.3 $xmax 2.7
 paintbox psc [expr {$xmin + 0.3}] 0.6 [expr {$xmax - 0.3}] 2.4
 paintbox locali [expr {$xmin + 0.2}] 0.5 [expr {$xmax - 0.2}] 2.5
@@ -616,20 +620,9 @@ foreach row $roworder {
     if {$row eq "E"} {set y [expr {$y + 1.0}]}
     lassign $packsd($row) sdassign nsd
     lassign $packg($row) gassign ng
-    set ytrack0 [expr {$y + $tapheight + 0.55}]
-    set ydiff [snapgrid [expr {$ytrack0 + $nsd * $trackpitch + 0.2}]]
-    set padoff [expr {$kind eq "n" ? 0.275 : 0.32}]
-    set wmax 0
-    foreach unit $rowunits($row) {
-        if {[lindex $unit 0] in {dev dummy}} {set wmax [expr {max($wmax, [lindex $unit 3])}]}
-    }
-    set ygate0 [snapgrid [expr {$ydiff + $wmax + $padoff + 0.115 + 0.55}]]
-    set sdy [dict create]
-    dict for {net t} $sdassign {dict set sdy $net [snapgrid [expr {$ytrack0 + $t * $trackpitch}]]}
-    set gy [dict create]
-    dict for {net t} $gassign {dict set gy $net [snapgrid [expr {$ygate0 + $t * $trackpitch}]]}
     set rowbase($row) $y
-    set top [drawrow $row $kind $tapnet $y $rowunits($row) $sdy $nsd $gy $ng]
+    lassign [drawrow $kind $tapnet $y $rowunits($row) $sdassign $nsd $gassign $ng] toptap($row) sdy gy
+    set top [expr {$toptap($row) + $tapheight}]
     dict for {key span} $rowspans($row) {
         lassign [split $key ,] type net
         set yt [expr {$type eq "sd" ? [dict get $sdy $net] : [dict get $gy $net]}]
