@@ -144,6 +144,38 @@ Testbenches
      - The deck counted from the start of the ramp, where the supply is still far below its range.
      - The start-up time counts from the end of the ramp and reads 0 when the current settled while the supply was still rising.
 
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - vdd and vss shorted through the substrate (signoff extract of ota)
+     - The tap strips of the NMOS rows were drawn as n-taps in n-well and those of the PMOS rows as p-taps.
+     - Each row's tap type follows its devices.
+   * - Four extra nfet_01v8 and unmatched nets in the NMOS cascode row (signoff extract)
+     - The kit's generator interleaves the gate contacts of multi-finger devices shorter than 0.26 um, so the two-finger dummies of the 0.15 um cascodes were not shorted.
+     - Dummies and fingers of devices shorter than 0.26 um are single fingers.
+   * - vdd lacks two source and drain terminals of boost_n (signoff extract)
+     - The vdd track of the NMOS cascode row had a trunk of its own, not joined to the vdd trunk.
+     - Source and drain tracks on a supply join that supply's trunk.
+   * - N-diffusion and p-diffusion more than 15 um from a tap, LU.2 and LU.3 (drc)
+     - Rows with many tracks had a tap strip only below them.
+     - A second tap strip above every row.
+   * - N-well spacing under 1.27 um between PMOS rows (drc)
+     - The n-wells of the tap strips and of the devices were separate shapes a few tenths of a micron apart.
+     - The vdd well covers the whole height of a PMOS row wherever no other well lies.
+   * - Local interconnect spacing between the input pair's guard ring and a tap strip (drc)
+     - The top side of the ring overlapped the tap strip above the pair.
+     - The ring clears the strip.
+   * - N-wells left from an earlier run of the layout script (drc)
+     - Magic loaded the old ota.mag and drew over it.
+     - The script deletes its old views before it draws.
+
 Open misses
 -----------
 

@@ -86,6 +86,7 @@ The bias current is trimmed once, at 27 C. The procedure (`python/comtrah/trim.p
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells (ota with boost_n, boost_p and cmfb, bias, tg_in, tg_fb, tg_rst, tg_cm, clkgen). The schematics are typed out by the Python scripts beside them from their size tables, and `make typed` checks that they match |
+| layout/ | the Magic script that draws ota (`make layout`), the KLayout script of its figure and the sum of extracted wire capacitance per net, described in doc/layout.rst |
 | spice/comtrah.spice | the top, hand-written SPICE above the leaf cells, with estimated wire loads |
 | benches/ | ngspice testbenches, their post-processing scripts and fixtures |
 | python/comtrah/ | measurement code: waveform reading, settling error, spectrum and SFDR, trim search |
