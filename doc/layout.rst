@@ -135,7 +135,7 @@ The figures are the sums of Magic's wiring capacitances of each net in build/ext
 
 Every net misses its target by three to four times. The largest partners of the fold nodes and outputs are the nets of the stripes beside theirs in the fold sources, the cascodes and the input pair, so much of the figure lies inside the multi-finger devices rather than in the routing. Two changes of the routing were measured. Moving the fold and output trunks from beyond the replica to between the core and the replica took the fold nodes from 146 fF to 125 fF, and moving the input trunks to the sides of the input pair took the inputs from 41 fF to 31 fF. Wider track and trunk pitches (1.0 um and 1.5 um) gained only 5 fF on the fold nodes.
 
-The settling testbench was run once on this layout as a design run, with a copy of signoff/comtrah.toml kept under build/ that gives ota its layout key (``signoff sim build/comtrah_layout.toml settle --corner ss_cold``, and ``--corner tt``). The estimated wire loads of ota's nets in spice/comtrah.spice stayed in that run, so the load is counted partly twice. The error 10 ns into hold was 0.167 mV at ss_cold and 0.014 mV at tt, against 0.112 mV and 0.004 mV for the schematic in the same testbench (``signoff sim signoff/comtrah.toml settle``) and the specification's 0.49 mV.
+The settling testbench was run once on this layout as a design run, with a copy of signoff/comtrah.toml kept under build/ that gives ota its layout key (``signoff sim build/comtrah_layout.toml settle --corner ss_cold``, and ``--corner tt``). The estimated wire loads of ota's nets in spice/comtrah.spice stayed in that run, so the load is counted partly twice. The error 10 ns into hold was 0.167 mV at ss_cold and 0.014 mV at tt, against 0.112 mV and 0.0039 mV for the schematic in the same testbench (``signoff sim signoff/comtrah.toml settle``) and the specification's 0.49 mV.
 
 Sign-off
 --------
