@@ -665,7 +665,7 @@ foreach {a b c d} [list $ring0 $ringb $ring1 [expr {$ringb + 0.8}] $ring0 [expr 
     paintbox metal1 $a $b $c $d
 }
 
-# capacitors right of the channels; leads on metal4 back to the trunks
+# capacitors, with leads on metal4 back to their trunks
 proc placecap {name size x y} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
