@@ -8,20 +8,25 @@ sys.path.insert(0, HERE)
 
 from leaf_schematic import schematic
 
+LVT = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 SIZES = {
-    "tg_in": (88, 0.35, 11, 108, 0.35, 12,
-              "S1, 45 ohm at vcm (tt). Sized by the simulated tracking HD3 with a 100 ohm source, not by equal Ron:",
-              "the channel charge of the gates adds to the Ron(v) error, and Wp = 1.25 Wn at L 0.35 balances the two at every corner."),
-    "tg_fb": (32, 0.15, 4, 64, 0.35, 8, "S2. About 70 ohm at vcm, tt, small against the hold time constant.", ""),
-    "tg_rst": (24, 0.15, 4, 24, 0.35, 4, "S3. Both terminals at vcm, about 110 ohm at tt.", ""),
-    "tg_cm": (16, 0.15, 2, 32, 0.35, 4, "CMFB and next-stage switch, about 140 ohm at vcm, tt.", ""),
+    # S1 uses a native NMOS, because at 1.71 V and 0 C the body effect cuts off an LVT NMOS near mid-rail
+    # while the LVT PMOS is still weak, and no LVT sizing removes that Ron peak. Both lengths are the
+    # minimum of their device. Wn gives about 48 ohm at vcm at every corner, and Wp = Wn/2 balances the
+    # tracking HD3 at the two ends of the input common-mode range.
+    "tg_in": (("nfet_03v3_nvt", "pfet_01v8_lvt"), 48, 0.5, 6, 24, 0.35, 3,
+              "S1, native NMOS and LVT PMOS, about 48 ohm at vcm at every corner. Sized by the tracking HD3 and HD5",
+              "through 100 ohm onto Cs with the input common mode at vcm and vcm +/- 0.1 V (switch design run)."),
+    "tg_fb": (LVT, 32, 0.15, 4, 64, 0.35, 8, "S2. About 70 ohm at vcm, tt, small against the hold time constant.", ""),
+    "tg_rst": (LVT, 24, 0.15, 4, 24, 0.35, 4, "S3. Both terminals at vcm, about 110 ohm at tt.", ""),
+    "tg_cm": (LVT, 16, 0.15, 2, 32, 0.35, 4, "CMFB and next-stage switch, about 140 ohm at vcm, tt.", ""),
 }
 PORTS = [("iopin", "a"), ("iopin", "b"), ("ipin", "en"), ("ipin", "enb"), ("iopin", "vdd"), ("iopin", "vss")]
 
 def write(cell, folder):
-    wn, ln, nfn, wp, lp, nfp, note, more = SIZES[cell]
-    devices = [("M1", "nfet_01v8_lvt", wn, ln, nfn, "a", "en", "b", "vss"),
-               ("M2", "pfet_01v8_lvt", wp, lp, nfp, "a", "enb", "b", "vdd")]
+    (nmodel, pmodel), wn, ln, nfn, wp, lp, nfp, note, more = SIZES[cell]
+    devices = [("M1", nmodel, wn, ln, nfn, "a", "en", "b", "vss"),
+               ("M2", pmodel, wp, lp, nfp, "a", "enb", "b", "vdd")]
     notes = [(note, 300, 150), (more, 300, 180)] if more else [(note, 300, 150)]
     open(f"{folder}/{cell}.sch", "w").write(schematic(PORTS, devices, notes, "xschem/tg_schematic.py"))
 
