@@ -55,7 +55,7 @@ CI aims at 30 minutes on 8 cores. Each testbench's CPU time was measured once on
    * - ota_op, clkgen, switch (design runs)
      - none
      - 20 s
-     - 7 s, 17 s, 6 s
+     - 7 s, 17 s, 7 s
      - none
 
 The model bench, the layout checks and the planted faults are not built yet, so their rows of the plan's run-time table are not measured. The sfdr and settle testbenches first ran at 4.0 and 1.0 minutes with 32 warm-up cycles and a 50 ps step limit. Both now start from initial conditions on cmfb and the outputs, warm up for 16 cycles and limit the step to 100 ps. On the same circuit, that moved the settling error at tt from 0.0044 to 0.0041 mV and the SFDR at tt from 82.76 to 82.97 dB.
