@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 320 270 0 1 {name=l1 lab=a}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l3 lab=b}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=M2 W=24 L=0.35 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=M2 W=16 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -12,9 +12,9 @@ LVT = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 SIZES = {
     # S1 uses a native NMOS, because at 1.71 V and 0 C the body effect cuts off an LVT NMOS near mid-rail
     # while the LVT PMOS is still weak, and no LVT sizing removes that Ron peak. Both lengths are the
-    # minimum of their device. Wn gives about 48 ohm at vcm at every corner, and Wp = Wn/2 balances the
+    # minimum of their device. Wn gives about 48 ohm at vcm at every corner, and Wp = Wn/3 balances the
     # tracking HD3 at the two ends of the input common-mode range.
-    "tg_in": (("nfet_03v3_nvt", "pfet_01v8_lvt"), 48, 0.5, 6, 24, 0.35, 3,
+    "tg_in": (("nfet_03v3_nvt", "pfet_01v8_lvt"), 48, 0.5, 6, 16, 0.35, 2,
               "S1, native NMOS and LVT PMOS, about 48 ohm at vcm at every corner. Sized by the tracking HD3 and HD5",
               "through 100 ohm onto Cs with the input common mode at vcm and vcm +/- 0.1 V (switch design run)."),
     "tg_fb": (LVT, 32, 0.15, 4, 64, 0.35, 8, "S2. About 70 ohm at vcm, tt, small against the hold time constant.", ""),
