@@ -8,7 +8,7 @@ Where the design departs from the plan
 
 The plan (the architecture and its review) was followed except in the points below, each of which a simulation showed wrong or incomplete.
 
-* **Input switch devices and sizing.** The plan makes S1 of LVT devices sized for equal Ron at vcm and vcm + 0.25 V. Sized that way (NMOS L 0.5 um, Wp = 2 Wn), a tracking transient of both sides through 100 ohm onto 1 pF at -1 dBFS and 19.06 MHz gave HD3 of -66 dBc at tt and -60 dBc at ss_cold, against the -69 dBc allocation, because the Ron(v) rule leaves out the signal-dependent channel charge. The first cut (L 0.35 um for both devices and Wp = 1.25 Wn, from a grid of 87 sizings) cancelled the channel charge against Ron(v) at vcm, but only there. At 1.71 V and 0 C the body effect cuts off the LVT NMOS near 1.05 V while the LVT PMOS, with its n-well at VDD, is still weak, so the Ron of an LVT pair peaks near 1.0 V (108 ohm for the first cut, against 27 ohm at 0.5 V). An input common mode 0.1 V away from vcm moves the swing onto the slope or across the peak of that curve. A grid of 18 LVT sizings (Wn 44 to 120 um, Wp/Wn 1.25 to 4, NMOS L 0.15 and 0.35 um) left the tracking HD3 at ss_cold with the input at vcm + 0.1 V between 49 and 56 dB below the fundamental. S1 is therefore a native nfet_03v3_nvt (48 um by 0.5 um) beside a pfet_01v8_lvt (24 um by 0.35 um). The native device has a threshold near 0 V and a small body effect, so Ron stays between 43 and 56 ohm from vcm - 0.25 V to vcm + 0.25 V at the three corners, and the PMOS only trims the top of the range. A grid of 33 such sizings gave a worst tracking HD3 or HD5 of 70 to 86 dB below the fundamental over the three corners and the three input common modes, and the chosen one reads 84.8 dB. The grids were scratch decks of the tracking circuit of the switch design run. In hold the native gate sits 0.5 V or more below both terminals, but the device still conducts up to 21 nA at ff_hot with the input at vcm - 0.35 V. That current flows into node s, which the OTA drives in hold, so it does not move the held charge. The native device is a 3.3 V device with its own implant, which the layout of tg_in must allow for.
+* **Input switch devices and sizing.** The plan makes S1 of LVT devices sized for equal Ron at vcm and vcm + 0.25 V. Sized that way (NMOS L 0.5 um, Wp = 2 Wn), a tracking transient of both sides through 100 ohm onto 1 pF at -1 dBFS and 19.06 MHz gave HD3 of -66 dBc at tt and -60 dBc at ss_cold, against the -69 dBc allocation, because the Ron(v) rule leaves out the signal-dependent channel charge. The first cut (L 0.35 um for both devices and Wp = 1.25 Wn, from a grid of 87 sizings) cancelled the channel charge against Ron(v) at vcm, but only there. At 1.71 V and 0 C the body effect cuts off the LVT NMOS near 1.05 V while the LVT PMOS, with its n-well at VDD, is still weak, so the Ron of an LVT pair peaks near 1.0 V (108 ohm for the first cut, against 27 ohm at 0.5 V). An input common mode 0.1 V away from vcm moves the swing onto the slope or across the peak of that curve. A grid of 18 LVT sizings (Wn 44 to 120 um, Wp/Wn 1.25 to 4, NMOS L 0.15 and 0.35 um) left the tracking HD3 at ss_cold with the input at vcm + 0.1 V between 49 and 56 dB below the fundamental. S1 is therefore a native nfet_03v3_nvt (48 um by 0.5 um) beside a pfet_01v8_lvt (16 um by 0.35 um). The native device has a threshold near 0 V and a small body effect, so Ron stays between 43 and 59 ohm from vcm - 0.25 V to vcm + 0.25 V at the three corners, and the PMOS only trims the top of the range. A grid of 36 such sizings gave a worst tracking HD3 or HD5 of 70 to 86 dB below the fundamental over the three corners and the three input common modes, and the chosen one reads 84.9 dB. A PMOS of 24 um, tried first, gave 83.2 dB of sfdr at tt with the input at vcm - 0.1 V, against 86.2 dB with the first cut, because it raises the HD3 at the bottom of the range. At 16 um the HD3 at tt is the same at both ends of the range. The grids were scratch decks of the tracking circuit of the switch design run. In hold the native gate sits 0.5 V or more below both terminals, but the device still conducts up to 21 nA at ff_hot with the input at vcm - 0.35 V. That current flows into node s, which the OTA drives in hold, so it does not move the held charge. The native device is a 3.3 V device with its own implant, which the layout of tg_in must allow for.
 * **CMFB sampling capacitors.** Cs,cm is 100 fF per side, not 50 fF. With 50 fF the SC CMFB removes a fifth of its error each cycle, and a bench warm-up of 16 cycles from an initial condition set for tt left 5 to 11 mV of common-mode error at ss_cold and ff_hot. 100 fF removes about a third each cycle. Cs,cm loads the outputs only in track.
 * **CMFB reference.** The SC CMFB stores vcm - vbcm. vbcm comes from a branch in the bias cell that rebuilds the sink current as the OTA makes it (a fold-source replica less a half-tail replica into a sink replica, at 1/6 of the OTA in fingers of the 1/30 size). The sink replica fingers are 25 % wider than 1/30 of a sink, set from the settle runs, because a narrow finger needs more Vgs than the sink fingers and the CMFB switches lift the output common mode by a few mV. The branch was first built at 1/30, where the mismatch of its small devices moved the output common mode of 2 of 5 mismatch samples beyond 5 mV.
 * **Trim range.** The trim spans -31 % to +50 % in current at tt, not -35 % to +45 %, because with equal resistor units and a current that goes as 1/Rb^2 a largest step of 7 % and a low end of -35 % cannot both hold. The unit was sized for the step. No sample of the 60 in the trim run needed an end code.
@@ -101,13 +101,13 @@ Switches and clock generator
      - S1 sized by simulated tracking HD3, as described above.
    * - sfdr of 59.4 dB at ss_cold with the input common mode at vcm - 0.1 V, the third harmonic leading (sfdr)
      - S1 tracking HD3 of -59.3 dBc at that common mode (switch design run). The Ron of the LVT pair at ss_cold rises from 27 ohm at 0.5 V to 108 ohm at 1.0 V, and the swing runs up that slope. In a scratch deck of the same circuit with the source resistance cut from 100 ohm to 0.01 ohm the HD3 is still -60.5 dBc, so Ron(v) causes it and not the channel charge through the source. The gate drive does not, because the switch design run with ideal gates gives the same figure as the sfdr testbench.
-     - Native NMOS in S1, as described above. sfdr 91.7 dB, S1 HD3 -84.8 dBc.
+     - Native NMOS in S1, as described above. sfdr 90.9 dB, S1 HD3 -84.9 dBc.
    * - sfdr of 69.2 dB at ss_cold at vcm, the fifth harmonic leading at -69.2 dBc (sfdr)
      - S1 tracking HD5 of -69.5 dBc (switch design run). The first cut cancelled the HD3 of the same Ron peak at vcm against the channel charge and left its fifth-order term.
-     - Native NMOS in S1. sfdr 88.2 dB, S1 HD5 -96.2 dBc.
+     - Native NMOS in S1. sfdr 100.5 dB, S1 HD5 -98.7 dBc.
    * - S1 tracking HD3 of -52.9 dBc at ss_cold with the input common mode at vcm + 0.1 V (switch design run)
      - The swing lies across the Ron peak near 1.0 V.
-     - Native NMOS in S1. S1 HD3 -95.4 dBc. sfdr and settle at ss_cold and vcm + 0.1 V still stop at the testbench's 5 mV output common-mode check (6.3 mV in both), which is an OTA matter, so they give no figure yet.
+     - Native NMOS in S1. S1 HD3 -91.7 dBc. sfdr and settle at ss_cold and vcm + 0.1 V still stop at the testbench's 5 mV output common-mode check (6.2 mV in both), which is an OTA matter, so they give no figure yet.
    * - ff_hot run aborted with a negative mobility in the model check
      - nfet_01v8 at L 0.15 um and 6 to 7 um of total width split into two fingers fails the model's parameter check at 70 C.
      - Devices of 7 um or less stay at nf = 1 in clkgen.
@@ -124,7 +124,7 @@ Switches and clock generator
      - Hold delay too short.
      - Hold delay inverters at L 0.45 um.
 
-The figures of S1 before and after the change to the native NMOS are below. Every one is a schematic simulation made with ``signoff sim signoff/comtrah.toml BENCH --corner CORNER``, with ``--samples 0`` on sfdr, settle and feedthrough, and with ``--at cm_offset=-0.1`` where the input common mode is vcm - 0.1 V. The switch design run gives HD3 and HD5 in dB below the fundamental and Ron at vcm - 0.25 V, vcm and vcm + 0.25 V.
+The figures of S1 before and after the change to the native NMOS are below. Every one is a schematic simulation made with ``signoff sim signoff/comtrah.toml BENCH --corner CORNER``, with ``--samples 0`` on sfdr, settle and feedthrough, and with ``--at cm_offset=-0.1`` or ``--at cm_offset=0.1`` where the input common mode is moved. The switch design run gives HD3 and HD5 in dB below the fundamental and Ron at vcm - 0.25 V, vcm and vcm + 0.25 V.
 
 .. list-table::
    :header-rows: 1
@@ -137,63 +137,75 @@ The figures of S1 before and after the change to the native NMOS are below. Ever
    * - switch: HD3 at vcm - 0.1 V, vcm, vcm + 0.1 V
      - ss_cold
      - 59.3, 88.4, 52.9 dB
-     - 84.8, 97.7, 95.4 dB
+     - 84.9, 95.4, 91.7 dB
    * - switch: HD5 at vcm - 0.1 V, vcm, vcm + 0.1 V
      - ss_cold
      - 81.8, 69.5, 67.9 dB
-     - 103.2, 96.2, 98.9 dB
+     - 108.8, 98.7, 100.6 dB
    * - switch: HD3 at vcm - 0.1 V, vcm, vcm + 0.1 V
      - tt
      - 88.3, 83.5, 68.1 dB
-     - 84.9, 90.5, 98.7 dB
+     - 91.3, 104.9, 91.1 dB
    * - switch: HD5 at vcm - 0.1 V, vcm, vcm + 0.1 V
      - tt
      - 85.9, 83.8, 80.4 dB
-     - 98.3, 113.7, 119.5 dB
+     - 100.9, 112.5, 114.9 dB
    * - switch: HD3 at vcm - 0.1 V, vcm, vcm + 0.1 V
      - ff_hot
      - 104.6, 80.4, 87.0 dB
-     - 95.7, 115.8, 98.0 dB
+     - 105.5, 101.3, 94.6 dB
    * - switch: HD5 at vcm - 0.1 V, vcm, vcm + 0.1 V
      - ff_hot
      - 121.3, 106.3, 86.7 dB
-     - 120.7, 115.7, 113.1 dB
+     - 117.2, 114.4, 112.6 dB
    * - switch: Ron at vcm - 0.25 V, vcm, vcm + 0.25 V
      - ss_cold
      - 33.3, 68.0, 95.7 ohm
-     - 42.6, 48.2, 56.1 ohm
+     - 42.6, 48.9, 58.7 ohm
    * - switch: Ron at vcm - 0.25 V, vcm, vcm + 0.25 V
      - tt
      - 30.0, 44.4, 71.9 ohm
-     - 43.0, 46.4, 51.7 ohm
+     - 43.2, 47.6, 54.4 ohm
    * - sfdr at vcm - 0.1 V
      - ss_cold
      - 59.4 dB (bin 55, third)
-     - 91.7 dB (bin 55)
+     - 90.9 dB (bin 55)
    * - sfdr at vcm
      - ss_cold
      - 69.2 dB (bin 49, fifth)
-     - 88.2 dB (bin 55)
+     - 100.5 dB (bin 55)
    * - sfdr at vcm
      - tt
      - 82.7 dB (bin 55)
-     - 87.5 dB (bin 55)
+     - 96.2 dB (bin 55)
    * - sfdr at vcm
      - ff_hot
      - 80.3 dB (bin 55)
-     - 105.7 dB (bin 55)
+     - 104.1 dB (bin 55)
+   * - sfdr at vcm - 0.1 V
+     - tt
+     - 86.2 dB (bin 55)
+     - 87.3 dB (bin 55)
+   * - sfdr and settle at vcm - 0.1 V
+     - ff_hot
+     - stop at the 5 mV output common-mode check (-8.1 mV in both)
+     - stop at the same check (-5.4 mV in sfdr, -5.7 mV in settle)
+   * - output common mode at the start of the sfdr record, at vcm
+     - ss_cold, tt, ff_hot
+     - 1.3, 1.3, -4.3 mV
+     - 1.2, 1.7, -2.2 mV
    * - settle: error 10 ns into hold
      - ss_cold
      - 0.122 mV
-     - 0.098 mV
+     - 0.096 mV
    * - settle: error 10 ns into hold
      - tt
      - 0.0041 mV
-     - 0.0079 mV
+     - 0.0084 mV
    * - settle: error 10 ns into hold
      - ff_hot
      - 0.0007 mV
-     - 0.0030 mV
+     - 0.0038 mV
    * - feedthrough
      - ss_cold
      - -78.8 dB
@@ -207,7 +219,11 @@ The figures of S1 before and after the change to the native NMOS are below. Ever
      - -76.8 dB
      - -77.0 dB
 
-The smaller S1 loads node s and the clock lines less. With it, clkgen gives clk to p2 of 0.95 ns at tt, 1.18 ns at ss_cold and 0.81 ns at ff_hot with 16 ps or less of skew, and loop gives a phase margin of 88.3 degrees at ss_cold. feedthrough does not run with ``--at cm_offset=-0.1`` at ff_hot with either switch, because its check on the summing nodes allows 50 mV from vcm and in hold those nodes move by about beta times the input common-mode offset (80.6 mV with the first cut, 85.5 mV with the native NMOS).
+The smaller S1 loads node s and the clock lines less. With it, clkgen gives clk to p2 of 0.95 ns at tt, 1.18 ns at ss_cold and 0.81 ns at ff_hot with 16 ps or less of skew, and loop gives a phase margin of 88.3 degrees at ss_cold.
+
+S1 also moves the output common mode (see the table), by +0.4 mV at tt and +2.2 mV at ff_hot. With the input at vcm - 0.1 V, sfdr and settle at ff_hot stop at the testbench's 5 mV check with either switch, as sfdr and settle at ss_cold do with the input at vcm + 0.1 V. The mismatch run of sfdr at tt, whose open miss is a sample at 5.8 mV, was not repeated with the native NMOS.
+
+feedthrough does not run with ``--at cm_offset=-0.1`` at ff_hot with either switch, because its check on the summing nodes allows 50 mV from vcm and in hold those nodes move by about beta times the input common-mode offset (80.6 mV with the first cut, 85.1 mV with the native NMOS).
 
 Testbenches
 -----------
