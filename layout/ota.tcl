@@ -9,8 +9,8 @@ array set size {
     M6   {pfet_01v8_lvt  12.5  0.35 7}
     M7   {nfet_01v8      7.5   0.15 7}
     M8   {nfet_01v8      7.5   0.15 7}
-    M9   {nfet_01v8      6.2   0.5  10}
-    M10  {nfet_01v8      6.2   0.5  10}
+    M9   {nfet_01v8      12.4  0.5  10}
+    M10  {nfet_01v8      12.4  0.5  10}
     M11  {pfet_01v8      10    0.35 9}
     M12  {nfet_01v8_lvt  10    0.5  3}
     M13  {nfet_01v8_lvt  10    0.5  3}
@@ -19,8 +19,13 @@ array set size {
     M16  {pfet_01v8_lvt  12.5  0.35 2}
     M17  {nfet_01v8      7.5   0.15 2}
     M18  {nfet_01v8      7.5   0.15 2}
-    M19  {nfet_01v8      6.2   0.5  5}
-    bn.M0  {pfet_01v8     5.5  0.35 3}
+    M19  {nfet_01v8      12.4  0.5  5}
+    M20  {pfet_01v8      10    0.35 4}
+    M21  {pfet_01v8_lvt  12.5  0.35 3}
+    M22  {nfet_01v8_lvt  10    0.5  3}
+    M23  {nfet_01v8_lvt  10    0.5  3}
+    M24  {nfet_01v8      10    0.5  8}
+    bn.M0  {pfet_01v8     6.335 0.35 3}
     bn.M1  {pfet_01v8_lvt 10   0.35 2}
     bn.M2  {pfet_01v8_lvt 10   0.35 2}
     bn.M3  {nfet_01v8     8    0.5  1}
@@ -31,13 +36,13 @@ array set size {
     bn.M8  {pfet_01v8_lvt 5    0.35 2}
     bn.M9  {pfet_01v8     6    0.35 1}
     bn.M10 {pfet_01v8     6    0.35 1}
-    bn.M11 {nfet_01v8     3    0.5  1}
-    bn.M12 {nfet_01v8     3    0.5  1}
-    bn.M13 {nfet_01v8     2    0.5  1}
-    bn.M14 {nfet_01v8     2    0.5  1}
-    bn.M15 {nfet_01v8     2    0.5  1}
-    bn.M16 {nfet_01v8     2    0.5  1}
-    bp.M0  {nfet_01v8     9    0.5  1}
+    bn.M11 {nfet_01v8     6    0.5  1}
+    bn.M12 {nfet_01v8     6    0.5  1}
+    bn.M13 {nfet_01v8     4    0.5  1}
+    bn.M14 {nfet_01v8     4    0.5  1}
+    bn.M15 {nfet_01v8     4    0.5  1}
+    bn.M16 {nfet_01v8     4    0.5  1}
+    bp.M0  {nfet_01v8     6.1  0.5  2}
     bp.M1  {nfet_01v8_lvt 6    0.5  1}
     bp.M2  {nfet_01v8_lvt 6    0.5  1}
     bp.M3  {pfet_01v8     6    0.35 2}
@@ -48,12 +53,12 @@ array set size {
     bp.M8  {nfet_01v8     3    0.15 1}
     bp.M9  {nfet_01v8     4    0.5  1}
     bp.M10 {nfet_01v8     4    0.5  1}
-    bp.M11 {pfet_01v8     4.5  0.35 1}
-    bp.M12 {pfet_01v8     4.5  0.35 1}
-    bp.M13 {pfet_01v8_lvt 4    0.35 1}
-    bp.M14 {pfet_01v8_lvt 4    0.35 1}
-    bp.M15 {pfet_01v8_lvt 4    0.35 1}
-    bp.M16 {pfet_01v8_lvt 4    0.35 1}
+    bp.M11 {pfet_01v8     4.5  0.35 2}
+    bp.M12 {pfet_01v8     4.5  0.35 2}
+    bp.M13 {pfet_01v8_lvt 4    0.35 2}
+    bp.M14 {pfet_01v8_lvt 4    0.35 2}
+    bp.M15 {pfet_01v8_lvt 4    0.35 2}
+    bp.M16 {pfet_01v8_lvt 4    0.35 2}
     cm.n   {nfet_01v8_lvt 0.42 0.15 1}
     cm.p   {pfet_01v8_lvt 0.42 0.35 1}
     C1     {22.21}
@@ -402,19 +407,20 @@ proc pairfingers {pattern nameA gateA sourceA drainA nameB gateB sourceB drainB 
 proc repeatpattern {unit length} {string range [string repeat $unit $length] 0 [expr {$length - 1}]}
 
 # rows, bottom up: kind, tap net and units of each region
-set tailunits [fingers M0 vbt vss tail]
+set tailunits [fingers M0 tgate vss tail]
 set half [expr {([llength $tailunits] + 1) / 2}]
 set rows(A) [list n vss [dict create \
     core [concat [list [dummy M0 vss]] [lrange $tailunits 0 [expr {$half - 1}]] [list {gap 3.0} [dummy M9 vss]] \
         [interleave [fingers M9 cmfb vss sinkp] [fingers M10 cmfb vss sinkn]] [list [dummy M9 vss] {gap 3.0}] \
         [lrange $tailunits $half end] [list [dummy M0 vss]]] \
-    rep [concat [list [dummy M14 vss]] [fingers M14 vbt vss rtail] [fingers M19 vbcm vss rsink] [list [dummy M19 vss]]]]]
+    rep [concat [list [dummy M14 vss]] [fingers M14 tgate vss rtail] [fingers M24 tgate vss rcopy] [fingers M19 vbcm vss rsink] \
+        [list [dummy M19 vss]]]]]
 
 # input pair in common centroid over two rows, two fingers a unit
 set pairunits [expr {[lindex $size(M1) 3] / 2}]
 set pattern [repeatpattern ABBA $pairunits]
 set count [dict create A 0 B 0]
-foreach row {B1 B2} replica {M12 M13} gate {inp inn} {
+foreach row {B1 B2} replica {M12 M13} copy {M22 M23} gate {inp inn} {
     set units [list [dummy M1 vss]]
     foreach side [split $pattern ""] {
         set i [dict get $count $side]
@@ -427,7 +433,7 @@ foreach row {B1 B2} replica {M12 M13} gate {inp inn} {
     }
     lappend units [dummy M1 vss]
     set rows($row) [list n vss [dict create core $units \
-        rep [concat [fingers $replica $gate rtail rfold] [list [dummy $replica vss]]]]]
+        rep [concat [fingers $replica $gate rtail tgate] [fingers $copy $gate rcopy rfold] [list [dummy $replica vss]]]]]
     set pattern [string map {A B B A} $pattern]
 }
 
@@ -457,7 +463,7 @@ set rows(E) [list p vdd [dict create \
         [list [dummy bn.M1 $well $well]]] \
     core [concat [list [dummy M5 vdd]] [pairfingers [repeatpattern AB $cascodes] M5 gpp foldp outp M6 gpn foldn outn] \
         [list [dummy M5 vdd]]] \
-    rep [concat [fingers M15 gpp rfold vbcm] [fingers M16 gpn rfold vbcm]] \
+    rep [concat [fingers M15 gpp rfold vbcm] [fingers M16 gpn rfold vbcm] [fingers M21 vcp tsource tgate]] \
     cm [list [dev cm.M1p p1b {outp cm.bp}] [dev cm.M5p p2b {cm.bp vcm}] [dev cm.M3p p1b {outn cm.bn}] \
         [dev cm.M7p p2b {cm.bn vcm}] [dev cm.M2p p1b {cmfb cm.tp}] [dev cm.M6p p2b {cm.tp vbcm}] \
         [dev cm.M4p p1b {cmfb cm.tn}] [dev cm.M8p p2b {cm.tn vbcm}]] \
@@ -468,7 +474,7 @@ set rows(E) [list p vdd [dict create \
 
 set rows(F) [list p vdd [dict create \
     core [concat [list [dummy M3 vdd]] [interleave [fingers M3 vbp vdd foldp] [fingers M4 vbp vdd foldn]] [list [dummy M3 vdd]]] \
-    rep [concat [fingers M11 vbp vdd rfold] [list [dummy M11 vdd]]]]]
+    rep [concat [fingers M11 vbp vdd rfold] [fingers M20 vbp vdd tsource] [list [dummy M11 vdd]]]]]
 
 set roworder {A B1 B2 D E F}
 set regions {bn core rep cm bp}
@@ -488,7 +494,7 @@ foreach row $roworder {
 # trunk channels: nets in order, left to right
 set channel(L)  {vss.l vdd.l vbp}
 set channel(C1) {bn.tail bn.foldp bn.foldn gnp gnn sinkp sinkn}
-set channel(Cm) {foldp rtail rfold foldn outp rsink vbcm outn}
+set channel(Cm) {foldp rtail rfold foldn outp rsink vbcm outn tgate tsource rcopy}
 set channel(C2) {cmfb}
 set channel(C3) {cm.bp cm.bn cm.tp cm.tn vcm gpp gpn}
 set channel(C4) {bp.tail bp.foldp bp.foldn vdd.r vss.r}
@@ -541,7 +547,7 @@ proc trunkname {net} {
     if {[info exists supplytrunk($net)]} {return $supplytrunk($net)}
     return $net
 }
-set edgenets {vbn vcn vcp vbt vbp}
+set edgenets {vbn vcn vcp vbp}
 
 # absolute placement, pins and track packing per row
 foreach row $roworder {
@@ -792,7 +798,7 @@ proc trackend {net} {
     }
 }
 set index 0
-foreach net {inp inn outp outn cmfb vcm p1 p1b p2 p2b vbn vbt vbp vcn vcp vdd vss} {
+foreach net {inp inn outp outn cmfb vcm p1 p1b p2 p2b vbn vbp vcn vcp vdd vss} {
     incr index
     if {$net eq "vss"} {
         pin vss metal2 [expr {$xmin + 1.0}] 1.5 $index
@@ -809,7 +815,7 @@ foreach net {inp inn outp outn cmfb vcm p1 p1b p2 p2b vbn vbt vbp vcn vcp vdd vs
         pin $net metal2 [expr {$net in $edgenets ? 0.2 : $x}] $yt $index
     }
 }
-foreach net {foldp foldn sinkp sinkn tail gnp gnn gpp gpn vbcm rfold rtail rsink} {
+foreach net {foldp foldn sinkp sinkn tail gnp gnn gpp gpn vbcm rfold rtail rsink tgate tsource rcopy} {
     pin $net metal3 $trunkx($net) [lindex $trunkspan($net) 0] 0
 }
 
