@@ -200,15 +200,27 @@ proc unitpins {unit tapnet} {
     return $pins
 }
 
-# left-edge packing of net intervals into tracks; returns dict net -> track index
+# tracks of a row, track 0 nearest the devices; returns dict net -> track index and the count.
+# The fold nodes, outputs and inputs come first, one track apart, so that their stripes stay short and no
+# track runs beside them. The other nets are packed left edge first above them.
+set nearnets {foldp foldn outp outn inp inn}
 proc packtracks {intervals} {
-    set order [lsort -real -index 1 $intervals]
-    set ends {}
+    global nearnets
     set assign [dict create]
-    foreach item $order {
+    set ends {}
+    foreach net $nearnets {
+        if {[lsearch -index 0 $intervals $net] < 0} continue
+        if {[llength $ends]} {lappend ends 1e9}
+        dict set assign $net [llength $ends]
+        lappend ends 1e9
+    }
+    if {[llength $ends]} {lappend ends 1e9}
+    set first [llength $ends]
+    foreach item [lsort -real -index 1 $intervals] {
         lassign $item net x0 x1
+        if {$net in $nearnets} continue
         set placed 0
-        for {set t 0} {$t < [llength $ends]} {incr t} {
+        for {set t $first} {$t < [llength $ends]} {incr t} {
             if {[lindex $ends $t] + 0.6 < $x0} {
                 lset ends $t $x1
                 dict set assign $net $t
@@ -281,7 +293,7 @@ proc drawrow {kind tapnet ybase placed sdassign ntrack gassign ngate} {
     set ygate0 [snapgrid [expr {$ydiff + $wmax + $padoff + 0.115 + 0.55}]]
     set top [expr {$ygate0 + $ngate * $trackpitch + 0.2}]
     set sdtracks [dict create]
-    dict for {net t} $sdassign {dict set sdtracks $net [snapgrid [expr {$ytrack0 + $t * $trackpitch}]]}
+    dict for {net t} $sdassign {dict set sdtracks $net [snapgrid [expr {$ytrack0 + ($ntrack - 1 - $t) * $trackpitch}]]}
     set gtracks [dict create]
     dict for {net t} $gassign {dict set gtracks $net [snapgrid [expr {$ygate0 + $t * $trackpitch}]]}
 
@@ -500,11 +512,18 @@ set channel(C3) {cm.bp cm.bn cm.tp cm.tn vcm gpp gpn}
 set channel(C4) {bp.tail bp.foldp bp.foldn vdd.r vss.r}
 set powerwidth 1.6
 
+# trunks of the fold nodes and outputs get a free pitch on either side
 proc placechannel {name x} {
-    global channel trunkx trunkpitch powerwidth
+    global channel trunkx trunkpitch powerwidth nearnets
     set x [expr {$x + 0.6}]
+    set spaced 0
     foreach net $channel($name) {
-        if {[regexp {^(vss|vdd)\.} $net]} {
+        if {$net in $nearnets && !$spaced} {set x [expr {$x + $trunkpitch}]}
+        set spaced [expr {$net in $nearnets}]
+        if {$spaced} {
+            set trunkx($net) [snapgrid $x]
+            set x [expr {$x + 2.0 * $trunkpitch}]
+        } elseif {[regexp {^(vss|vdd)\.} $net]} {
             set x [expr {$x + $powerwidth / 2.0}]
             set trunkx($net) [snapgrid $x]
             set x [expr {$x + $powerwidth / 2.0 + 0.8}]
