@@ -717,12 +717,12 @@ set ycap [expr {$railheight + 2.0}]
 lassign [placecap C1 $big $xcaps $ycap] cx ytop
 bottomlead $cx $ycap [expr {$ycap - 1.2}] vss
 toplead $cx $ytop [expr {$ytop + 1.0}] vbcm
-set ypair [expr {$ytop + 4.0}]
+set ypair [expr {$ytop + 5.0}]
 lassign [placecap cm.C1 $sum $xcaps $ypair] cx1 ytop1
 set xright [expr {$xcaps + $sum + 1.86 + 1.5}]
 lassign [placecap cm.C2 $sum $xright $ypair] cx2 ytop1
 bottomlead $cx1 $ypair [expr {$ypair - 1.0}] outp
-bottomlead $cx2 $ypair [expr {$ypair - 2.0}] outn
+bottomlead $cx2 $ypair [expr {$ypair - 2.6}] outn
 toplead $cx1 $ytop1 [expr {$ytop1 + 1.0}] cmfb
 toplead $cx2 $ytop1 [expr {$ytop1 + 1.0}] cmfb
 set yref [expr {$ytop1 + 4.0}]
@@ -740,14 +740,11 @@ foreach lead $leads {
     lappend tracks [list [trunkname $net] $yl lead]
 }
 
-# outputs leave on the right edge
-foreach net {outp outn} offset {2.0 5.0} {
-    set yl [expr {$rowbase(E) + $offset}]
+# outputs leave on the right edge along their capacitor leads, so each output has one long lead
+foreach net {outp outn} yl [list [expr {$ypair - 1.0}] [expr {$ypair - 2.6}]] {
     paintbox metal4 $trunkx($net) [expr {$yl - 0.3}] [expr {$xmax - 0.2}] [expr {$yl + 0.3}]
-    via3at $trunkx($net) $yl
     via3at [expr {$xmax - 0.4}] $yl
     paintbox metal3 [expr {$xmax - 0.7}] [expr {$yl - 0.3}] [expr {$xmax - 0.1}] [expr {$yl + 0.3}]
-    lappend tracks [list $net $yl lead]
     set edgey($net) $yl
 }
 
