@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 XSCHEM_HOME := $(CURDIR)/build/home
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test unit typed signoff sim design-runs held-clock clean layout layout-png
+.PHONY: all netlists test unit typed signoff sim design-runs held-clock clean layout layout-png cap-split
 
 all: netlists
 	signoff sim $(CONFIG) settle --corner tt
@@ -39,6 +39,13 @@ build/layout/hold_fixtures.spice: $(LAYOUT_FIXTURES:%=build/xschem/%.spice)
 	sed 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/; /^\.end$$/d' $^ > $@
 
 layout-png: doc/ota_layout.png
+
+# wire capacitance of the fold nodes, outputs and inputs, split into device cells and routing
+cap-split: layout
+	signoff extract signoff/ota.toml ota
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cap_split.tcl > cap_split.log 2>&1
+	$(PYTHON) layout/cap_split.py build/extracted/ota.spice build/layout/split_cells.spice build/layout/split_devices.spice \
+	  foldp foldn outp outn inp inn
 
 doc/ota_layout.png: build/layout/ota.gds layout/ota_png.py
 	$(KLAYOUT_PYTHON) layout/ota_png.py build/layout/ota.gds $@

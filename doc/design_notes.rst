@@ -175,6 +175,9 @@ Layout
    * - N-wells left from an earlier run of the layout script (drc)
      - Magic loaded the old ota.mag and drew over it.
      - The script deletes its old views before it draws.
+   * - Layout and schematic of ota differ after the tail-gate replica and the wider sinks entered the schematic (lvs, signoff/ota.toml)
+     - The script still drew the tail and M14 on vbt, M12 and M13 into rfold, the sinks and M19 in 6.2 um fingers, the old booster sizes and no M20 to M24.
+     - The device table and rows follow the schematic, and the vbt pin is gone.
 
 Open misses
 -----------

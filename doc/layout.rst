@@ -1,7 +1,7 @@
 Layout of the OTA core
 ======================
 
-The drawn core is the cell ota: the folded-cascode amplifier with its vbcm replica branch, boost_n, boost_p and the switched-capacitor CMFB. It is drawn by one Magic script, layout/ota.tcl, which places the kit's own device generators (``magic::gencell``), wires them with plain boxes and contacts and labels the pins on metal in the top cell. ``make layout`` runs it and writes build/layout/ota.gds, with the .mag views beside it. The cell is 194.60 um wide and 130.43 um high (25,518 um\ :sup:`2`, the ota.area_um2 figure of ``signoff run signoff/ota.toml``).
+The drawn core is the cell ota: the folded-cascode amplifier with the replica branches that set the tail gate (tgate) and vbcm, boost_n, boost_p and the switched-capacitor CMFB. It is drawn by one Magic script, layout/ota.tcl, which places the kit's own device generators (``magic::gencell``), wires them with plain boxes and contacts and labels the pins on metal in the top cell. ``make layout`` runs it and writes build/layout/ota.gds, with the .mag views beside it. The cell is 216.52 um wide and 154.23 um high (33,552 um\ :sup:`2`, the ota.area_um2 figure of ``signoff run signoff/ota.toml``).
 
 .. image:: ota_layout.png
 
@@ -12,7 +12,7 @@ Construction
 
 Every device width, length and finger count is in the table at the top of the script, and the rows are built from it, so a change of fingers is a one-line edit. Devices are drawn as units of two fingers around their middle net (the drain where that node is sensitive), with one single finger when the count is odd. Devices shorter than 0.26 um are drawn as single fingers, because the kit's generator interleaves the gate contacts of short multi-finger devices.
 
-Each row is drawn the same way. Its source and drain tracks run on metal2 below the fingers and its gate tracks on metal2 above them, one track per net, where nets whose spans do not overlap share a track. Stripes on the row's own supply go straight to the tap strip instead. Every row has a tap strip below and above it, which keeps each device within the kit's 15 um latch-up distance. Vertical trunks on metal3 join a net's tracks in different rows, and leads on metal4 join the capacitors to their trunks.
+Each row is drawn the same way. Its source and drain tracks run on metal2 below the fingers and its gate tracks on metal2 above them, one track per net, where nets whose spans do not overlap share a track. The fold nodes, outputs and inputs take the tracks nearest the fingers, with a free track beside each, so that their stripes are short and no other track runs next to them. Stripes on the row's own supply go straight to the tap strip instead. Every row has a tap strip below and above it, which keeps each device within the kit's 15 um latch-up distance. Vertical trunks on metal3 join a net's tracks in different rows, and leads on metal4 join the capacitors to their trunks. The trunks of the fold nodes and outputs have a free pitch on either side.
 
 Floorplan
 ---------
@@ -28,19 +28,19 @@ From the bottom up the cell holds the rows below. The core part of each row is c
    * - vss rail
      - substrate ties, metal1 and metal2
    * - sinks and tail
-     - M0 in two halves around the interdigitated sinks M9 and M10, with 3 um free beside each half of the tail; replica M14 and M19 at the row's end
+     - M0 in two halves around the interdigitated sinks M9 and M10, with 3 um free beside each half of the tail; replica M14, its copy M24 and M19 at the row's end
    * - input pair, two rows
-     - M1 and M2 in common centroid with their own guard ring; replica M12 in the first row and M13 in the second
+     - M1 and M2 in common centroid with their own guard ring; replica M12 and its copy M22 in the first row, M13 and M23 in the second
    * - NMOS cascodes
      - M7 and M8 interdigitated; boost_n NMOS devices on the left; replica M17 and M18, the CMFB NMOS switches and the boost_p NMOS devices on the right
    * - PMOS cascodes
-     - M5 and M6 interdigitated; boost_n PMOS devices on the left; replica M15 and M16, the CMFB PMOS switches and the boost_p PMOS devices on the right
+     - M5 and M6 interdigitated; boost_n PMOS devices on the left; replica M15, M16 and M21, the CMFB PMOS switches and the boost_p PMOS devices on the right
    * - fold sources
-     - M3 and M4 interdigitated; replica M11 at the row's end
+     - M3 and M4 interdigitated; replica M11 and M20 at the row's end
    * - vdd rail
      - well ties, metal1 and metal2
 
-The replica fingers have the width of the fingers they copy. The capacitors sit below the booster rows on the right: C1 of the replica (1 pF) at the bottom, the CMFB capacitors C1 beside C2 above it and C3 beside C4 above those.
+The replica fingers have the width of the fingers they copy, except M20, which has the 10 um fingers of the fold sources, and M21, which has the 12.5 um fingers of the PMOS cascodes. The capacitors sit below the booster rows on the right: C1 of the replica (1 pF) at the bottom, the CMFB capacitors C1 beside C2 above it and C3 beside C4 above those.
 
 Matching
 --------
@@ -54,15 +54,17 @@ Matching
    * - input pair
      - Two-finger units, ABBAAB over BAABBA, a common centroid over both rows, with dummies at both ends of each row and a guard ring of its own. Only the pair's own tracks and the vss tap strips run over it.
    * - sinks, cascodes, fold sources
-     - Interdigitated ABAB with dummies at both ends. The two-finger units are symmetric, and the single-finger cascodes are mirrored about the axis, so both halves have the same drain and source orientation.
+     - Interdigitated ABAB with dummies at both ends. The sinks have fingers of 12.4 um, the height of the tail row. The two-finger units are symmetric, and the single-finger cascodes are mirrored about the axis, so both halves have the same drain and source orientation.
+   * - replica branches
+     - Each replica device sits in the row of the device it copies. M12 and M22 share the inp gate track in the first input row and M13 and M23 the inn track in the second, right of the guard ring, so those gate routes run only from the input trunk across the pair. M24 lies beside M14 in the same 10 um fingers. The replica devices are placed side by side, not interdigitated with each other or with the core.
    * - booster input pairs
-     - boost_n: single fingers ABBA with dummies, in the well of its tail. boost_p has one finger per side, so its pair is AB between dummies.
+     - boost_n: single fingers ABBA with dummies, in the well of its tail. boost_p has one finger per side, so its pair is AB between dummies. The booster tail and current-source devices are drawn in two-finger units without dummies.
    * - CMFB capacitors
      - C1 beside C2 and C3 beside C4, with leads of the same shape
    * - inputs
      - inp and inn rise from below on trunks mirrored about the axis, one on each side of the guard ring
    * - fold nodes and outputs
-     - Trunks side by side between the core and the replica, so the routes of each pair differ by about one trunk pitch. The CMFB clocks are gate tracks of the cascode rows and stay clear of the input rows.
+     - Trunks between the core and the replica, so the routes of each pair differ by a few trunk pitches. Each output leaves on the right edge along the lead of its CMFB capacitor. The CMFB clocks are gate tracks of the cascode rows and stay clear of the input rows.
 
 These points of the plan are not met. Each booster has devices of both types, so boost_n and boost_p each lie beside both cascode rows, boost_n on the left and boost_p on the right, rather than one beside each. The fold nodes and the outputs are routed side by side, not mirrored, and the left and right capacitors of each CMFB pair do not have identical neighbours, since C2 and C4 are at the edge of the column.
 
@@ -76,7 +78,7 @@ Pins
    * - Pin
      - Layer
      - Place
-   * - vbn, vbt, vbp, vcn, vcp
+   * - vbn, vbp, vcn, vcp
      - metal2
      - left edge, on their gate tracks
    * - inp, inn
@@ -84,7 +86,7 @@ Pins
      - bottom edge
    * - outp, outn
      - metal3
-     - right edge
+     - right edge, beside the CMFB capacitors
    * - cmfb, vcm
      - metal3
      - top of their trunks
@@ -98,49 +100,67 @@ Pins
 Extracted capacitance
 ---------------------
 
-The figures are the sums of Magic's wiring capacitances of each net in build/extracted/ota.spice, which ``signoff extract signoff/ota.toml ota`` writes (capacitance only), summed by ``python3 layout/wire_caps.py build/extracted/ota.spice foldp foldn outp outn inp inn``. They are extracted figures, not simulations.
+The figures are Magic's wiring capacitances in build/extracted/ota.spice, which ``signoff extract signoff/ota.toml ota`` writes (capacitance only), summed per net by ``python3 layout/wire_caps.py build/extracted/ota.spice foldp foldn outp outn inp inn``. They are extracted figures, not simulations.
+
+The total is split into the part among the device cells and the part that the routing adds. layout/cap_split.tcl extracts build/layout/ota.gds twice, once cell by cell and once with the paint of the top cell erased, so that only the devices remain. The device part is the capacitance of the second extraction, mapped to nets through the first. It is the coupling of each device's metal1 and local-interconnect stripes to its own gate and source stripes and to the stripes of the neighbouring units in its row. The junction capacitance set by ad, as, pd and ps is not part of it. The routing part is the rest. The split is printed by ``make cap-split``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 15 15 50
+   :widths: 12 12 19 19 19 19
 
    * - Net
      - Target
-     - Extracted
-     - Largest partners
+     - First drawing of this schematic
+     - Devices
+     - Routing, first drawing
+     - Routing, as drawn now (total)
    * - foldp
      - 30 fF
-     - 124.4 fF
-     - vdd 37.6, outp 16.3, foldn 15.7 fF
+     - 126.6 fF
+     - 72.2 fF
+     - 54.3 fF
+     - 38.6 fF (110.8 fF)
    * - foldn
      - 30 fF
-     - 127.9 fF
-     - vdd 33.0, outp 18.4, foldp 15.7 fF
+     - 129.9 fF
+     - 72.5 fF
+     - 57.4 fF
+     - 46.9 fF (119.5 fF)
    * - outp
      - 40 fF
-     - 117.1 fF
-     - foldn 18.4, outn 17.0, foldp 16.3 fF
+     - 124.0 fF
+     - 63.5 fF
+     - 60.5 fF
+     - 36.9 fF (100.4 fF)
    * - outn
      - 40 fF
-     - 113.1 fF
-     - outp 17.0, foldn 15.7, vss 14.2 fF
+     - 123.0 fF
+     - 62.9 fF
+     - 60.1 fF
+     - 43.2 fF (106.1 fF)
    * - inp
      - 10 fF
-     - 31.3 fF
-     - vss 12.2, tail 7.1, foldn 4.7 fF
+     - 35.3 fF
+     - 17.6 fF
+     - 17.7 fF
+     - 18.0 fF (35.7 fF)
    * - inn
      - 10 fF
-     - 30.8 fF
-     - vss 14.1, foldp 4.9, tail 4.6 fF
+     - 34.8 fF
+     - 17.6 fF
+     - 17.1 fF
+     - 17.4 fF (35.1 fF)
 
-Every net misses its target by three to four times. The largest partners of the fold nodes and outputs are the nets of the stripes beside theirs in the fold sources, the cascodes and the input pair, so much of the figure lies inside the multi-finger devices rather than in the routing. Two changes of the routing were measured. Moving the fold and output trunks from beyond the replica to between the core and the replica took the fold nodes from 146 fF to 125 fF, and moving the input trunks to the sides of the input pair took the inputs from 41 fF to 31 fF. Wider track and trunk pitches (1.0 um and 1.5 um) gained only 5 fF on the fold nodes.
+The first drawing is the routing of the earlier layout with the devices of this schematic. Three changes of the routing were kept, each measured with the split above. Taking the tracks nearest the fingers with a free track beside them cut the routing of foldp by 15 fF, foldn by 6 fF, outp by 12 fF and outn by 3 fF, and added 21 um of height. A free trunk pitch on either side of the fold and output trunks cut another 0.6 to 4.7 fF and added 6 um of width. Letting each output leave along its capacitor lead, instead of a second lead of its own in the PMOS cascode row, cut 9 fF on outp and 11 fF on outn. The inputs did not change.
 
-The settling testbench was run once on this layout as a design run, with a copy of signoff/comtrah.toml kept under build/ that gives ota its layout key (``signoff sim build/comtrah_layout.toml settle --corner ss_cold``, and ``--corner tt``). The estimated wire loads of ota's nets in spice/comtrah.spice stayed in that run, so the load is counted partly twice. The error 10 ns into hold was 0.167 mV at ss_cold and 0.014 mV at tt, against 0.112 mV and 0.0039 mV for the schematic in the same testbench (``signoff sim signoff/comtrah.toml settle``) and the specification's 0.49 mV.
+Every net still misses its target. The device part alone is 2.4 times the target of the fold nodes, 1.6 times that of the outputs and 1.8 times that of the inputs, so no routing meets those targets with these fingers. The largest routing partners left are foldp and foldn with each other (11 fF), vdd (10 and 11 fF on the fold nodes), outp and outn with each other (15 fF), outn with vbcm (10 fF) and the inputs with vss (11 and 14 fF). Where on the layout these couplings lie was not measured.
+
+The settling testbench was run once, as a design run, on the layout drawn for the earlier schematic, with a copy of signoff/comtrah.toml kept under build/ that gave ota its layout key (``signoff sim build/comtrah_layout.toml settle --corner ss_cold``, and ``--corner tt``). The estimated wire loads of ota's nets in spice/comtrah.spice stayed in that run, so the load was counted partly twice. The error 10 ns into hold was 0.167 mV at ss_cold and 0.014 mV at tt, against 0.112 mV and 0.0039 mV for the schematic of that time in the same testbench (``signoff sim signoff/comtrah.toml settle``) and the specification's 0.49 mV. It has not been run on the present layout.
 
 Sign-off
 --------
 
-``signoff run signoff/ota.toml`` passes drc (the kit's KLayout deck and Magic's full rules), lvs (75 devices and 17 ports) and pex (2263 fF of wiring), and the row ota_gain, which simulates the extracted ota with its hold-phase load (ota_ac testbench):
+``signoff run signoff/ota.toml`` passes drc (the kit's KLayout deck and Magic's full rules), lvs (80 devices and 16 ports) and pex (2769 fF of wiring), and the row ota_gain, which simulates the extracted ota with its hold-phase load (ota_ac testbench):
 
 .. list-table::
    :header-rows: 1
@@ -152,10 +172,10 @@ Sign-off
      - ff_hot
    * - ota_gain
      - 70 dB min
-     - 88.15 dB
-     - 91.00 dB
-     - 83.17 dB
+     - 87.73 dB
+     - 90.84 dB
+     - 83.09 dB
 
 The bias cell and the switches tg_fb, tg_in and tg_cm of the hold configuration are not drawn. ``make layout`` writes their schematic netlists as plain subcircuits to build/layout/hold_fixtures.spice, which the configuration adds to every simulation through ``spice.include``, so the testbench runs the extracted ota inside schematic fixtures. Listing those cells in the library with an empty layout instead makes the row fail as judged on the schematic, since they have no layout.
 
-The configuration also plants tests/faults/ota_cmfb_cap_reversed.patch, which draws the CMFB capacitor C3 with its plates reversed, and lvs catches it. Antennas and metal density are not checked.
+The configuration also plants tests/faults/ota_cmfb_cap_reversed.patch, which draws the CMFB capacitor C3 with its plates reversed, and lvs catches it. One whole ``signoff run signoff/ota.toml`` takes about 27 s and 70 s of CPU time. Antennas and metal density are not checked.

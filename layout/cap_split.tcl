@@ -1,4 +1,4 @@
-# two extractions of build/layout/ota.gds for layout/cap_split.py: the whole cell by cell, and its devices alone
+# two extractions for layout/cap_split.py, run in build/layout: the whole cell cell by cell, and its devices alone
 crashbackups stop
 drc off
 gds read ota.gds

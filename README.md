@@ -10,7 +10,7 @@ Comtrah is the input track-and-hold of a 10-bit, 40 MS/s pipelined ADC in the re
                    S2 tg_fb (p2)                 x- ── inp ┘  SC CMFB               │
  vinn ── (mirror image of the p side)                                               │
  clk ── clkgen ── p1, p1a, p2, p2a and complements (to the switches and out)        │
- trim[3:0] ── bias ── vbn vbt vbp vcn vcp (to ota), ibias_test                     │
+ trim[3:0] ── bias ── vbn vbp vcn vcp (to ota), ibias_test                         │
 ```
 
 The OTA is defined by outp - outn = A (inp - inn), so x+ drives inn and both S3 (track) and S2 (hold) close negative loops. Hold starts at the falling edge of clk, and the 10 ns settling time counts from that edge.
@@ -86,7 +86,7 @@ The bias current is trimmed once, at 27 C. The procedure (`python/comtrah/trim.p
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells (ota with boost_n, boost_p and cmfb, bias, tg_in, tg_fb, tg_rst, tg_cm, clkgen). The schematics are typed out by the Python scripts beside them from their size tables, and `make typed` checks that they match |
-| layout/ | the Magic script that draws ota (`make layout`), the KLayout script of its figure and the sum of extracted wire capacitance per net, described in doc/layout.rst |
+| layout/ | the Magic script that draws ota (`make layout`), the KLayout script of its figure, the sum of extracted wire capacitance per net and its split into device cells and routing (`make cap-split`), described in doc/layout.rst |
 | spice/comtrah.spice | the top, hand-written SPICE above the leaf cells, with estimated wire loads |
 | benches/ | ngspice testbenches, their post-processing scripts and fixtures |
 | python/comtrah/ | measurement code: waveform reading, settling error, spectrum and SFDR, trim search |
