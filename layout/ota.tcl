@@ -445,7 +445,7 @@ foreach row {B1 B2} replica {M12 M13} copy {M22 M23} gate {inp inn} {
     }
     lappend units [dummy M1 vss]
     set rows($row) [list n vss [dict create core $units \
-        rep [concat [fingers $replica $gate rtail tgate] [fingers $copy $gate rcopy rfold] [list [dummy $replica vss]]]]]
+        side [concat [fingers $replica $gate rtail tgate] [fingers $copy $gate rcopy rfold] [list [dummy $replica vss]]]]]
     set pattern [string map {A B B A} $pattern]
 }
 
@@ -489,7 +489,7 @@ set rows(F) [list p vdd [dict create \
     rep [concat [fingers M11 vbp vdd rfold] [fingers M20 vbp vdd tsource] [list [dummy M11 vdd]]]]]
 
 set roworder {A B1 B2 D E F}
-set regions {bn core rep cm bp}
+set regions {bn core side rep cm bp}
 
 # region widths
 foreach region $regions {set regionwidth($region) 0}
@@ -556,6 +556,9 @@ set ringright [expr {$axis + $width(B1,core) / 2.0 + 1.0}]
 set trunkx(inp) [snapgrid [expr {$ringleft - 1.2}]]
 set trunkx(inn) [snapgrid [expr {$ringright + 1.2}]]
 set trunkx(tail) [snapgrid [expr {$ringleft - 2.4}]]
+
+# the input replicas just beyond the inn trunk, which keeps their gate tracks short
+set regionx(side) [expr {$trunkx(inn) + 1.0}]
 
 # source and drain tracks on a supply go to the nearer of its two trunks
 array set supplytrunk {vss vss.r vdd vdd.l}
