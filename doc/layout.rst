@@ -10,7 +10,7 @@ The figure is drawn from the GDS by layout/ota_png.py (``make layout-png``).
 Construction
 ------------
 
-Every device width, length and finger count is in the table at the top of the script, and the rows are built from it, so a change of fingers is a one-line edit. Devices are drawn as units of two fingers around their middle net (the drain where that node is sensitive), with one single finger when the count is odd. Devices shorter than 0.26 um are drawn as single fingers, because the kit's generator interleaves the gate contacts of short multi-finger devices.
+Every device width, length and finger count is in the table at the top of the script, and the rows are built from it, so a change of fingers is a one-line edit. Devices are drawn as units of two fingers around their middle net (the drain where that node is sensitive), with one single finger when the count is odd. Devices shorter than 0.26 um are drawn as single fingers, because the kit's generator interleaves the gate contacts of short multi-finger devices. The fingers of boost_n's M0 (19 um in three) are drawn 6.34 um wide on the kit's grid, 19.02 um in all, which lvs accepts within its 1 %.
 
 Each row is drawn the same way. Its source and drain tracks run on metal2 below the fingers and its gate tracks on metal2 above them, one track per net, where nets whose spans do not overlap share a track. The fold nodes, outputs and inputs take the tracks nearest the fingers, with a free track beside each, so that their stripes are short and no other track runs next to them. Stripes on the row's own supply go straight to the tap strip instead. Every row has a tap strip below and above it, which keeps each device within the kit's 15 um latch-up distance. Vertical trunks on metal3 join a net's tracks in different rows, and leads on metal4 join the capacitors to their trunks. The trunks of the fold nodes and outputs have a free pitch on either side.
 
@@ -30,7 +30,7 @@ From the bottom up the cell holds the rows below. The core part of each row is c
    * - sinks and tail
      - M0 in two halves around the interdigitated sinks M9 and M10, with 3 um free beside each half of the tail; replica M14, its copy M24 and M19 at the row's end
    * - input pair, two rows
-     - M1 and M2 in common centroid with their own guard ring; replica M12 and its copy M22 in the first row, M13 and M23 in the second
+     - M1 and M2 in common centroid with their own guard ring; replica M12 and its copy M22 in the first row and M13 and M23 in the second, just beyond the inn trunk
    * - NMOS cascodes
      - M7 and M8 interdigitated; boost_n NMOS devices on the left; replica M17 and M18, the CMFB NMOS switches and the boost_p NMOS devices on the right
    * - PMOS cascodes
@@ -56,7 +56,7 @@ Matching
    * - sinks, cascodes, fold sources
      - Interdigitated ABAB with dummies at both ends. The sinks have fingers of 12.4 um, the height of the tail row. The two-finger units are symmetric, and the single-finger cascodes are mirrored about the axis, so both halves have the same drain and source orientation.
    * - replica branches
-     - Each replica device sits in the row of the device it copies. M12 and M22 share the inp gate track in the first input row and M13 and M23 the inn track in the second, right of the guard ring, so those gate routes run only from the input trunk across the pair. M24 lies beside M14 in the same 10 um fingers. The replica devices are placed side by side, not interdigitated with each other or with the core.
+     - Each replica device sits in the row of the device it copies. M12 and M22 share the inp gate track of the first input row and M13 and M23 the inn track of the second. They sit just beyond the inn trunk, right of the guard ring, so each of those gate tracks is 31 um long. M24 lies beside M14 in the same 10 um fingers. The replica devices are placed side by side, not interdigitated with each other or with the core.
    * - booster input pairs
      - boost_n: single fingers ABBA with dummies, in the well of its tail. boost_p has one finger per side, so its pair is AB between dummies. The booster tail and current-source devices are drawn in two-finger units without dummies.
    * - CMFB capacitors
@@ -119,48 +119,48 @@ The total is split into the part among the device cells and the part that the ro
      - 126.6 fF
      - 72.2 fF
      - 54.3 fF
-     - 38.6 fF (110.8 fF)
+     - 40.0 fF (112.2 fF)
    * - foldn
      - 30 fF
      - 129.9 fF
      - 72.5 fF
      - 57.4 fF
-     - 46.9 fF (119.5 fF)
+     - 48.6 fF (121.1 fF)
    * - outp
      - 40 fF
      - 124.0 fF
      - 63.5 fF
      - 60.5 fF
-     - 36.9 fF (100.4 fF)
+     - 36.6 fF (100.1 fF)
    * - outn
      - 40 fF
      - 123.0 fF
      - 62.9 fF
      - 60.1 fF
-     - 43.2 fF (106.1 fF)
+     - 42.9 fF (105.8 fF)
    * - inp
      - 10 fF
      - 35.3 fF
      - 17.6 fF
      - 17.7 fF
-     - 18.0 fF (35.7 fF)
+     - 14.0 fF (31.6 fF)
    * - inn
      - 10 fF
      - 34.8 fF
      - 17.6 fF
      - 17.1 fF
-     - 17.4 fF (35.1 fF)
+     - 13.4 fF (31.1 fF)
 
-The first drawing is the routing of the earlier layout with the devices of this schematic. Three changes of the routing were kept, each measured with the split above. Taking the tracks nearest the fingers with a free track beside them cut the routing of foldp by 15 fF, foldn by 6 fF, outp by 12 fF and outn by 3 fF, and added 21 um of height. A free trunk pitch on either side of the fold and output trunks cut another 0.6 to 4.7 fF and added 6 um of width. Letting each output leave along its capacitor lead, instead of a second lead of its own in the PMOS cascode row, cut 9 fF on outp and 11 fF on outn. The inputs did not change.
+The first drawing is the routing of the earlier layout with the devices of this schematic. Four changes of the routing were kept, each measured with the split above. Taking the tracks nearest the fingers with a free track beside them cut the routing of foldp by 15 fF, foldn by 6 fF, outp by 12 fF and outn by 3 fF, and added 21 um of height. A free trunk pitch on either side of the fold and output trunks cut another 0.6 to 4.7 fF and added 6 um of width. Letting each output leave along its capacitor lead, instead of a second lead of its own in the PMOS cascode row, cut 9 fF on outp and 11 fF on outn. Moving M12, M13, M22 and M23 from the replica column to just beyond the inn trunk shortened the input gate tracks that reach them from 73 um to 31 um and cut 4 fF on each input, while the fold nodes gained 1.5 fF.
 
-Every net still misses its target. The device part alone is 2.4 times the target of the fold nodes, 1.6 times that of the outputs and 1.8 times that of the inputs, so no routing meets those targets with these fingers. The largest routing partners left are foldp and foldn with each other (11 fF), vdd (10 and 11 fF on the fold nodes), outp and outn with each other (15 fF), outn with vbcm (10 fF) and the inputs with vss (11 and 14 fF). Where on the layout these couplings lie was not measured.
+Every net still misses its target. The device part alone is 2.4 times the target of the fold nodes, 1.6 times that of the outputs and 1.8 times that of the inputs, so no routing meets those targets with these fingers. The largest routing partners left are foldp and foldn with each other (11 fF), vdd (10 and 11 fF on the fold nodes), outp and outn with each other (15 fF), outn with vbcm (10 fF) and the inputs with vss (8 and 10 fF). Where on the layout these couplings lie was not measured.
 
 The settling testbench was run once, as a design run, on the layout drawn for the earlier schematic, with a copy of signoff/comtrah.toml kept under build/ that gave ota its layout key (``signoff sim build/comtrah_layout.toml settle --corner ss_cold``, and ``--corner tt``). The estimated wire loads of ota's nets in spice/comtrah.spice stayed in that run, so the load was counted partly twice. The error 10 ns into hold was 0.167 mV at ss_cold and 0.014 mV at tt, against 0.112 mV and 0.0039 mV for the schematic of that time in the same testbench (``signoff sim signoff/comtrah.toml settle``) and the specification's 0.49 mV. It has not been run on the present layout.
 
 Sign-off
 --------
 
-``signoff run signoff/ota.toml`` passes drc (the kit's KLayout deck and Magic's full rules), lvs (80 devices and 16 ports) and pex (2769 fF of wiring), and the row ota_gain, which simulates the extracted ota with its hold-phase load (ota_ac testbench):
+``signoff run signoff/ota.toml`` passes drc (the kit's KLayout deck and Magic's full rules), lvs (80 devices and 16 ports) and pex (2778 fF of wiring), and the row ota_gain, which simulates the extracted ota with its hold-phase load (ota_ac testbench):
 
 .. list-table::
    :header-rows: 1
@@ -178,4 +178,4 @@ Sign-off
 
 The bias cell and the switches tg_fb, tg_in and tg_cm of the hold configuration are not drawn. ``make layout`` writes their schematic netlists as plain subcircuits to build/layout/hold_fixtures.spice, which the configuration adds to every simulation through ``spice.include``, so the testbench runs the extracted ota inside schematic fixtures. Listing those cells in the library with an empty layout instead makes the row fail as judged on the schematic, since they have no layout.
 
-The configuration also plants tests/faults/ota_cmfb_cap_reversed.patch, which draws the CMFB capacitor C3 with its plates reversed, and lvs catches it. One whole ``signoff run signoff/ota.toml`` takes about 27 s and 70 s of CPU time. Antennas and metal density are not checked.
+The configuration also plants tests/faults/ota_cmfb_cap_reversed.patch, which draws the CMFB capacitor C3 with its plates reversed, and lvs catches it. One whole ``signoff run signoff/ota.toml`` takes about 23 s, and 61 s of CPU time. Antennas and metal density are not checked.
