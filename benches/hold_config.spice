@@ -59,7 +59,6 @@ cs3xp xp 0 15f
 cs3xn xn 0 15f
 cs3op outp 0 15f
 cs3on outn 0 15f
-cwcm cmfb 0 10f
 
 * dc paths, open at the frequencies measured
 * x sits at vcm + xshift, and a servo on x sets the output difference to vod

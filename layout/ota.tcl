@@ -25,11 +25,11 @@ array set size {
     M22  {nfet_01v8_lvt  10    0.5  3}
     M23  {nfet_01v8_lvt  10    0.5  3}
     M24  {nfet_01v8      10    0.5  8}
-    bn.M0  {pfet_01v8     6.335 0.35 3}
-    bn.M1  {pfet_01v8_lvt 10   0.35 2}
-    bn.M2  {pfet_01v8_lvt 10   0.35 2}
-    bn.M3  {nfet_01v8     8    0.5  1}
-    bn.M4  {nfet_01v8     8    0.5  1}
+    bn.M0  {pfet_01v8     6.12 0.35 5}
+    bn.M1  {pfet_01v8_lvt 10   0.35 6}
+    bn.M2  {pfet_01v8_lvt 10   0.35 6}
+    bn.M3  {nfet_01v8     6.6  0.5  2}
+    bn.M4  {nfet_01v8     6.6  0.5  2}
     bn.M5  {nfet_01v8     3    0.15 1}
     bn.M6  {nfet_01v8     3    0.15 1}
     bn.M7  {pfet_01v8_lvt 5    0.35 2}
@@ -42,11 +42,11 @@ array set size {
     bn.M14 {nfet_01v8     4    0.5  1}
     bn.M15 {nfet_01v8     4    0.5  1}
     bn.M16 {nfet_01v8     4    0.5  1}
-    bp.M0  {nfet_01v8     6.1  0.5  2}
-    bp.M1  {nfet_01v8_lvt 6    0.5  1}
-    bp.M2  {nfet_01v8_lvt 6    0.5  1}
-    bp.M3  {pfet_01v8     6    0.35 2}
-    bp.M4  {pfet_01v8     6    0.35 2}
+    bp.M0  {nfet_01v8     6.335 0.5 3}
+    bp.M1  {nfet_01v8_lvt 6    0.5  3}
+    bp.M2  {nfet_01v8_lvt 6    0.5  3}
+    bp.M3  {pfet_01v8     6    0.35 3}
+    bp.M4  {pfet_01v8     6    0.35 3}
     bp.M5  {pfet_01v8_lvt 5    0.35 2}
     bp.M6  {pfet_01v8_lvt 5    0.35 2}
     bp.M7  {nfet_01v8     3    0.15 1}
@@ -472,7 +472,7 @@ set rows(E) [list p vdd [dict create \
         [fingers bn.M8 vcp bn.topn gnn] [fingers bn.M10 vbp vdd bn.topn] \
         [list {gap 2.2} [list wtap $well] [dummy bn.M1 $well $well]] \
         [pairfingers [repeatpattern ABBA [expr {2 * [lindex $size(bn.M1) 3]}]] bn.M1 sinkn $well bn.foldn bn.M2 sinkp $well bn.foldp $well] \
-        [list [dummy bn.M1 $well $well]]] \
+        [list [dummy bn.M1 $well $well] [list wtap $well]]] \
     core [concat [list [dummy M5 vdd]] [pairfingers [repeatpattern AB $cascodes] M5 gpp foldp outp M6 gpn foldn outn] \
         [list [dummy M5 vdd]]] \
     rep [concat [fingers M15 gpp rfold vbcm] [fingers M16 gpn rfold vbcm] [fingers M21 vcp tsource tgate]] \

@@ -15,7 +15,7 @@ C {devices/ipin.sym} 40 220 0 0 {name=p7 lab=vcn}
 C {devices/ipin.sym} 40 250 0 0 {name=p8 lab=vcp}
 C {devices/iopin.sym} 40 280 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 40 310 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M0 W=12.2 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M0 W=19 L=0.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -23,8 +23,8 @@ C {devices/lab_pin.sym} 420 170 0 1 {name=l1 lab=tail}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l2 lab=vbn}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l4 lab=vss}
-T {about 75 uA, 32 uA of it from the CMFB pair} 450 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 200 0 0 {name=M1 W=6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {about 110 uA, 32 uA of it from the CMFB pair} 450 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 200 0 0 {name=M1 W=18 L=0.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -32,8 +32,8 @@ C {devices/lab_pin.sym} 840 170 0 1 {name=l5 lab=foldn}
 C {devices/lab_pin.sym} 800 200 0 0 {name=l6 lab=inp}
 C {devices/lab_pin.sym} 840 230 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 840 200 0 1 {name=l8 lab=vss}
-T {gm/Id 15} 870 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 200 0 0 {name=M2 W=6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {wide for gm, so the unity-gain frequency clears the closed-loop bandwidth with the extracted gate wiring} 870 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 200 0 0 {name=M2 W=18 L=0.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -41,8 +41,7 @@ C {devices/lab_pin.sym} 1260 170 0 1 {name=l9 lab=foldp}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 1260 230 0 1 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 1260 200 0 1 {name=l12 lab=vss}
-T {gm/Id 15} 1290 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 200 0 0 {name=M3 W=12 L=0.35 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1660 200 0 0 {name=M3 W=18 L=0.35 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -50,8 +49,8 @@ C {devices/lab_pin.sym} 1680 170 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1640 200 0 0 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} 1680 230 0 1 {name=l15 lab=foldp}
 C {devices/lab_pin.sym} 1680 200 0 1 {name=l16 lab=vdd}
-T {40 uA} 1710 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 200 0 0 {name=M4 W=12 L=0.35 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+T {60 uA: half the pair and the 20 uA output branch} 1710 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 200 0 0 {name=M4 W=18 L=0.35 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -59,7 +58,6 @@ C {devices/lab_pin.sym} 2100 170 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 2060 200 0 0 {name=l18 lab=vbp}
 C {devices/lab_pin.sym} 2100 230 0 1 {name=l19 lab=foldn}
 C {devices/lab_pin.sym} 2100 200 0 1 {name=l20 lab=vdd}
-T {40 uA} 2130 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 200 0 0 {name=M5 W=10 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

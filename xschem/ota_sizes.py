@@ -43,11 +43,11 @@ CELLS["ota"] = {
 CELLS["boost_n"] = {
     "ports": BOOST_PORTS,
     "items": [
-        (P, "M0", 19, 0.35, 3, "tail vbp vdd vdd", "about 75 uA, 28 uA of it returns through the CMFB pair"),
-        (PL, "M1", 20, 0.35, 2, "foldn inp tail tail", "gm/Id 12"),
-        (PL, "M2", 20, 0.35, 2, "foldp inn tail tail", "gm/Id 12"),
-        (N, "M3", 8, 0.5, 1, "foldp vbn vss vss", "40 uA"),
-        (N, "M4", 8, 0.5, 1, "foldn vbn vss vss", "40 uA"),
+        (P, "M0", 30.6, 0.35, 5, "tail vbp vdd vdd", "about 120 uA, 28 uA of it returns through the CMFB pair"),
+        (PL, "M1", 60, 0.35, 6, "foldn inp tail tail", "wide for gm, so the unity-gain frequency clears the closed-loop bandwidth with the extracted gate wiring"),
+        (PL, "M2", 60, 0.35, 6, "foldp inn tail tail", None),
+        (N, "M3", 13.2, 0.5, 2, "foldp vbn vss vss", "66 uA: half the pair and the 20 uA output branch"),
+        (N, "M4", 13.2, 0.5, 2, "foldn vbn vss vss", None),
         (N, "M5", 3, 0.15, 1, "outp vcn foldp vss", "main cascode density"),
         (N, "M6", 3, 0.15, 1, "outn vcn foldn vss", "main cascode density"),
         (PL, "M7", 10, 0.35, 2, "outp vcp topp vdd", "half the main cascode density: 40 mV more Vsd above"),
@@ -66,11 +66,11 @@ CELLS["boost_n"] = {
 CELLS["boost_p"] = {
     "ports": BOOST_PORTS,
     "items": [
-        (N, "M0", 12.2, 0.5, 2, "tail vbn vss vss", "about 75 uA, 32 uA of it from the CMFB pair"),
-        (NL, "M1", 6, 0.5, 1, "foldn inp tail vss", "gm/Id 15"),
-        (NL, "M2", 6, 0.5, 1, "foldp inn tail vss", "gm/Id 15"),
-        (P, "M3", 12, 0.35, 2, "foldp vbp vdd vdd", "40 uA"),
-        (P, "M4", 12, 0.35, 2, "foldn vbp vdd vdd", "40 uA"),
+        (N, "M0", 19, 0.5, 3, "tail vbn vss vss", "about 110 uA, 32 uA of it from the CMFB pair"),
+        (NL, "M1", 18, 0.5, 3, "foldn inp tail vss", "wide for gm, so the unity-gain frequency clears the closed-loop bandwidth with the extracted gate wiring"),
+        (NL, "M2", 18, 0.5, 3, "foldp inn tail vss", None),
+        (P, "M3", 18, 0.35, 3, "foldp vbp vdd vdd", "60 uA: half the pair and the 20 uA output branch"),
+        (P, "M4", 18, 0.35, 3, "foldn vbp vdd vdd", None),
         (PL, "M5", 10, 0.35, 2, "outp vcp foldp vdd", "half the main cascode density: 40 mV more Vsd above"),
         (PL, "M6", 10, 0.35, 2, "outn vcp foldn vdd", "half the main cascode density: 40 mV more Vsd above"),
         (N, "M7", 3, 0.15, 1, "outp vcn botp vss", "main cascode density"),
