@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists test unit typed signoff sim design-runs held-clock clean layout layout-png cap-split
 
-all: netlists
+all: netlists layout
 	signoff sim $(CONFIG) settle --corner tt
 
 netlists: $(NETLISTS)
@@ -69,15 +69,18 @@ typed: build/xschem/ota.spice
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+# the drawn core first, then the whole track-and-hold on its extracted netlist
+signoff: netlists layout
+	signoff run signoff/ota.toml
 	signoff run $(CONFIG)
 
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-design-runs: netlists
-	signoff sim $(CONFIG) ota_op --corner ss_cold
-	signoff sim $(CONFIG) ota_op --corner ff_hot
+design-runs: netlists layout
+	signoff sim $(CONFIG) ota_op --corner ss_cold --schematic
+	signoff sim $(CONFIG) ota_op --corner ff_hot --schematic
+	signoff sim $(CONFIG) cm_gap --corner tt --schematic --samples 20
 	signoff sim $(CONFIG) clkgen --corner tt
 	signoff sim $(CONFIG) switch --corner ss_cold
 
@@ -85,7 +88,7 @@ design-runs: netlists
 held-clock:
 	@rm -rf build/held_clock && mkdir -p build/held_clock
 	rsync -a --exclude build --exclude .git ./ build/held_clock/
-	cd build/held_clock && patch -s -p1 < tests/faults/feedthrough_held_clock.patch && $(MAKE) -s netlists
+	cd build/held_clock && patch -s -p1 < tests/faults/feedthrough_held_clock.patch && $(MAKE) -s netlists layout
 	-cd build/held_clock && signoff sim $(CONFIG) feedthrough --corner tt > sim.log 2>&1
 	@grep -m1 "Error: " build/held_clock/sim.log || { echo "the testbench measured with its clock held from the start"; exit 1; }
 
@@ -97,7 +100,7 @@ CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/cros
 
 .PHONY: crossings crossing-runs
 
-crossings: netlists
+crossings: netlists layout
 	rm -rf build/crossings
 	$(MAKE) -j2 crossing-runs
 	$(PYTHON) crossings/table.py build/crossings "$(CROSSINGS)" "$(CROSSING_BENCHES)"

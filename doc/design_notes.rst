@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor cut was brought up, with its cause and the fix that is now in the design. All figures are schematic simulations. A figure names the testbench and corner that showed it. Figures of the OTA and the input switch from before the cells were joined came from scratch decks around a single block (the OTA with an ideal 20 uA into each bias replica, the switch driven through 100 ohm onto 1 pF), which are not kept in the repository, and they describe cells that have since changed.
+Each entry is a failure met while the circuit was brought up and then closed over corners, mismatch and layout, with its cause and the fix that is now in the design. Figures are schematic simulations unless they say that ota was extracted. A figure names the testbench and corner that showed it. Figures of the OTA and the input switch from before the cells were joined came from scratch decks around a single block (the OTA with an ideal 20 uA into each bias replica, the switch driven through 100 ohm onto 1 pF), which are not kept in the repository, and they describe cells that have since changed.
 
 Where the design departs from the plan
 --------------------------------------
@@ -10,10 +10,15 @@ The plan (the architecture and its review) was followed except in the points bel
 
 * **Input switch devices and sizing.** The plan makes S1 of LVT devices sized for equal Ron at vcm and vcm + 0.25 V. Sized that way (NMOS L 0.5 um, Wp = 2 Wn), a tracking transient of both sides through 100 ohm onto 1 pF at -1 dBFS and 19.06 MHz gave HD3 of -66 dBc at tt and -60 dBc at ss_cold, against the -69 dBc allocation, because the Ron(v) rule leaves out the signal-dependent channel charge. The first cut (L 0.35 um for both devices and Wp = 1.25 Wn, from a grid of 87 sizings) cancelled the channel charge against Ron(v) at vcm, but only there. At 1.71 V and 0 C the body effect cuts off the LVT NMOS near 1.05 V while the LVT PMOS, with its n-well at VDD, is still weak, so the Ron of an LVT pair peaks near 1.0 V (108 ohm for the first cut, against 27 ohm at 0.5 V). An input common mode 0.1 V away from vcm moves the swing onto the slope or across the peak of that curve. A grid of 18 LVT sizings (Wn 44 to 120 um, Wp/Wn 1.25 to 4, NMOS L 0.15 and 0.35 um) left the tracking HD3 at ss_cold with the input at vcm + 0.1 V between 49 and 56 dB below the fundamental. S1 is therefore a native nfet_03v3_nvt (48 um by 0.5 um) beside a pfet_01v8_lvt (16 um by 0.35 um). The native device has a threshold near 0 V and a small body effect, so Ron stays between 43 and 59 ohm from vcm - 0.25 V to vcm + 0.25 V at the three corners, and the PMOS only trims the top of the range. A grid of 36 such sizings gave a worst tracking HD3 or HD5 of 70 to 86 dB below the fundamental over the three corners and the three input common modes, and the chosen one reads 84.9 dB. A PMOS of 24 um, tried first, gave 83.2 dB of sfdr at tt with the input at vcm - 0.1 V, against 86.2 dB with the first cut, because it raises the HD3 at the bottom of the range. At 16 um the HD3 at tt is the same at both ends of the range. The grids were scratch decks of the tracking circuit of the switch design run. In hold the native gate sits 0.5 V or more below both terminals, but the device still conducts up to 21 nA at ff_hot with the input at vcm - 0.35 V. That current flows into node s, which the OTA drives in hold, so it does not move the held charge. The native device is a 3.3 V device with its own implant, which the layout of tg_in must allow for.
 * **CMFB sampling capacitors.** Cs,cm is 100 fF per side, not 50 fF. With 50 fF the SC CMFB removes a fifth of its error each cycle, and a bench warm-up of 16 cycles from an initial condition set for tt left 5 to 11 mV of common-mode error at ss_cold and ff_hot. 100 fF removes about a third each cycle. Cs,cm loads the outputs only in track.
-* **CMFB reference.** The SC CMFB stores vcm - vbcm. vbcm comes from a branch in the bias cell that rebuilds the sink current as the OTA makes it (a fold-source replica less a half-tail replica into a sink replica, at 1/6 of the OTA in fingers of the 1/30 size). The sink replica fingers are 25 % wider than 1/30 of a sink, set from the settle runs, because a narrow finger needs more Vgs than the sink fingers and the CMFB switches lift the output common mode by a few mV. The branch was first built at 1/30, where the mismatch of its small devices moved the output common mode of 2 of 5 mismatch samples beyond 5 mV.
+* **CMFB reference.** The SC CMFB stores vcm - vbcm, and it has no loop gain on the gap between vbcm and the sink gate that the OTA needs, so that gap is the output common-mode error in hold. vbcm comes from a replica of one OTA branch inside ota, at half scale in the OTA's own fingers: half a fold source (M11) less a copy of a quarter of the tail (M22 to M24) into half a sink (M19), with cascodes whose gates sit on the booster outputs, so that the replica's fold and sink nodes sit where the OTA's do, and input devices on the summing nodes, so that its tail copy sits at the OTA tail's own Vds in hold. The first cut built the branch in the bias cell at 1/6 scale in fingers of the 1/30 size, where one of five mismatch samples stopped at 5.8 mV (sfdr at tt), and its narrower sink fingers moved the nominal error from +1.4 mV at tt to -3.9 mV at ff_hot.
+* **Tail current.** The plan biases the tail from vbt. In hold the summing nodes sit at vcm - beta (vin_cm - vcm), and at ss_cold with vin_cm = vcm + 0.1 V the tail is left 145 mV of Vds, where its current fell 4 % to 6 %. The sinks then need a different gate in hold than in track, and the sink-gate capacitance on cmfb (about the size of Cc) passes that difference to the output common mode, which stopped settle and sfdr at the 5 mV check (6.0 to 8.1 mV). A longer tail (L 1 um) cut the DC change to 2.75 % but not the error. The tail gate now comes from a flipped voltage follower inside ota: a quarter-tail copy M14 whose drain rtail is held at the tail level by input devices on the summing nodes (M12, M13), fed from fold-source fingers (M20) through a cascode (M21). The loop sets tgate for that current at the tail's own Vds, so the tail current moves by 0.16 % for x from vcm - 0.09 V to vcm + 0.09 V (cm_gap), and vbt is gone. The sink current is now a difference of two PMOS currents from vbp, and the vbcm replica subtracts a copy of M14's current, so the mismatch of M20 cancels.
+* **Booster CMFB range.** The booster CMFB pairs steered 15 uA. In mismatch, vbp and the booster's own devices moved its current balance past that range in some samples: the boost_p pair ran at 0.7 of 16 uA, the PMOS cascode gates rose by 190 mV, the fold sources were left 0.14 V of Vsd, and the common-mode gap reached -8.4 mV (cm_gap, tt, sample 1). Each booster CMFB pair now steers about 30 uA, centred, and the booster tails were raised by the same amount so the input pairs keep their current.
+* **Sinks.** The sinks are twice as wide (124 um at L 0.5, gm/Id 15), so a current error moves the needed gate less and their own mismatch is smaller. With the booster fix, the mismatch spread of the common-mode gap over 20 samples fell from 3.1 mV to 1.6 mV (cm_gap, tt). Doubling the fold sources' W and L as well gave 1.7 mV with the old booster CMFB but lowered the fold-node pole from 2.4 to 1.4 GHz and gave 0.83 mV of settling error at ss_cold, so the fold sources stay at L 0.35 um.
+* **CMFB switches.** The eight CMFB transmission gates are at least size (0.42 um NMOS and PMOS). At the first cut's sizes their channel charge lifted the output common mode by about 4 mV at tt and ss_cold. At least size the offset is about +2 mV at tt and ss_cold and near 0 at ff_hot.
+* **Booster bandwidth on the extracted core.** With ota extracted, the 50 fF of wiring on each booster output and the replica cascodes on the same nets cut the booster unity-gain frequencies to about 210 MHz, and boost_p_low read 1.05 at ff_hot (loop). The booster input pairs are three times wider and their currents higher (boost_n 120 uA, boost_p 110 uA in the tail), which puts both ratios between 1.7 and 2.0 on the extracted core. The boosters' own differential phase margins are 50 to 57 degrees (boost_n) and 35 to 36 degrees (boost_p), which no row judges.
 * **Trim range.** The trim spans -31 % to +50 % in current at tt, not -35 % to +45 %, because with equal resistor units and a current that goes as 1/Rb^2 a largest step of 7 % and a low end of -35 % cannot both hold. The unit was sized for the step. No sample of the 60 in the trim run needed an end code.
 * **Trim pins.** trim[3:0] is four separate pins in the bias schematic, because xschem writes a bus pin with commas, which a SPICE reader takes as one port.
-* **Worst headroom case.** The least tail margin at ss_cold occurs with x at vcm - 0.1 V, not at vin_cm = vcm + 0.1 V as the plan assumed. ota_op runs both.
+* **Worst headroom case.** The least tail margin at ss_cold occurs with x at vcm - 0.1 V, not at vin_cm = vcm + 0.1 V as the plan assumed. ota_op runs both. Its least Vds - Vdsat is now 47.6 mV at ss_cold, on the tail copy M14, whose input devices run at a lower Vds than the input pair and so leave rtail a little below the tail node. The tail itself keeps more than 50 mV.
 * **Testbench warm-up.** The transient testbenches run 16 warm-up cycles, not 32, with cmfb and the outputs started from initial conditions near their steady levels. That halves the run time, and the common-mode check before measuring still holds every run to 5 mV (20 mV in feedthrough).
 
 OTA and boosters
@@ -221,7 +226,7 @@ The figures of S1 before and after the change to the native NMOS are below. Ever
 
 The smaller S1 loads node s and the clock lines less. With it, clkgen gives clk to p2 of 0.95 ns at tt, 1.18 ns at ss_cold and 0.81 ns at ff_hot with 16 ps or less of skew, and loop gives a phase margin of 88.3 degrees at ss_cold.
 
-S1 also moves the output common mode (see the table), by +0.4 mV at tt and +2.2 mV at ff_hot. With the input at vcm - 0.1 V, sfdr and settle at ff_hot stop at the testbench's 5 mV check with either switch, as sfdr and settle at ss_cold do with the input at vcm + 0.1 V. The mismatch run of sfdr at tt, whose open miss is a sample at 5.8 mV, was not repeated with the native NMOS.
+S1 also moves the output common mode (see the table), by +0.4 mV at tt and +2.2 mV at ff_hot. On the OTA of the first cut, sfdr and settle at ff_hot with the input at vcm - 0.1 V stopped at the testbench's 5 mV check with either switch, as sfdr and settle at ss_cold did with the input at vcm + 0.1 V. With the tail follower and the replica inside ota (see the departures from the plan) the output common mode in those runs is within 1.1 mV of vcm (settle, ota schematic and extracted).
 
 feedthrough does not run with ``--at cm_offset=-0.1`` at ff_hot with either switch, because its check on the summing nodes allows 50 mV from vcm and in hold those nodes move by about beta times the input common-mode offset (80.6 mV with the first cut, 85.1 mV with the native NMOS).
 
@@ -250,6 +255,12 @@ Testbenches
    * - noise printed no figure
      - The input source of the noise analysis had no AC value, and the integrated-noise plot was read by a fixed name that ngspice numbers differently after earlier analyses.
      - The input source is given an AC magnitude, the integrated noise is read from the current plot, and the temperature for kT/C is carried in a variable.
+   * - startup met with the start-up device disconnected (a planted patch, tt)
+     - The 1 % band was drawn around the run's own final current, which for a bias that never started is a few pA and flat.
+     - The testbench picks its code at 27 C like every other, and a final current outside 12 to 29 uA reads as not started (10 us). The patch is kept as the fault startup_disconnected.
+   * - ota_op and cm_gap stopped with "no such device" once ota was extracted
+     - The extraction renumbers the devices, so @m.xdut.xm0 no longer exists.
+     - Both design runs take --schematic (make design-runs).
    * - Start-up time read as 9.5 us for a 10 us supply ramp
      - The deck counted from the start of the ramp, where the supply is still far below its range.
      - The start-up time counts from the end of the ramp and reads 0 when the current settled while the supply was still rising.
@@ -289,10 +300,10 @@ Layout
      - The script still drew the tail and M14 on vbt, M12 and M13 into rfold, the sinks and M19 in 6.2 um fingers, the old booster sizes and no M20 to M24.
      - The device table and rows follow the schematic, and the vbt pin is gone.
 
-Open misses
------------
+Output common mode in mismatch
+------------------------------
 
-**sfdr_mismatch.** With mismatch, the output common mode at the start of the sfdr record moves by a few mV from sample to sample, because the SC CMFB holds the difference between the outputs and the sink gates, so any mismatch between the sinks, the fold sources, the tail and the devices that make vbcm appears at the output. A sample that ends more than 5 mV from vcm stops at the testbench's check and gives no SFDR. The attempts so far, each a run of ``signoff sim signoff/comtrah.toml sfdr --corner tt`` with its 5 samples:
+With mismatch, the output common mode moves by a few mV from sample to sample, because the SC CMFB holds the difference between the outputs and the sink gates, so any mismatch between the sinks, the fold sources, the tail and the devices that make vbcm appears at the output. A sample that ends more than 5 mV from vcm stops at the testbench's check and gives no SFDR. The three recorded attempts at sfdr_mismatch, each a run of the sfdr testbench at tt with its 5 samples (``signoff sim signoff/comtrah.toml sfdr --corner tt``, the third in ``signoff run signoff/comtrah.toml``):
 
 .. list-table::
    :header-rows: 1
@@ -300,11 +311,16 @@ Open misses
 
    * - Attempt
      - Result
-   * - vbcm branch at 1/30 of the OTA, single fingers
+   * - vbcm branch in the bias cell at 1/30 of the OTA, single fingers
      - 2 of 5 samples stop at the check (7.3 and 7.5 mV).
-   * - vbcm branch at 1/6 of the OTA, in fingers of the 1/30 size
+   * - vbcm branch in the bias cell at 1/6 of the OTA, in fingers of the 1/30 size
      - 1 of 5 stops (5.8 mV). The others read 1.8 to 4.8 mV and 82.3 to 82.9 dB of SFDR. The common-mode error at the three corners without mismatch is +1.4, +1.3 and -3.9 mV (settle).
+   * - vbcm replica inside ota at half scale in its own fingers, tail follower, booster CMFB range doubled, sinks widened (ota extracted)
+     - Met. The five samples read 79.6 to 83.7 dB, with the output common mode -0.65 to 4.08 mV from vcm. Without mismatch it is 0.13, 0.35 and -1.64 mV at tt, ss_cold and ff_hot (sfdr).
 
-The spread left after the second attempt is larger than the replica alone explains, so the next attempt has to find the dominant mismatch term (the sink pair, the fold sources or the CMFB switch injection) before it sizes anything.
+The common-mode design run cm_gap gives the gap between the sink gate that the OTA needs in hold and vbcm, which is the output common-mode error before the CMFB switches inject. On the schematic at tt its 20 samples spread with a sigma of 1.67 mV, from -4.75 to 2.19 mV (``signoff sim signoff/comtrah.toml cm_gap --corner tt --schematic --samples 20``), against 3.1 mV before the booster CMFB and the sinks were changed. The switches add about +2 mV at tt. The third sample of sfdr_mismatch is therefore 0.9 mV inside the check, and a part at the edge of the 20-sample spread can reach it. The largest terms left are the replica fold source M11 and the main fold sources, whose short channels (L 0.35 um) are kept for the fold-node pole.
 
-**noise.** The stretch row reads 244 uV at tt, 253 uV at ss_cold and 265 uV at ff_hot (noise testbench) against 250 uV. The OTA's own noise in hold is about 225 uV, above the plan's 150 to 180 uV estimate.
+Open misses
+-----------
+
+**noise.** The stretch row reads 249.6 uV at tt, 252.4 uV at ss_cold and 275.1 uV at ff_hot with ota extracted (``signoff run signoff/comtrah.toml``), and 260.6, 277.9 and 282.1 uV with ota as its schematic (``signoff sim signoff/comtrah.toml noise --schematic``), against 250 uV. It read 244, 253 and 265 uV on the first cut. The OTA's own noise in hold is 244 to 265 uV on the schematic (hold_uv), above the plan's 150 to 180 uV estimate. The rise since the first cut was not broken down by device.

@@ -96,6 +96,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 Runs of the serious findings
 ----------------------------
 
+The runs of this section were made on the first cut, before the changes listed in `Review of the first cut and of the layout plan`_, and they describe that circuit.
+
 Each run below was made once on the schematic of this landing, at the code that the testbench picks at 27 C (code 8 at tt, 13 at ss_cold and 1 at ff_hot).
 
 **R1, headroom.** ota_op at ss_cold holds x at vcm - 0.1 V and vcm + 0.1 V, each with the outputs at vcm - 0.25 V and vcm + 0.25 V. The least Vds - Vdsat over the 45 devices of the OTA and its boosters is 60.1 mV, on the tail with x at vcm - 0.1 V, against 50 mV. It is 77.1 mV at tt and 66.1 mV at ff_hot. The fallback of the plan is therefore not taken. The settle and sfdr runs at ss_cold with vin_cm = vcm + 0.1 V are crossing runs and are not made yet.
@@ -128,3 +130,70 @@ Every output keeps 150 mV, but the boost_p ceiling at ff_hot has only 1.7 mV to 
 **R4, run time.** Every testbench's CPU time on one thread at tt is in Run times. The whole signoff run takes about 6 minutes on 8 cores.
 
 **Minor findings.** clkgen gives clk to p2 of 0.95 ns at tt, 1.18 ns at ss_cold and 0.81 ns at ff_hot, non-overlaps of 0.33 ns or more, and 19 ps or less of skew between a phase and its complement (R6). settle at ss_cold reads 0.123 mV (R7). switch at ss_cold gives the tracking HD3 88.4 dB and HD5 69.5 dB below the fundamental (R8). noise reads 244 uV at tt, with 227 uV from the OTA in hold and 91 uV of sampled kT/C (R9). trim at ss_cold with 20 samples picks codes 12 and 13, none at an end, with a worst error of 3.14 % (R10). With the clock held low from the start (``make held-clock``, which applies a planted testbench bug to a copy), feedthrough stops with "the held output is 378.9 mV from the input at the last clock fall" (R11). settle prints a common-mode error of +1.4, +1.3 and -3.9 mV at the three corners (R12).
+
+Review of the first cut and of the layout plan
+----------------------------------------------
+
+The first cut was read as a designer reads it and checked with single runs (C1 to C7), and the plan's Layout, Model and Run time sections were read against the first cut (R13 to R17). R13 and R17 concern the model, which is not built, and come with it. Each run below was made on the present circuit with ota extracted (``signoff run signoff/comtrah.toml``) unless it says schematic, in which case it is ``signoff sim signoff/comtrah.toml BENCH --schematic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the start-up device of the bias cell disconnected, the reference stays near 0.17 pA at 0 C, yet startup read 1.40 us, because its 1 % band was drawn around the run's own final current.
+     - serious
+     - The startup testbench runs at the code picked at 27 C, and a final current outside 12 to 29 uA reads as not started, with a start-up time of the whole 10 us after the ramp.
+     - The fault startup_disconnected of signoff/comtrah.toml (tests/faults/bias_startup_disconnected.patch). It reads 10 us at both temperatures of every corner, with a residual of 11 % to 1790 %, and is caught. The clean design reads 0 us at both temperatures of every corner.
+   * - C2
+     - sfdr at ss_cold with the input common mode at vcm - 0.1 V read 59.4 dB, with the third harmonic largest.
+     - serious
+     - The LVT input switch has a Ron peak near 1.0 V at ss_cold, and no LVT sizing removed it. S1 is a native NMOS beside a small LVT PMOS (design notes).
+     - Row sfdr_input_cm at ss_cold: 77.7 dB at vcm - 0.1 V and 80.4 dB at vcm + 0.1 V.
+   * - C3
+     - settle and sfdr at ss_cold with the input common mode at vcm + 0.1 V stopped at the 5 mV output common-mode check (6.4 mV).
+     - serious
+     - The tail gate comes from a flipped-voltage-follower copy of the tail at the tail's own Vds, so the tail current holds as x moves in hold, and the vbcm replica follows the summing nodes.
+     - Rows settle_input_cm (0.163 and 0.173 mV at vcm - 0.1 V and vcm + 0.1 V) and sfdr_input_cm at ss_cold. The output common mode is 0.16 to 1.0 mV from vcm in those runs. cm_gap moves the tail current by 0.16 % for x from vcm - 0.09 V to vcm + 0.09 V (schematic, tt).
+   * - C4
+     - sfdr_mismatch sample 3 stopped at the 5 mV check with 5.8 mV.
+     - serious
+     - R16, with the booster CMFB range doubled and centred and the sinks widened (design notes). This is the third recorded attempt.
+     - Row sfdr_mismatch: 79.6 to 83.7 dB in all five samples, whose output common mode is -0.65 to 4.08 mV from vcm. cm_gap over 20 samples (schematic, tt): gap to vbcm -4.75 to 2.19 mV, sigma 1.67 mV.
+   * - C5
+     - sfdr at ss_cold read 69.2 dB, limited by the fifth harmonic.
+     - minor
+     - The same Ron peak of the LVT input switch (C2). The fifth harmonic of the switch design run at ss_cold is now 98.7 dB below the fundamental. The model's description of it comes with the model.
+     - Row sfdr at ss_cold: 79.6 dB, largest spur the third harmonic (bin 55).
+   * - C6
+     - Layout parasitics of 40 fF on each fold node and output raised the settle error at ss_cold from 0.122 to 0.133 mV.
+     - room, not a fault
+     - None. The drawn ota carries 114 to 124 fF on its fold nodes and 100 to 106 fF on its outputs (doc/layout.rst).
+     - Row settle on the extracted core: 0.010, 0.174 and 0.037 mV at tt, ss_cold and ff_hot.
+   * - C7
+     - Other crossings (settle at ss_cold, vcm - 0.1 V; sfdr at ff and ss at 70 C and 1.71 V; trim at ss and ff with the passives swapped) were met, each trim one code from its end.
+     - none
+     - None.
+     - make crossings, doc/crossings.rst.
+   * - R14
+     - The loop testbench renamed booster drains inside the boost_n and boost_p subcircuits, which a flat extracted netlist does not have, so eight met rows would fail at every corner.
+     - serious
+     - The testbench flattens ota and splits it by net: gates on cmfb, and whichever diffusion terminal sits on gnp, gnn, gpp or gpn. It checks the widths on those nets against the schematic's.
+     - tests/test_loop_split.py, and the loop rows on the extracted core (loop_pm 78.2 to 87.1 degrees, boost ratios 1.72 or more).
+   * - R15
+     - At code 8 a 12 to 29 uA guard would fail the clean design at ff_hot and 70 C (about 32 uA).
+     - serious
+     - The startup testbench runs at the code picked at 27 C.
+     - startup at ff_hot picks code 1 and reads 17.3 uA at 0 C and 23.5 uA at 70 C.
+   * - R16
+     - The vbcm replica in the bias cell had about a sixth of the area of the devices it copies and carried most of the variance of the output common mode.
+     - serious
+     - The replica is inside ota at half scale in the OTA's own fingers (design notes). The reviewer's other proposal, turning the 5 mV check into a check that the common mode has settled, was not taken, because the check is a gate and the design can be brought inside it.
+     - sfdr_mismatch and cm_gap, as for C4.
+
+The changes made for these cases depart from the plan in the input switch (a native NMOS), the tail bias (a local follower instead of vbt), the place of the vbcm replica and the booster CMFB currents. They were checked by the runs above and by the crossing runs, and they have not been given a review by reviewers outside this work.

@@ -1,7 +1,7 @@
 Layout of the OTA core
 ======================
 
-The drawn core is the cell ota: the folded-cascode amplifier with the replica branches that set the tail gate (tgate) and vbcm, boost_n, boost_p and the switched-capacitor CMFB. It is drawn by one Magic script, layout/ota.tcl, which places the kit's own device generators (``magic::gencell``), wires them with plain boxes and contacts and labels the pins on metal in the top cell. ``make layout`` runs it and writes build/layout/ota.gds, with the .mag views beside it. The cell is 216.52 um wide and 154.23 um high (33,552 um\ :sup:`2`, the ota.area_um2 figure of ``signoff run signoff/ota.toml``).
+The drawn core is the cell ota: the folded-cascode amplifier with the replica branches that set the tail gate (tgate) and vbcm, boost_n, boost_p and the switched-capacitor CMFB. It is drawn by one Magic script, layout/ota.tcl, which places the kit's own device generators (``magic::gencell``), wires them with plain boxes and contacts and labels the pins on metal in the top cell. ``make layout`` runs it and writes build/layout/ota.gds, with the .mag views beside it. The cell is 233.39 um wide and 154.03 um high (35,949 um\ :sup:`2`, the ota.area_um2 figure of ``signoff run signoff/ota.toml``).
 
 .. image:: ota_layout.png
 
@@ -10,7 +10,7 @@ The figure is drawn from the GDS by layout/ota_png.py (``make layout-png``).
 Construction
 ------------
 
-Every device width, length and finger count is in the table at the top of the script, and the rows are built from it, so a change of fingers is a one-line edit. Devices are drawn as units of two fingers around their middle net (the drain where that node is sensitive), with one single finger when the count is odd. Devices shorter than 0.26 um are drawn as single fingers, because the kit's generator interleaves the gate contacts of short multi-finger devices. The fingers of boost_n's M0 (19 um in three) are drawn 6.34 um wide on the kit's grid, 19.02 um in all, which lvs accepts within its 1 %.
+Every device width, length and finger count is in the table at the top of the script, and the rows are built from it, so a change of fingers is a one-line edit. Devices are drawn as units of two fingers around their middle net (the drain where that node is sensitive), with one single finger when the count is odd. Devices shorter than 0.26 um are drawn as single fingers, because the kit's generator interleaves the gate contacts of short multi-finger devices. The fingers of boost_p's M0 (19 um in three) are drawn 6.335 um wide, which Magic puts on the kit's grid at 6.34 um, 19.02 um in all, and lvs accepts that within its 1 %.
 
 Each row is drawn the same way. Its source and drain tracks run on metal2 below the fingers and its gate tracks on metal2 above them, one track per net, where nets whose spans do not overlap share a track. The fold nodes, outputs and inputs take the tracks nearest the fingers, with a free track beside each, so that their stripes are short and no other track runs next to them. Stripes on the row's own supply go straight to the tap strip instead. Every row has a tap strip below and above it, which keeps each device within the kit's 15 um latch-up distance. Vertical trunks on metal3 join a net's tracks in different rows, and leads on metal4 join the capacitors to their trunks. The trunks of the fold nodes and outputs have a free pitch on either side.
 
@@ -58,7 +58,7 @@ Matching
    * - replica branches
      - Each replica device sits in the row of the device it copies. M12 and M22 share the inp gate track of the first input row and M13 and M23 the inn track of the second. They sit just beyond the inn trunk, right of the guard ring, so each of those gate tracks is 31 um long. M24 lies beside M14 in the same 10 um fingers. The replica devices are placed side by side, not interdigitated with each other or with the core.
    * - booster input pairs
-     - boost_n: single fingers ABBA with dummies, in the well of its tail. boost_p has one finger per side, so its pair is AB between dummies. The booster tail and current-source devices are drawn in two-finger units without dummies.
+     - boost_n: single fingers ABBA with dummies, in the well of its tail, with a well tap at each end because the pair of six fingers a side is longer than the 15 um latch-up distance from one tap. boost_p: three fingers a side, ABBA with dummies. The booster tail and current-source devices are drawn in two-finger units without dummies.
    * - CMFB capacitors
      - C1 beside C2 and C3 beside C4, with leads of the same shape
    * - inputs
@@ -113,7 +113,7 @@ The total is split into the part among the device cells and the part that the ro
      - First drawing of this schematic
      - Devices
      - Routing, first drawing
-     - Routing, as drawn now (total)
+     - Routing after the four changes below (total)
    * - foldp
      - 30 fF
      - 126.6 fF
@@ -155,12 +155,14 @@ The first drawing is the routing of the earlier layout with the devices of this 
 
 Every net still misses its target. The device part alone is 2.4 times the target of the fold nodes, 1.6 times that of the outputs and 1.8 times that of the inputs, so no routing meets those targets with these fingers. The largest routing partners left are foldp and foldn with each other (11 fF), vdd (10 and 11 fF on the fold nodes), outp and outn with each other (15 fF), outn with vbcm (10 fF) and the inputs with vss (8 and 10 fF). Where on the layout these couplings lie was not measured.
 
-The settling testbench was run once, as a design run, on the layout drawn for the earlier schematic, with a copy of signoff/comtrah.toml kept under build/ that gave ota its layout key (``signoff sim build/comtrah_layout.toml settle --corner ss_cold``, and ``--corner tt``). The estimated wire loads of ota's nets in spice/comtrah.spice stayed in that run, so the load was counted partly twice. The error 10 ns into hold was 0.167 mV at ss_cold and 0.014 mV at tt, against 0.112 mV and 0.0039 mV for the schematic of that time in the same testbench (``signoff sim signoff/comtrah.toml settle``) and the specification's 0.49 mV. It has not been run on the present layout.
+Since the booster input pairs were widened, the totals are 114.3 fF (foldp), 123.5 fF (foldn), 100.3 fF (outp), 106.1 fF (outn), 31.6 fF (inp) and 31.1 fF (inn), from the same command. The booster outputs carry 50 to 56 fF each (gpp, gpn, gnp, gnn), 18 to 21 fF of it between the two outputs of a booster.
+
+Every testbench of signoff/comtrah.toml simulates this extracted ota, and its own estimated wire loads have left the testbenches. The rows on the extracted core beside the same rows with ota as its schematic are in the Results table of the README. The settling error 10 ns into hold is 0.010, 0.174 and 0.037 mV at tt, ss_cold and ff_hot extracted, against 0.025, 0.159 and 0.0054 mV on the schematic, so the layout of this size keeps the row with room.
 
 Sign-off
 --------
 
-``signoff run signoff/ota.toml`` passes drc (the kit's KLayout deck and Magic's full rules), lvs (80 devices and 16 ports) and pex (2778 fF of wiring), and the row ota_gain, which simulates the extracted ota with its hold-phase load (ota_ac testbench):
+``signoff run signoff/ota.toml`` passes drc (the kit's KLayout deck and Magic's full rules), lvs (80 devices and 16 ports) and pex (2951 fF of wiring), and the row ota_gain, which simulates the extracted ota with its hold-phase load (ota_ac testbench):
 
 .. list-table::
    :header-rows: 1
@@ -172,9 +174,9 @@ Sign-off
      - ff_hot
    * - ota_gain
      - 70 dB min
-     - 87.73 dB
-     - 90.84 dB
-     - 83.09 dB
+     - 89.81 dB
+     - 92.69 dB
+     - 85.08 dB
 
 The bias cell and the switches tg_fb, tg_in and tg_cm of the hold configuration are not drawn. ``make layout`` writes their schematic netlists as plain subcircuits to build/layout/hold_fixtures.spice, which the configuration adds to every simulation through ``spice.include``, so the testbench runs the extracted ota inside schematic fixtures. Listing those cells in the library with an empty layout instead makes the row fail as judged on the schematic, since they have no layout.
 
