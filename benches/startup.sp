@@ -6,7 +6,7 @@ vground vss 0 0
 
 .include trim_code.spice
 
-* ota gate loads, rough estimates until the ota layout is extracted
+* ota gate loads on the bias lines, estimates from the device sizes
 cvbn vbn 0 0.15p
 cvbp vbp 0 0.9p
 cvcn vcn 0 0.03p

@@ -25,7 +25,7 @@ vtrim0 trim[0] 0 pwl(0 0 {ramp} {vdd*(code-2*floor(code/2))})
 vtest test_source 0 0.9
 rtest ibias_test test_source 1k
 
-* ota gate loads, rough estimates until the ota layout is extracted
+* ota gate loads on the bias lines, estimates from the device sizes
 cvbn vbn 0 0.15p
 cvbp vbp 0 0.9p
 cvcn vcn 0 0.03p

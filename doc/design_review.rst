@@ -15,8 +15,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R1
      - At ss_cold and 1.71 V with the input common mode at vcm + 0.1 V, a standard NMOS input pair leaves the tail 0 to 65 mV, so gm and slew current collapse.
      - serious
-     - LVT input pair (nfet_01v8_lvt, 120 um by 0.5 um, gm/Id 17) with its Cgs in beta, and a 300 um tail. The S3 fallback (x reset to its own level) is not needed, because the tail keeps more than 50 mV.
-     - ota_op at ss_cold with x at vcm - 0.1 V and vcm + 0.1 V. The settle and sfdr crossing runs at vin_cm = vcm + 0.1 V are not run yet.
+     - LVT input pair (nfet_01v8_lvt, 120 um by 0.5 um, gm/Id 17) with its Cgs in beta, and a 320 um tail whose gate a follower sets at the tail's own Vds. The S3 fallback (x reset to its own level) is not needed, because the tail keeps more than 50 mV.
+     - ota_op at ss_cold with x at vcm - 0.1 V and vcm + 0.1 V, and the rows settle_input_cm and sfdr_input_cm at ss_cold (C3).
    * - R2
      - Standard PMOS cascodes need gates near 0.41 V at ss_cold, at the floor of boost_p, and a fixed boost_p CMFB reference pushes the fold nodes to VDD.
      - serious
@@ -50,8 +50,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R8
      - Ron within 20 % over the swing cannot hold with LVT devices at ss_cold.
      - minor
-     - S1 sized for HD3 by a simulated tracking run, which also counts the signal-dependent channel charge that the Ron ratio misses (see Design notes).
-     - switch at ss_cold (hd3_suppression_db), and sfdr.
+     - S1 is a native NMOS beside a small LVT PMOS, sized by simulated tracking HD3 at the three corners and three input common modes (see Design notes and C2).
+     - switch at ss_cold (HD3 and HD5 at vcm and vcm -/+ 0.1 V), sfdr, and the crossings.
    * - R9
      - The OTA noise in hold is about 150 to 180 uV, not 100 uV.
      - minor
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A clock held low from the start leaves the output common mode railed, which reads as a pass.
      - minor
      - Warm-up first, then the clock stops. The bench fails unless the output common mode is within 20 mV of vcm and neither output is within 200 mV of a rail.
-     - feedthrough at tt. The run with the clock held from the start is not made yet.
+     - feedthrough at every corner, and ``make held-clock``, which holds the clock low from the start in a copy and stops with the output common mode 164 mV and the summing nodes 141 mV from vcm (ota extracted, tt).
    * - R12
      - The SC CMFB takes 20 % of its error a cycle, so 16 cycles from a far operating point leave the common mode 22 mV off.
      - minor
@@ -197,3 +197,5 @@ The first cut was read as a designer reads it and checked with single runs (C1 t
      - sfdr_mismatch and cm_gap, as for C4.
 
 The changes made for these cases depart from the plan in the input switch (a native NMOS), the tail bias (a local follower instead of vbt), the place of the vbcm replica and the booster CMFB currents. They were checked by the runs above and by the crossing runs, and they have not been given a review by reviewers outside this work.
+
+On the present circuit, ota_op (schematic, ``make design-runs``) gives a least Vds - Vdsat of 84.7 mV at tt, 47.6 mV at ss_cold and 63.8 mV at ff_hot over every device of ota but the CMFB switches. The 47.6 mV at ss_cold is on the tail copy M14 with x at vcm - 0.1 V. The tail M0 keeps 54.6 mV there, so R1's fallback is still not taken. Each booster output keeps 186 mV or more from its floor and its ceiling at the three corners (R2).

@@ -1,61 +1,77 @@
 Run times
 =========
 
-CI aims at 30 minutes on 8 cores. Each testbench's CPU time was measured once on one thread at tt with ``/usr/bin/time signoff sim signoff/comtrah.toml BENCH --corner tt --samples 0``, so each figure includes the netlisting and the 16 operating points of the trim search that the T&H and OTA testbenches make first. The testbenches add up to about 40 CPU-minutes in CI. A whole ``signoff run`` takes about 6 minutes on 8 cores.
+CI aims at 30 minutes on 8 cores. Each testbench's CPU time was measured once on one thread at tt with ``/usr/bin/time signoff sim signoff/comtrah.toml BENCH --corner tt --samples 0 -j 1``, so each figure includes the netlisting and the 16 operating points of the trim search that the T&H and OTA testbenches make first. Where a row moves the input common mode (settle_input_cm, sfdr_input_cm), that command runs the testbench three times, and the figure below is the third of the measured total. The T&H and OTA testbenches simulate the extracted ota, whose capacitors make them two to seven times slower than on the first cut's schematic. The testbenches add up to about 97 CPU-minutes in CI. A whole ``signoff run signoff/comtrah.toml`` took 16.6 minutes of wall time on 8 cores, most of it the sfdr transients, and ``signoff run signoff/ota.toml`` about 20 s of wall time and 60 s of CPU.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 26 14 16 16
+   :widths: 24 26 10 12 14 14
 
    * - Testbench
      - Runs in CI
      - Target each
-     - Measured at tt
+     - First cut at tt
+     - Now at tt
      - CPU in CI
    * - sfdr, 144 cycles (3.6 us)
-     - 3 corners and 5 mismatch samples
+     - 3 corners, 5 mismatch samples at tt, 2 input common modes at ss_cold
      - 4 min
      - 202 s
-     - 27 min
+     - 432 s
+     - 72 min
    * - settle, two stretched holds
-     - 3 corners
+     - 3 corners, 2 input common modes at ss_cold
      - 1 min
      - 41 s
-     - 2.1 min
+     - 92 s
+     - 7.7 min
    * - feedthrough
      - 3 corners
      - 2 min
      - 57 s
-     - 2.9 min
+     - 117 s
+     - 5.9 min
    * - trim, 16 codes at 27 C and the picked code at 0 and 70 C
      - 3 corners with 20 samples
      - 20 s
      - 6.3 s
-     - 6.3 min
+     - 5.8 s (bias only)
+     - 5.8 min
    * - startup, both temperatures
-     - 3 corners
+     - 3 corners, and 3 more for the start-up fault
      - 20 s
      - 2.6 s
-     - 8 s
+     - 3.3 s (bias only)
+     - 20 s
    * - ota_ac
-     - 3 corners
+     - 3 corners in each configuration
      - 20 s
      - 6.5 s
-     - 20 s
+     - 19 s
+     - 1.9 min
    * - loop
      - 3 corners
      - 20 s
      - 8.5 s
-     - 26 s
+     - 27 s
+     - 1.4 min
    * - noise
      - 3 corners
      - 20 s
      - 6.4 s
      - 19 s
-   * - ota_op, clkgen, switch (design runs)
+     - 1 min
+   * - clkgen
+     - 3 corners (next_stage_phase)
+     - 20 s
+     - 17 s
+     - 14 s (clock generator only)
+     - 0.7 min
+   * - ota_op, switch (design runs)
      - none
      - 20 s
-     - 7 s, 17 s, 7 s
+     - 7 s, 7 s
+     - 6.7 s (schematic), 7.9 s
      - none
 
-The model bench, the layout checks and the planted faults are not built yet, so their rows of the plan's run-time table are not measured. The sfdr and settle testbenches first ran at 4.0 and 1.0 minutes with 32 warm-up cycles and a 50 ps step limit. Both now start from initial conditions on cmfb and the outputs, warm up for 16 cycles and limit the step to 100 ps. On the same circuit, that moved the settling error at tt from 0.0044 to 0.0041 mV and the SFDR at tt from 82.76 to 82.97 dB.
+The model bench and its planted fault are not built yet, so their rows of the plan's run-time table are not measured. The sfdr transient is the longest run, at about 7 minutes on one thread against the plan's 270 s for the extracted core, so the model bench, which runs its own sfdr deck, will start above its 9 minute target unless the transients are made faster.
