@@ -6,11 +6,11 @@ vground vss 0 0
 
 .include trim_code.spice
 
-* ota gate loads on the bias lines, estimates from the device sizes
-cvbn vbn 0 0.15p
-cvbp vbp 0 0.9p
-cvcn vcn 0 0.03p
-cvcp vcp 0 0.03p
+* ota gate loads on the bias lines, gate area of every device each line drives at about 8 fF/um2
+cvbn vbn 0 0.3p
+cvbp vbp 0 1.7p
+cvcn vcn 0 0.05p
+cvcp vcp 0 0.3p
 
 xbias trim[3] trim[2] trim[1] trim[0] ibias_test vbn vbp vcn vcp vdd vss bias
 

@@ -129,7 +129,7 @@ Switches and clock generator
      - Hold delay too short.
      - Hold delay inverters at L 0.45 um.
 
-The figures of S1 before and after the change to the native NMOS are below. Every one is a schematic simulation made with ``signoff sim signoff/comtrah.toml BENCH --corner CORNER``, with ``--samples 0`` on sfdr, settle and feedthrough, and with ``--at cm_offset=-0.1`` or ``--at cm_offset=0.1`` where the input common mode is moved. The switch design run gives HD3 and HD5 in dB below the fundamental and Ron at vcm - 0.25 V, vcm and vcm + 0.25 V.
+The figures of S1 before and after the change to the native NMOS are below. They were made on the OTA of the first cut, before the tail follower and the replica entered ota, and every one is a schematic simulation made with ``signoff sim signoff/comtrah.toml BENCH --corner CORNER``, with ``--samples 0`` on sfdr, settle and feedthrough, and with ``--at cm_offset=-0.1`` or ``--at cm_offset=0.1`` where the input common mode is moved. The switch design run gives HD3 and HD5 in dB below the fundamental and Ron at vcm - 0.25 V, vcm and vcm + 0.25 V.
 
 .. list-table::
    :header-rows: 1
@@ -246,6 +246,12 @@ Testbenches
    * - Settle run of 178 s of CPU at tt against a 1 minute target
      - 32 warm-up cycles from an operating point that leaves cmfb far off, with a 20 ps step limit.
      - cmfb starts from an initial condition near the sink bias, the warm-up is 16 cycles, and the step limit is 50 ps. The run now takes about 60 s.
+   * - The bias-line loads of the startup and trim testbenches (0.9 pF on vbp) understated the OTA as it now is
+     - They were estimated for the first cut, before the replica, the tail follower and the wider boosters joined vbp and vcp.
+     - Loads recomputed from the gate area on each line (1.7 pF on vbp, 0.3 pF on vbn and vcp, 0.05 pF on vcn). startup reads the same at the three corners (0 us, residual 0.0017 % to 0.098 %).
+   * - make held-clock stopped with a rejected patch
+     - The planted patch still had the input lines of the testbench from before the input common mode became the parameter vin_cm.
+     - The patch is written against the present testbench. The held-clock run stops with the output common mode 164 mV and the summing nodes 141 mV from vcm (tt, ota extracted).
    * - The feedthrough testbench measured a plausible figure with its clock held low from the start (make held-clock)
      - The initial conditions that shorten the warm-up put the outputs at vcm, so the common-mode and rail checks passed without any track phase.
      - The testbench also checks that the held output equals the input at the last clock fall within 50 mV, which fails when nothing was tracked.
@@ -299,6 +305,9 @@ Layout
    * - Layout and schematic of ota differ after the tail-gate replica and the wider sinks entered the schematic (lvs, signoff/ota.toml)
      - The script still drew the tail and M14 on vbt, M12 and M13 into rfold, the sinks and M19 in 6.2 um fingers, the old booster sizes and no M20 to M24.
      - The device table and rows follow the schematic, and the vbt pin is gone.
+   * - P-diffusion more than 15 um from an n-tap, LU.3 (drc, signoff/ota.toml), once the boost_n input pair grew to six fingers a side
+     - The pair sits in the well of its own tail, which had a well tap at one end only.
+     - A second well tap at the other end of the pair.
 
 Output common mode in mismatch
 ------------------------------

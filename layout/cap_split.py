@@ -1,26 +1,21 @@
 import collections
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from wire_caps import farads, wiring
 
 # wiring capacitance of each net in the extracted netlist, split into the part among the device cells
 # (their stripes against each other, their gates and their neighbours) and the part that the routing adds
 extracted, cells_netlist, devices_netlist, nets = sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4:]
-scale = {"f": 1e-15, "p": 1e-12}
-
-
-def farads(text):
-    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
 
 
 def lines(path):
     return open(path).read().replace("\n+", " ").splitlines()
 
 
-total = collections.Counter()
-for line in lines(extracted):
-    fields = line.split()
-    if fields and fields[0].startswith("Cw"):
-        for net in fields[1:3]:
-            total[net] += farads(fields[3])
+total, _ = wiring(extracted)
 
 # instance port to net, from the cell-by-cell netlist
 ports = {}
