@@ -87,7 +87,7 @@ The last line of each `signoff run` (signoff/ota.toml for the drawn core, then s
 
 ## Trim
 
-The bias current is trimmed once, at 27 C. The procedure (`python/comtrah/trim.py`) reads ibias_test at the 16 codes and picks the code whose reading is nearest 20 uA. Every testbench of the T&H and of the OTA picks its own code the same way at 27 C before it runs at its corner (`benches/trim_code.spice`), so each corner runs at the code a trimmed part would have.
+The bias current is trimmed once, at 27 C. The procedure (`comtrah/trim.py`) reads ibias_test at the 16 codes and picks the code whose reading is nearest 20 uA. Every testbench of the T&H and of the OTA picks its own code the same way at 27 C before it runs at its corner (`benches/trim_code.spice`), so each corner runs at the code a trimmed part would have.
 
 ## Repository
 
@@ -97,7 +97,7 @@ The bias current is trimmed once, at 27 C. The procedure (`python/comtrah/trim.p
 | layout/ | the Magic script that draws ota (`make layout`), the KLayout script of its figure, the sum of extracted wire capacitance per net and its split into device cells and routing (`make cap-split`), described in doc/layout.rst |
 | spice/comtrah.spice | the top, hand-written SPICE above the leaf cells, with estimated wire loads |
 | benches/ | ngspice testbenches, their post-processing scripts and fixtures |
-| python/comtrah/ | measurement code: waveform reading, settling error, spectrum and SFDR, trim search |
+| comtrah/ | measurement code: waveform reading, settling error, spectrum and SFDR, trim search |
 | tests/ | unit tests of the measurement code and of the loop testbench's netlist split, on inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two signoff configurations (comtrah.toml for the track-and-hold, ota.toml for the drawn core), their locked limits and the pending list |
 | crossings/ | the crossing corners in a configuration of their own, outside signoff/ so that CI does not run them, and the script that tabulates their runs |
