@@ -1,0 +1,342 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from comtrah import measure, model_fit, spectrum, waveform
+
+PERIOD = 25e-9
+HALF = 12.5e-9
+EDGE = 100e-12
+WARMUP = 16
+AMPLITUDE = 0.25 * 10 ** (-1 / 20)
+FREQUENCY = 61 / (128 * PERIOD)
+
+# block transient: settle steps (differential, from the reset level), slow ramp, tracking and feedthrough
+STEPS = [0.1, -0.1, 0.25, -0.25, 0.5, -0.5]
+STEP_HOLD = 40e-9
+RAMP_HOLDS = 40
+RAMP_SPAN = 0.48
+TRACK_SKIP = 25e-9
+TRACK_PERIODS = 3
+TRACK_TIME = TRACK_SKIP + TRACK_PERIODS / FREQUENCY + 2e-9
+FEEDTHROUGH_TIME = 250e-9
+
+# records of the model: the sfdr bench's, without noise, and a long one with noise
+RECORDS = {"128": (128, 61, False), "4096": (4096, 1951, True)}
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!|"
+                   r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+
+def fail(message):
+    sys.exit(f"model: {message}")
+
+
+def schedule():
+    """Clock and input corners of the block transient, and the times at which each part starts."""
+    clock = [(0.0, 0.0)]
+    level = [(0.0, STEPS[-1])]
+    marks = {}
+
+    def edge(t, before, after):
+        clock.extend([(t - EDGE / 2, before), (t + EDGE / 2, after)])
+
+    def move(t, value):
+        level.extend([(t - EDGE / 2, level[-1][1]), (t + EDGE / 2, value)])
+
+    time = EDGE
+    for _ in range(WARMUP):
+        edge(time, 0, 1)
+        edge(time + HALF, 1, 0)
+        time += PERIOD
+    marks["steps"] = time
+    for step in STEPS:
+        move(time, step)
+        edge(time, 0, 1)
+        edge(time + HALF, 1, 0)
+        time += HALF + STEP_HOLD
+    marks["ramp"] = time
+    move(time, -RAMP_SPAN)
+    for _ in range(RAMP_HOLDS):
+        edge(time, 0, 1)
+        edge(time + HALF, 1, 0)
+        time += PERIOD
+    level.append((time, RAMP_SPAN))
+    marks["track"] = time
+    edge(time, 0, 1)
+    time += TRACK_TIME
+    marks["feedthrough"] = time
+    edge(time, 1, 0)
+    time += FEEDTHROUGH_TIME
+    marks["end"] = time
+    return clock, level, marks
+
+
+def blocks_deck(header, netlist):
+    clock, level, marks = schedule()
+    clock_points = " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in clock)
+    level_points = " ".join(f"{t:.6e} {v:.6g}" for t, v in level)
+    omega = 2 * np.pi * FREQUENCY
+    # the sine starts at its crest, near the end of the ramp, so the input barely steps
+    sine = f"{2 * AMPLITUDE:.6g}*cos({omega:.9g}*(time-{marks['track']:.6e}))"
+    return "\n".join([
+        "* model block runs: settle steps, slow ramp, tracking and feedthrough in one transient",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'comtrah.spice'}",
+        f".include {ROOT / 'benches' / 'next_stage.spice'}",
+        f".include {ROOT / 'benches' / 'harness.spice'}",
+        "",
+        f"vclk_drive clk_source 0 pwl({clock_points})",
+        f"vlevel level 0 pwl({level_points})",
+        f"bdiff difference 0 v = time < {marks['track']:.6e} ? v(level) : {sine}",
+        "binp vinp_source 0 v = {vin_cm} + v(difference)/2",
+        "binn vinn_source 0 v = {vin_cm} - v(difference)/2",
+        "",
+        f".tran 10p {marks['end']:.6e} 0 100p",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(clk) v(voutp) v(voutn) v(vinp_source) v(vinn_source) v(xdut.sp) v(xdut.sn) v(xdut.xp) v(xdut.xn) v(vcm) i(vtest)",
+        "run",
+        f"meas tran ibias_a avg i(vtest) from={marks['steps'] - PERIOD:.6e} to={marks['steps']:.6e}",
+        f"meas tran common_v avg v(voutp) from={marks['steps'] - 2e-9:.6e} to={marks['steps'] - 1e-9:.6e}",
+        f"meas tran commonn_v avg v(voutn) from={marks['steps'] - 2e-9:.6e} to={marks['steps'] - 1e-9:.6e}",
+        f"meas tran vcm_v avg v(vcm) from={marks['steps'] - 2e-9:.6e} to={marks['steps'] - 1e-9:.6e}",
+        "let ibias_ua = -ibias_a*1e6",
+        "let cm_error_mv = 1e3*((common_v+commonn_v)/2-vcm_v)",
+        "print ibias_ua cm_error_mv",
+        "if ibias_ua < 12 or ibias_ua > 29",
+        "  echo Error: bias current $&ibias_ua uA at the test pin, outside 12 to 29 uA",
+        "end",
+        "if abs(cm_error_mv) > 5",
+        "  echo Error: output common mode $&cm_error_mv mV from vcm before the settle steps",
+        "end",
+        "let vd = v(voutp)-v(voutn)",
+        "let vind = v(vinp_source)-v(vinn_source)",
+        "let vsp = v(xdut.sp)-v(xdut.xp)",
+        "let vsn = v(xdut.sn)-v(xdut.xn)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata blocks.txt v(clk) vd vind v(vinp_source) v(vinn_source) vsp vsn",
+        ".endc",
+        ".end",
+        "",
+    ]), marks
+
+
+HOLD_CONTROL = """
+.control
+set num_threads=1
+
+* ota gain and feedback factor in hold, at 100 Hz
+alter @vmp[acmag] = 0.5
+alter @vmn[acmag] = 0.5
+alter @vmn[acphase] = 180
+ac lin 1 100 100
+let gain = (v(outp_ota) - v(outn_ota))/(v(xn) - v(xp))
+let ota_gain = abs(gain)
+let beta = abs(v(xp) - v(xn))/abs(v(outp) - v(outn))
+let gain_sign = real(gain)/abs(gain)
+print ota_gain beta gain_sign
+if gain_sign < 0
+  echo Error: the ota gain has the wrong sign
+end
+alter @vmp[acmag] = 0
+alter @vmn[acmag] = 0
+
+* output noise in hold, with the sampled kT/C beside it
+op
+let kelvin = v(kelvin)
+set kelvin = $&kelvin
+alter @vcm_drive[acmag] = 1
+noise v(outp_ota, outn_ota) vcm_drive dec 20 1k 20G
+let hold_uv = onoise_total*1e6
+let sampled_uv = sqrt(2*1.380649e-23*$kelvin/1e-12)*1e6
+let noise_uv = sqrt(hold_uv^2 + sampled_uv^2)
+print hold_uv sampled_uv noise_uv
+.endc
+.end
+"""
+
+
+def hold_deck(header, netlist):
+    return "\n".join([
+        "* model block runs in hold: ota gain, feedback factor and output noise",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'benches' / 'hold_config.spice'}",
+        "btemp kelvin 0 v = temper + 273.15",
+        "rtemp kelvin 0 1meg",
+        HOLD_CONTROL,
+    ])
+
+
+def sfdr_deck(header, netlist):
+    """The sfdr testbench as it stands, with the cells of this run and its includes made absolute."""
+    lines = (ROOT / "benches" / "sfdr.sp").read_text().split("\n")
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match:
+            line = f".include {(ROOT / 'benches' / match.group(1)).resolve()}"
+        body.append(line)
+    return "\n".join([f"* transistor sfdr, {lines[0]}", f".include {header}", f".include {netlist}", *body])
+
+
+def simulate(folder, name, text):
+    """Runs one deck and returns its log, or exits on any failure."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = [line.strip() for line in log.split("\n") if ERROR.search(line)]
+    if done.returncode or problems:
+        fail(f"ngspice failed in {name} (exit {done.returncode}): {(problems or ['no message'])[0]}")
+    return log
+
+
+def printed(log, names, deck):
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if not found:
+            fail(f"{deck} printed no {name}")
+        values[name] = float(found[-1])
+    return values
+
+
+def fit(folder, marks, hold, level):
+    columns = waveform.read(folder / "blocks.txt", ["time", "v(clk)", "vd", "vind", "v(vinp_source)", "v(vinn_source)", "vsp", "vsn"])
+    time = columns["time"]
+    falls = waveform.edges(time, columns["v(clk)"], level, falling=True)
+
+    # tracking, one side, after the sine has run 25 ns
+    start = marks["track"] + TRACK_SKIP
+    chosen = (time >= start) & (time <= start + TRACK_PERIODS / FREQUENCY)
+    params = model_fit.tracking(time[chosen], columns["v(vinp_source)"][chosen], columns["vsp"][chosen])
+
+    # gain of the hold loop
+    params["ota_gain"] = hold["ota_gain"]
+    params["beta"] = hold["beta"]
+    gain = 1 / (1 + 1 / (hold["ota_gain"] * hold["beta"]))
+
+    # settle steps
+    step_falls = falls[(falls > marks["steps"]) & (falls < marks["ramp"])]
+    if len(step_falls) != len(STEPS):
+        fail(f"{len(step_falls)} holds in the settle steps, not {len(STEPS)}")
+    final = np.array([np.mean(waveform.at(time, columns["vd"], fall + np.linspace(35e-9, 39e-9, 9))) for fall in step_falls])
+    early = waveform.at(time, columns["vd"], step_falls + 10e-9) - final
+    late = np.column_stack([waveform.at(time, columns["vd"], step_falls + t) - final for t in (5e-9, 8e-9)])
+    if np.any(np.abs(final - np.array(STEPS)) > 0.05 * np.abs(STEPS) + 0.01):
+        fail(f"settle steps held {np.round(final, 3)} V, not {STEPS} V")
+    params.update(model_fit.settling(final, -early, -late))
+
+    # slow ramp
+    ramp_falls = falls[(falls > marks["ramp"]) & (falls < marks["track"])]
+    if len(ramp_falls) != RAMP_HOLDS:
+        fail(f"{len(ramp_falls)} holds in the ramp, not {RAMP_HOLDS}")
+    vin_p = waveform.at(time, columns["v(vinp_source)"], ramp_falls)
+    vin_n = waveform.at(time, columns["v(vinn_source)"], ramp_falls)
+    rate_p = model_fit.slope(time, columns["v(vinp_source)"])
+    rate_n = model_fit.slope(time, columns["v(vinn_source)"])
+    common = np.mean(columns["v(vinp_source)"] + columns["v(vinn_source)"]) / 2
+    vs = ((vin_p - common) - model_fit.tau(params, vin_p - common) * np.interp(ramp_falls, time, rate_p)
+          - (vin_n - common) + model_fit.tau(params, vin_n - common) * np.interp(ramp_falls, time, rate_n))
+    held = waveform.at(time, columns["vd"], ramp_falls + 10e-9)
+    params.update(model_fit.pedestal(vs, held, gain, params))
+
+    # feedthrough, once the last sample has settled
+    chosen = time > marks["feedthrough"] + 50e-9
+    params.update(model_fit.feedthrough(time[chosen], columns["vind"][chosen], columns["vd"][chosen], FREQUENCY))
+
+    params["noise"] = hold["noise_uv"] * 1e-6
+    return params, common
+
+
+NAMES = {"tau0": "TAU0", "a1": "A1", "a2": "A2", "a4": "A4", "p0": "P0", "p1": "P1", "p2": "P2", "p3": "P3",
+         "ota_gain": "OTA_GAIN", "beta": "BETA", "tau_cl": "TAU_CL", "r10": "R10", "vlin": "VLIN", "slew": "SLEW",
+         "ft_in": "FT_IN", "ft_quad": "FT_QUAD", "ft_freq": "FT_FREQ", "noise": "NOISE"}
+
+
+def icarus(folder, params, common, name, samples, cycles, noise, drop=()):
+    """Runs the model on a coherent sine record and returns its held samples."""
+    chosen = dict(params)
+    if not noise:
+        chosen["noise"] = 0.0
+    for term in drop:
+        if term == "slew":
+            chosen["vlin"] = 1e3
+        elif term == "residual":
+            chosen["r10"] = 0.0
+        elif term == "pedestal":
+            chosen.update(p0=0.0, p1=0.0, p2=0.0, p3=0.0)
+    lines = [f"defparam dut.{NAMES[key]} = {value:.12g};" for key, value in chosen.items()]
+    (folder / f"{name}_params.svh").write_text("\n".join(lines) + "\n")
+    binary = folder / f"{name}.vvp"
+    output = folder / f"model_{name}.txt"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-I", str(folder),
+                           f"-DPARAMS=\"{name}_params.svh\"", f"-Precord_tb.SAMPLES={samples}", f"-Precord_tb.CYCLES={cycles}",
+                           f"-Precord_tb.VCM={common:.9g}",
+                           str(ROOT / "model" / "comtrah.sv"), str(ROOT / "model" / "record_tb.sv")],
+                          capture_output=True, text=True)
+    if done.returncode:
+        fail(f"iverilog failed for {name}: {(done.stdout + done.stderr).strip()[:300]}")
+    done = subprocess.run(["vvp", "-n", str(binary), f"+out={output}"], capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode or "record done" not in done.stdout:
+        fail(f"vvp failed for {name}: {(done.stdout + done.stderr).strip()[:300]}")
+    try:
+        held = np.loadtxt(output, ndmin=1)
+    except ValueError as error:
+        fail(f"{output.name}: {error}")
+    if held.shape != (samples,) or not np.all(np.isfinite(held)):
+        fail(f"{output.name} holds {held.size} samples, not {samples} finite ones")
+    return spectrum.analyse(held, cycles)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    level = float(os.environ["SIGNOFF_VDD"]) / 2
+
+    text, marks = blocks_deck(header, netlist)
+    simulate(folder, "blocks", text)
+    hold = printed(simulate(folder, "hold", hold_deck(header, netlist)), ["ota_gain", "beta", "noise_uv"], "hold")
+    simulate(folder, "sfdr", sfdr_deck(header, netlist))
+
+    try:
+        params, common = fit(folder, marks, hold, level)
+        transistor = measure.sfdr(folder / "sfdr.txt", level)
+    except (waveform.WaveformError, model_fit.FitError, spectrum.SpectrumError) as error:
+        fail(str(error))
+    with open(folder / "params.txt", "w") as handle:
+        for key, value in params.items():
+            handle.write(f"{key} = {value:.9g}\n")
+
+    figures = {"sfdr_transistor_db": transistor["sfdr_db"]}
+    short = icarus(folder, params, common, "128", 128, 61, False)
+    figures["sfdr_db"] = short["sfdr_db"]
+    figures["sfdr_delta_db"] = abs(short["sfdr_db"] - transistor["sfdr_db"])
+    figures["sndr_db"] = icarus(folder, params, common, "4096", 4096, 1951, True)["sndr_db"]
+    for term in ("slew", "residual", "pedestal"):
+        figures[f"sfdr_no_{term}_db"] = icarus(folder, params, common, f"no_{term}", 128, 61, False, (term,))["sfdr_db"]
+    figures["sfdr_switch_only_db"] = icarus(folder, params, common, "switch_only", 128, 61, False,
+                                            ("slew", "residual", "pedestal"))["sfdr_db"]
+    for key in ("tau0", "a2", "p3", "r10", "noise"):
+        figures[f"fit_{key}"] = params[key]
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
