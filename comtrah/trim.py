@@ -1,5 +1,6 @@
 import csv
 import math
+import sys
 
 import numpy as np
 
@@ -17,11 +18,16 @@ def read_readings(path):
 
     Rows may come in any order, but every code from 0 to 15 must appear exactly once with a finite, positive reading.
     """
+    # a spreadsheet may save the file with a byte-order mark, which utf-8-sig drops
     try:
-        with open(path, newline="") as handle:
+        with open(path, newline="", encoding="utf-8-sig") as handle:
             rows = list(csv.reader(handle))
     except OSError as error:
         raise TrimError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise TrimError(f"{path}: not a text file") from None
+    except csv.Error as error:
+        raise TrimError(f"{path}: not a CSV file ({error})") from None
 
     rows = [row for row in rows if any(cell.strip() for cell in row)]
     if not rows or [cell.strip().lower() for cell in rows[0]] != ["code", "ibias_test_ua"]:
@@ -79,3 +85,32 @@ def largest_step_pct(readings):
     """Largest relative change between neighbouring codes, in percent."""
     readings = np.asarray(readings, dtype=float)
     return float(100.0 * np.max(np.abs(np.diff(readings)) / readings[:-1]))
+
+
+USAGE = "usage: python3 -m comtrah.trim READINGS.csv"
+
+
+def main(arguments=None):
+    """Print the code picked from a tester's 16 readings and the error of the bias current at it."""
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments in (["-h"], ["--help"]):
+        print(USAGE)
+        return 0
+    if len(arguments) != 1 or arguments[0].startswith("-"):
+        print(f"trim: give exactly one file of readings ({USAGE})", file=sys.stderr)
+        return 2
+
+    try:
+        readings = read_readings(arguments[0])
+        code = pick_code(readings)
+    except TrimError as error:
+        print("trim: " + " ".join(str(error).split()), file=sys.stderr)
+        return 2
+
+    print(f"code = {code}")
+    print(f"error_pct = {error_pct(readings[code]):+.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
