@@ -18,10 +18,13 @@ xbias trim[3] trim[2] trim[1] trim[0] ibias_test vbn vbp vcn vcp vdd vss bias
 
 .control
 set num_threads=1
-save @m.xbias.xmnr.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmsp.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmsk.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) @m.xbias.xmnr.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmsp.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmsk.msky130_fd_pr__nfet_01v8[id]
 run
 
 let reference = @m.xbias.xmnr.msky130_fd_pr__nfet_01v8[id]
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vdd) reference
 let startup = abs(@m.xbias.xmsp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xmsk.msky130_fd_pr__nfet_01v8[id])
 meas tran final_a avg reference from=18u to=20u
 meas tran residual_a avg startup from=18u to=20u
