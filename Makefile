@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 XSCHEM_HOME := $(CURDIR)/build/home
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test unit typed signoff sim design-runs held-clock clean layout layout-png cap-split
+.PHONY: all netlists test unit typed signoff sim design-runs held-clock clean layout layout-png cap-split plots
 
 all: netlists layout
 	signoff sim $(CONFIG) settle --corner tt
@@ -49,6 +49,10 @@ cap-split: layout
 
 doc/ota_layout.png: build/layout/ota.gds layout/ota_png.py
 	$(KLAYOUT_PYTHON) layout/ota_png.py build/layout/ota.gds $@
+
+# datasheet curves from the run folders that the last signoff run of $(CONFIG) left
+plots:
+	$(PYTHON) doc/plots.py build/signoff/comtrah/spec doc
 
 test: unit typed signoff
 
