@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 XSCHEM_HOME := $(CURDIR)/build/home
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test unit typed signoff sim design-runs held-clock clean layout layout-png cap-split plots
+.PHONY: all netlists test unit typed signoff sim design-runs held-clock clean layout layout-png cap-split plots results-table
 
 all: netlists layout
 	signoff sim $(CONFIG) settle --corner tt
@@ -53,6 +53,10 @@ doc/ota_layout.png: build/layout/ota.gds layout/ota_png.py
 # datasheet curves from the run folders that the last signoff run of $(CONFIG) left
 plots:
 	$(PYTHON) doc/plots.py build/signoff/comtrah/spec doc
+
+# results table of the datasheet and of the README from the values.csv of that run
+results-table:
+	$(PYTHON) doc/results_table.py build/signoff/comtrah/spec
 
 test: unit typed signoff
 

@@ -157,7 +157,7 @@ Every net still misses its target. The device part alone is 2.4 times the target
 
 Since the booster input pairs were widened, the totals are 114.3 fF (foldp), 123.5 fF (foldn), 100.3 fF (outp), 106.1 fF (outn), 31.6 fF (inp) and 31.1 fF (inn), from the same command. The booster outputs carry 50 to 56 fF each (gpp, gpn, gnp, gnn), 18 to 21 fF of it between the two outputs of a booster.
 
-Every testbench of signoff/comtrah.toml simulates this extracted ota, and its own estimated wire loads have left the testbenches. The rows on the extracted core beside the same rows with ota as its schematic are in the Results table of the README. The settling error 10 ns into hold is 0.010, 0.174 and 0.037 mV at tt, ss_cold and ff_hot extracted, against 0.025, 0.159 and 0.0054 mV on the schematic, so the layout of this size keeps the row with room.
+Every T&H, OTA and loop testbench of signoff/comtrah.toml simulates this extracted ota, and its own estimated wire loads have left the testbenches. The settling error 10 ns into hold is 0.010, 0.174 and 0.037 mV at tt, ss_cold and ff_hot extracted, against 0.025, 0.159 and 0.0054 mV on the schematic, so the layout of this size keeps the row with room.
 
 The rows that simulate ota, on its extracted netlist (``signoff run signoff/comtrah.toml``) and on its schematic (``signoff sim signoff/comtrah.toml BENCH --schematic --samples 0``), with the other cells as schematics in both:
 
