@@ -1,0 +1,274 @@
+Comtrah datasheet
+=================
+
+Comtrah is the input track-and-hold of a 10-bit, 40 MS/s pipelined ADC in the receive channel of a wearable ultrasound patch chip, on SKY130 at 1.8 V. It is a fully differential flip-around switched-capacitor circuit with bottom-plate sampling. Each side samples the input on a 1 pF MIM capacitor and, in hold, flips that capacitor around a folded-cascode OTA whose cascodes are regulated by two gain-boost amplifiers. A full-scale step settles to within half an LSB (0.49 mV) 10 ns into the 12.5 ns hold phase, and the held output drives the next stage of 1 pF per side.
+
+Every figure in this datasheet is a simulation in ngspice. The OTA (cell ota, with its boosters and CMFB) is drawn, and the T&H, OTA and loop testbenches simulate its extracted layout (capacitance only) with the schematics of the other cells. The bias, clock generator and switches are schematics with estimated wire loads. No part has been built.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                 S1 tg_in (p1)      Cs 1 pF         x+
+     vinp ──R──o/ o──┬── s+ ──||────────┬────────────── inn ┐
+                     │                  └─o/ o─ voutp       │  ota: folded cascode     outp ─── voutp
+                     └──o/ o── voutp    S3 tg_rst (p1a)     │  boost_n, boost_p        outn ─── voutn
+                       S2 tg_fb (p2)                x- ──── inp ┘  SC CMFB (cmfb)
+     vinn ── (mirror image of the p side)
+     clk ──────── clkgen ── p1, p1a, p2, p2a and complements (switch gates, and out to the next stage)
+     trim[3:0] ── bias ──── vbn, vbp, vcn, vcp (to ota), ibias_test (test pin)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Function
+   * - S1 (tg_in)
+     - Input switch, closed in track (p1). A native NMOS beside an LVT PMOS, so its on-resistance stays between 43 and 59 ohm over the input range.
+   * - Cs
+     - Sampling capacitor, cap_mim_m3_1 of 1 pF per side. The bottom plate (node s) faces the input and output, the top plate faces the OTA summing node x.
+   * - S3 (tg_rst)
+     - Reset switch from x to the output, closed in track. It opens first (p1a), so the sample is taken on the node that sits at vcm whatever the signal.
+   * - S2 (tg_fb)
+     - Feedback switch from the output to s, closed in hold (p2). It flips Cs around the OTA.
+   * - ota
+     - Folded-cascode OTA with an LVT NMOS input pair. boost_n regulates the NMOS cascodes and boost_p the LVT PMOS cascodes. A switched-capacitor CMFB, with its reference from a replica branch inside ota, sets the output common mode.
+   * - clkgen
+     - Non-overlapping clock generator. p1a falls before p1, and p2a before p2, for bottom-plate sampling here and in the next stage. Each phase has a complement for the PMOS gates.
+   * - bias
+     - Constant-gm reference with a start-up circuit, wide-swing cascode mirrors and a resistor Rb (res_high_po) trimmed in 16 binary steps. It gives every bias voltage of ota and a 1:1 copy of the reference current at ibias_test.
+
+The OTA is defined by outp - outn = A (inp - inn), so x+ drives inn and both S3 in track and S2 in hold close negative loops. Hold starts at the falling edge of clk, and the 10 ns settling time counts from that edge, so the delay of the clock generator is spent from it.
+
+Pins
+----
+
+The ports of the subcircuit comtrah in spice/comtrah.spice:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - vinp, vinn
+     - input
+     - Analog input. Common mode vcm within 0.1 V, 0.25 V peak on each side at full scale (1.0 V peak-to-peak differential).
+   * - voutp, voutn
+     - output
+     - Held output, valid in hold. Common mode vcm, 0.25 V peak on each side.
+   * - clk
+     - input
+     - Sampling clock, 0 to VDD, 40 MHz, 50 % duty. High for track, low for hold.
+   * - vcm
+     - input
+     - Common-mode reference at VDD/2.
+   * - trim[3], trim[2], trim[1], trim[0]
+     - input
+     - Bias trim code, binary, static CMOS levels. trim[3] is the most significant bit, and code 8 is nominal.
+   * - ibias_test
+     - output
+     - Sinks a 1:1 copy of the reference current for the trim measurement. The pin must be held between 0.3 V and 1.5 V.
+   * - p1, p1b
+     - output
+     - Track phase and its complement, for the next stage.
+   * - p2, p2b
+     - output
+     - Hold phase and its complement, for the next stage.
+   * - p2a, p2ab
+     - output
+     - Advanced hold phase and its complement. p2a falls before p2, so the next stage opens its sampling switch before p2 opens its input switch.
+   * - vdd, vss
+     - supply
+     - 1.71 V to 1.89 V, and ground.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.71 V to 1.89 V
+   * - Temperature
+     - 0 C to 70 C
+   * - Clock
+     - 40 MHz square wave, 50 % duty, driven through 50 ohm with 100 ps edges in every testbench
+   * - Input
+     - 1.0 V peak-to-peak differential at full scale, common mode vcm within 0.1 V, driven through 100 ohm per side with 100 ps edges
+   * - vcm
+     - VDD/2, supplied through 1 kohm with 10 pF to ground in every testbench
+   * - Load
+     - The next stage, 1 pF per side (cap_mim_m3_1) with its own switches, which loads the output in hold and is reset to vcm in track
+   * - Trim
+     - The code picked at 27 C (see Trim procedure), left unchanged over supply and temperature
+
+The specification's rows hold at the three corners below. Each corner runs at the trim code that its own testbench picks at 27 C, as a trimmed part would.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 42
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - 0 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.89 V
+     - 70 C
+     - low
+
+The clock generator's timing with the real switch gates as load (clkgen testbench of ``signoff run signoff/comtrah.toml``, schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Interval
+     - tt
+     - ss_cold
+     - ff_hot
+   * - clk falling to p1a falling
+     - 0.29 ns
+     - 0.36 ns
+     - 0.25 ns
+   * - p1a falling to p1 falling
+     - 0.25 ns
+     - 0.31 ns
+     - 0.22 ns
+   * - p1 falling to p2 rising (non-overlap)
+     - 0.40 ns
+     - 0.52 ns
+     - 0.34 ns
+   * - p2 falling to p1a rising (non-overlap)
+     - 0.41 ns
+     - 0.50 ns
+     - 0.36 ns
+   * - clk falling to p2 rising
+     - 0.95 ns
+     - 1.18 ns
+     - 0.81 ns
+   * - largest skew between a phase and its complement
+     - 11 ps
+     - 16 ps
+     - 13 ps
+
+Results
+-------
+
+The table holds every row of the specification and of the project, with its limit, its figure at each corner, and the netlist it comes from. "extracted ota" means the testbench simulates the extracted layout of ota with the other cells as schematics, "schematic" means that the testbench simulates schematic cells alone, and "model" is the real-number model. Rows with mismatch samples give the range of the samples, and rows run at two conditions give both figures in order. All figures come from one ``signoff run signoff/comtrah.toml``.
+
+.. include:: results.rst
+
+The feedthrough figure rests on an estimate of 5 fF between the input and node s of each S1, because the undrawn switch has no other path from the input to the held node. The noise row is an estimate from .noise in hold with the sampled kT/C added, because ngspice has no periodic noise analysis. The rows of ota alone are also signed off on the drawn core by ``signoff run signoff/ota.toml`` (drc and lvs clean, ota_gain of 89.8, 92.7 and 85.1 dB at tt, ss_cold and ff_hot).
+
+Trim procedure
+--------------
+
+The reference current is set by Rb, whose sheet resistance moves by -15 % to +14 % over the process, so the untrimmed current spreads by about -25 % to +42 % over the corners and mismatch. It is trimmed once per part, at 27 C, to 20 uA.
+
+1. Hold the part at 27 C with the supply at its operating level and ibias_test held between 0.3 V and 1.5 V.
+2. For each code from 0 to 15, apply the code to trim[3:0], wait for the bias to settle (the trim testbench averages its reading from 5 to 6 us after its supply ramp), and measure the current that ibias_test sinks, in uA.
+3. Write the 16 readings to a CSV file with the header ``code,ibias_test_ua`` and one row per code, in any order.
+4. From the project root, run ``python3 -m comtrah.trim READINGS.csv``.
+5. Apply the printed code to trim[3:0].
+
+For example, with the readings of tests/cases/trim_tight.csv (20.300 uA at code 9 and 19.205 uA at code 8):
+
+.. code-block:: text
+
+   $ python3 -m comtrah.trim tests/cases/trim_tight.csv
+   code = 9
+   error_pct = +1.500
+
+The command picks the code whose reading is nearest 20 uA, the lower code on a tie, and prints the error of that reading against 20 uA in percent. It writes no file. The error is that of the test-pin copy, which differed from the reference current by -1.19 % to +0.87 % over the 960 readings of the trim testbench (3 corners, 20 mismatch samples, 16 codes, schematic). The largest step between codes is 6.3 % to 6.7 % in that run, so a part whose untrimmed current lies within the trim range ends within half a step of 20 uA plus the error of the copy. Over the 60 samples the procedure picked codes 1 and 2 at ff_hot, 7 to 9 at tt and 12 and 13 at ss_cold, so no sample needed an end code.
+
+Every bad input stops the command with exit status 2 and one line on stderr that names the file and the problem, and nothing on stdout:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Input
+     - Message after ``trim: FILE:``
+   * - no file, or more than one, on the command line
+     - (no file named) ``give exactly one file of readings``
+   * - a file that does not exist or can't be read
+     - the system's reason, for example ``No such file or directory``
+   * - a first line other than ``code,ibias_test_ua``
+     - ``the first line must be 'code,ibias_test_ua'``
+   * - a code with no reading, or a file cut short
+     - ``no reading for code 12, 13, 14, 15``
+   * - a line that is not a code and a number, or a line cut in the middle
+     - ``line 16 is not a code and a current: 14,``
+   * - a code given twice
+     - ``code 4 appears twice``
+   * - a reading of zero or less
+     - ``code 13 reads 0.0 uA, which no working bias gives``
+
+The trim testbench runs the same procedure on the bias cell at each corner for 20 mismatch samples, and each T&H and OTA testbench picks its own code the same way before it runs. The picked codes and the error after trim are in the Results table (bias_trim, bench_trim) and in the curve of the test-pin current below.
+
+Limits not met
+--------------
+
+These items stand in signoff/pending. Each is run, or listed as not run, by ``signoff run signoff/comtrah.toml``, whose verdict is SIGNOFF OPEN while they stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - State
+   * - noise (stretch row, gates nothing)
+     - Missed. The estimate reads 249.6 uV at tt, 252.4 uV at ss_cold and 275.1 uV at ff_hot against 250 uV max, with ota extracted.
+   * - model_sfdr
+     - Not run. The real-number model and its testbench are not built, so the model's SFDR is not compared with the transistors'.
+   * - sndr (stretch row)
+     - Not run, for the same reason.
+   * - model fault
+     - The planted circuit fault that moves a figure of the model (S3 clocked by p1) comes with the model and is not built.
+
+Curves
+------
+
+The curves are drawn by doc/plots.py (``make plots``) from the run folders that ``signoff run signoff/comtrah.toml`` leaves under build/signoff/comtrah/spec/. The script stops with an error naming the file when the data of a curve is missing.
+
+.. figure:: settle.png
+
+   Settling of a full-scale step in hold at tt, ss_cold and ff_hot, on the extracted ota (settle testbench of ``signoff run signoff/comtrah.toml``). The upper plot is the differential output from the falling clk edge, the lower one its difference from the value at the end of the 200 ns hold. The shaded band is 0.49 mV, the line marks 10 ns, and the dots are the figures that the row judges. Solid lines are the rising step, dashed lines the falling one.
+
+.. figure:: loop.png
+
+   Loop gain and phase of the main differential loop in hold, on the extracted ota, from the Tian probes of the loop testbench of ``signoff run signoff/comtrah.toml``. The dots mark the unity-gain frequency and the phase there.
+
+.. figure:: trim.png
+
+   Current at ibias_test against trim code at 27 C for the 20 mismatch samples of each corner, schematic of bias (trim testbench of ``signoff run signoff/comtrah.toml``). The dots are the codes that the procedure picks, and the band is 20 uA within 5 %.
+
+.. figure:: startup.png
+
+   Bias start-up during a 10 us supply ramp at 0 C and 70 C, each corner at its code picked at 27 C, schematic of bias. The curve comes from ``signoff sim signoff/comtrah.toml startup --corner CORNER`` at the three corners, because the waveform file was added to the startup testbench after the last whole run. Those runs print the same start-up time and start-up current as the whole run.
+
+.. figure:: ota_layout.png
+
+   Layout of ota, 233 um by 154 um, drawn by layout/ota.tcl (``make layout-png``). doc/layout.rst describes it.
+
+The output spectrum (doc/spectrum.png) shows the transistors over 128 samples at tt beside the model over 128 and 4096 samples. It is not drawn yet, because the model testbench that writes its records (model_128.txt and model_4096.txt) is not built, and ``make plots`` reports it as missing until then.

@@ -69,7 +69,7 @@ The tools below must be on the machine, with the SKY130 PDK at `$PDK_ROOT/sky130
 | xschem | netlists of the leaf cells |
 | Magic | the layout of ota, drawn by its script |
 | KLayout's Python module (`$PYTHON_EXE`) | the figure of the layout (`make layout-png`) |
-| Python 3 with numpy, scipy and pytest (`pip install -r requirements.txt`) | measurement code and its tests |
+| Python 3 with numpy, scipy, matplotlib and pytest (`pip install -r requirements.txt`) | measurement code, its tests and the datasheet curves |
 
 Two commands cover normal use:
 
@@ -95,7 +95,17 @@ The last line of each `signoff run` (signoff/ota.toml for the drawn core, then s
 
 ## Trim
 
-The bias current is trimmed once, at 27 C. The procedure (`comtrah/trim.py`) reads ibias_test at the 16 codes and picks the code whose reading is nearest 20 uA. Every testbench of the T&H and of the OTA picks its own code the same way at 27 C before it runs at its corner (`benches/trim_code.spice`), so each corner runs at the code a trimmed part would have.
+The bias current is trimmed once per part, at 27 C. The tester sets each of the 16 codes on trim[3:0], holds ibias_test between 0.3 V and 1.5 V, and measures the current that the pin sinks. The readings go into a CSV file with the header `code,ibias_test_ua` and one row per code, in any order. The trim command, run from the project root, picks the code:
+
+```
+$ python3 -m comtrah.trim tests/cases/trim_tight.csv
+code = 9
+error_pct = +1.500
+```
+
+It prints the code whose reading is nearest 20 uA and the error of that reading against 20 uA in percent, and writes no file. That code is then applied to trim[3:0]. A missing file, a wrong header, or a missing, repeated, non-numeric or non-positive reading gives one line on stderr that names the file and the problem, and exit status 2, so a test program can stop on it. doc/datasheet.rst gives the procedure in full.
+
+Every testbench of the T&H and of the OTA picks its own code the same way at 27 C before it runs at its corner (`benches/trim_code.spice`), so each corner runs at the code a trimmed part would have.
 
 ## Repository
 
@@ -109,4 +119,4 @@ The bias current is trimmed once, at 27 C. The procedure (`comtrah/trim.py`) rea
 | tests/ | unit tests of the measurement code and of the loop testbench's netlist split, on inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two signoff configurations (comtrah.toml for the track-and-hold, ota.toml for the drawn core), their locked limits and the pending list |
 | crossings/ | the crossing corners in a configuration of their own, outside signoff/ so that CI does not run them, and the script that tabulates their runs |
-| doc/ | design notes, design review, layout, crossings and run times |
+| doc/ | datasheet, design notes, design review, layout, crossings and run times, with the scripts of the datasheet's curves (`make plots`) and results table (`make results-table`) |
