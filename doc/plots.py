@@ -120,6 +120,7 @@ def transistor_record(runs, corner="tt"):
     return waveform.at(columns["time"], columns["vd"], falls[measure.WARMUP:] + measure.DELAY)
 
 
+# the model testbench writes one differential output sample in volts a line
 def model_record(runs, samples, corner="tt"):
     path = need(runs / "model" / corner / f"model_{samples}.txt")
     try:

@@ -205,7 +205,7 @@ def update_readme(path, body):
     if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
         raise TableError(f"{path}: needs one pair of the marker comments around its results table")
     start = text.index(BEGIN) + len(BEGIN)
-    path.write_text(text[:start] + "\n" + body + "\n" + text[text.index(END):])
+    path.write_text(text[:start] + "\n\n" + body + "\n\n" + text[text.index(END):])
 
 
 def main():
