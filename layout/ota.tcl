@@ -1,4 +1,4 @@
-# device table: name model finger_width l fingers, as in xschem/ota_sizes.py
+# device table: name model finger_width l fingers, as drawn in xschem/ota.sch (bn., bp. and cm. rows from boost_n.sch, boost_p.sch and cmfb.sch)
 array set size {
     M0   {nfet_01v8      10    0.5  32}
     M1   {nfet_01v8_lvt  10    0.5  12}
