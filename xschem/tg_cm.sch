@@ -4,27 +4,39 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/tg_schematic.py, not edited by hand} 50 -60 0 0 0.3 0.3 {}
-C {devices/iopin.sym} 50 50 0 0 {name=p1 lab=a}
-C {devices/iopin.sym} 50 80 0 0 {name=p2 lab=b}
-C {devices/ipin.sym} 50 110 0 0 {name=p3 lab=en}
-C {devices/ipin.sym} 50 140 0 0 {name=p4 lab=enb}
-C {devices/iopin.sym} 50 170 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} 50 200 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=M1 W=16 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+N 320 180 370 180 {}
+N 320 180 320 340 {}
+N 320 340 320 500 {}
+N 320 500 370 500 {}
+N 250 340 320 340 {}
+N 430 180 480 180 {}
+N 480 180 480 340 {}
+N 480 340 480 500 {}
+N 430 500 480 500 {}
+N 480 340 550 340 {}
+N 400 110 400 140 {}
+N 340 110 400 110 {}
+N 400 540 400 570 {}
+N 340 570 400 570 {}
+N 400 180 400 360 {}
+N 400 420 400 500 {}
+C {devices/iopin.sym} 250 340 0 1 {name=p1 lab=a}
+C {devices/iopin.sym} 550 340 0 0 {name=p2 lab=b}
+C {devices/ipin.sym} 340 570 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} 340 110 0 0 {name=p4 lab=enb}
+C {devices/iopin.sym} 120 40 0 1 {name=p5 lab=vdd}
+C {devices/iopin.sym} 120 70 0 1 {name=p6 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 520 3 0 {name=M1 W=16 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 270 0 1 {name=l1 lab=a}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l2 lab=en}
-C {devices/lab_pin.sym} 320 330 0 1 {name=l3 lab=b}
-C {devices/lab_pin.sym} 320 300 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=M2 W=32 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 160 1 0 {name=M2 W=32 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 330 0 1 {name=l5 lab=a}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l6 lab=enb}
-C {devices/lab_pin.sym} 620 270 0 1 {name=l7 lab=b}
-C {devices/lab_pin.sym} 620 300 0 1 {name=l8 lab=vdd}
-T {CMFB and next-stage switch, about 140 ohm at vcm, tt.} 300 150 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 360 0 1 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 400 420 0 1 {name=l8 lab=vss}
+T {CMFB and next-stage switch} 250 -20 0 0 0.4 0.4 {}
+T {about 140 ohm at vcm, tt} 250 20 0 0 0.2 0.2 {}
+T {LVT, least L} 560 140 0 0 0.2 0.2 {}
+T {LVT, least L} 560 500 0 0 0.2 0.2 {}
