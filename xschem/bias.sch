@@ -19,8 +19,7 @@ N 200 220 200 300 {}
 N 200 360 200 400 {}
 N 0 100 0 200 {}
 N 0 200 0 300 {}
-N -80 200 0 200 {}
-N -160 200 -80 200 {}
+N -160 200 0 200 {}
 N 40 70 100 70 {}
 N 100 70 100 220 {}
 N 100 220 100 330 {}
@@ -231,14 +230,6 @@ C {devices/opin.sym} 2260 200 0 0 {name=p8 lab=vcn}
 C {devices/opin.sym} 2960 280 0 0 {name=p9 lab=vcp}
 C {devices/iopin.sym} -100 0 0 1 {name=p10 lab=vdd}
 C {devices/iopin.sym} 3260 540 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 70 0 1 {name=M4 W=48 L=6 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 70 0 0 {name=M3 W=48 L=6 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 220 330 0 1 {name=M1 W=8 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -247,25 +238,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 380 330 0 0 {name=M2 W=32 L=8 nf=8 mult=1 model=n
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 200 400 0 1 {name=l12 lab=vss}
-C {devices/lab_wire.sym} 300 150 0 0 {name=l13 lab=pg}
-C {devices/lab_wire.sym} 150 220 0 0 {name=l14 lab=ng}
-C {sky130_fd_pr/pfet_01v8.sym} 20 70 0 1 {name=MSP W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 70 0 0 {name=M3 W=48 L=6 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 20 330 0 1 {name=MSN W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 70 0 1 {name=M4 W=48 L=6 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} -180 200 0 1 {name=MSK W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 0 400 0 1 {name=l15 lab=vss}
-C {devices/lab_pin.sym} -200 130 0 1 {name=l16 lab=pg}
-C {devices/lab_pin.sym} -200 270 0 1 {name=l17 lab=vss}
-C {devices/lab_wire.sym} -80 200 0 0 {name=l18 lab=st}
 C {sky130_fd_pr/res_high_po_5p73.sym} 400 450 0 0 {name=RF0 L=30.48 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_5p73.sym} 400 530 0 0 {name=RF1 L=30.48 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_5p73.sym} 400 610 0 0 {name=RF2 L=30.48 model=res_high_po_5p73 spiceprefix=X mult=1}
@@ -285,33 +265,35 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 400 1650 0 0 {name=RT2_3 L=2.6 model=res_h
 C {sky130_fd_pr/res_high_po_5p73.sym} 400 1730 0 0 {name=RT1_0 L=2.6 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_5p73.sym} 400 1810 0 0 {name=RT1_1 L=2.6 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_5p73.sym} 400 1890 0 0 {name=RT0_0 L=2.6 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 360 450 0 0 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 400 1990 0 0 {name=l20 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1050 0 1 {name=MS3 W=32 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 660 1050 0 0 {name=l21 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1530 0 1 {name=MS2 W=60 L=0.15 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 660 1530 0 0 {name=l22 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1770 0 1 {name=MS1 W=120 L=0.15 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 660 1770 0 0 {name=l23 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1910 0 1 {name=MS0 W=240 L=0.15 nf=48 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 660 1910 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 70 0 0 {name=M5 W=48 L=6 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 20 70 0 1 {name=MSP W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 330 0 0 {name=MNRC W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 20 330 0 1 {name=MSN W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} -180 200 0 1 {name=MSK W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 70 0 0 {name=M5 W=48 L=6 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -319,7 +301,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 1280 450 0 0 {name=MNR W=40 L=4 nf=8 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1300 200 0 0 {name=l25 lab=nb}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 330 0 0 {name=MNRC W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 70 0 0 {name=M6 W=48 L=6 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -328,12 +313,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 1580 450 0 0 {name=MND W=4 L=2 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1600 200 0 0 {name=l26 lab=nbc}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 330 0 0 {name=MTC W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1880 450 0 0 {name=MT W=40 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 450 0 0 {name=MT W=40 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1880 330 0 0 {name=MTC W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -346,7 +330,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2200 450 0 0 {name=RCN L=53.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2140 450 0 0 {name=l27 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 70 0 0 {name=M7 W=48 L=6 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -360,8 +343,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 450 0 0 {name=CBN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2900 70 0 0 {name=RCP L=52.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 190 0 0 {name=MRCP W=5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2880 450 0 0 {name=MK2 W=40 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -369,16 +351,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 2880 330 0 0 {name=MK2C W=20 L=2 nf=4 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 2880 450 0 0 {name=MK2 W=40 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 190 0 0 {name=MRCP W=5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2840 70 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3220 70 0 1 {name=MRP W=6 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 190 0 0 {name=MRPC W=5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/res_high_po_1p41.sym} 2900 70 0 0 {name=RCP L=52.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3180 450 0 0 {name=MK1 W=40 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -386,10 +364,30 @@ C {sky130_fd_pr/nfet_01v8.sym} 3180 330 0 0 {name=MK1C W=20 L=2 nf=4 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 3180 450 0 0 {name=MK1 W=40 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 190 0 0 {name=MRPC W=5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 3220 70 0 1 {name=MRP W=6 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 200 400 0 1 {name=l12 lab=vss}
+C {devices/lab_wire.sym} 300 150 0 0 {name=l13 lab=pg}
+C {devices/lab_wire.sym} 150 220 0 0 {name=l14 lab=ng}
+C {devices/lab_pin.sym} 0 400 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} -200 130 0 1 {name=l16 lab=pg}
+C {devices/lab_pin.sym} -200 270 0 1 {name=l17 lab=vss}
+C {devices/lab_pin.sym} 360 450 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 400 1990 0 0 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 660 1050 0 0 {name=l21 lab=vss}
+C {devices/lab_pin.sym} 660 1530 0 0 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 660 1770 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 660 1910 0 0 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 1300 200 0 0 {name=l25 lab=nb}
+C {devices/lab_pin.sym} 1600 200 0 0 {name=l26 lab=nbc}
+C {devices/lab_pin.sym} 2140 450 0 0 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 2840 70 0 0 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 1260 70 0 0 {name=l29 lab=pg}
 C {devices/lab_pin.sym} 1560 70 0 0 {name=l30 lab=pg}
 C {devices/lab_pin.sym} 2160 70 0 0 {name=l31 lab=pg}
