@@ -90,6 +90,9 @@ Bias
    * - LSB trim switch of 7.4 ohm at ss_cold, above 2 % of its segment
      - Switch width too small at the slow corner.
      - Every trim switch width doubled. The worst is now 1.48 % of its segment.
+   * - The bias schematic redrawn as a circuit gave other mismatch figures with the same devices and nets (trim, tt: bias_trim 2.413 % against 2.699 %)
+     - The mismatch draws follow the order of the devices in the netlist, and xschem writes the devices in the order they stand in the schematic file.
+     - The device lines of bias.sch keep their former order, and trim prints the former figures again. A redrawn cell keeps its device order wherever a testbench runs it with mismatch.
 
 Switches and clock generator
 ----------------------------
