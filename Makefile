@@ -63,14 +63,9 @@ test: unit typed signoff
 # schematics and decks typed out by scripts must equal what their scripts write now
 typed: build/xschem/ota.spice
 	@rm -rf build/typed && mkdir -p build/typed
-	$(PYTHON) xschem/ota_schematic.py build/typed
-	$(PYTHON) xschem/bias_schematic.py build/typed/bias.sch
-	$(PYTHON) xschem/tg_schematic.py build/typed
 	$(PYTHON) xschem/clkgen_schematic.py build/typed
 	$(PYTHON) benches/ota_op_deck.py build/xschem/ota.spice build/typed/ota_op.sp
-	@for file in ota.sch boost_n.sch boost_n.sym boost_p.sch boost_p.sym cmfb.sch cmfb.sym bias.sch \
-	    tg_in.sch tg_fb.sch tg_rst.sch tg_cm.sch clkgen.sch; do \
-	  cmp -s build/typed/$$file xschem/$$file || { echo "xschem/$$file differs from what its script types out"; exit 1; }; done
+	@cmp -s build/typed/clkgen.sch xschem/clkgen.sch || { echo "xschem/clkgen.sch differs from what its script types out"; exit 1; }
 	@cmp -s build/typed/ota_op.sp benches/ota_op.sp || { echo "benches/ota_op.sp differs from what its script types out"; exit 1; }
 	@echo "typed files match their scripts"
 

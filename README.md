@@ -77,7 +77,7 @@ Two commands cover normal use:
 
 ```
 make          # netlists every cell, draws ota and runs the settling testbench at tt on its extracted netlist
-make test     # unit tests, the check of typed-out schematics, and both whole signoff runs
+make test     # unit tests, the check of typed-out files, and both whole signoff runs
 ```
 
 The last line of each `signoff run` (signoff/ota.toml for the drawn core, then signoff/comtrah.toml for the whole track-and-hold) is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which `.ci/run` prints. While designing, `make sim BENCH=settle CORNER=ss_cold` runs one testbench at one corner, and `make design-runs` runs the operating-point, common-mode gap, clock and switch design runs. `make crossings` runs the shortest testbenches of every block once at the five crossings of process, supply, temperature and passives, outside CI, and tabulates them in build/crossings/.
@@ -113,7 +113,7 @@ Every testbench of the T&H and of the OTA picks its own code the same way at 27 
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells (ota with boost_n, boost_p and cmfb, bias, tg_in, tg_fb, tg_rst, tg_cm, clkgen). The schematics are typed out by the Python scripts beside them from their size tables, and `make typed` checks that they match |
+| xschem/ | leaf cells (ota with boost_n, boost_p and cmfb, bias, tg_in, tg_fb, tg_rst, tg_cm, clkgen), drawn as circuit diagrams with the reason for each size beside the device. The clock generator's inverter chains are typed out by xschem/clkgen_schematic.py, and `make typed` checks that it matches |
 | layout/ | the Magic script that draws ota (`make layout`), the KLayout script of its figure, the sum of extracted wire capacitance per net and its split into device cells and routing (`make cap-split`), described in doc/layout.rst |
 | spice/comtrah.spice | the top, hand-written SPICE above the leaf cells, with estimated wire loads |
 | benches/ | ngspice testbenches, their post-processing scripts and fixtures |
