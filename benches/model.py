@@ -18,8 +18,12 @@ WARMUP = 16
 AMPLITUDE = 0.25 * 10 ** (-1 / 20)
 FREQUENCY = 61 / (128 * PERIOD)
 
-# block transient: settle steps (differential, from the reset level), slow ramp, tracking and feedthrough
-STEPS = [0.1, -0.1, 0.25, -0.25, 0.5, -0.5]
+# block transient: settle steps, slow ramp, tracking and feedthrough. Each settle step is a stretched
+# hold at a level after one plain sample at another, differential, so that it also shows what the ota
+# keeps of the previous sample
+LEVEL = 0.45
+STEPS = [0.0, 0.25, 0.5, 0.9]
+PAIRS = [(sign * (LEVEL - step), sign * LEVEL) for sign in (1, -1) for step in STEPS]
 STEP_HOLD = 40e-9
 RAMP_HOLDS = 40
 RAMP_SPAN = 0.48
@@ -42,7 +46,7 @@ def fail(message):
 def schedule():
     """Clock and input corners of the block transient, and the times at which each part starts."""
     clock = [(0.0, 0.0)]
-    level = [(0.0, STEPS[-1])]
+    level = [(0.0, 0.0)]
     marks = {}
 
     def edge(t, before, after):
@@ -57,8 +61,12 @@ def schedule():
         edge(time + HALF, 1, 0)
         time += PERIOD
     marks["steps"] = time
-    for step in STEPS:
-        move(time, step)
+    for before, after in PAIRS:
+        move(time, before)
+        edge(time, 0, 1)
+        edge(time + HALF, 1, 0)
+        time += PERIOD
+        move(time, after)
         edge(time, 0, 1)
         edge(time + HALF, 1, 0)
         time += HALF + STEP_HOLD
@@ -229,16 +237,27 @@ def fit(folder, marks, hold, level):
     params["beta"] = hold["beta"]
     gain = 1 / (1 + 1 / (hold["ota_gain"] * hold["beta"]))
 
-    # settle steps
+    # settle steps: every second hold is stretched
     step_falls = falls[(falls > marks["steps"]) & (falls < marks["ramp"])]
-    if len(step_falls) != len(STEPS):
-        fail(f"{len(step_falls)} holds in the settle steps, not {len(STEPS)}")
-    final = np.array([np.mean(waveform.at(time, columns["vd"], fall + np.linspace(35e-9, 39e-9, 9))) for fall in step_falls])
-    early = waveform.at(time, columns["vd"], step_falls + 10e-9) - final
-    late = np.column_stack([waveform.at(time, columns["vd"], step_falls + t) - final for t in (5e-9, 8e-9)])
-    if np.any(np.abs(final - np.array(STEPS)) > 0.05 * np.abs(STEPS) + 0.01):
-        fail(f"settle steps held {np.round(final, 3)} V, not {STEPS} V")
-    params.update(model_fit.settling(final, -early, -late))
+    if len(step_falls) != 2 * len(PAIRS):
+        fail(f"{len(step_falls)} holds in the settle steps, not {2 * len(PAIRS)}")
+    stretched = step_falls[1::2]
+    final = np.array([np.mean(waveform.at(time, columns["vd"], fall + np.linspace(35e-9, 39e-9, 9))) for fall in stretched])
+    after = np.array([pair[1] for pair in PAIRS])
+    if np.any(np.abs(final - after) > 0.02):
+        fail(f"settle steps held {np.round(final, 3)} V, not {after} V")
+    early = waveform.at(time, columns["vd"], stretched + 10e-9)
+    late = np.column_stack([waveform.at(time, columns["vd"], stretched + t) - final for t in (5e-9, 8e-9)])
+    fastest = 0.0
+    for fall in stretched:
+        window = (time > fall + 0.5e-9) & (time < fall + 10e-9)
+        fastest = max(fastest, np.max(np.abs(model_fit.slope(time[window], columns["vd"][window]))))
+    same = np.array([before == after for before, after in PAIRS])
+    params.update(model_fit.settling(final[same], -(early[same] - final[same]), -late[same], fastest))
+    reference = {after: y for (before, after), y in zip(PAIRS, early) if before == after}
+    steps = np.array([after - before for before, after in PAIRS])
+    extra = np.array([reference[after] - y for (before, after), y in zip(PAIRS, early)])
+    params.update(model_fit.memory(steps[~same], extra[~same]))
 
     # slow ramp
     ramp_falls = falls[(falls > marks["ramp"]) & (falls < marks["track"])]
@@ -264,6 +283,7 @@ def fit(folder, marks, hold, level):
 
 NAMES = {"tau0": "TAU0", "a1": "A1", "a2": "A2", "a4": "A4", "p0": "P0", "p1": "P1", "p2": "P2", "p3": "P3",
          "ota_gain": "OTA_GAIN", "beta": "BETA", "tau_cl": "TAU_CL", "r10": "R10", "vlin": "VLIN", "slew": "SLEW",
+         "m1": "M1", "m3": "M3",
          "ft_in": "FT_IN", "ft_quad": "FT_QUAD", "ft_freq": "FT_FREQ", "noise": "NOISE"}
 
 
@@ -276,7 +296,7 @@ def icarus(folder, params, common, name, samples, cycles, noise, drop=()):
         if term == "slew":
             chosen["vlin"] = 1e3
         elif term == "residual":
-            chosen["r10"] = 0.0
+            chosen.update(r10=0.0, m1=0.0, m3=0.0)
         elif term == "pedestal":
             chosen.update(p0=0.0, p1=0.0, p2=0.0, p3=0.0)
     lines = [f"defparam dut.{NAMES[key]} = {value:.12g};" for key, value in chosen.items()]
@@ -331,7 +351,7 @@ def main():
         figures[f"sfdr_no_{term}_db"] = icarus(folder, params, common, f"no_{term}", 128, 61, False, (term,))["sfdr_db"]
     figures["sfdr_switch_only_db"] = icarus(folder, params, common, "switch_only", 128, 61, False,
                                             ("slew", "residual", "pedestal"))["sfdr_db"]
-    for key in ("tau0", "a2", "p3", "r10", "noise"):
+    for key in ("tau0", "a2", "p3", "r10", "m3", "noise"):
         figures[f"fit_{key}"] = params[key]
 
     for name, value in figures.items():

@@ -58,63 +58,75 @@ def tau(params, v):
 
 
 def settle_error(params, dv, t10=10e-9):
-    """Residual of a step dv from the reset level, 10 ns into hold, as the model computes it."""
+    """Residual 10 ns into hold of a step dv from the reset level, as the model computes it."""
     dv = np.asarray(dv, dtype=float)
     slewing = np.clip((np.abs(dv) - params["vlin"]) / params["slew"], 0, t10)
-    return params["r10"] * dv * np.exp(slewing / params["tau_cl"])
+    start = np.sign(dv) * np.minimum(np.abs(dv), params["vlin"])
+    return params["r10"] * start * np.exp(slewing / params["tau_cl"])
 
 
-def settling(steps, early, late, floor=5e-6):
-    """Residual share, slewing threshold and slew rate from hold steps.
+def memory_error(params, dv):
+    """Residual 10 ns into hold left by the step dv between two samples."""
+    dv = np.asarray(dv, dtype=float)
+    return params["m1"] * dv + params["m3"] * dv**3
 
-    steps: final value of each step (V, from the reset level); early: their residual 10 ns into hold;
-    late: their residuals at two earlier times (a pair per step, 5 ns and 8 ns into hold), for the
-    closed-loop time constant. Residuals below floor are taken as no slewing."""
-    steps = np.asarray(steps, dtype=float)
+
+def settling(levels, early, late, slew):
+    """Reset-step residual share, closed-loop time constant and slewing threshold.
+
+    levels: held values (V, from the reset level) of holds that follow a sample at the same level;
+    early: their residual 10 ns into hold; late: their residuals 5 ns and 8 ns into hold; slew: the
+    fastest output slope seen in hold (V/s)."""
+    levels = np.asarray(levels, dtype=float)
     early = np.asarray(early, dtype=float)
     late = np.asarray(late, dtype=float)
-    if len(steps) != len(early) or late.shape != (len(steps), 2) or len(steps) < 4:
-        raise FitError("settling needs four or more steps, each with its residuals at three times")
-    magnitude = np.abs(steps)
-    small = magnitude <= magnitude.min() * 1.01
-    r10 = float(np.mean(early[small] / steps[small]))
+    if len(levels) < 2 or len(early) != len(levels) or late.shape != (len(levels), 2):
+        raise FitError("settling needs two or more holds, each with its residuals at three times")
+    if not slew > 0:
+        raise FitError(f"output slew rate {slew:.3g} V/s is not positive")
 
-    # time constant from the smallest steps, between 5 ns and 8 ns into hold
-    ratios = late[small, 0] / late[small, 1]
-    if np.any(ratios <= 1):
-        raise FitError("the small-step residual does not fall from 5 ns to 8 ns into hold")
+    # magnitudes, because the loop rings and the residual can change sign
+    ratios = np.abs(late[:, 0] / late[:, 1])
+    if np.any(~np.isfinite(ratios)) or np.any(ratios <= 1):
+        raise FitError("the residual does not fall from 5 ns to 8 ns into hold")
     tau_cl = float(np.mean(3e-9 / np.log(ratios)))
 
-    # growth of the residual with step size above the small steps
-    growth = []
-    for level in sorted(set(np.round(magnitude[~small], 6))):
-        chosen = np.isclose(magnitude, level)
-        share = np.mean(early[chosen] / steps[chosen])
-        if np.mean(np.abs(early[chosen])) > floor and abs(r10) * level > floor and share / r10 > 1:
-            growth.append((level, np.log(share / r10)))
-    if len(growth) < 2 or growth[-1][1] <= growth[0][1]:
-        return {"r10": r10, "tau_cl": tau_cl, "vlin": 1.0, "slew": 1e9}
-    (v1, g1), (v2, g2) = growth[0], growth[-1]
-    rate = (g2 - g1) / (v2 - v1)
-    vlin = max(0.0, v1 - g1 / rate)
-    return {"r10": r10, "tau_cl": tau_cl, "vlin": vlin, "slew": 1 / (rate * tau_cl)}
+    params = {"tau_cl": tau_cl, "vlin": slew * tau_cl, "slew": slew, "r10": 1.0}
+    params["r10"] = float(np.mean(early / settle_error(params, levels)))
+    return params
 
 
-def pedestal(sampled, held, gain, settle):
-    """p0 to p3 of held = gain vs + p(vs) - e(gain vs + p(vs)), from a slow ramp.
+def memory(steps, extra):
+    """m1 and m3 of the residual left by the step between two samples, by least squares.
 
-    sampled: differential sample vs at each hold; held: the output 10 ns into that hold."""
+    steps: step from the previous sample (V); extra: residual 10 ns into hold beyond that of a hold
+    at the same level after a sample at that level."""
+    steps = np.asarray(steps, dtype=float)
+    extra = np.asarray(extra, dtype=float)
+    if len(steps) != len(extra) or len(np.unique(np.round(np.abs(steps), 6))) < 2:
+        raise FitError("the memory fit needs steps of two or more sizes")
+    basis = np.column_stack([steps, steps**3])
+    (m1, m3), *_ = np.linalg.lstsq(basis, extra, rcond=None)
+    return {"m1": float(m1), "m3": float(m3)}
+
+
+def pedestal(sampled, held, gain, params):
+    """p0 to p3 of held = gain vs + p(vs) - e(target) - m(step), from consecutive holds of a slow ramp.
+
+    sampled: differential sample vs at each hold; held: the output 10 ns into that hold. The first
+    hold has no known step and is used only as the previous sample."""
     sampled = np.asarray(sampled, dtype=float)
     held = np.asarray(held, dtype=float)
     if len(sampled) != len(held) or len(sampled) < 8:
         raise FitError("the ramp needs eight or more holds")
     if np.ptp(sampled) < 0.5:
         raise FitError(f"the ramp spans {np.ptp(sampled):.3f} V, too little for a cubic")
-    # the residual is small, so one fixed-point pass for the target is enough
-    target = held + settle_error(settle, held)
-    target = held + settle_error(settle, target)
-    rest = target - gain * sampled
-    coefficients = np.polynomial.polynomial.polyfit(sampled, rest, 3)
+    # the residuals are small, so two fixed-point passes for the targets are enough
+    target = held.copy()
+    for _ in range(2):
+        target = held + settle_error(params, target) + np.r_[0.0, memory_error(params, np.diff(target))]
+    rest = target[1:] - gain * sampled[1:]
+    coefficients = np.polynomial.polynomial.polyfit(sampled[1:], rest, 3)
     return {f"p{k}": float(value) for k, value in enumerate(coefficients)}
 
 

@@ -7,9 +7,9 @@ module check_tb;
     localparam real SLOPE = 1e6;
 
     // expected outputs, worked out by hand from the model's equations and the parameters below
-    localparam real DC_OUT = 0.5015220495363599;
-    localparam real RAMP_OUT = 0.20113552522616296;
-    localparam real RAMP_LATER = 0.20133552522616296;
+    localparam real DC_OUT = 0.501700146672497;
+    localparam real RAMP_OUT = 0.20116847262051574;
+    localparam real RAMP_LATER = 0.20136847262051574;
     localparam real HD3_DBC = -81.0;
 
     integer failures = 0;
@@ -30,6 +30,8 @@ module check_tb;
     defparam dut_a.R10 = 1e-4;
     defparam dut_a.VLIN = 0.3;
     defparam dut_a.SLEW = 1e8;
+    defparam dut_a.M1 = 2e-4;
+    defparam dut_a.M3 = -1e-3;
     defparam dut_a.FT_IN = 0.01;
 
     // a cubic pedestal alone, sized for a third harmonic at -81 dBc of a -1 dBFS sine

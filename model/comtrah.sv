@@ -19,12 +19,16 @@ module comtrah_model #(
     parameter real OTA_GAIN = 3.0e4,
     parameter real BETA = 0.9,
 
-    // residual 10 ns into hold: small-step share r10, slewing above vlin at slew V/s
+    // residual 10 ns into hold: of the step from the reset level, share r10, slewing above vlin at slew V/s
     parameter real T10 = 10e-9,
     parameter real TAU_CL = 1e-9,
     parameter real R10 = 0.0,
     parameter real VLIN = 1.0,
     parameter real SLEW = 1e9,
+
+    // and of the step from the previous sample, which the ota still remembers
+    parameter real M1 = 0.0,
+    parameter real M3 = 0.0,
 
     // hold-mode feedthrough, in phase and in quadrature at ft_freq
     parameter real FT_IN = 0.0,
@@ -50,7 +54,7 @@ module comtrah_model #(
     real last_p, last_n, time_p, time_n;
     real slope_p, slope_n;
     real sampled_d, sampled_slope_d;
-    real target, residual, noise, hold_out, vout;
+    real target, last_target, residual, noise, hold_out, vout;
     integer seed;
 
     function automatic real tau(input real v);
@@ -61,13 +65,21 @@ module comtrah_model #(
         return P0 + P1 * v + P2 * v * v + P3 * v * v * v;
     endfunction
 
-    // residual of a step dv from the reset level, 10 ns into hold
+    // residual 10 ns into hold of a step dv from the reset level
     function automatic real settle_error(input real dv);
         real magnitude, slewing;
         magnitude = dv < 0.0 ? -dv : dv;
         slewing = magnitude > VLIN ? (magnitude - VLIN) / SLEW : 0.0;
         if (slewing > T10) slewing = T10;
-        return R10 * dv * $exp(slewing / TAU_CL);
+
+        // a slewing step starts its exponential tail from vlin once the slewing ends
+        if (magnitude > VLIN) return R10 * (dv < 0.0 ? -VLIN : VLIN) * $exp(slewing / TAU_CL);
+        return R10 * dv;
+    endfunction
+
+    // residual 10 ns into hold left by the step dv between two samples
+    function automatic real memory_error(input real dv);
+        return M1 * dv + M3 * dv * dv * dv;
     endfunction
 
     // gaussian by box-muller from a seeded uniform draw
@@ -88,6 +100,7 @@ module comtrah_model #(
         slope_p = 0.0;
         slope_n = 0.0;
         hold_out = 0.0;
+        last_target = 0.0;
         held = 1'b0;
     end
 
@@ -113,7 +126,8 @@ module comtrah_model #(
         vn = vinn - vcm;
         vs = (vp - tau(vp) * slope_p) - (vn - tau(vn) * slope_n);
         target = gain * vs + pedestal(vs);
-        residual = settle_error(target);
+        residual = settle_error(target) + memory_error(target - last_target);
+        last_target = target;
         noise = NOISE > 0.0 ? NOISE * gaussian() : 0.0;
         hold_out = target - residual + noise;
         sampled_d = vinp - vinn;

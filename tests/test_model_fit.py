@@ -56,45 +56,75 @@ def test_tracking_rejects_short_and_flat_records():
         model_fit.tracking(time, vin, vin + 0.3)
 
 
-SETTLE = {"r10": 2e-4, "tau_cl": 1.0e-9, "vlin": 0.2, "slew": 2e8}
+SETTLE = {"r10": 2e-4, "tau_cl": 1.0e-9, "vlin": 0.2, "slew": 2e8, "m1": 0.0, "m3": 0.0}
 
 
-def settle_steps(params):
-    steps = np.array([0.1, -0.1, 0.25, -0.25, 0.5, -0.5])
-    early = model_fit.settle_error(params, steps)
-    late = np.column_stack([early * np.exp(5e-9 / params["tau_cl"]), early * np.exp(2e-9 / params["tau_cl"])])
-    return steps, early, late
+def slewing_amplifier(dv, tau, slew, t):
+    """Error at time t of a single-pole amplifier with a slew limit, after a step dv from rest."""
+    vlin = slew * tau
+    slewing = max(0.0, (abs(dv) - vlin) / slew)
+    return np.sign(dv) * min(abs(dv), vlin) * np.exp(-(t - slewing) / tau)
 
 
-def test_settling_recovers_slewing():
-    found = model_fit.settling(*settle_steps(SETTLE))
-    assert found["r10"] == pytest.approx(2e-4, rel=1e-6)
+def settle_holds(levels, tau=1e-9, slew=2e8):
+    early = np.array([slewing_amplifier(level, tau, slew, 10e-9) for level in levels])
+    late = np.array([[slewing_amplifier(level, tau, slew, t) for t in (5e-9, 8e-9)] for level in levels])
+    return early, late
+
+
+def test_settling_recovers_a_slewing_amplifier():
+    levels = np.array([0.45, -0.45])
+    found = model_fit.settling(levels, *settle_holds(levels), slew=2e8)
     assert found["tau_cl"] == pytest.approx(1e-9, rel=1e-6)
-    assert found["vlin"] == pytest.approx(0.2, abs=1e-6)
-    assert found["slew"] == pytest.approx(2e8, rel=1e-6)
+    assert found["vlin"] == pytest.approx(0.2, rel=1e-6)
+    assert found["r10"] == pytest.approx(np.exp(-10), rel=1e-6)
 
 
-def test_settling_without_slewing():
-    linear = dict(SETTLE, vlin=1.0)
-    found = model_fit.settling(*settle_steps(linear))
-    assert found["vlin"] == 1.0
-    assert found["r10"] == pytest.approx(2e-4, rel=1e-6)
+def test_model_residual_gives_the_amplifier_third_harmonic():
+    # samples of a slew-limited amplifier 10 ns after each step from the reset level
+    levels = np.array([0.45, -0.45])
+    found = dict(model_fit.settling(levels, *settle_holds(levels, tau=1.6e-9), slew=2e8), m1=0.0, m3=0.0)
+    sine = 0.4456 * np.sin(2 * np.pi * 61 * np.arange(128) / 128)
+    amplifier = sine - np.array([slewing_amplifier(v, 1.6e-9, 2e8, 10e-9) for v in sine])
+    model = sine - model_fit.settle_error(found, sine)
+
+    def third(samples):
+        spectrum = np.abs(np.fft.rfft(samples))
+        return 20 * np.log10(spectrum[55] / spectrum[61])
+
+    assert third(amplifier) < -80
+    assert third(model) == pytest.approx(third(amplifier), abs=0.1)
 
 
 def test_settling_rejects_rising_residual_and_missing_times():
-    steps, early, late = settle_steps(SETTLE)
+    levels = np.array([0.45, -0.45])
+    early, late = settle_holds(levels)
     with pytest.raises(model_fit.FitError):
-        model_fit.settling(steps, early, late[:, ::-1])
+        model_fit.settling(levels, early, late[:, ::-1], slew=2e8)
     with pytest.raises(model_fit.FitError):
-        model_fit.settling(steps, early, late[:, :1])
+        model_fit.settling(levels, early, late[:, :1], slew=2e8)
+    with pytest.raises(model_fit.FitError):
+        model_fit.settling(levels, early, late, slew=0.0)
+
+
+def test_memory_recovers_odd_cubic():
+    steps = np.array([0.25, 0.5, 0.9, -0.25, -0.5, -0.9])
+    extra = 5e-5 * steps - 2.5e-4 * steps**3
+    assert model_fit.memory(steps, extra) == pytest.approx({"m1": 5e-5, "m3": -2.5e-4}, abs=1e-12)
+
+
+def test_memory_needs_two_step_sizes():
+    with pytest.raises(model_fit.FitError):
+        model_fit.memory([0.5, -0.5], [1e-5, -1e-5])
 
 
 def test_pedestal_recovers_cubic():
     sampled = np.linspace(-0.48, 0.48, 40)
     gain = 0.9999
+    params = dict(SETTLE, m1=5e-5, m3=-2.5e-4)
     target = gain * sampled + 1e-3 - 2e-4 * sampled + 3e-4 * sampled**2 - 2e-3 * sampled**3
-    held = target - model_fit.settle_error(SETTLE, target)
-    found = model_fit.pedestal(sampled, held, gain, SETTLE)
+    held = target - model_fit.settle_error(params, target) - np.r_[0.0, model_fit.memory_error(params, np.diff(target))]
+    found = model_fit.pedestal(sampled, held, gain, params)
     assert [found[f"p{k}"] for k in range(4)] == pytest.approx([1e-3, -2e-4, 3e-4, -2e-3], abs=2e-6)
 
 
