@@ -18,19 +18,17 @@ WARMUP = 16
 AMPLITUDE = 0.25 * 10 ** (-1 / 20)
 FREQUENCY = 61 / (128 * PERIOD)
 
-# block transient: settle steps, slow ramp, tracking and feedthrough. Each settle step is a stretched
-# hold at a level after one plain sample at another, differential, so that it also shows what the ota
-# keeps of the previous sample
+# block transient: a sampled sine, feedthrough with the clock stopped, settle steps and a slow ramp.
+# Each settle step is a stretched hold at a level after one plain sample at another, differential,
+# so that it shows what the hold keeps of the previous sample
+SINE_HOLDS = 32
+FEEDTHROUGH_TIME = 250e-9
 LEVEL = 0.45
 STEPS = [0.0, 0.25, 0.5, 0.9]
 PAIRS = [(sign * (LEVEL - step), sign * LEVEL) for sign in (1, -1) for step in STEPS]
 STEP_HOLD = 40e-9
-RAMP_HOLDS = 40
+RAMP_HOLDS = 32
 RAMP_SPAN = 0.48
-TRACK_SKIP = 25e-9
-TRACK_PERIODS = 3
-TRACK_TIME = TRACK_SKIP + TRACK_PERIODS / FREQUENCY + 2e-9
-FEEDTHROUGH_TIME = 250e-9
 
 # records of the model: the sfdr bench's, without noise, and a long one with noise
 RECORDS = {"128": (128, 61, False), "4096": (4096, 1951, True)}
@@ -55,34 +53,30 @@ def schedule():
     def move(t, value):
         level.extend([(t - EDGE / 2, level[-1][1]), (t + EDGE / 2, value)])
 
+    def sample(t, hold=PERIOD - HALF):
+        edge(t, 0, 1)
+        edge(t + HALF, 1, 0)
+        return t + HALF + hold
+
     time = EDGE
     for _ in range(WARMUP):
-        edge(time, 0, 1)
-        edge(time + HALF, 1, 0)
-        time += PERIOD
+        time = sample(time)
+    marks["sine"] = time
+    for _ in range(SINE_HOLDS):
+        time = sample(time)
+    time = sample(time, FEEDTHROUGH_TIME)
+    marks["feedthrough"] = time - FEEDTHROUGH_TIME
     marks["steps"] = time
     for before, after in PAIRS:
         move(time, before)
-        edge(time, 0, 1)
-        edge(time + HALF, 1, 0)
-        time += PERIOD
+        time = sample(time)
         move(time, after)
-        edge(time, 0, 1)
-        edge(time + HALF, 1, 0)
-        time += HALF + STEP_HOLD
+        time = sample(time, STEP_HOLD)
     marks["ramp"] = time
     move(time, -RAMP_SPAN)
     for _ in range(RAMP_HOLDS):
-        edge(time, 0, 1)
-        edge(time + HALF, 1, 0)
-        time += PERIOD
+        time = sample(time)
     level.append((time, RAMP_SPAN))
-    marks["track"] = time
-    edge(time, 0, 1)
-    time += TRACK_TIME
-    marks["feedthrough"] = time
-    edge(time, 1, 0)
-    time += FEEDTHROUGH_TIME
     marks["end"] = time
     return clock, level, marks
 
@@ -91,11 +85,9 @@ def blocks_deck(header, netlist):
     clock, level, marks = schedule()
     clock_points = " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in clock)
     level_points = " ".join(f"{t:.6e} {v:.6g}" for t, v in level)
-    omega = 2 * np.pi * FREQUENCY
-    # the sine starts at its crest, near the end of the ramp, so the input barely steps
-    sine = f"{2 * AMPLITUDE:.6g}*cos({omega:.9g}*(time-{marks['track']:.6e}))"
+    sine = f"{2 * AMPLITUDE:.6g}*sin({2 * np.pi * FREQUENCY:.9g}*time)"
     return "\n".join([
-        "* model block runs: settle steps, slow ramp, tracking and feedthrough in one transient",
+        "* model block runs: sampled sine, feedthrough, settle steps and slow ramp in one transient",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'comtrah.spice'}",
@@ -104,7 +96,7 @@ def blocks_deck(header, netlist):
         "",
         f"vclk_drive clk_source 0 pwl({clock_points})",
         f"vlevel level 0 pwl({level_points})",
-        f"bdiff difference 0 v = time < {marks['track']:.6e} ? v(level) : {sine}",
+        f"bdiff difference 0 v = time < {marks['steps'] - 2e-9:.6e} ? {sine} : v(level)",
         "binp vinp_source 0 v = {vin_cm} + v(difference)/2",
         "binn vinn_source 0 v = {vin_cm} - v(difference)/2",
         "",
@@ -112,12 +104,12 @@ def blocks_deck(header, netlist):
         "",
         ".control",
         "set num_threads=1",
-        "save v(clk) v(voutp) v(voutn) v(vinp_source) v(vinn_source) v(xdut.sp) v(xdut.sn) v(xdut.xp) v(xdut.xn) v(vcm) i(vtest)",
+        "save v(clk) v(xdut.p1a) v(voutp) v(voutn) v(vinp_source) v(vinn_source) v(xdut.sp) v(xdut.sn) v(xdut.xp) v(xdut.xn) v(vcm) i(vtest)",
         "run",
-        f"meas tran ibias_a avg i(vtest) from={marks['steps'] - PERIOD:.6e} to={marks['steps']:.6e}",
-        f"meas tran common_v avg v(voutp) from={marks['steps'] - 2e-9:.6e} to={marks['steps'] - 1e-9:.6e}",
-        f"meas tran commonn_v avg v(voutn) from={marks['steps'] - 2e-9:.6e} to={marks['steps'] - 1e-9:.6e}",
-        f"meas tran vcm_v avg v(vcm) from={marks['steps'] - 2e-9:.6e} to={marks['steps'] - 1e-9:.6e}",
+        f"meas tran ibias_a avg i(vtest) from={marks['sine'] - PERIOD:.6e} to={marks['sine']:.6e}",
+        f"meas tran common_v avg v(voutp) from={marks['sine'] - 2e-9:.6e} to={marks['sine'] - 1e-9:.6e}",
+        f"meas tran commonn_v avg v(voutn) from={marks['sine'] - 2e-9:.6e} to={marks['sine'] - 1e-9:.6e}",
+        f"meas tran vcm_v avg v(vcm) from={marks['sine'] - 2e-9:.6e} to={marks['sine'] - 1e-9:.6e}",
         "let ibias_ua = -ibias_a*1e6",
         "let cm_error_mv = 1e3*((common_v+commonn_v)/2-vcm_v)",
         "print ibias_ua cm_error_mv",
@@ -125,7 +117,7 @@ def blocks_deck(header, netlist):
         "  echo Error: bias current $&ibias_ua uA at the test pin, outside 12 to 29 uA",
         "end",
         "if abs(cm_error_mv) > 5",
-        "  echo Error: output common mode $&cm_error_mv mV from vcm before the settle steps",
+        "  echo Error: output common mode $&cm_error_mv mV from vcm before the sampled sine",
         "end",
         "let vd = v(voutp)-v(voutn)",
         "let vind = v(vinp_source)-v(vinn_source)",
@@ -133,7 +125,7 @@ def blocks_deck(header, netlist):
         "let vsn = v(xdut.sn)-v(xdut.xn)",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata blocks.txt v(clk) vd vind v(vinp_source) v(vinn_source) vsp vsn",
+        "wrdata blocks.txt v(clk) v(xdut.p1a) vd vind v(vinp_source) v(vinn_source) vsp vsn",
         ".endc",
         ".end",
         "",
@@ -222,15 +214,35 @@ def printed(log, names, deck):
     return values
 
 
+def predict(params, inputs, rates):
+    """Held outputs of consecutive samples as the model computes them, without noise and feedthrough."""
+    vs = sum(sign * (v - model_fit.tau(params, v) * rate) for sign, v, rate in zip((1, -1), inputs, rates))
+    gain = 1 / (1 + 1 / (params["ota_gain"] * params["beta"]))
+    target = gain * vs + np.polynomial.polynomial.polyval(vs, [params[f"p{k}"] for k in range(4)])
+    previous = np.r_[0.0, target[:-1]]
+    return (target - model_fit.settle_error(params, target) - model_fit.memory_error(params, target - previous)
+            - model_fit.sampled_error(params, inputs[0] - inputs[1], rates[0] - rates[1]))
+
+
 def fit(folder, marks, hold, level):
-    columns = waveform.read(folder / "blocks.txt", ["time", "v(clk)", "vd", "vind", "v(vinp_source)", "v(vinn_source)", "vsp", "vsn"])
+    columns = waveform.read(folder / "blocks.txt", ["time", "v(clk)", "v(xdut.p1a)", "vd", "vind", "v(vinp_source)",
+                                                     "v(vinn_source)", "vsp", "vsn"])
     time = columns["time"]
     falls = waveform.edges(time, columns["v(clk)"], level, falling=True)
+    common = np.mean(columns["v(vinp_source)"] + columns["v(vinn_source)"]) / 2
 
-    # tracking, one side, after the sine has run 25 ns
-    start = marks["track"] + TRACK_SKIP
-    chosen = (time >= start) & (time <= start + TRACK_PERIODS / FREQUENCY)
-    params = model_fit.tracking(time[chosen], columns["v(vinp_source)"][chosen], columns["vsp"][chosen])
+    # tracking: the charge that each side holds when S3 opens on p1a, over the sampled sine
+    opens = waveform.edges(time, columns["v(xdut.p1a)"], level, falling=True)
+    opens = opens[(opens > marks["sine"]) & (opens < marks["feedthrough"])]
+    if len(opens) != SINE_HOLDS:
+        fail(f"{len(opens)} p1a falls in the sampled sine, not {SINE_HOLDS}")
+    params = {}
+    for side, source, plate in (("p", "v(vinp_source)", "vsp"), ("n", "v(vinn_source)", "vsn")):
+        v = waveform.at(time, columns[source], opens) - common
+        rate = np.interp(opens, time, model_fit.slope(time, columns[source]))
+        sampled = waveform.at(time, columns[plate], opens)
+        params[side] = model_fit.tracking(v, rate, sampled - sampled.mean())
+    params = {key: (params["p"][key] + params["n"][key]) / 2 for key in params["p"]}
 
     # gain of the hold loop
     params["ota_gain"] = hold["ota_gain"]
@@ -246,36 +258,47 @@ def fit(folder, marks, hold, level):
     after = np.array([pair[1] for pair in PAIRS])
     if np.any(np.abs(final - after) > 0.02):
         fail(f"settle steps held {np.round(final, 3)} V, not {after} V")
-    early = waveform.at(time, columns["vd"], stretched + 10e-9)
+    early = waveform.at(time, columns["vd"], stretched + 10e-9) - final
     late = np.column_stack([waveform.at(time, columns["vd"], stretched + t) - final for t in (5e-9, 8e-9)])
     fastest = 0.0
     for fall in stretched:
         window = (time > fall + 0.5e-9) & (time < fall + 10e-9)
         fastest = max(fastest, np.max(np.abs(model_fit.slope(time[window], columns["vd"][window]))))
     same = np.array([before == after for before, after in PAIRS])
-    params.update(model_fit.settling(final[same], -(early[same] - final[same]), -late[same], fastest))
-    reference = {after: y for (before, after), y in zip(PAIRS, early) if before == after}
+    params.update(model_fit.settling(final[same], -early[same], -late[same], fastest))
+
+    # what the hold keeps of the previous sample: the sampled part of it is in the tracking fit
+    reference = {after: residual for (before, after), residual in zip(PAIRS, early) if before == after}
     steps = np.array([after - before for before, after in PAIRS])
-    extra = np.array([reference[after] - y for (before, after), y in zip(PAIRS, early)])
+    extra = np.array([reference[after] - residual for (before, after), residual in zip(PAIRS, early)])
     params.update(model_fit.memory(steps[~same], extra[~same]))
 
     # slow ramp
-    ramp_falls = falls[(falls > marks["ramp"]) & (falls < marks["track"])]
+    ramp_falls = falls[(falls > marks["ramp"]) & (falls < marks["end"])]
     if len(ramp_falls) != RAMP_HOLDS:
         fail(f"{len(ramp_falls)} holds in the ramp, not {RAMP_HOLDS}")
     vin_p = waveform.at(time, columns["v(vinp_source)"], ramp_falls)
     vin_n = waveform.at(time, columns["v(vinn_source)"], ramp_falls)
     rate_p = model_fit.slope(time, columns["v(vinp_source)"])
     rate_n = model_fit.slope(time, columns["v(vinn_source)"])
-    common = np.mean(columns["v(vinp_source)"] + columns["v(vinn_source)"]) / 2
     vs = ((vin_p - common) - model_fit.tau(params, vin_p - common) * np.interp(ramp_falls, time, rate_p)
           - (vin_n - common) + model_fit.tau(params, vin_n - common) * np.interp(ramp_falls, time, rate_n))
     held = waveform.at(time, columns["vd"], ramp_falls + 10e-9)
     params.update(model_fit.pedestal(vs, held, gain, params))
 
     # feedthrough, once the last sample has settled
-    chosen = time > marks["feedthrough"] + 50e-9
+    chosen = (time > marks["feedthrough"] + 50e-9) & (time < marks["steps"] - 3e-9)
     params.update(model_fit.feedthrough(time[chosen], columns["vind"][chosen], columns["vd"][chosen], FREQUENCY))
+
+    # residual of the sampled sine's holds beyond the terms above
+    sine_falls = falls[(falls > marks["sine"]) & (falls < marks["feedthrough"])]
+    if len(sine_falls) != SINE_HOLDS:
+        fail(f"{len(sine_falls)} holds in the sampled sine, not {SINE_HOLDS}")
+    params.update(h0=0.0, h2=0.0, h4=0.0, d1=0.0, d3=0.0)
+    inputs = [waveform.at(time, columns[source], sine_falls) - common for source in ("v(vinp_source)", "v(vinn_source)")]
+    rates = [np.interp(sine_falls, time, model_fit.slope(time, columns[source])) for source in ("v(vinp_source)", "v(vinn_source)")]
+    held = waveform.at(time, columns["vd"], sine_falls + 10e-9)
+    params.update(model_fit.sampled(inputs[0] - inputs[1], rates[0] - rates[1], predict(params, inputs, rates) - held))
 
     params["noise"] = hold["noise_uv"] * 1e-6
     return params, common
@@ -283,7 +306,7 @@ def fit(folder, marks, hold, level):
 
 NAMES = {"tau0": "TAU0", "a1": "A1", "a2": "A2", "a4": "A4", "p0": "P0", "p1": "P1", "p2": "P2", "p3": "P3",
          "ota_gain": "OTA_GAIN", "beta": "BETA", "tau_cl": "TAU_CL", "r10": "R10", "vlin": "VLIN", "slew": "SLEW",
-         "m1": "M1", "m3": "M3",
+         "m1": "M1", "m3": "M3", "h0": "H0", "h2": "H2", "h4": "H4", "d1": "D1", "d3": "D3",
          "ft_in": "FT_IN", "ft_quad": "FT_QUAD", "ft_freq": "FT_FREQ", "noise": "NOISE"}
 
 
@@ -297,6 +320,8 @@ def icarus(folder, params, common, name, samples, cycles, noise, drop=()):
             chosen["vlin"] = 1e3
         elif term == "residual":
             chosen.update(r10=0.0, m1=0.0, m3=0.0)
+        elif term == "sampled":
+            chosen.update(h0=0.0, h2=0.0, h4=0.0, d1=0.0, d3=0.0)
         elif term == "pedestal":
             chosen.update(p0=0.0, p1=0.0, p2=0.0, p3=0.0)
     lines = [f"defparam dut.{NAMES[key]} = {value:.12g};" for key, value in chosen.items()]
@@ -347,11 +372,11 @@ def main():
     figures["sfdr_db"] = short["sfdr_db"]
     figures["sfdr_delta_db"] = abs(short["sfdr_db"] - transistor["sfdr_db"])
     figures["sndr_db"] = icarus(folder, params, common, "4096", 4096, 1951, True)["sndr_db"]
-    for term in ("slew", "residual", "pedestal"):
+    for term in ("slew", "residual", "pedestal", "sampled"):
         figures[f"sfdr_no_{term}_db"] = icarus(folder, params, common, f"no_{term}", 128, 61, False, (term,))["sfdr_db"]
     figures["sfdr_switch_only_db"] = icarus(folder, params, common, "switch_only", 128, 61, False,
-                                            ("slew", "residual", "pedestal"))["sfdr_db"]
-    for key in ("tau0", "a2", "p3", "r10", "m3", "noise"):
+                                            ("slew", "residual", "pedestal", "sampled"))["sfdr_db"]
+    for key in ("tau0", "a2", "p3", "r10", "m3", "h2", "d3", "noise"):
         figures[f"fit_{key}"] = params[key]
 
     for name, value in figures.items():

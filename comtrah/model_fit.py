@@ -28,21 +28,21 @@ def slope(time, signal):
     return np.gradient(np.asarray(signal, dtype=float), time)
 
 
-def tracking(time, vin, sampled, step=10e-12):
-    """Fit vin - sampled = c + tau0 (1 + a1 v + a2 v^2 + a4 v^4) dv/dt, with v = vin about its mean.
+def tracking(v, rate, sampled):
+    """Fit v - sampled = tau0 (1 + a1 v + a2 v^2 + a4 v^4) dv/dt plus a static cubic, one side at a time.
 
-    vin is the source voltage of one side and sampled the voltage across its sampling capacitor, over a
-    stretch of tracking with a sine input. Returns tau0 in s and a1, a2, a4 in 1/V, 1/V^2, 1/V^4."""
-    time = np.asarray(time, dtype=float)
-    if len(time) < 100:
-        raise FitError("the tracking record holds fewer than 100 points")
-    grid = np.arange(time[0], time[-1], step)
-    v = np.interp(grid, time, vin)
-    v -= v.mean()
-    error = v - np.interp(grid, time, sampled)
-    rate = slope(grid, v)
-    if np.ptp(v) < 0.1:
+    v: input of one side about its common mode at each sampling instant; rate: its slope there (V/s);
+    sampled: the voltage across that side's sampling capacitor there, less its mean. Returns tau0 in s
+    and a1, a2, a4 in 1/V, 1/V^2, 1/V^4."""
+    v = np.asarray(v, dtype=float)
+    rate = np.asarray(rate, dtype=float)
+    sampled = np.asarray(sampled, dtype=float)
+    if not len(v) == len(rate) == len(sampled) or len(v) < 16:
+        raise FitError("the tracking fit needs 16 or more sampling instants")
+    if np.ptp(v) < 0.1 or np.ptp(rate) <= 0:
         raise FitError(f"the tracking record spans {np.ptp(v) * 1e3:.0f} mV, too little to fit tau(v)")
+    error = v - sampled
+
     # static terms in track are fitted beside tau(v) and left to the pedestal, which the ramp measures
     basis = np.column_stack([rate, v * rate, v**2 * rate, v**4 * rate, np.ones_like(v), v, v**2, v**3])
     coefficients, *_ = np.linalg.lstsq(basis, error, rcond=None)
@@ -108,6 +108,31 @@ def memory(steps, extra):
     basis = np.column_stack([steps, steps**3])
     (m1, m3), *_ = np.linalg.lstsq(basis, extra, rcond=None)
     return {"m1": float(m1), "m3": float(m3)}
+
+
+def sampled_error(params, v, rate):
+    """Residual 10 ns into hold of a sample of a moving input: a part that follows the input slope at
+    the sampling instant, and a static part that a slow ramp does not show (differential)."""
+    v = np.asarray(v, dtype=float)
+    rate = np.asarray(rate, dtype=float)
+    return (params["h0"] + params["h2"] * v**2 + params["h4"] * v**4) * rate + params["d1"] * v + params["d3"] * v**3
+
+
+def sampled(v, rate, extra):
+    """h0, h2, h4, d1 and d3 of the sampled-input residual, by least squares over sampled holds.
+
+    v, rate: differential input and its slope at each sampling instant; extra: the residual 10 ns into
+    each hold beyond what the other terms give."""
+    v = np.asarray(v, dtype=float)
+    rate = np.asarray(rate, dtype=float)
+    extra = np.asarray(extra, dtype=float)
+    if not len(v) == len(rate) == len(extra) or len(v) < 16:
+        raise FitError("the sampled-input fit needs 16 or more holds")
+    if np.ptp(rate) <= 0 or np.ptp(v) < 0.1:
+        raise FitError("the sampled-input fit needs a moving input over a wide range")
+    basis = np.column_stack([rate, v**2 * rate, v**4 * rate, v, v**3, np.ones_like(v)])
+    coefficients, *_ = np.linalg.lstsq(basis, extra, rcond=None)
+    return {name: float(value) for name, value in zip(("h0", "h2", "h4", "d1", "d3"), coefficients)}
 
 
 def pedestal(sampled, held, gain, params):

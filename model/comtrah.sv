@@ -30,6 +30,14 @@ module comtrah_model #(
     parameter real M1 = 0.0,
     parameter real M3 = 0.0,
 
+    // and of a sample of a moving input: with the input slope at the sampling instant, and a static
+    // part that a slow ramp does not show, on the differential input
+    parameter real H0 = 0.0,
+    parameter real H2 = 0.0,
+    parameter real H4 = 0.0,
+    parameter real D1 = 0.0,
+    parameter real D3 = 0.0,
+
     // hold-mode feedthrough, in phase and in quadrature at ft_freq
     parameter real FT_IN = 0.0,
     parameter real FT_QUAD = 0.0,
@@ -82,6 +90,11 @@ module comtrah_model #(
         return M1 * dv + M3 * dv * dv * dv;
     endfunction
 
+    // residual 10 ns into hold of a sample of a moving input
+    function automatic real sampled_error(input real v, input real rate);
+        return (H0 + H2 * v * v + H4 * v * v * v * v) * rate + D1 * v + D3 * v * v * v;
+    endfunction
+
     // gaussian by box-muller from a seeded uniform draw
     function automatic real gaussian();
         real u1, u2;
@@ -126,7 +139,8 @@ module comtrah_model #(
         vn = vinn - vcm;
         vs = (vp - tau(vp) * slope_p) - (vn - tau(vn) * slope_n);
         target = gain * vs + pedestal(vs);
-        residual = settle_error(target) + memory_error(target - last_target);
+        residual = settle_error(target) + memory_error(target - last_target)
+                   + sampled_error(vinp - vinn, slope_p - slope_n);
         last_target = target;
         noise = NOISE > 0.0 ? NOISE * gaussian() : 0.0;
         hold_out = target - residual + noise;

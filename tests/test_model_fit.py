@@ -24,36 +24,36 @@ def test_tone_needs_two_periods():
         model_fit.tone(time, np.cos(OMEGA * time), FREQUENCY)
 
 
-def tracking_record(tau0, a1, a2, a4, periods=3):
-    time = np.arange(0, periods / FREQUENCY, 5e-12)
-    v = 0.2228 * np.cos(OMEGA * time)
-    rate = -0.2228 * OMEGA * np.sin(OMEGA * time)
+def tracking_samples(tau0, a1, a2, a4, count=32):
+    instants = np.arange(count) * 25e-9
+    v = 0.2228 * np.sin(OMEGA * instants)
+    rate = 0.2228 * OMEGA * np.cos(OMEGA * instants)
     error = tau0 * (1 + a1 * v + a2 * v**2 + a4 * v**4) * rate
     # a track gain error and a static bow, which the fit must leave alone
-    sampled = 0.998 * v - 2e-4 * v**3 - error + 0.3
-    return time, 0.9 + v, sampled
+    sampled = 0.998 * v - 2e-4 * v**3 - error
+    return v, rate, sampled
 
 
 def test_tracking_recovers_tau():
-    found = model_fit.tracking(*tracking_record(150e-12, 0.3, 1.5, -4.0))
-    assert found["tau0"] == pytest.approx(150e-12, rel=1e-4)
-    assert found["a1"] == pytest.approx(0.3, abs=2e-3)
-    assert found["a2"] == pytest.approx(1.5, abs=2e-2)
-    assert found["a4"] == pytest.approx(-4.0, abs=0.5)
+    found = model_fit.tracking(*tracking_samples(150e-12, 0.3, 1.5, -4.0))
+    assert found["tau0"] == pytest.approx(150e-12, rel=1e-6)
+    assert found["a1"] == pytest.approx(0.3, abs=1e-6)
+    assert found["a2"] == pytest.approx(1.5, abs=1e-4)
+    assert found["a4"] == pytest.approx(-4.0, abs=1e-2)
 
 
 def test_tracking_sign_of_curvature():
-    assert model_fit.tracking(*tracking_record(150e-12, 0.0, -1.5, 0.0))["a2"] == pytest.approx(-1.5, abs=2e-2)
+    assert model_fit.tracking(*tracking_samples(150e-12, 0.0, -1.5, 0.0))["a2"] == pytest.approx(-1.5, abs=1e-4)
 
 
 def test_tracking_rejects_short_and_flat_records():
-    time, vin, sampled = tracking_record(150e-12, 0, 0, 0)
+    v, rate, sampled = tracking_samples(150e-12, 0, 0, 0)
     with pytest.raises(model_fit.FitError):
-        model_fit.tracking(time[:50], vin[:50], sampled[:50])
+        model_fit.tracking(v[:10], rate[:10], sampled[:10])
     with pytest.raises(model_fit.FitError):
-        model_fit.tracking(time, np.full_like(vin, 0.9), sampled)
+        model_fit.tracking(np.zeros_like(v), rate, sampled)
     with pytest.raises(model_fit.FitError):
-        model_fit.tracking(time, vin, vin + 0.3)
+        model_fit.tracking(v, rate, v + 1e-12 * rate)
 
 
 SETTLE = {"r10": 2e-4, "tau_cl": 1.0e-9, "vlin": 0.2, "slew": 2e8, "m1": 0.0, "m3": 0.0}
