@@ -30,9 +30,6 @@ STEP_HOLD = 40e-9
 RAMP_HOLDS = 32
 RAMP_SPAN = 0.48
 
-# records of the model: the sfdr bench's, without noise, and a long one with noise
-RECORDS = {"128": (128, 61, False), "4096": (4096, 1951, True)}
-
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!|"
                    r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
 

@@ -1,23 +1,10 @@
 import numpy as np
 
+from .spectrum import tone
+
 
 class FitError(ValueError):
     pass
-
-
-def tone(time, signal, frequency):
-    """Complex amplitude of one tone by least squares, with offset and drift fitted beside it."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if len(time) != len(signal) or len(time) < 8:
-        raise FitError("a tone fit needs 8 or more matching points")
-    span = time[-1] - time[0]
-    if span * frequency < 2:
-        raise FitError("a tone fit needs two or more periods")
-    phase = 2 * np.pi * frequency * time
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(time), (time - time[0]) / span])
-    coefficients, *_ = np.linalg.lstsq(basis, signal, rcond=None)
-    return complex(coefficients[0], -coefficients[1])
 
 
 def slope(time, signal):

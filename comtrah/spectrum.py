@@ -54,8 +54,8 @@ def analyse(samples, cycles, harmonics=9):
     }
 
 
-def sine_amplitude(time, signal, frequency):
-    """Amplitude of one tone by least squares, with offset and drift fitted beside it."""
+def tone(time, signal, frequency):
+    """Complex amplitude of one tone by least squares, with offset and drift fitted beside it."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if len(time) != len(signal) or len(time) < 8:
@@ -64,6 +64,11 @@ def sine_amplitude(time, signal, frequency):
     if span * frequency < 2:
         raise SpectrumError("a fit needs two or more periods")
     phase = 2 * np.pi * frequency * time
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(time), (time - time[0]) / span])
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(time), (time - time[0]) / span])
     coefficients, *_ = np.linalg.lstsq(basis, signal, rcond=None)
-    return float(np.hypot(coefficients[0], coefficients[1]))
+    return complex(coefficients[0], -coefficients[1])
+
+
+def sine_amplitude(time, signal, frequency):
+    """Amplitude of one tone by least squares, with offset and drift fitted beside it."""
+    return abs(tone(time, signal, frequency))

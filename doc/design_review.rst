@@ -35,8 +35,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R5
      - A model whose only nonlinearity is Ron(v) reads about 4 dB better SFDR than the transistors.
      - serious
-     - Model with slew limit, step-dependent residual and signal-dependent pedestal.
-     - Not built yet. The model bench and its rows stand in the pending list.
+     - Model with slew limit, step-dependent residual and signal-dependent pedestal. On the extracted core these were not enough (see `The model against the transistors`_), and the model also reads the tracked charge at the p1a edge of a sampled sine and the residual of that sine's holds.
+     - Row model_sfdr at every corner: 0.32, 0.06 and 0.06 dB. The runs with and without each term are below. tests/test_model_fit.py holds a synthetic slew-limited amplifier whose third harmonic the fitted residual reproduces within 0.1 dB.
    * - R6
      - A clk to p2 delay of 0.6 ns leaves 50 ps for the clk to p1a path.
      - minor
@@ -134,7 +134,7 @@ Every output keeps 150 mV, but the boost_p ceiling at ff_hot has only 1.7 mV to 
 Review of the first cut and of the layout plan
 ----------------------------------------------
 
-The first cut was read as a designer reads it and checked with single runs (C1 to C7), and the plan's Layout, Model and Run time sections were read against the first cut (R13 to R17). R13 and R17 concern the model, which is not built, and come with it. Each run below was made on the present circuit with ota extracted (``signoff run signoff/comtrah.toml``) unless it says schematic, in which case it is ``signoff sim signoff/comtrah.toml BENCH --schematic``.
+The first cut was read as a designer reads it and checked with single runs (C1 to C7), and the plan's Layout, Model and Run time sections were read against the first cut (R13 to R17). Each run below was made on the present circuit with ota extracted (``signoff run signoff/comtrah.toml``) unless it says schematic, in which case it is ``signoff sim signoff/comtrah.toml BENCH --schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -168,8 +168,8 @@ The first cut was read as a designer reads it and checked with single runs (C1 t
    * - C5
      - sfdr at ss_cold read 69.2 dB, limited by the fifth harmonic.
      - minor
-     - The same Ron peak of the LVT input switch (C2). The fifth harmonic of the switch design run at ss_cold is now 98.7 dB below the fundamental. The model's description of it comes with the model.
-     - Row sfdr at ss_cold: 79.6 dB, largest spur the third harmonic (bin 55).
+     - The same Ron peak of the LVT input switch (C2). The fifth harmonic of the switch design run at ss_cold is now 98.7 dB below the fundamental. The model's tracking term carries a v^4 coefficient for it.
+     - Row sfdr at ss_cold: 79.6 dB, largest spur the third harmonic (bin 55). The model reads 79.57 dB there, its largest spur also bin 55.
    * - C6
      - Layout parasitics of 40 fF on each fold node and output raised the settle error at ss_cold from 0.122 to 0.133 mV.
      - room, not a fault
@@ -180,6 +180,11 @@ The first cut was read as a designer reads it and checked with single runs (C1 t
      - none
      - None.
      - make crossings, doc/crossings.rst.
+   * - R13
+     - With noise in the model's 128-point record, the largest noise bin sits near -73.5 dBc, about 9 dB above the transistors' spurs at tt.
+     - serious
+     - The 128-point comparison record runs without the noise term, and the 4096-point SNDR record keeps it.
+     - With the noise term in the 128-point record the model reads 73.7, 73.6 and 72.9 dB at tt, ss_cold and ff_hot, 6.5 to 8.5 dB from the transistors. Without it, row model_sfdr holds (0.32, 0.06, 0.06 dB). model/check_tb.sv plants a third harmonic at -81 dBc and reads it back within 0.5 dB (tests/test_model_sv.py).
    * - R14
      - The loop testbench renamed booster drains inside the boost_n and boost_p subcircuits, which a flat extracted netlist does not have, so eight met rows would fail at every corner.
      - serious
@@ -195,7 +200,68 @@ The first cut was read as a designer reads it and checked with single runs (C1 t
      - serious
      - The replica is inside ota at half scale in the OTA's own fingers (design notes). The reviewer's other proposal, turning the 5 mV check into a check that the common mode has settled, was not taken, because the check is a gate and the design can be brought inside it.
      - sfdr_mismatch and cm_gap, as for C4.
+   * - R17
+     - The model bench, with its own sfdr transient and block runs, takes more than its 6 minute target a corner.
+     - minor
+     - One shared block transient a corner and a target of 9 minutes.
+     - The shared transient is built, but the bench takes about 14.8 CPU-minutes a corner at tt (block transient 355 s, hold runs 17 s, sfdr transient 483 s, Icarus 35 s), over the 9 minute target. It runs at three corners and three more for the model fault (Run times).
 
 The changes made for these cases depart from the plan in the input switch (a native NMOS), the tail bias (a local follower instead of vbt), the place of the vbcm replica and the booster CMFB currents. They were checked by the runs above and by the crossing runs, and they have not been given a review by reviewers outside this work.
 
 On the present circuit, ota_op (schematic, ``make design-runs``) gives a least Vds - Vdsat of 84.7 mV at tt, 47.6 mV at ss_cold and 63.8 mV at ff_hot over every device of ota but the CMFB switches. The 47.6 mV at ss_cold is on the tail copy M14 with x at vcm - 0.1 V. The tail M0 keeps 54.6 mV there, so R1's fallback is still not taken. Each booster output keeps 186 mV or more from its floor and its ceiling at the three corners (R2).
+
+The model against the transistors
+---------------------------------
+
+Each run is ``signoff sim signoff/comtrah.toml model --corner CORNER`` with ota extracted, and each figure is the SFDR of the 61-in-128 record in dB. The transistor figure is the model bench's own run of the sfdr testbench. The first three attempts fitted the terms of the plan and missed by 2.4 to 8.1 dB, so the fourth adds the residual of a sampled sine's holds (design notes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Model
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Transistors (sfdr testbench)
+     - 80.26
+     - 79.63
+     - 81.44
+   * - 1: tracking tau(v) from a stretch of continuous tracking, pedestal from a slow ramp, residual from steps out of the reset level
+     - 86.13
+     - not run
+     - not run
+   * - 2: as 1, with the residual of each step after a sample at another level
+     - 88.35
+     - 75.90
+     - 87.20
+   * - 3: tracking read at the p1a edge of a sampled sine
+     - 84.26
+     - 82.70
+     - 83.80
+   * - 4: as 3, with the residual of the sampled sine's holds (the model as it stands)
+     - 79.94
+     - 79.57
+     - 81.37
+   * - 4 without the slew term
+     - 79.94
+     - 79.57
+     - 81.37
+   * - 4 without the residual of the reset step and of the previous sample
+     - 79.94
+     - 79.52
+     - 81.34
+   * - 4 without the pedestal
+     - 80.61
+     - 83.37
+     - 81.13
+   * - 4 without the residual of the sampled holds
+     - 84.34
+     - 84.58
+     - 83.72
+   * - 4 with the switch term alone
+     - 87.18
+     - 88.06
+     - 89.97
+
+The slew term changes nothing, because the fitted slewing threshold (3.3 to 4.1 V, the fastest output slope in hold of 2.6 to 3.9 V/ns times the closed-loop time constant of 1.0 to 1.3 ns) lies above every step that the record makes. The residual of the reset step is 2e-5 to 4e-4 of the step and linear, and that of the previous sample below 2 uV, so together they move the SFDR by 0.05 dB or less. The terms that set the SFDR are the tracking at the sampling instant, the pedestal and the residual of the sampled holds. The model's SNDR over 4096 points with noise is 61.97, 61.88 and 61.16 dB.

@@ -67,6 +67,12 @@ CI aims at 30 minutes on 8 cores. Each testbench's CPU time was measured once on
      - 17 s
      - 14 s (clock generator only)
      - 0.7 min
+   * - model: block transient (2.9 us), hold runs, its own sfdr transient, Icarus
+     - 3 corners, and 3 more for the model fault
+     - 9 min
+     - not built
+     - 890 s (355 s, 17 s, 483 s and 35 s)
+     - 89 min
    * - ota_op, switch (design runs)
      - none
      - 20 s
@@ -74,4 +80,4 @@ CI aims at 30 minutes on 8 cores. Each testbench's CPU time was measured once on
      - 6.7 s (schematic), 7.9 s
      - none
 
-The model bench and its planted fault are not built yet, so their rows of the plan's run-time table are not measured. The sfdr transient is the longest run, at about 7 minutes on one thread against the plan's 270 s for the extracted core, so the model bench, which runs its own sfdr deck, will start above its 9 minute target unless the transients are made faster.
+The model bench's figure is the wall time of one run at tt (``signoff sim signoff/comtrah.toml model --corner tt``) while three other single-thread runs shared the machine, split by the times at which its run folder's files were written. It is 14.8 minutes against its 9 minute target, because its own sfdr transient alone takes 7 to 8 minutes on the extracted core. The model fault reruns the whole bench at every corner.

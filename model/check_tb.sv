@@ -7,9 +7,9 @@ module check_tb;
     localparam real SLOPE = 1e6;
 
     // expected outputs, worked out by hand from the model's equations and the parameters below
-    localparam real DC_OUT = 0.501700146672497;
-    localparam real RAMP_OUT = 0.20116847262051574;
-    localparam real RAMP_LATER = 0.20136847262051574;
+    localparam real DC_OUT = 0.501450146672497;
+    localparam real RAMP_OUT = 0.20096047262051572;
+    localparam real RAMP_LATER = 0.20116047262051573;
     localparam real HD3_DBC = -81.0;
 
     integer failures = 0;
@@ -32,6 +32,10 @@ module check_tb;
     defparam dut_a.SLEW = 1e8;
     defparam dut_a.M1 = 2e-4;
     defparam dut_a.M3 = -1e-3;
+    defparam dut_a.H0 = 1e-11;
+    defparam dut_a.H2 = 5e-11;
+    defparam dut_a.D1 = 1e-3;
+    defparam dut_a.D3 = -2e-3;
     defparam dut_a.FT_IN = 0.01;
 
     // a cubic pedestal alone, sized for a third harmonic at -81 dBc of a -1 dBFS sine

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
-from comtrah import model_fit
+from comtrah import model_fit, spectrum
 
 FREQUENCY = 19.0625e6
 OMEGA = 2 * np.pi * FREQUENCY
@@ -15,13 +15,13 @@ OMEGA = 2 * np.pi * FREQUENCY
 def test_tone_reads_amplitude_and_phase():
     time = np.arange(0, 4 / FREQUENCY, 20e-12)
     signal = 0.3 * np.cos(OMEGA * time) - 0.1 * np.sin(OMEGA * time) + 0.05 + 1e3 * time
-    assert model_fit.tone(time, signal, FREQUENCY) == pytest.approx(complex(0.3, 0.1), abs=1e-9)
+    assert spectrum.tone(time, signal, FREQUENCY) == pytest.approx(complex(0.3, 0.1), abs=1e-9)
 
 
 def test_tone_needs_two_periods():
     time = np.arange(0, 1.5 / FREQUENCY, 20e-12)
-    with pytest.raises(model_fit.FitError):
-        model_fit.tone(time, np.cos(OMEGA * time), FREQUENCY)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.tone(time, np.cos(OMEGA * time), FREQUENCY)
 
 
 def tracking_samples(tau0, a1, a2, a4, count=32):

@@ -71,7 +71,8 @@ The tools below must be on the machine, with the SKY130 PDK at `$PDK_ROOT/sky130
 | xschem | netlists of the leaf cells |
 | Magic | the layout of ota, drawn by its script |
 | KLayout's Python module (`$PYTHON_EXE`) | the figure of the layout (`make layout-png`) |
-| Python 3 with numpy, scipy, matplotlib and pytest (`pip install -r requirements.txt`) | measurement code, its tests and the datasheet curves |
+| Icarus Verilog (iverilog, vvp) | the real-number model and its check |
+| Python 3 with numpy, scipy, matplotlib and pytest (`pip install -r requirements.txt`) | measurement code, model fitting, their tests and the datasheet curves |
 
 Two commands cover normal use:
 
@@ -109,6 +110,12 @@ It prints the code whose reading is nearest 20 uA and the error of that reading 
 
 Every testbench of the T&H and of the OTA picks its own code the same way at 27 C before it runs at its corner (`benches/trim_code.spice`), so each corner runs at the code a trimmed part would have.
 
+## Model
+
+model/comtrah.sv is a real-number SystemVerilog model of the track-and-hold for system simulation of the ADC. It takes the clock, both inputs and vcm as reals and gives each held output as the value that the next stage sees 10 ns into hold, with `held` asserted during hold. Each sample is computed from the input and its slope at the falling clock edge: tracking through a signal-dependent time constant, the static gain of the hold loop, the sampling pedestal, the residual 10 ns into hold (of the step from the reset level, of the step from the previous sample, and of a sample taken from a moving input), hold-mode feedthrough and Gaussian output noise from a fixed seed.
+
+Its parameters are not typed in by hand. The model testbench (`signoff sim signoff/comtrah.toml model --corner CORNER`, also run by `signoff run`) simulates the track-and-hold with the extracted ota in one transient (a sampled full-scale sine, feedthrough with the clock stopped, pairs of holds at two levels and a slow ramp), and the hold configuration for gain and noise, fits every parameter at that corner, and writes them as `defparam` lines in `128_params.svh` in its run folder, beside the model records model_128.txt and model_4096.txt. It then runs the sfdr testbench on the transistors and prints the model's SFDR over the same 61-in-128 record without noise, the SNDR of a 4096-point record with noise, and the difference from the transistors' SFDR, which the row model_sfdr holds to 3 dB. The fitting is in comtrah/model_fit.py. `python3 -m pytest tests/test_model_sv.py` compiles the model with model/check_tb.sv, which checks it against values worked out by hand from its equations, and with two planted bugs, which it must catch.
+
 ## Repository
 
 | Path | Contents |
@@ -117,7 +124,8 @@ Every testbench of the T&H and of the OTA picks its own code the same way at 27 
 | layout/ | the Magic script that draws ota (`make layout`), the KLayout script of its figure, the sum of extracted wire capacitance per net and its split into device cells and routing (`make cap-split`), described in doc/layout.rst |
 | spice/comtrah.spice | the top, hand-written SPICE above the leaf cells, with estimated wire loads |
 | benches/ | ngspice testbenches, their post-processing scripts and fixtures |
-| comtrah/ | measurement code: waveform reading, settling error, spectrum and SFDR, trim search |
+| comtrah/ | measurement code: waveform reading, settling error, spectrum and SFDR, trim search and the trim command, model fitting |
+| model/ | the real-number model, the testbench that runs it on a sine record, and its check against hand values |
 | tests/ | unit tests of the measurement code and of the loop testbench's netlist split, on inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two signoff configurations (comtrah.toml for the track-and-hold, ota.toml for the drawn core), their locked limits and the pending list |
 | crossings/ | the crossing corners in a configuration of their own, outside signoff/ so that CI does not run them, and the script that tabulates their runs |
