@@ -312,7 +312,7 @@ The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) fit
      - 61.88
      - 61.16
 
-The residual of a moving input is fitted on holds 16 to 47 of the same tone and clock as the sfdr record, so the model is fitted on a quarter of the record it is compared with and describes the circuit at that tone. Away from 19 MHz its slope terms are an extrapolation, and its static part (d1, d3) still applies to a slow input, although the slow ramp does not show it. The n-side input switch drawn as the wrong cell (tests/faults/s1n_wrong_cell.patch) is a planted fault that the model does not follow: the transistors read 56.1 dB at tt and the model 70.7 dB.
+The residual of a moving input is fitted on holds 16 to 47 of the same tone and clock as the sfdr record, so the model is fitted on a quarter of the record it is compared with and describes the circuit at that tone. Away from 19 MHz its slope terms are an extrapolation, and its static part (d1, d3) still applies to a slow input, although the slow ramp does not show it. The n-side input switch drawn as the wrong cell (tests/faults/s1n_wrong_cell.patch) is a planted fault that the model does not follow: the transistors read 56.1, 48.0 and 64.9 dB at tt, ss_cold and ff_hot, and the model 70.7, 67.1 and 78.8 dB.
 
 Limits not met
 --------------
@@ -349,7 +349,7 @@ The curves are drawn by doc/plots.py (``make plots``) from the run folders that 
 
 .. figure:: startup.png
 
-   Bias start-up during a 10 us supply ramp at 0 C and 70 C, each corner at its code picked at 27 C, schematic of bias. The curve comes from ``signoff sim signoff/comtrah.toml startup --corner CORNER`` at the three corners, because the waveform file was added to the startup testbench after the last whole run. Those runs print the same start-up time and start-up current as the whole run.
+   Bias start-up during a 10 us supply ramp at 0 C and 70 C, each corner at its code picked at 27 C, schematic of bias (startup testbench of ``signoff run signoff/comtrah.toml``).
 
 .. figure:: ota_layout.png
 

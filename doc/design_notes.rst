@@ -334,6 +334,11 @@ With mismatch, the output common mode moves by a few mV from sample to sample, b
 
 The common-mode design run cm_gap gives the gap between the sink gate that the OTA needs in hold and vbcm, which is the output common-mode error before the CMFB switches inject. On the schematic at tt its 20 samples spread with a sigma of 1.67 mV, from -4.75 to 2.19 mV (``signoff sim signoff/comtrah.toml cm_gap --corner tt --schematic --samples 20``), against 3.1 mV before the booster CMFB and the sinks were changed. The switches add about +2 mV at tt. The third sample of sfdr_mismatch is therefore 0.9 mV inside the check, and a part at the edge of the 20-sample spread can reach it. The largest terms left are the replica fold source M11 and the main fold sources, whose short channels (L 0.35 um) are kept for the fold-node pole.
 
+Schematics
+----------
+
+Every leaf cell but clkgen was redrawn as a circuit diagram in xschem from the size tables that had typed it out, and the tables and their scripts were removed. Each redrawn cell's netlist was compared once with the netlist of its typed-out schematic, by netgen (``netgen -batch lvs`` with the kit's setup file) and by a sorted comparison of the device lines. ota, boost_n, boost_p, cmfb and the four switches match uniquely with no property errors, and their device lines are identical. bias matches uniquely with no property errors, and its device lines are identical once the 28 internal nets that xschem now names are mapped back. ``signoff run signoff/ota.toml`` still ends in SIGNOFF PASS, with lvs of the drawn ota against the redrawn schematics.
+
 Model
 -----
 
@@ -363,7 +368,7 @@ The model (model/comtrah.sv) computes each held sample from the input and its sl
      - The pedestal is a cubic on the differential sample.
    * - S3 clocked by p1 (the plan's model fault) gave 80.50 dB on the transistors at tt, against 80.26 dB.
      - The native S1 injects little signal-dependent charge, and the halves cancel the first-order shift of the sampling instant, so giving up bottom-plate sampling costs this design almost nothing.
-     - The fault is the n-side S1 instantiated as tg_fb (tests/faults/s1n_wrong_cell.patch). The halves then track through different switches, and at tt the transistors read 56.12 dB while the model, which fits one tau(v) to both halves, reads 70.71 dB, so model_sfdr reads 14.6 dB and fails.
+     - The fault is the n-side S1 instantiated as tg_fb (tests/faults/s1n_wrong_cell.patch). The halves then track through different switches, and the transistors read 56.12, 48.00 and 64.90 dB at tt, ss_cold and ff_hot while the model, which fits one tau(v) to both halves, reads 70.71, 67.11 and 78.82 dB, so model_sfdr reads 14.6, 19.1 and 13.9 dB and the fault is caught at every corner (``signoff run signoff/comtrah.toml``).
 
 The sampled sine in the block transient is the same tone as the sfdr record's, and its holds are 16 to 47 of the same clock, so the residual of the sampled holds is fitted on a quarter of the record that the model is compared with. The agreement of the 128-point records therefore shows that the model's terms describe the circuit at that tone, not that they predict it at another. The 4096-point record runs at 19.05 MHz with the same terms.
 

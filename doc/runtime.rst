@@ -1,7 +1,7 @@
 Run times
 =========
 
-CI aims at 30 minutes on 8 cores. Each testbench's CPU time was measured once on one thread at tt with ``/usr/bin/time signoff sim signoff/comtrah.toml BENCH --corner tt --samples 0 -j 1``, so each figure includes the netlisting and the 16 operating points of the trim search that the T&H and OTA testbenches make first. Where a row moves the input common mode (settle_input_cm, sfdr_input_cm), that command runs the testbench three times, and the figure below is the third of the measured total. The T&H and OTA testbenches simulate the extracted ota, whose capacitors make them two to seven times slower than on the first cut's schematic. The testbenches add up to about 97 CPU-minutes in CI. A whole ``signoff run signoff/comtrah.toml`` took 16.6 minutes of wall time on 8 cores, most of it the sfdr transients, and ``signoff run signoff/ota.toml`` about 20 s of wall time and 60 s of CPU.
+CI aims at 30 minutes on 8 cores. Each testbench's CPU time was measured once on one thread at tt with ``/usr/bin/time signoff sim signoff/comtrah.toml BENCH --corner tt --samples 0 -j 1``, so each figure includes the netlisting and the 16 operating points of the trim search that the T&H and OTA testbenches make first. Where a row moves the input common mode (settle_input_cm, sfdr_input_cm), that command runs the testbench three times, and the figure below is the third of the measured total. The T&H and OTA testbenches simulate the extracted ota, whose capacitors make them two to seven times slower than on the first cut's schematic. The testbenches add up to about 186 CPU-minutes in CI. The whole ``.ci/run`` took 39.8 minutes of wall time and 190 CPU-minutes on 8 cores, over the 30 minute aim. In ``signoff run signoff/comtrah.toml`` the rows took 24.8 minutes, most of it the sfdr transients and the model bench, and the faults 14.1 minutes after them, most of it the model fault's three model runs. ``signoff run signoff/ota.toml`` took under a minute.
 
 .. list-table::
    :header-rows: 1

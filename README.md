@@ -33,9 +33,9 @@ The table below comes from `signoff run signoff/comtrah.toml` on this landing. E
 | bias_spread: Bias current error before trim at 27 C (printed; 27 C; 20 samples) | printed | -3.04 to 3.45 % | -25.32 to -19.59 % | 34.30 to 41.84 % | schematic | printed |
 | bias_drift: Bias current drift from 0 C to 70 C at the trimmed code (printed; 27 C; 20 samples) | printed | 30.47 to 32.73 % | 30.33 to 32.33 % | 31.00 to 32.73 % | schematic | printed |
 | power: Power at 40 MS/s | 5 mW max | 4.26 mW |  |  | extracted ota | met |
-| sndr: SNDR from a 4096-point FFT of the model | 59 dB min (stretch) | not run | not run | not run | model | not run |
+| sndr: SNDR from a 4096-point FFT of the model | 59 dB min (stretch) | 62.0 dB | 61.9 dB | 61.2 dB | model | met |
 | noise: Integrated output noise in hold, estimate from .noise with the sampled kT/C added | 250 uV max (stretch) | 249.6 uV | 252.4 uV | 275.1 uV | extracted ota | missed (stretch, gates nothing) |
-| model_sfdr: Model SFDR against transistor SFDR at the same corner | 3 dB max | not run | not run | not run | model | not run |
+| model_sfdr: Model SFDR against transistor SFDR at the same corner | 3 dB max | 0.32 dB | 0.061 dB | 0.064 dB | model | met |
 | loop_pm: Main differential loop phase margin in hold | 60 deg min | 82.2 deg | 87.1 deg | 78.2 deg | extracted ota | met |
 | cm_pm: Main common-mode loop phase margin in hold | 45 deg min | 94.5 deg | 97.5 deg | 94.3 deg | extracted ota | met |
 | boost_n_low: NMOS-cascode booster unity-gain frequency over the closed-loop bandwidth | 1 min | 1.96 | 1.96 | 1.72 | extracted ota | met |
@@ -50,9 +50,11 @@ The table below comes from `signoff run signoff/comtrah.toml` on this landing. E
 | bench_trim: Test-pin current at the code that each testbench picks at 27 C, within half of a 7 % trim step of 20 uA | 19.3 to 20.7 uA | 20.01 uA | 20.39 uA | 19.64 uA | extracted ota | met |
 | settle_input_cm: Full-scale step, error 10 ns into hold, input common mode at either end of vcm within 0.1 V (cm_offset -0.1 and 0.1) | 0.49 mV max |  | 0.163, 0.173 mV |  | extracted ota | met |
 | sfdr_input_cm: SFDR at -1 dBFS, 19.06 MHz, input common mode at either end of vcm within 0.1 V (cm_offset -0.1 and 0.1) | 60 dB min |  | 77.7, 80.4 dB |  | extracted ota | met |
-| model.sfdr_db: Model SFDR at -1 dBFS, 61 cycles in 128 samples (printed) | printed | not run | not run | not run | model | not run |
+| model.sfdr_db: Model SFDR at -1 dBFS, 61 cycles in 128 samples (printed) | printed | 79.9 dB | 79.6 dB | 81.4 dB | model | printed |
 
 <!-- results table end -->
+
+On this landing both `signoff run signoff/ota.toml` and `signoff run signoff/comtrah.toml` end in SIGNOFF PASS. The stretch row noise, which gates nothing, is printed as missed and stands in signoff/pending.
 
 The drawn core is signed off on its own by `signoff run signoff/ota.toml` (kind analog): drc and lvs clean, pex, and ota_gain on the extracted ota of 89.8, 92.7 and 85.1 dB at the three corners (SIGNOFF PASS). Its layout, 233 um by 154 um, is described in doc/layout.rst.
 
