@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from comtrah import measure, model_fit, spectrum, waveform
+from comtrah import measure, model_fit, ngspice, spectrum, waveform
 
 PERIOD = 25e-9
 HALF = 12.5e-9
@@ -29,10 +29,6 @@ PAIRS = [(sign * (LEVEL - step), sign * LEVEL) for sign in (1, -1) for step in S
 STEP_HOLD = 40e-9
 RAMP_HOLDS = 32
 RAMP_SPAN = 0.48
-
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!|"
-                   r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
-
 
 def fail(message):
     sys.exit(f"model: {message}")
@@ -129,91 +125,40 @@ def blocks_deck(header, netlist):
     ]), marks
 
 
-HOLD_CONTROL = """
-.control
-set num_threads=1
-
-* ota gain and feedback factor in hold, at 100 Hz
-alter @vmp[acmag] = 0.5
-alter @vmn[acmag] = 0.5
-alter @vmn[acphase] = 180
-ac lin 1 100 100
-let gain = (v(outp_ota) - v(outn_ota))/(v(xn) - v(xp))
-let ota_gain = abs(gain)
-let beta = abs(v(xp) - v(xn))/abs(v(outp) - v(outn))
-let gain_sign = real(gain)/abs(gain)
-print ota_gain beta gain_sign
-if gain_sign < 0
-  echo Error: the ota gain has the wrong sign
-end
-alter @vmp[acmag] = 0
-alter @vmn[acmag] = 0
-
-* output noise in hold, with the sampled kT/C beside it
-op
-let kelvin = v(kelvin)
-set kelvin = $&kelvin
-alter @vcm_drive[acmag] = 1
-noise v(outp_ota, outn_ota) vcm_drive dec 20 1k 20G
-let hold_uv = onoise_total*1e6
-let sampled_uv = sqrt(2*1.380649e-23*$kelvin/1e-12)*1e6
-let noise_uv = sqrt(hold_uv^2 + sampled_uv^2)
-print hold_uv sampled_uv noise_uv
-.endc
-.end
-"""
-
-
-def hold_deck(header, netlist):
-    return "\n".join([
-        "* model block runs in hold: ota gain, feedback factor and output noise",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'benches' / 'hold_config.spice'}",
-        "btemp kelvin 0 v = temper + 273.15",
-        "rtemp kelvin 0 1meg",
-        HOLD_CONTROL,
-    ])
-
-
-def sfdr_deck(header, netlist):
-    """The sfdr testbench as it stands, with the cells of this run and its includes made absolute."""
-    lines = (ROOT / "benches" / "sfdr.sp").read_text().split("\n")
+def bench_deck(name, header, netlist):
+    """A testbench of benches/ as it stands, with the cells of this run and its includes made absolute."""
+    lines = (ROOT / "benches" / name).read_text().split("\n")
     body = []
     for line in lines[1:]:
         match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if match:
             line = f".include {(ROOT / 'benches' / match.group(1)).resolve()}"
         body.append(line)
-    return "\n".join([f"* transistor sfdr, {lines[0]}", f".include {header}", f".include {netlist}", *body])
+    return "\n".join([f"* model bench, {lines[0]}", f".include {header}", f".include {netlist}", *body])
 
 
 def simulate(folder, name, text):
-    """Runs one deck and returns its log, or exits on any failure."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    problems = [line.strip() for line in log.split("\n") if ERROR.search(line)]
-    if done.returncode or problems:
-        fail(f"ngspice failed in {name} (exit {done.returncode}): {(problems or ['no message'])[0]}")
-    return log
+    try:
+        return ngspice.run(folder, name, text)
+    except ngspice.SimulationError as error:
+        fail(str(error))
 
 
-def printed(log, names, deck):
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
-        if not found:
-            fail(f"{deck} printed no {name}")
-        values[name] = float(found[-1])
-    return values
+def printed(log, names, name):
+    try:
+        return ngspice.printed(log, names, name)
+    except ngspice.SimulationError as error:
+        fail(str(error))
+
+
+def tracked(params, inputs, rates):
+    """Differential sample vs from the inputs of both sides about their common mode and their slopes."""
+    return sum(sign * (v - model_fit.tau(params, v) * rate) for sign, v, rate in zip((1, -1), inputs, rates))
 
 
 def predict(params, inputs, rates):
     """Held outputs of consecutive samples as the model computes them, without noise and feedthrough."""
-    vs = sum(sign * (v - model_fit.tau(params, v) * rate) for sign, v, rate in zip((1, -1), inputs, rates))
+    vs = tracked(params, inputs, rates)
     gain = 1 / (1 + 1 / (params["ota_gain"] * params["beta"]))
     target = gain * vs + np.polynomial.polynomial.polyval(vs, [params[f"p{k}"] for k in range(4)])
     previous = np.r_[0.0, target[:-1]]
@@ -226,20 +171,25 @@ def fit(folder, marks, hold, level):
                                                      "v(vinn_source)", "vsp", "vsn"])
     time = columns["time"]
     falls = waveform.edges(time, columns["v(clk)"], level, falling=True)
-    common = np.mean(columns["v(vinp_source)"] + columns["v(vinn_source)"]) / 2
+    sources = ("v(vinp_source)", "v(vinn_source)")
+    common = np.mean(columns[sources[0]] + columns[sources[1]]) / 2
+    slopes = [model_fit.slope(time, columns[source]) for source in sources]
+
+    def sides(instants):
+        """Inputs of both sides about their common mode at the instants, and their slopes there."""
+        return ([waveform.at(time, columns[source], instants) - common for source in sources],
+                [np.interp(instants, time, slope) for slope in slopes])
 
     # tracking: the charge that each side holds when S3 opens on p1a, over the sampled sine
     opens = waveform.edges(time, columns["v(xdut.p1a)"], level, falling=True)
     opens = opens[(opens > marks["sine"]) & (opens < marks["feedthrough"])]
     if len(opens) != SINE_HOLDS:
         fail(f"{len(opens)} p1a falls in the sampled sine, not {SINE_HOLDS}")
-    params = {}
-    for side, source, plate in (("p", "v(vinp_source)", "vsp"), ("n", "v(vinn_source)", "vsn")):
-        v = waveform.at(time, columns[source], opens) - common
-        rate = np.interp(opens, time, model_fit.slope(time, columns[source]))
+    fits = []
+    for v, rate, plate in zip(*sides(opens), ("vsp", "vsn")):
         sampled = waveform.at(time, columns[plate], opens)
-        params[side] = model_fit.tracking(v, rate, sampled - sampled.mean())
-    params = {key: (params["p"][key] + params["n"][key]) / 2 for key in params["p"]}
+        fits.append(model_fit.tracking(v, rate, sampled - sampled.mean()))
+    params = {key: (fits[0][key] + fits[1][key]) / 2 for key in fits[0]}
 
     # gain of the hold loop
     params["ota_gain"] = hold["ota_gain"]
@@ -274,14 +224,8 @@ def fit(folder, marks, hold, level):
     ramp_falls = falls[(falls > marks["ramp"]) & (falls < marks["end"])]
     if len(ramp_falls) != RAMP_HOLDS:
         fail(f"{len(ramp_falls)} holds in the ramp, not {RAMP_HOLDS}")
-    vin_p = waveform.at(time, columns["v(vinp_source)"], ramp_falls)
-    vin_n = waveform.at(time, columns["v(vinn_source)"], ramp_falls)
-    rate_p = model_fit.slope(time, columns["v(vinp_source)"])
-    rate_n = model_fit.slope(time, columns["v(vinn_source)"])
-    vs = ((vin_p - common) - model_fit.tau(params, vin_p - common) * np.interp(ramp_falls, time, rate_p)
-          - (vin_n - common) + model_fit.tau(params, vin_n - common) * np.interp(ramp_falls, time, rate_n))
     held = waveform.at(time, columns["vd"], ramp_falls + 10e-9)
-    params.update(model_fit.pedestal(vs, held, gain, params))
+    params.update(model_fit.pedestal(tracked(params, *sides(ramp_falls)), held, gain, params))
 
     # feedthrough, once the last sample has settled
     chosen = (time > marks["feedthrough"] + 50e-9) & (time < marks["steps"] - 3e-9)
@@ -292,8 +236,7 @@ def fit(folder, marks, hold, level):
     if len(sine_falls) != SINE_HOLDS:
         fail(f"{len(sine_falls)} holds in the sampled sine, not {SINE_HOLDS}")
     params.update(h0=0.0, h2=0.0, h4=0.0, d1=0.0, d3=0.0)
-    inputs = [waveform.at(time, columns[source], sine_falls) - common for source in ("v(vinp_source)", "v(vinn_source)")]
-    rates = [np.interp(sine_falls, time, model_fit.slope(time, columns[source])) for source in ("v(vinp_source)", "v(vinn_source)")]
+    inputs, rates = sides(sine_falls)
     held = waveform.at(time, columns["vd"], sine_falls + 10e-9)
     params.update(model_fit.sampled(inputs[0] - inputs[1], rates[0] - rates[1], predict(params, inputs, rates) - held))
 
@@ -352,8 +295,10 @@ def main():
 
     text, marks = blocks_deck(header, netlist)
     simulate(folder, "blocks", text)
-    hold = printed(simulate(folder, "hold", hold_deck(header, netlist)), ["ota_gain", "beta", "noise_uv"], "hold")
-    simulate(folder, "sfdr", sfdr_deck(header, netlist))
+    amplifier = printed(simulate(folder, "ota_ac", bench_deck("ota_ac.sp", header, netlist)), ["gain_db", "beta"], "ota_ac")
+    noise = printed(simulate(folder, "noise", bench_deck("noise.sp", header, netlist)), ["noise_uv"], "noise")
+    hold = {"ota_gain": 10 ** (amplifier["gain_db"] / 20), "beta": amplifier["beta"], "noise_uv": noise["noise_uv"]}
+    simulate(folder, "sfdr", bench_deck("sfdr.sp", header, netlist))
 
     try:
         params, common = fit(folder, marks, hold, level)

@@ -4,7 +4,7 @@ comtrah ota dc gain with its hold-phase load
 
 .control
 set num_threads=1
-save v(outp_ota) v(outn_ota) v(xp) v(xn)
+save v(outp_ota) v(outn_ota) v(outp) v(outn) v(xp) v(xn)
 
 * a differential signal in series with the outputs; the gain is read across the ota's own pins
 alter @vmp[acmag] = 0.5
@@ -14,7 +14,10 @@ ac lin 1 100 100
 let gain = (v(outp_ota) - v(outn_ota))/(v(xn) - v(xp))
 let gain_db = db(gain)
 let gain_sign = real(gain)/abs(gain)
-print gain_db gain_sign
+
+* feedback factor of the hold configuration, for the model's static gain
+let beta = abs(v(xp) - v(xn))/abs(v(outp) - v(outn))
+print gain_db gain_sign beta
 if gain_sign < 0
   echo Error: the ota gain has the wrong sign
 end

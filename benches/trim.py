@@ -1,11 +1,10 @@
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
-from comtrah import trim
+from comtrah import ngspice, trim
 
 REFERENCE = "@m.xbias.xmnr.msky130_fd_pr__nfet_01v8[id]"
 
@@ -44,9 +43,6 @@ meas tran reference_a avg {reference} from=7u to=8u
 echo reading {label} {temp} $&test_a $&reference_a
 """
 
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!|"
-                   r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
-
 
 def deck(name, runs):
     lines = [f"* bias trim, {name}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -59,17 +55,10 @@ def deck(name, runs):
 
 def simulate(folder, name, runs):
     """{(code, temp): (ibias_test in uA, reference current in uA)} for each run, or exit on any failure."""
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(name, runs))
-    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-
-    problems = [line.strip() for line in log.split("\n") if ERROR.search(line)]
-    if done.returncode or problems:
-        sys.exit(f"trim: ngspice failed in {name} (exit {done.returncode}): {(problems or ['no message'])[0]}")
+    try:
+        log = ngspice.run(folder, name, deck(name, runs))
+    except ngspice.SimulationError as error:
+        sys.exit(f"trim: {error}")
 
     temperatures = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
     if temperatures != [float(temp) for _, temp in runs]:

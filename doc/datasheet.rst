@@ -265,7 +265,7 @@ Each held sample is computed from the input and its slope at the falling clock e
      - the voltage across each Cs at the p1a falls of 32 holds of a full-scale 19.06 MHz sine
    * - static gain
      - target = g vs + p(vs), g = 1 / (1 + 1/(A beta))
-     - the hold configuration at 100 Hz (A, beta)
+     - the ota_ac testbench in the hold configuration at 100 Hz (A, beta)
    * - pedestal
      - p(v) = p0 + p1 v + p2 v^2 + p3 v^3
      - 32 holds of a slow ramp over +/-0.48 V
@@ -283,7 +283,7 @@ Each held sample is computed from the input and its slope at the falling clock e
      - 200 ns of the sine with the clock stopped in hold
    * - noise
      - Gaussian, rms from .noise in hold with the sampled kT/C, fixed seed
-     - the hold configuration
+     - the noise testbench
 
 The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) fits these parameters at the corner from one transient of the track-and-hold with ota extracted, writes them to params.txt and to 128_params.svh (``defparam`` lines) in its run folder, and runs the model on the sfdr testbench's record and on a 4096-point record with noise. The table below gives its figures on the extracted core (``signoff sim signoff/comtrah.toml model --corner CORNER``).
 

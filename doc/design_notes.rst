@@ -275,6 +275,9 @@ Testbenches
    * - Start-up time read as 9.5 us for a 10 us supply ramp
      - The deck counted from the start of the ramp, where the supply is still far below its range.
      - The start-up time counts from the end of the ramp and reads 0 when the current settled while the supply was still rising.
+   * - The model bench stopped with "no data saved for Noise analysis" (model, tt)
+     - Its hold deck saved a few node voltages before the noise analysis, and ngspice then keeps no noise data.
+     - The model bench runs the ota_ac and noise testbenches themselves, as it runs the sfdr testbench, and ota_ac also prints the feedback factor beta that the model's static gain needs.
 
 Layout
 ------
@@ -342,7 +345,7 @@ Every leaf cell but clkgen was redrawn as a circuit diagram in xschem from the s
 Model
 -----
 
-The model (model/comtrah.sv) computes each held sample from the input and its slope at the falling clock edge. Its bench fits every parameter at the corner from one transient of the track-and-hold with ota extracted and from the hold configuration, and compares the model's SFDR over the 61-in-128 record with that of the sfdr testbench run in the same bench. The attempts and the SFDR of each term are in the design review. Each entry below is a failure of the model against the transistors, with its cause and fix.
+The model (model/comtrah.sv) computes each held sample from the input and its slope at the falling clock edge. Its bench fits every parameter at the corner from one transient of the track-and-hold with ota extracted and from the ota_ac and noise testbenches, and compares the model's SFDR over the 61-in-128 record with that of the sfdr testbench run in the same bench. The attempts and the SFDR of each term are in the design review. Each entry below is a failure of the model against the transistors, with its cause and fix.
 
 .. list-table::
    :header-rows: 1
@@ -351,14 +354,14 @@ The model (model/comtrah.sv) computes each held sample from the input and its sl
    * - Failure
      - Cause
      - Fix
-   * - The plan's terms read 86.13 dB against the transistors' 80.26 dB at tt (model, ota extracted). A fit of tau(v) to 185 ns of continuous tracking left the tracking third harmonic 95 dB below the fundamental.
-     - In the clocked circuit each track phase starts from the previous hold, and the OTA, which holds the summing node through S3, has not fully recovered when p1a falls 11 ns later: the settled output of a hold at +0.45 V is 0.05 mV lower after a sample at -0.45 V than after one at +0.45 V (step pairs of the model bench, tt). Over the sampled sine the charge that S3 freezes carries a third harmonic 85 dB below the fundamental at tt, mostly in quadrature, which continuous tracking never shows.
+   * - The plan's terms read 86.13 dB against the transistors' 80.26 dB at tt (the first form of the model bench, ota extracted). Its fit of tau(v) to 185 ns of continuous tracking left the tracking third harmonic 95 dB below the fundamental.
+     - In the clocked circuit each track phase starts from the previous hold, and the OTA, which holds the summing node through S3, has not fully recovered when p1a falls 11 ns later: the settled output of a hold at +0.45 V is 0.05 mV lower after a sample at -0.45 V than after one at +0.45 V (step pairs of the model bench, tt, ota extracted). Over a sampled sine the charge that S3 freezes carries a third harmonic 85 dB below the fundamental at tt, mostly in quadrature, which continuous tracking never shows. That figure came from a scratch deck of the sfdr testbench that also saved the plate voltages (ota extracted), which is not kept.
      - The tracking fit reads the voltage across each Cs at every p1a falling edge of 32 holds of the full-scale 19.06 MHz sine, with the input and its slope at those instants, and fits tau(v) with a static cubic beside it.
    * - A residual fitted from holds after a sample at another level (0.25, 0.5 and 0.9 V away) made the model worse (88.35 dB at tt, 75.90 dB at ss_cold).
      - Most of what the hold keeps of the previous sample is already in the sampled charge, so it was counted twice, and a cubic in the step between samples does not follow its sign change near 0.35 V.
      - That fit now uses only the part that decays within the hold (the residual at 10 ns against the settled value), which comes out below 2 uV. The sampled part is in the tracking fit.
    * - With tracking read at p1a the model still read 84.26, 82.70 and 83.80 dB against 80.26, 79.63 and 81.44 dB.
-     - Between p1a and 10 ns into hold the circuit adds a third harmonic of its own: S3 opens while Cs still carries the input's current, the OTA is open until p2, and the hold starts from an output that follows the input slope (33 mV at full-scale slope 0.6 ns after the clock edge, sfdr at tt). Steps out of a still input and the slow ramp don't show it, and a slow ramp's static bow differs from that of a sine's holds (at ss_cold a cubic of 0.77e-3 against -0.45e-3).
+     - Between p1a and 10 ns into hold the circuit adds a third harmonic of its own: S3 opens while Cs still carries the input's current, the OTA is open until p2, and the hold starts from an output that follows the input slope (33 mV at full-scale slope 0.6 ns after the clock edge, sfdr testbench of ``signoff run`` at tt, ota extracted). Steps out of a still input and the slow ramp don't show it, and a slow ramp's static bow differs from that of a sine's holds (at ss_cold a cubic of 0.77e-3 against -0.45e-3, model bench, ota extracted).
      - The residual of the sampled sine's holds, beyond all other terms, is fitted as (h0 + h2 v^2 + h4 v^4) dv/dt + d1 v + d3 v^3 on the differential input. The model then reads 79.94, 79.57 and 81.37 dB (0.32, 0.06 and 0.06 dB from the transistors).
    * - A residual of the form dv exp(-(t10 - ts)/tau) overstates a slewing step by dv/vlin.
      - After slewing, the remaining error is vlin, not dv.
@@ -366,7 +369,7 @@ The model (model/comtrah.sv) computes each held sample from the input and its sl
    * - A quadratic pedestal cannot give a differential circuit's third harmonic.
      - The even terms cancel between the halves.
      - The pedestal is a cubic on the differential sample.
-   * - S3 clocked by p1 (the plan's model fault) gave 80.50 dB on the transistors at tt, against 80.26 dB.
+   * - S3 clocked by p1 (the plan's model fault) gave 80.50 dB on the transistors at tt, against 80.26 dB (``signoff sim signoff/comtrah.toml model --corner tt`` on a patched copy, ota extracted).
      - The native S1 injects little signal-dependent charge, and the halves cancel the first-order shift of the sampling instant, so giving up bottom-plate sampling costs this design almost nothing.
      - The fault is the n-side S1 instantiated as tg_fb (tests/faults/s1n_wrong_cell.patch). The halves then track through different switches, and the transistors read 56.12, 48.00 and 64.90 dB at tt, ss_cold and ff_hot while the model, which fits one tau(v) to both halves, reads 70.71, 67.11 and 78.82 dB, so model_sfdr reads 14.6, 19.1 and 13.9 dB and the fault is caught at every corner (``signoff run signoff/comtrah.toml``).
 

@@ -184,7 +184,7 @@ The first cut was read as a designer reads it and checked with single runs (C1 t
      - With noise in the model's 128-point record, the largest noise bin sits near -73.5 dBc, about 9 dB above the transistors' spurs at tt.
      - serious
      - The 128-point comparison record runs without the noise term, and the 4096-point SNDR record keeps it.
-     - With the noise term in the 128-point record the model reads 73.7, 73.6 and 72.9 dB at tt, ss_cold and ff_hot, 6.5 to 8.5 dB from the transistors. Without it, row model_sfdr holds (0.32, 0.06, 0.06 dB). model/check_tb.sv plants a third harmonic at -81 dBc and reads it back within 0.5 dB (tests/test_model_sv.py).
+     - With the noise term in the 128-point record the model reads 73.7, 73.6 and 72.9 dB at tt, ss_cold and ff_hot, 6.5 to 8.5 dB from the transistors (the bench's Icarus step with noise on, run by a scratch script on the fitted parameters of the model runs, ota extracted). Without it, row model_sfdr holds (0.32, 0.06, 0.06 dB). model/check_tb.sv plants a third harmonic at -81 dBc and reads it back within 0.5 dB (tests/test_model_sv.py).
    * - R14
      - The loop testbench renamed booster drains inside the boost_n and boost_p subcircuits, which a flat extracted netlist does not have, so eight met rows would fail at every corner.
      - serious
@@ -213,7 +213,7 @@ On the present circuit, ota_op (schematic, ``make design-runs``) gives a least V
 The model against the transistors
 ---------------------------------
 
-Each run is ``signoff sim signoff/comtrah.toml model --corner CORNER`` with ota extracted, and each figure is the SFDR of the 61-in-128 record in dB. The transistor figure is the model bench's own run of the sfdr testbench. The first three attempts fitted the terms of the plan and missed by 2.4 to 8.1 dB, so the fourth adds the residual of a sampled sine's holds (design notes).
+Each figure is the SFDR of the 61-in-128 record in dB, with ota extracted. The transistor figures and attempts 1, 2 and 4 come from ``signoff sim signoff/comtrah.toml model --corner CORNER`` with the model bench as it then stood, and attempt 4 and its rows without a term equal the model rows of ``signoff run signoff/comtrah.toml``. Attempt 3 was fitted by a scratch script that called the bench's own block transient, fit and Icarus steps on the cells of those runs, and is not kept. The first three attempts fitted the terms of the plan and missed by 2.4 to 8.1 dB, so the fourth adds the residual of a sampled sine's holds (design notes).
 
 .. list-table::
    :header-rows: 1

@@ -116,7 +116,7 @@ Every testbench of the T&H and of the OTA picks its own code the same way at 27 
 
 model/comtrah.sv is a real-number SystemVerilog model of the track-and-hold for system simulation of the ADC. It takes the clock, both inputs and vcm as reals and gives each held output as the value that the next stage sees 10 ns into hold, with `held` asserted during hold. Each sample is computed from the input and its slope at the falling clock edge: tracking through a signal-dependent time constant, the static gain of the hold loop, the sampling pedestal, the residual 10 ns into hold (of the step from the reset level, of the step from the previous sample, and of a sample taken from a moving input), hold-mode feedthrough and Gaussian output noise from a fixed seed.
 
-Its parameters are not typed in by hand. The model testbench (`signoff sim signoff/comtrah.toml model --corner CORNER`, also run by `signoff run`) simulates the track-and-hold with the extracted ota in one transient (a sampled full-scale sine, feedthrough with the clock stopped, pairs of holds at two levels and a slow ramp), and the hold configuration for gain and noise, fits every parameter at that corner, and writes them as `defparam` lines in `128_params.svh` in its run folder, beside the model records model_128.txt and model_4096.txt. It then runs the sfdr testbench on the transistors and prints the model's SFDR over the same 61-in-128 record without noise, the SNDR of a 4096-point record with noise, and the difference from the transistors' SFDR, which the row model_sfdr holds to 3 dB. The fitting is in comtrah/model_fit.py. `python3 -m pytest tests/test_model_sv.py` compiles the model with model/check_tb.sv, which checks it against values worked out by hand from its equations, and with two planted bugs, which it must catch.
+Its parameters are not typed in by hand. The model testbench (`signoff sim signoff/comtrah.toml model --corner CORNER`, also run by `signoff run`) simulates the track-and-hold with the extracted ota in one transient (a sampled full-scale sine, feedthrough with the clock stopped, pairs of holds at two levels and a slow ramp), runs the ota_ac and noise testbenches for the OTA gain, the feedback factor and the output noise in hold, fits every parameter at that corner, and writes them as `defparam` lines in `128_params.svh` in its run folder, beside the model records model_128.txt and model_4096.txt. It then runs the sfdr testbench on the transistors and prints the model's SFDR over the same 61-in-128 record without noise, the SNDR of a 4096-point record with noise, and the difference from the transistors' SFDR, which the row model_sfdr holds to 3 dB. The fitting is in comtrah/model_fit.py. `python3 -m pytest tests/test_model_sv.py` compiles the model with model/check_tb.sv, which checks it against values worked out by hand from its equations, and with two planted bugs, which it must catch.
 
 ## Repository
 
