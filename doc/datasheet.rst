@@ -328,7 +328,7 @@ These items stand in signoff/pending, and ``signoff run signoff/comtrah.toml`` r
    * - noise (stretch row, gates nothing)
      - Missed. The estimate reads 249.6 uV at tt, 252.4 uV at ss_cold and 275.1 uV at ff_hot against 250 uV max, with ota extracted.
 
-The model bench takes 14.8 CPU-minutes a corner at tt against its 9 minute target (doc/runtime.rst). That is a target of the plan, not a limit of the specification.
+The model bench takes 13 to 15 CPU-minutes a corner at tt against its 9 minute target (doc/runtime.rst). That is a target of the plan, not a limit of the specification.
 
 Curves
 ------

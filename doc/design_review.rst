@@ -204,7 +204,7 @@ The first cut was read as a designer reads it and checked with single runs (C1 t
      - The model bench, with its own sfdr transient and block runs, takes more than its 6 minute target a corner.
      - minor
      - One shared block transient a corner and a target of 9 minutes.
-     - The shared transient is built, but the bench takes about 14.8 CPU-minutes a corner at tt (block transient 355 s, hold runs 17 s, sfdr transient 483 s, Icarus 35 s), over the 9 minute target. It runs at three corners and three more for the model fault (Run times).
+     - The shared transient is built, but the bench takes 13.1 CPU-minutes a corner at tt (block transient 322 s, ota_ac and noise 30 s, sfdr transient 407 s, Icarus 24 s), over the 9 minute target. It runs at three corners and three more for the model fault (Run times).
 
 The changes made for these cases depart from the plan in the input switch (a native NMOS), the tail bias (a local follower instead of vbt), the place of the vbcm replica and the booster CMFB currents. They were checked by the runs above and by the crossing runs, and they have not been given a review by reviewers outside this work.
 

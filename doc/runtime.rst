@@ -1,7 +1,7 @@
 Run times
 =========
 
-CI aims at 30 minutes on 8 cores. Each testbench's CPU time was measured once on one thread at tt with ``/usr/bin/time signoff sim signoff/comtrah.toml BENCH --corner tt --samples 0 -j 1``, so each figure includes the netlisting and the 16 operating points of the trim search that the T&H and OTA testbenches make first. Where a row moves the input common mode (settle_input_cm, sfdr_input_cm), that command runs the testbench three times, and the figure below is the third of the measured total. The T&H and OTA testbenches simulate the extracted ota, whose capacitors make them two to seven times slower than on the first cut's schematic. The testbenches add up to about 186 CPU-minutes in CI. The whole ``.ci/run`` took 39.8 minutes of wall time and 190 CPU-minutes on 8 cores, over the 30 minute aim. In ``signoff run signoff/comtrah.toml`` the rows took 24.8 minutes, most of it the sfdr transients and the model bench, and the faults 14.1 minutes after them, most of it the model fault's three model runs. ``signoff run signoff/ota.toml`` took under a minute.
+CI aims at 30 minutes on 8 cores. Each testbench's CPU time was measured once on one thread at tt with ``/usr/bin/time signoff sim signoff/comtrah.toml BENCH --corner tt --samples 0 -j 1``, so each figure includes the netlisting and the 16 operating points of the trim search that the T&H and OTA testbenches make first. Where a row moves the input common mode (settle_input_cm, sfdr_input_cm), that command runs the testbench three times, and the figure below is the third of the measured total. The T&H and OTA testbenches simulate the extracted ota, whose capacitors make them two to seven times slower than on the first cut's schematic. The testbenches add up to about 176 CPU-minutes in CI. Two whole runs of ``.ci/run`` in fresh clones took 39.8 and 36.1 minutes of wall time and 190 and 175 CPU-minutes on 8 cores, over the 30 minute aim. In ``signoff run signoff/comtrah.toml`` the rows took 23 to 25 minutes, most of it the sfdr transients and the model bench, and the faults 12 to 14 minutes after them, most of it the model fault's three model runs. ``signoff run signoff/ota.toml`` took under a minute.
 
 .. list-table::
    :header-rows: 1
@@ -67,12 +67,12 @@ CI aims at 30 minutes on 8 cores. Each testbench's CPU time was measured once on
      - 17 s
      - 14 s (clock generator only)
      - 0.7 min
-   * - model: block transient (2.9 us), hold runs, its own sfdr transient, Icarus
+   * - model: block transient (2.9 us), its own ota_ac, noise and sfdr runs, Icarus
      - 3 corners, and 3 more for the model fault
      - 9 min
      - not built
-     - 890 s (355 s, 17 s, 483 s and 35 s)
-     - 89 min
+     - 783 s (322 s, 30 s, 407 s and 24 s)
+     - 79 min
    * - ota_op, switch (design runs)
      - none
      - 20 s
@@ -80,4 +80,4 @@ CI aims at 30 minutes on 8 cores. Each testbench's CPU time was measured once on
      - 6.7 s (schematic), 7.9 s
      - none
 
-The model bench's figure is the wall time of one run at tt (``signoff sim signoff/comtrah.toml model --corner tt``) while three other single-thread runs shared the machine, split by the times at which its run folder's files were written. It is 14.8 minutes against its 9 minute target, because its own sfdr transient alone takes 7 to 8 minutes on the extracted core. The model fault reruns the whole bench at every corner.
+The model bench's figure is the wall time of one run at tt (``signoff sim signoff/comtrah.toml model --corner tt``) while three other single-thread runs shared the machine, split by the times at which its run folder's files were written. It is 13.1 minutes (14.8 minutes in an earlier run with other load) against its 9 minute target, because its own sfdr transient alone takes 7 to 8 minutes on the extracted core. The model fault reruns the whole bench at every corner.
