@@ -14,13 +14,16 @@ ac lin 1 100 100
 let gain = (v(outp_ota) - v(outn_ota))/(v(xn) - v(xp))
 let gain_db = db(gain)
 let gain_sign = real(gain)/abs(gain)
-
-* feedback factor of the hold configuration, for the model's static gain
-let beta = abs(v(xp) - v(xn))/abs(v(outp) - v(outn))
-print gain_db gain_sign beta
+print gain_db gain_sign
 if gain_sign < 0
   echo Error: the ota gain has the wrong sign
 end
+
+* feedback factor of the hold configuration, for the model's static gain, read at 1 MHz
+* because the leakage of the open S3 shunts x at 100 Hz
+ac lin 1 1meg 1meg
+let beta = abs(v(xp) - v(xn))/abs(v(outp) - v(outn))
+print beta
 .endc
 
 .end
