@@ -1,4 +1,4 @@
-CELLS := ota bias tg_in tg_fb tg_rst tg_cm clkgen
+CELLS := ota bias tg_in tg_fb tg_rst tg_out tg_cm clkgen
 SUBCELLS := boost_n boost_p cmfb
 CONFIG := signoff/comtrah.toml
 CORNER ?= tt
@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_FIXTURES := bias tg_fb tg_in tg_cm
+LAYOUT_FIXTURES := bias tg_fb tg_in tg_rst tg_out tg_cm
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 XSCHEM_HOME := $(CURDIR)/build/home
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -98,22 +98,27 @@ held-clock:
 # crossings of the supply and temperature ranges, run once outside CI
 CROSSING_CONFIG := crossings/comtrah_crossings.toml
 CROSSINGS := ss_hot_1v71 ff_hot_1v71 ff_cold_1v89 ss_cold_rc_low ff_hot_rc_high
-CROSSING_BENCHES := settle ota_ac loop trim startup switch clkgen
-CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/logs/$(crossing)/%.log))
+CROSSING_BENCHES := settle ota_ac ota_op loop trim startup switch clkgen
+# the long sfdr transient only where the headroom is least
+CROSSING_EXTRA := ss_hot_1v71/sfdr
+CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/logs/$(crossing)/%.log)) \
+  $(CROSSING_EXTRA:%=build/crossings/logs/%.log)
 
 .PHONY: crossings crossing-runs
 
 crossings: netlists layout
 	rm -rf build/crossings
 	$(MAKE) -j2 crossing-runs
-	$(PYTHON) crossings/table.py build/crossings "$(CROSSINGS)" "$(CROSSING_BENCHES)"
+	$(PYTHON) crossings/table.py build/crossings "$(CROSSINGS)" "$(CROSSING_BENCHES)" "$(CROSSING_EXTRA)"
 
 crossing-runs: $(CROSSING_LOGS)
 
-# a run that stops with an error is a result, so its exit status goes into the log and make carries on
+# a run that stops with an error is a result, so its exit status goes into the log and make carries on;
+# ota_op reads devices by their schematic names, which the extracted netlist does not keep
 build/crossings/logs/%.log:
 	@mkdir -p $(@D)
-	signoff sim $(CROSSING_CONFIG) $(*F) --corner $(*D) --samples 0 -j 1 --out build/crossings/runs/$* > $@.part 2>&1; \
+	signoff sim $(CROSSING_CONFIG) $(*F) --corner $(*D) $(if $(filter ota_op,$(*F)),--schematic) --samples 0 -j 1 \
+	  --out build/crossings/runs/$* > $@.part 2>&1; \
 	  echo "exit status $$?" >> $@.part; mv $@.part $@
 
 clean:

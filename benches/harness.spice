@@ -20,6 +20,6 @@ rclk clk_source clk 50
 xdut vinp vinn voutp voutn clk vcm trim[3] trim[2] trim[1] trim[0] ibias_test p1 p1b p2 p2b p2a p2ab vdd vss comtrah
 xnext voutp voutn vcm p1 p1b p2 p2b p2a p2ab vdd vss next_stage
 
-* cmfb has no dc path, so it starts near the sink bias with the cmfb capacitors charged
-* to their steady level, and the warm-up only trims the rest
-.ic v(xdut.cmfb)={vdd/2-0.14} v(voutp)={vdd/2} v(voutn)={vdd/2}
+* cmfb has no dc path, so it starts near the sink bias (0.81 to 0.83 V at the three corners, ota_op
+* operating point) with the cmfb capacitors charged to their steady level, and the warm-up only trims the rest
+.ic v(xdut.cmfb)=0.82 v(voutp)={vdd/2} v(voutn)={vdd/2}

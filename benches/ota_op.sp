@@ -30,7 +30,7 @@ foreach dev xdut.xm0.msky130_fd_pr__nfet_01v8 xdut.xm1.msky130_fd_pr__nfet_01v8_
     set worst = $dev
   end
 end
-foreach dev xdut.xm6.msky130_fd_pr__pfet_01v8_lvt xdut.xm7.msky130_fd_pr__nfet_01v8 xdut.xm8.msky130_fd_pr__nfet_01v8 xdut.xm9.msky130_fd_pr__nfet_01v8 xdut.xm10.msky130_fd_pr__nfet_01v8 xdut.xm20.msky130_fd_pr__pfet_01v8
+foreach dev xdut.xm6.msky130_fd_pr__pfet_01v8_lvt xdut.xm7.msky130_fd_pr__nfet_01v8_lvt xdut.xm8.msky130_fd_pr__nfet_01v8_lvt xdut.xm9.msky130_fd_pr__nfet_01v8 xdut.xm10.msky130_fd_pr__nfet_01v8 xdut.xm20.msky130_fd_pr__pfet_01v8
   let margin = abs(@m.{$dev}[vds]) - abs(@m.{$dev}[vdsat])
   if margin < least
     let least = margin
@@ -44,7 +44,7 @@ foreach dev xdut.xm21.msky130_fd_pr__pfet_01v8_lvt xdut.xm12.msky130_fd_pr__nfet
     set worst = $dev
   end
 end
-foreach dev xdut.xm23.msky130_fd_pr__nfet_01v8_lvt xdut.xm24.msky130_fd_pr__nfet_01v8 xdut.xm15.msky130_fd_pr__pfet_01v8_lvt xdut.xm16.msky130_fd_pr__pfet_01v8_lvt xdut.xm17.msky130_fd_pr__nfet_01v8 xdut.xm18.msky130_fd_pr__nfet_01v8
+foreach dev xdut.xm23.msky130_fd_pr__nfet_01v8_lvt xdut.xm24.msky130_fd_pr__nfet_01v8 xdut.xm15.msky130_fd_pr__pfet_01v8_lvt xdut.xm16.msky130_fd_pr__pfet_01v8_lvt xdut.xm17.msky130_fd_pr__nfet_01v8_lvt xdut.xm18.msky130_fd_pr__nfet_01v8_lvt
   let margin = abs(@m.{$dev}[vds]) - abs(@m.{$dev}[vdsat])
   if margin < least
     let least = margin

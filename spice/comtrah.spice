@@ -10,20 +10,29 @@ xclkgen clk p1 p1b p1a p1ab p2 p2b p2a p2ab vdd vss clkgen
 
 xbias trim[3] trim[2] trim[1] trim[0] ibias_test vbn vbp vcn vcp vdd vss bias
 
-* x+ drives the inverting input, so S3 in track and S2 in hold both close negative loops
+* x+ drives the inverting input, so S2 closes a negative loop in hold
 xota xn xp voutp voutn cmfb vcm p1 p1b p2 p2b vbn vbp vcn vcp vdd vss ota
 
 * p side
 xs1p vinp sp p1 p1b vdd vss tg_in
 xcsp xp sp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xs2p voutp sp p2 p2b vdd vss tg_fb
-xs3p xp voutp p1a p1ab vdd vss tg_rst
+xs3p xp vcm p1a p1ab vdd vss tg_rst
 
 * n side
 xs1n vinn sn p1 p1b vdd vss tg_in
 xcsn xn sn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xs2n voutn sn p2 p2b vdd vss tg_fb
-xs3n xn voutn p1a p1ab vdd vss tg_rst
+xs3n xn vcm p1a p1ab vdd vss tg_rst
+
+* outputs shorted in track, where x is held at vcm and the ota has no feedback
+xso voutp voutn p1 p1b vdd vss tg_out
+
+* differential load that narrows the noise bandwidth of the hold loop: two mim capacitors
+* of 8 um square, about 0.13 pF each, turned opposite ways so that each output carries one
+* bottom plate
+xcdp voutp voutn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcdn voutn voutp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * wire loads
 * bottom plate: metal 3 plate of 22.5 um square (6.3 fF area, 3.7 fF fringe) and 20 um of route to S1 and S2

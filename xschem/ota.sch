@@ -20,26 +20,26 @@ C {devices/ipin.sym} -1300 240 0 0 {name=p13 lab=vcn}
 C {devices/ipin.sym} -1300 270 0 0 {name=p14 lab=vcp}
 C {devices/iopin.sym} -1300 300 0 1 {name=p15 lab=vdd}
 C {devices/iopin.sym} -1300 330 0 1 {name=p16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 980 0 0 {name=M0 W=320 L=0.5 nf=32 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 980 980 0 0 {name=M0 W=480 L=0.5 nf=48 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 960 980 0 0 {name=l1 lab=tgate}
 C {devices/lab_pin.sym} 1000 980 0 1 {name=l2 lab=vss}
-T {Vdsat 0.08: 50 mV left at ss_cold
-with x at vcm - 0.1 V} 1120 965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 840 0 1 {name=M1 W=120 L=0.5 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {48 fingers for a low Vdsat:
+53 mV left at ss_cold with x at vcm - 0.1 V} 1120 965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 840 0 1 {name=M1 W=120 L=0.15 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 840 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 840 0 0 {name=M2 W=120 L=0.5 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 840 0 0 {name=M2 W=120 L=0.15 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 720 840 0 1 {name=l4 lab=vss}
-T {M1, M2: gm/Id 17, 4.4 mS,
-W for the tail headroom} 860 820 0 0 0.2 0.2 {}
+T {M1, M2: gm/Id 22, 5.7 mS,
+short so that x carries little (beta 0.79)} 860 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 1 {name=M3 W=180 L=0.35 nf=18 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -55,85 +55,87 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l7 lab=vbp}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l8 lab=vdd}
 T {as M3} 1850 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 340 0 1 {name=M5 W=87.5 L=0.35 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 340 0 1 {name=M5 W=150 L=0.35 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 280 340 0 0 {name=l9 lab=vdd}
-T {gm/Id 8, fold-node pole 2.4 GHz} 150 330 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 340 0 0 {name=M6 W=87.5 L=0.35 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {gm/Id 10, its gate load sets
+the boost_p phase margin} 150 330 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 340 0 0 {name=M6 W=150 L=0.35 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1680 340 0 0 {name=l10 lab=gpn}
 C {devices/lab_pin.sym} 1720 340 0 1 {name=l11 lab=vdd}
 T {as M5} 1850 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 640 0 1 {name=M7 W=52.5 L=0.15 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 640 0 1 {name=M7 W=52.5 L=0.15 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 640 0 1 {name=l12 lab=gnp}
 C {devices/lab_pin.sym} 280 640 0 0 {name=l13 lab=vss}
-T {gm/Id 15, low Vgs keeps
-boost_n off its ceiling} 150 625 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 640 0 0 {name=M8 W=52.5 L=0.15 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
+T {LVT, gm/Id 19, its low Vgs
+leaves the sinks their Vds} 150 625 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 640 0 0 {name=M8 W=52.5 L=0.15 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 640 0 1 {name=l14 lab=vss}
 T {as M7} 1850 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 880 0 1 {name=M9 W=124 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 880 0 1 {name=M9 W=48 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 880 0 1 {name=l15 lab=cmfb}
 C {devices/lab_pin.sym} 280 880 0 0 {name=l16 lab=vss}
-T {0.33 mA at gm/Id 15, so a current error
-moves the gate to vbcm little} 150 865 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 880 0 0 {name=M10 W=124 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+T {0.33 mA at gm/Id 11, 3.6 mS against the pair's 5.7 mS,
+wide enough for the common-mode gap in mismatch} 150 865 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 880 0 0 {name=M10 W=48 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1680 880 0 0 {name=l17 lab=cmfb}
 C {devices/lab_pin.sym} 1720 880 0 1 {name=l18 lab=vss}
 T {as M9} 1850 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -800 100 0 0 {name=M20 W=40 L=0.35 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -800 100 0 0 {name=M20 W=20 L=0.35 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -820 100 0 0 {name=l19 lab=vbp}
 C {devices/lab_pin.sym} -780 100 0 1 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} -780 30 0 1 {name=l21 lab=vdd}
-T {a quarter of the tail in fold-source fingers,
+T {an eighth of the tail in fold-source fingers,
 so the sinks carry a PMOS difference} -650 85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 240 0 0 {name=M21 W=37.5 L=0.35 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 240 0 0 {name=M21 W=25 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -820 240 0 0 {name=l22 lab=vcp}
 C {devices/lab_pin.sym} -780 240 0 1 {name=l23 lab=vdd}
 T {holds tsource near the fold level} -650 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -980 420 0 0 {name=M12 W=30 L=0.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -980 420 0 0 {name=M12 W=30 L=0.15 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -1000 420 0 0 {name=l24 lab=inp}
 C {devices/lab_pin.sym} -960 420 0 1 {name=l25 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -580 420 0 1 {name=M13 W=30 L=0.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -580 420 0 1 {name=M13 W=30 L=0.15 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -560 420 0 1 {name=l26 lab=inn}
 C {devices/lab_pin.sym} -600 420 0 0 {name=l27 lab=vss}
-T {M12, M13: half an input device on each input,
-so rtail sits at the tail level in hold too} -1060 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -800 580 0 0 {name=M14 W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+T {M12, M13: a quarter input device each
+at half its density, so rtail stays at the tail
+level despite the pair's DIBL} -1060 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -800 580 0 0 {name=M14 W=60 L=0.5 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -780 580 0 1 {name=l28 lab=vss}
 C {devices/lab_pin.sym} -780 650 0 1 {name=l29 lab=vss}
-T {a quarter of the tail. The loop sets tgate
+T {an eighth of the tail. The loop sets tgate
 for its current at the tail's own Vds} -650 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3300 100 0 0 {name=M11 W=90 L=0.35 nf=9 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -143,21 +145,21 @@ C {devices/lab_pin.sym} 3280 100 0 0 {name=l30 lab=vbp}
 C {devices/lab_pin.sym} 3320 100 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 3320 30 0 1 {name=l32 lab=vdd}
 T {half a fold source, in its fingers} 3450 85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2620 300 0 0 {name=M22 W=30 L=0.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2620 300 0 0 {name=M22 W=40 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2600 300 0 0 {name=l33 lab=inp}
 C {devices/lab_pin.sym} 2640 300 0 1 {name=l34 lab=vss}
-T {M22, M23: as M12 and M13,
-so rcopy sits at the tail level} 2580 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2980 300 0 1 {name=M23 W=30 L=0.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {M22, M23: a third of an input device each,
+so rcopy sits near the tail level} 2580 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2980 300 0 1 {name=M23 W=40 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3000 300 0 1 {name=l35 lab=inn}
 C {devices/lab_pin.sym} 2960 300 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2780 460 0 0 {name=M24 W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2780 460 0 0 {name=M24 W=120 L=0.5 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -166,7 +168,7 @@ C {devices/lab_pin.sym} 2800 460 0 1 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 2800 530 0 1 {name=l39 lab=vss}
 T {M24: as M14, a quarter of the tail
 taken from the replica, so M20 cancels} 2580 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3140 340 0 0 {name=M15 W=25 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3140 340 0 0 {name=M15 W=37.5 L=0.35 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -174,25 +176,25 @@ C {devices/lab_pin.sym} 3120 340 0 0 {name=l40 lab=gpp}
 C {devices/lab_pin.sym} 3160 340 0 1 {name=l41 lab=vdd}
 T {M15-M18: cascodes on the booster outputs
 hold rfold and rsink at the fold and sink levels} 3580 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 340 0 1 {name=M16 W=25 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 340 0 1 {name=M16 W=37.5 L=0.35 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3520 340 0 1 {name=l42 lab=gpn}
 C {devices/lab_pin.sym} 3480 340 0 0 {name=l43 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 560 0 0 {name=M17 W=15 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3140 560 0 0 {name=M17 W=15 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3120 560 0 0 {name=l44 lab=gnp}
 C {devices/lab_pin.sym} 3160 560 0 1 {name=l45 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 560 0 1 {name=M18 W=15 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 560 0 1 {name=M18 W=15 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3520 560 0 1 {name=l46 lab=gnn}
 C {devices/lab_pin.sym} 3480 560 0 0 {name=l47 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3340 760 0 1 {name=M19 W=62 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3340 760 0 1 {name=M19 W=24 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
