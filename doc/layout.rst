@@ -1,7 +1,7 @@
 Layout of the OTA core
 ======================
 
-The drawn core is the cell ota: the folded-cascode amplifier with the replica branches that set the tail gate (tgate) and vbcm, boost_n, boost_p and the switched-capacitor CMFB. It is drawn by one Magic script, layout/ota.tcl, which places the kit's own device generators (``magic::gencell``), wires them with plain boxes and contacts and labels the pins on metal in the top cell. ``make layout`` runs it and writes build/layout/ota.gds, with the .mag views beside it. The cell is 233.39 um wide and 154.03 um high (35,949 um\ :sup:`2`, the ota.area_um2 figure of ``signoff run signoff/ota.toml``).
+The drawn core is the cell ota: the folded-cascode amplifier with the replica branches that set the tail gate (tgate) and vbcm, boost_n, boost_p and the switched-capacitor CMFB. It is drawn by one Magic script, layout/ota.tcl, which places the kit's own device generators (``magic::gencell``), wires them with plain boxes and contacts and labels the pins on metal in the top cell. ``make layout`` runs it and writes build/layout/ota.gds, with the .mag views beside it. The cell is 231.90 um wide and 152.98 um high (35,638 um\ :sup:`2`, the ota.area_um2 figure of ``signoff run signoff/ota.toml``).
 
 .. image:: ota_layout.png
 
@@ -10,9 +10,9 @@ The figure is drawn from the GDS by layout/ota_png.py (``make layout-png``).
 Construction
 ------------
 
-Every device width, length and finger count is in the table at the top of the script, and the rows are built from it, so a change of fingers is a one-line edit. Devices are drawn as units of two fingers around their middle net (the drain where that node is sensitive), with one single finger when the count is odd. Devices shorter than 0.26 um are drawn as single fingers, because the kit's generator interleaves the gate contacts of short multi-finger devices. The fingers of boost_p's M0 (19 um in three) are drawn 6.335 um wide, which Magic puts on the kit's grid at 6.34 um, 19.02 um in all, and lvs accepts that within its 1 %.
+Every device width, length and finger count is in the table at the top of the script, and the rows are built from it, so a change of fingers is a one-line edit. Devices are drawn as units of two fingers around their middle net (the drain where that node is sensitive), with one single finger when the count is odd. Devices shorter than 0.26 um are drawn as single fingers, because the kit's generator interleaves the gate contacts of short multi-finger devices. This covers the input pair and its replicas M12, M13, M22 and M23 (L 0.15), the NMOS cascodes and their replicas M17 and M18, and the short booster and CMFB devices. The fingers of boost_p's M0 (19 um in three) are drawn 6.335 um wide, which Magic puts on the kit's grid at 6.34 um, 19.02 um in all, and lvs accepts that within its 1 %.
 
-Each row is drawn the same way. Its source and drain tracks run on metal2 below the fingers and its gate tracks on metal2 above them, one track per net, where nets whose spans do not overlap share a track. The fold nodes, outputs and inputs take the tracks nearest the fingers, with a free track beside each, so that their stripes are short and no other track runs next to them. Stripes on the row's own supply go straight to the tap strip instead. Every row has a tap strip below and above it, which keeps each device within the kit's 15 um latch-up distance. Vertical trunks on metal3 join a net's tracks in different rows, and leads on metal4 join the capacitors to their trunks. The trunks of the fold nodes and outputs have a free pitch on either side.
+Each row is drawn the same way. Its source and drain tracks run on metal2 below the fingers and its gate tracks on metal2 above them, one track per net, where nets whose spans do not overlap share a track. The fold nodes, outputs and inputs take the tracks nearest the fingers, with a free track beside each, so that their stripes are short and no other track runs next to them. Stripes on the row's own supply go straight to the tap strip instead. The second input row is drawn flipped, with its gate tracks below the fingers and its source and drain tracks above them, so the gate tracks of both input rows lie together between the rows. Every row has a tap strip below and above it, which keeps each device within the kit's 15 um latch-up distance. Vertical trunks on metal3 join a net's tracks in different rows, and leads on metal4 join the capacitors to their trunks. The input trunks are on metal4, clear of the metal3 trunks and one level further from the metal2 tracks they cross. The trunks of the fold nodes and outputs have a free pitch on either side.
 
 Floorplan
 ---------
@@ -28,9 +28,9 @@ From the bottom up the cell holds the rows below. The core part of each row is c
    * - vss rail
      - substrate ties, metal1 and metal2
    * - sinks and tail
-     - M0 in two halves around the interdigitated sinks M9 and M10, with 3 um free beside each half of the tail; replica M14, its copy M24 and M19 at the row's end
+     - M0 in two halves of 24 fingers around the interdigitated sinks M9 and M10, with 3 um free beside each half of the tail; replica M14, its copy M24 and M19 at the row's end
    * - input pair, two rows
-     - M1 and M2 in common centroid with their own guard ring; replica M12 and its copy M22 in the first row and M13 and M23 in the second, just beyond the inn trunk
+     - M1 and M2 in common centroid with their own guard ring, the second row flipped; replica M12 and its copy M22 in the first row and M13 and M23 in the second, just beyond the inn trunk
    * - NMOS cascodes
      - M7 and M8 interdigitated; boost_n NMOS devices on the left; replica M17 and M18, the CMFB NMOS switches and the boost_p NMOS devices on the right
    * - PMOS cascodes
@@ -52,17 +52,19 @@ Matching
    * - Structure
      - As drawn
    * - input pair
-     - Two-finger units, ABBAAB over BAABBA, a common centroid over both rows, with dummies at both ends of each row and a guard ring of its own. Only the pair's own tracks and the vss tap strips run over it.
-   * - sinks, cascodes, fold sources
-     - Interdigitated ABAB with dummies at both ends. The sinks have fingers of 12.4 um, the height of the tail row. The two-finger units are symmetric, and the single-finger cascodes are mirrored about the axis, so both halves have the same drain and source orientation.
+     - Single fingers, ABBAABBAABBA over BAABBAABBAAB, a common centroid over both rows, with dummies at both ends of each row and a guard ring of its own. The second row is the first mirrored about the line between them. Neighbouring fingers alternate in orientation, so each fold stripe faces a stripe of the same fold node and each tail stripe a tail stripe. Only the pair's own tracks and the vss tap strips run over it.
+   * - sinks
+     - Single fingers ABBA of 12 um, the height of the tail row, with dummies at both ends, mirrored about the axis.
+   * - cascodes, fold sources
+     - Interdigitated ABAB with dummies at both ends, the NMOS cascodes in single fingers and the PMOS cascodes and fold sources in two-finger units. The two-finger units are symmetric, and the single-finger cascodes are mirrored about the axis, so both halves have the same drain and source orientation.
    * - replica branches
-     - Each replica device sits in the row of the device it copies. M12 and M22 share the inp gate track of the first input row and M13 and M23 the inn track of the second. They sit just beyond the inn trunk, right of the guard ring, so each of those gate tracks is 31 um long. M24 lies beside M14 in the same 10 um fingers. The replica devices are placed side by side, not interdigitated with each other or with the core.
+     - Each replica device sits in the row of the device it copies. M12 and M22 share the inp gate track of the first input row and M13 and M23 the inn track of the second. They sit just beyond the inn trunk, right of the guard ring, so the inp gate track of the first row is 29 um long and the inn gate track of the second row 25 um. M24 lies beside M14 in the same 10 um fingers. The replica devices are placed side by side, not interdigitated with each other or with the core.
    * - booster input pairs
      - boost_n: single fingers ABBA with dummies, in the well of its tail, with a well tap at each end because the pair of six fingers a side is longer than the 15 um latch-up distance from one tap. boost_p: three fingers a side, ABBA with dummies. The booster tail and current-source devices are drawn in two-finger units without dummies.
    * - CMFB capacitors
      - C1 beside C2 and C3 beside C4, with leads of the same shape
    * - inputs
-     - inp and inn rise from below on trunks mirrored about the axis, one on each side of the guard ring
+     - inp and inn rise from below on metal4 trunks mirrored about the axis, one on each side of the guard ring, and end at the gate tracks between the two input rows. The tail trunk is 2.8 um beyond the inp trunk.
    * - fold nodes and outputs
      - Trunks between the core and the replica, so the routes of each pair differ by a few trunk pitches. Each output leaves on the right edge along the lead of its CMFB capacitor. The CMFB clocks are gate tracks of the cascode rows and stay clear of the input rows.
 
@@ -82,7 +84,7 @@ Pins
      - metal2
      - left edge, on their gate tracks
    * - inp, inn
-     - metal3
+     - metal4
      - bottom edge
    * - outp, outn
      - metal3
@@ -104,58 +106,78 @@ The figures are Magic's wiring capacitances in build/extracted/ota.spice, which 
 
 The total is split into the part among the device cells and the part that the routing adds. layout/cap_split.tcl extracts build/layout/ota.gds twice, once cell by cell and once with the paint of the top cell erased, so that only the devices remain. The device part is the capacitance of the second extraction, mapped to nets through the first. It is the coupling of each device's metal1 and local-interconnect stripes to its own gate and source stripes and to the stripes of the neighbouring units in its row. The junction capacitance set by ad, as, pd and ps is not part of it. The routing part is the rest. The split is printed by ``make cap-split``.
 
+The table gives the split of this drawing and, for comparison, that of the previous drawing with the schematic it was drawn for (input pair at L 0.5), both from ``make cap-split``.
+
 .. list-table::
    :header-rows: 1
    :widths: 12 12 19 19 19 19
 
    * - Net
      - Target
-     - First drawing of this schematic
      - Devices
-     - Routing, first drawing
-     - Routing after the four changes below (total)
+     - Routing
+     - Total
+     - Total, previous drawing (devices, routing)
    * - foldp
      - 30 fF
-     - 126.6 fF
-     - 72.2 fF
-     - 54.3 fF
-     - 40.0 fF (112.2 fF)
+     - 123.9 fF
+     - 19.0 fF
+     - 142.8 fF
+     - 114.3 fF (73.9, 40.4)
    * - foldn
      - 30 fF
-     - 129.9 fF
-     - 72.5 fF
-     - 57.4 fF
-     - 48.6 fF (121.1 fF)
+     - 123.9 fF
+     - 30.1 fF
+     - 153.9 fF
+     - 123.5 fF (73.9, 49.5)
    * - outp
      - 40 fF
-     - 124.0 fF
-     - 63.5 fF
-     - 60.5 fF
-     - 36.6 fF (100.1 fF)
+     - 55.8 fF
+     - 42.1 fF
+     - 97.9 fF
+     - 100.3 fF (63.5, 36.8)
    * - outn
      - 40 fF
-     - 123.0 fF
-     - 62.9 fF
-     - 60.1 fF
-     - 42.9 fF (105.8 fF)
+     - 55.5 fF
+     - 48.3 fF
+     - 103.8 fF
+     - 106.1 fF (63.2, 42.9)
    * - inp
      - 10 fF
-     - 35.3 fF
-     - 17.6 fF
-     - 17.7 fF
-     - 14.0 fF (31.6 fF)
+     - 9.5 fF
+     - 9.3 fF
+     - 18.8 fF
+     - 31.6 fF (17.6, 14.0)
    * - inn
      - 10 fF
-     - 34.8 fF
-     - 17.6 fF
-     - 17.1 fF
-     - 13.4 fF (31.1 fF)
+     - 9.5 fF
+     - 9.7 fF
+     - 19.3 fF
+     - 31.1 fF (17.6, 13.4)
 
-The first drawing is the routing of the earlier layout with the devices of this schematic. Four changes of the routing were kept, each measured with the split above. Taking the tracks nearest the fingers with a free track beside them cut the routing of foldp by 15 fF, foldn by 6 fF, outp by 12 fF and outn by 3 fF, and added 21 um of height. A free trunk pitch on either side of the fold and output trunks cut another 0.6 to 4.7 fF and added 6 um of width. Letting each output leave along its capacitor lead, instead of a second lead of its own in the PMOS cascode row, cut 9 fF on outp and 11 fF on outn. Moving M12, M13, M22 and M23 from the replica column to just beyond the inn trunk shortened the input gate tracks that reach them from 73 um to 31 um and cut 4 fF on each input, while the fold nodes gained 1.5 fF.
+The inputs matter most, because the feedback factor Cs/(Cs+Cx) of the hold configuration must be 0.75 or more with the extracted core. The first drawing of this schematic, with the routing of the previous one, gave 22.9 fF on inp and 23.1 fF on inn, and the ota_ac testbench printed a feedback factor of 0.7475 at ff_hot. Three changes of the input routing were kept, each measured with the split above. Moving the tail trunk from 1.2 um to 2.8 um beyond the inp trunk cut inp to 21.8 fF. Drawing both input trunks on metal4 cut inp to 20.1 fF and inn to 21.1 fF. Flipping the second input row, so that the input trunks end between the rows instead of above the second, cut inp to 18.8 fF and inn to 19.2 fF (19.3 fF after the metal3 landing pads of the trunk vias were enlarged for the minimum-area rule). A second free track between the inp and inn gate tracks was also tried. It cut the coupling between the inputs from 2.6 fF to 2.2 fF but added 0.4 fF to inp and 0.9 fF to inn against vss, so it was not kept.
 
-Every net still misses its target. The device part alone is 2.4 times the target of the fold nodes, 1.6 times that of the outputs and 1.8 times that of the inputs, so no routing meets those targets with these fingers. The largest routing partners left are foldp and foldn with each other (11 fF), vdd (10 and 11 fF on the fold nodes), outp and outn with each other (15 fF), outn with vbcm (10 fF) and the inputs with vss (8 and 10 fF). Where on the layout these couplings lie was not measured.
+The feedback factor printed by the ota_ac testbench (``signoff sim signoff/ota.toml ota_ac --corner CORNER``, with ``--schematic`` for the schematic) is:
 
-Since the booster input pairs were widened, the totals are 114.3 fF (foldp), 123.5 fF (foldn), 100.3 fF (outp), 106.1 fF (outn), 31.6 fF (inp) and 31.1 fF (inn), from the same command. The booster outputs carry 50 to 56 fF each (gpp, gpn, gnp, gnn), 18 to 21 fF of it between the two outputs of a booster.
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of ota
+     - tt
+     - ss_cold
+     - ff_hot
+   * - extracted
+     - 0.7774
+     - 0.8001
+     - 0.7506
+   * - schematic
+     - 0.7916
+     - 0.8140
+     - 0.7639
+
+The extracted core meets 0.75 at ff_hot with a margin of 0.0006. The ff_hot figure rose by 0.0031 while each input lost about 4 fF, so that margin is worth about 1 fF on each input.
+
+The inputs still miss their target. Their largest partners are vss (9.7 fF on inp and 10.5 fF on inn, 3.3 fF of it in the device cells), each other (2.6 fF) and tail (2.2 and 1.9 fF). The device part of the fold nodes grew from 73.9 fF to 123.9 fF with the L 0.15 input pair in single fingers and the larger PMOS cascodes. Its largest partners in the device cells are vdd (26.0 fF), the substrate (21.6 fF), tail (19.8 fF), the output of the same side (17.1 fF) and the other fold node (14.6 fF). The booster outputs carry 52 to 58 fF each (gpp, gpn, gnp, gnn), 18 to 21 fF of it between the two outputs of a booster.
 
 Every T&H, OTA and loop testbench of signoff/comtrah.toml simulates this extracted ota, and its own estimated wire loads have left the testbenches. The settling error 10 ns into hold is 0.010, 0.174 and 0.037 mV at tt, ss_cold and ff_hot extracted, against 0.025, 0.159 and 0.0054 mV on the schematic, so the layout of this size keeps the row with room.
 
@@ -237,7 +259,7 @@ With the extracted wiring on the booster outputs the booster unity-gain frequenc
 Sign-off
 --------
 
-``signoff run signoff/ota.toml`` passes drc (the kit's KLayout deck and Magic's full rules), lvs (80 devices and 16 ports) and pex (2951 fF of wiring), and the row ota_gain, which simulates the extracted ota with its hold-phase load (ota_ac testbench):
+``signoff run signoff/ota.toml`` passes drc (the kit's KLayout deck and Magic's full rules), lvs (80 devices and 16 ports) and pex (2987 fF of wiring), and the row ota_gain, which simulates the extracted ota with its hold-phase load (ota_ac testbench):
 
 .. list-table::
    :header-rows: 1
@@ -249,10 +271,10 @@ Sign-off
      - ff_hot
    * - ota_gain
      - 70 dB min
-     - 89.81 dB
-     - 92.69 dB
-     - 85.08 dB
+     - 87.53 dB
+     - 90.82 dB
+     - 81.51 dB
 
 The bias cell and the switches tg_fb, tg_in and tg_cm of the hold configuration are not drawn. ``make layout`` writes their schematic netlists as plain subcircuits to build/layout/hold_fixtures.spice, which the configuration adds to every simulation through ``spice.include``, so the testbench runs the extracted ota inside schematic fixtures. Listing those cells in the library with an empty layout instead makes the row fail as judged on the schematic, since they have no layout.
 
-The configuration also plants tests/faults/ota_cmfb_cap_reversed.patch, which draws the CMFB capacitor C3 with its plates reversed, and lvs catches it. One whole ``signoff run signoff/ota.toml`` takes about 23 s, and 61 s of CPU time. Antennas and metal density are not checked.
+The configuration also plants tests/faults/ota_cmfb_cap_reversed.patch, which draws the CMFB capacitor C3 with its plates reversed, and lvs catches it. One whole ``signoff run signoff/ota.toml`` takes about 28 s, and 75 s of CPU time. Antennas and metal density are not checked.

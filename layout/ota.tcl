@@ -1,30 +1,30 @@
 # device table: name model finger_width l fingers, as drawn in xschem/ota.sch (bn., bp. and cm. rows from boost_n.sch, boost_p.sch and cmfb.sch)
 array set size {
-    M0   {nfet_01v8      10    0.5  32}
-    M1   {nfet_01v8_lvt  10    0.5  12}
-    M2   {nfet_01v8_lvt  10    0.5  12}
+    M0   {nfet_01v8      10    0.5  48}
+    M1   {nfet_01v8_lvt  10    0.15 12}
+    M2   {nfet_01v8_lvt  10    0.15 12}
     M3   {pfet_01v8      10    0.35 18}
     M4   {pfet_01v8      10    0.35 18}
-    M5   {pfet_01v8_lvt  12.5  0.35 7}
-    M6   {pfet_01v8_lvt  12.5  0.35 7}
-    M7   {nfet_01v8      7.5   0.15 7}
-    M8   {nfet_01v8      7.5   0.15 7}
-    M9   {nfet_01v8      12.4  0.5  10}
-    M10  {nfet_01v8      12.4  0.5  10}
+    M5   {pfet_01v8_lvt  12.5  0.35 12}
+    M6   {pfet_01v8_lvt  12.5  0.35 12}
+    M7   {nfet_01v8_lvt  7.5   0.15 7}
+    M8   {nfet_01v8_lvt  7.5   0.15 7}
+    M9   {nfet_01v8      12    0.5  4}
+    M10  {nfet_01v8      12    0.5  4}
     M11  {pfet_01v8      10    0.35 9}
-    M12  {nfet_01v8_lvt  10    0.5  3}
-    M13  {nfet_01v8_lvt  10    0.5  3}
-    M14  {nfet_01v8      10    0.5  8}
-    M15  {pfet_01v8_lvt  12.5  0.35 2}
-    M16  {pfet_01v8_lvt  12.5  0.35 2}
-    M17  {nfet_01v8      7.5   0.15 2}
-    M18  {nfet_01v8      7.5   0.15 2}
-    M19  {nfet_01v8      12.4  0.5  5}
-    M20  {pfet_01v8      10    0.35 4}
-    M21  {pfet_01v8_lvt  12.5  0.35 3}
-    M22  {nfet_01v8_lvt  10    0.5  3}
-    M23  {nfet_01v8_lvt  10    0.5  3}
-    M24  {nfet_01v8      10    0.5  8}
+    M12  {nfet_01v8_lvt  10    0.15 3}
+    M13  {nfet_01v8_lvt  10    0.15 3}
+    M14  {nfet_01v8      10    0.5  6}
+    M15  {pfet_01v8_lvt  12.5  0.35 3}
+    M16  {pfet_01v8_lvt  12.5  0.35 3}
+    M17  {nfet_01v8_lvt  7.5   0.15 2}
+    M18  {nfet_01v8_lvt  7.5   0.15 2}
+    M19  {nfet_01v8      12    0.5  2}
+    M20  {pfet_01v8      10    0.35 2}
+    M21  {pfet_01v8_lvt  12.5  0.35 2}
+    M22  {nfet_01v8_lvt  10    0.15 4}
+    M23  {nfet_01v8_lvt  10    0.15 4}
+    M24  {nfet_01v8      10    0.5  12}
     bn.M0  {pfet_01v8     6.12 0.35 5}
     bn.M1  {pfet_01v8_lvt 10   0.35 6}
     bn.M2  {pfet_01v8_lvt 10   0.35 6}
@@ -280,22 +280,32 @@ proc tapstrip {kind x0 x1 y segments} {
     }
 }
 
-# pass 2: one row drawn from ybase up, given the track of each net; returns its top and the track heights
-proc drawrow {kind tapnet ybase placed sdassign ntrack gassign ngate} {
+# pass 2: one row drawn from ybase up, given the track of each net; returns its top and the track heights.
+# A flipped row (nfet only) has its gate tracks below the fingers and its source and drain tracks above.
+proc drawrow {kind tapnet ybase placed sdassign ntrack gassign ngate {flip 0}} {
     global trackpitch tapheight xmin xmax
-    set ytrack0 [expr {$ybase + $tapheight + 0.55}]
-    set ydiff [snapgrid [expr {$ytrack0 + $ntrack * $trackpitch + 0.2}]]
     set padoff [expr {$kind eq "n" ? 0.275 : 0.32}]
     set wmax 0
     foreach unit $placed {
         if {[lindex $unit 0] in {dev dummy}} {set wmax [expr {max($wmax, [lindex $unit 3])}]}
     }
-    set ygate0 [snapgrid [expr {$ydiff + $wmax + $padoff + 0.115 + 0.55}]]
-    set top [expr {$ygate0 + $ngate * $trackpitch + 0.2}]
     set sdtracks [dict create]
-    dict for {net t} $sdassign {dict set sdtracks $net [snapgrid [expr {$ytrack0 + ($ntrack - 1 - $t) * $trackpitch}]]}
     set gtracks [dict create]
-    dict for {net t} $gassign {dict set gtracks $net [snapgrid [expr {$ygate0 + $t * $trackpitch}]]}
+    if {$flip} {
+        set ygate0 [snapgrid [expr {$ybase + $tapheight + 0.55 + ($ngate - 1) * $trackpitch}]]
+        set ydiff [snapgrid [expr {$ygate0 + 0.55 + 0.115 + $padoff}]]
+        set ytrack0 [snapgrid [expr {$ydiff + $wmax + 0.9}]]
+        set top [expr {$ytrack0 + ($ntrack - 1) * $trackpitch + 0.55}]
+        dict for {net t} $sdassign {dict set sdtracks $net [snapgrid [expr {$ytrack0 + $t * $trackpitch}]]}
+        dict for {net t} $gassign {dict set gtracks $net [snapgrid [expr {$ygate0 - $t * $trackpitch}]]}
+    } else {
+        set ytrack0 [expr {$ybase + $tapheight + 0.55}]
+        set ydiff [snapgrid [expr {$ytrack0 + $ntrack * $trackpitch + 0.2}]]
+        set ygate0 [snapgrid [expr {$ydiff + $wmax + $padoff + 0.115 + 0.55}]]
+        set top [expr {$ygate0 + $ngate * $trackpitch + 0.2}]
+        dict for {net t} $sdassign {dict set sdtracks $net [snapgrid [expr {$ytrack0 + ($ntrack - 1 - $t) * $trackpitch}]]}
+        dict for {net t} $gassign {dict set gtracks $net [snapgrid [expr {$ygate0 + $t * $trackpitch}]]}
+    }
 
     # tap strips below and above the row, broken under wells of other nets
     set clean [tapsegments $kind $placed]
@@ -335,7 +345,10 @@ proc drawrow {kind tapnet ybase placed sdassign ntrack gassign ngate} {
         # the generator puts the cell's corner at the box, 0.18 um left of a pfet's diffusion and
         # 0.31 um below it (its well), 0.13 um below an nfet's diffusion (the poly end)
         set width [unitwidth $l $nf]
-        if {$kind eq "p"} {
+        if {$flip} {
+            # with the gate contact below, the corner is 0.44 um below the diffusion
+            box ${x}um [snapgrid [expr {$ydiff - 0.44}]]um ${x}um [snapgrid [expr {$ydiff - 0.44}]]um
+        } elseif {$kind eq "p"} {
             box [snapgrid [expr {$x - 0.18}]]um [snapgrid [expr {$ydiff - 0.31}]]um [snapgrid [expr {$x - 0.18}]]um [snapgrid [expr {$ydiff - 0.31}]]um
         } else {
             box ${x}um [snapgrid [expr {$ydiff - 0.13}]]um ${x}um [snapgrid [expr {$ydiff - 0.13}]]um
@@ -345,18 +358,20 @@ proc drawrow {kind tapnet ybase placed sdassign ntrack gassign ngate} {
             incr dummycount
             set name dummy$dummycount
         }
-        magic::gencell sky130::sky130_fd_pr__$model $name w $wf l $l nf $nf m 1 guard 0 topc 1 botc 0
-        set ypad [expr {$ydiff + $wf + $padoff}]
+        magic::gencell sky130::sky130_fd_pr__$model $name w $wf l $l nf $nf m 1 guard 0 topc [expr {!$flip}] botc $flip
+        set ypad [expr {$flip ? $ydiff - $padoff : $ydiff + $wf + $padoff}]
+        set yinner [expr {$flip ? $ydiff + $wf - 0.2 : $ydiff + 0.2}]
 
         # source and drain stripes down to their tracks or the tap strip
         set k 0
         foreach net $diffs {
             set xs [stripex $x $l $k]
             if {$net eq $tapnet} {
-                paintbox metal1 [expr {$xs - 0.115}] [expr {$ybase + 0.2}] [expr {$xs + 0.115}] [expr {$ydiff + 0.2}]
+                set ytap [expr {$flip ? $top + 0.6 : $ybase + 0.2}]
+                paintbox metal1 [expr {$xs - 0.115}] $ytap [expr {$xs + 0.115}] $yinner
             } else {
                 set yt [dict get $sdtracks $net]
-                paintbox metal1 [expr {$xs - 0.115}] [expr {$yt - 0.16}] [expr {$xs + 0.115}] [expr {$ydiff + 0.2}]
+                paintbox metal1 [expr {$xs - 0.115}] [expr {$flip ? $yt + 0.16 : $yt - 0.16}] [expr {$xs + 0.115}] $yinner
                 via1at $xs $yt
             }
             incr k
@@ -366,12 +381,14 @@ proc drawrow {kind tapnet ybase placed sdassign ntrack gassign ngate} {
         set g0 [gatex $x $l 0]
         set g1 [gatex $x $l [expr {$nf - 1}]]
         set padhalf [expr {max(0.145, $l / 2.0 - 0.02)}]
+        set ydummy [expr {$flip ? $ydiff + 0.3 : $ydiff + $wf - 0.3}]
+        set youter [expr {$flip ? $ypad - 0.115 : $ypad + 0.115}]
         if {[lindex $unit 0] eq "dummy"} {
-            paintbox metal1 [expr {[stripex $x $l 0] - 0.115}] [expr {$ydiff + $wf - 0.3}] [expr {[stripex $x $l $nf] + 0.115}] [expr {$ypad + 0.115}]
+            paintbox metal1 [expr {[stripex $x $l 0] - 0.115}] $ydummy [expr {[stripex $x $l $nf] + 0.115}] $youter
         } else {
             paintbox metal1 [expr {$g0 - $padhalf}] [expr {$ypad - 0.115}] [expr {$g1 + $padhalf}] [expr {$ypad + 0.115}]
             set yt [dict get $gtracks $gate]
-            paintbox metal1 [expr {$g0 - 0.13}] [expr {$ypad - 0.115}] [expr {$g0 + 0.13}] [expr {$yt + 0.16}]
+            paintbox metal1 [expr {$g0 - 0.13}] [expr {2.0 * $ypad - $youter}] [expr {$g0 + 0.13}] [expr {$flip ? $yt - 0.16 : $yt + 0.16}]
             via1at $g0 $yt
         }
 
@@ -423,25 +440,29 @@ set tailunits [fingers M0 tgate vss tail]
 set half [expr {([llength $tailunits] + 1) / 2}]
 set rows(A) [list n vss [dict create \
     core [concat [list [dummy M0 vss]] [lrange $tailunits 0 [expr {$half - 1}]] [list {gap 3.0} [dummy M9 vss]] \
-        [interleave [fingers M9 cmfb vss sinkp] [fingers M10 cmfb vss sinkn]] [list [dummy M9 vss] {gap 3.0}] \
+        [pairfingers ABBAABBA M9 cmfb vss sinkp M10 cmfb vss sinkn] [list [dummy M9 vss] {gap 3.0}] \
         [lrange $tailunits $half end] [list [dummy M0 vss]]] \
     rep [concat [list [dummy M14 vss]] [fingers M14 tgate vss rtail] [fingers M24 tgate vss rcopy] [fingers M19 vbcm vss rsink] \
         [list [dummy M19 vss]]]]]
 
-# input pair in common centroid over two rows, two fingers a unit
-set pairunits [expr {[lindex $size(M1) 3] / 2}]
-set pattern [repeatpattern ABBA $pairunits]
+# input pair in common centroid over two rows, in single fingers of alternating orientation,
+# so that each fold stripe faces a stripe of its own net and each tail stripe a tail stripe
+set pattern [repeatpattern ABBA [lindex $size(M1) 3]]
 set count [dict create A 0 B 0]
 foreach row {B1 B2} replica {M12 M13} copy {M22 M23} gate {inp inn} {
     set units [list [dummy M1 vss]]
+    set position 0
     foreach side [split $pattern ""] {
         set i [dict get $count $side]
         dict incr count $side
+        set fold [expr {$side eq "A" ? "foldn" : "foldp"}]
+        set diffs [expr {$position % 2 ? [list tail $fold] : [list $fold tail]}]
         if {$side eq "A"} {
-            lappend units [dev M1_$i inp {tail foldn tail}]
+            lappend units [dev M1_$i inp $diffs]
         } else {
-            lappend units [dev M2_$i inn {tail foldp tail}]
+            lappend units [dev M2_$i inn $diffs]
         }
+        incr position
     }
     lappend units [dummy M1 vss]
     set rows($row) [list n vss [dict create core $units \
@@ -473,8 +494,7 @@ set rows(E) [list p vdd [dict create \
         [list {gap 2.2} [list wtap $well] [dummy bn.M1 $well $well]] \
         [pairfingers [repeatpattern ABBA [expr {2 * [lindex $size(bn.M1) 3]}]] bn.M1 sinkn $well bn.foldn bn.M2 sinkp $well bn.foldp $well] \
         [list [dummy bn.M1 $well $well] [list wtap $well]]] \
-    core [concat [list [dummy M5 vdd]] [pairfingers [repeatpattern AB $cascodes] M5 gpp foldp outp M6 gpn foldn outn] \
-        [list [dummy M5 vdd]]] \
+    core [concat [list [dummy M5 vdd]] [interleave [fingers M5 gpp foldp outp] [fingers M6 gpn foldn outn]] [list [dummy M5 vdd]]] \
     rep [concat [fingers M15 gpp rfold vbcm] [fingers M16 gpn rfold vbcm] [fingers M21 vcp tsource tgate]] \
     cm [list [dev cm.M1p p1b {outp cm.bp}] [dev cm.M5p p2b {cm.bp vcm}] [dev cm.M3p p1b {outn cm.bn}] \
         [dev cm.M7p p2b {cm.bn vcm}] [dev cm.M2p p1b {cmfb cm.tp}] [dev cm.M6p p2b {cm.tp vbcm}] \
@@ -489,6 +509,7 @@ set rows(F) [list p vdd [dict create \
     rep [concat [fingers M11 vbp vdd rfold] [fingers M20 vbp vdd tsource] [list [dummy M11 vdd]]]]]
 
 set roworder {A B1 B2 D E F}
+set flipped {B2}
 set regions {bn core side rep cm bp}
 
 # region widths
@@ -555,7 +576,7 @@ set ringleft [expr {$axis - $width(B1,core) / 2.0 - 1.4}]
 set ringright [expr {$axis + $width(B1,core) / 2.0 + 1.0}]
 set trunkx(inp) [snapgrid [expr {$ringleft - 1.2}]]
 set trunkx(inn) [snapgrid [expr {$ringright + 1.2}]]
-set trunkx(tail) [snapgrid [expr {$ringleft - 2.4}]]
+set trunkx(tail) [snapgrid [expr {$ringleft - 4.0}]]
 
 # the input replicas just beyond the inn trunk, which keeps their gate tracks short
 set regionx(side) [expr {$trunkx(inn) + 1.0}]
@@ -649,7 +670,7 @@ foreach row $roworder {
     lassign $packsd($row) sdassign nsd
     lassign $packg($row) gassign ng
     set rowbase($row) $y
-    lassign [drawrow $kind $tapnet $y $rowunits($row) $sdassign $nsd $gassign $ng] toptap($row) sdy gy
+    lassign [drawrow $kind $tapnet $y $rowunits($row) $sdassign $nsd $gassign $ng [expr {$row in $flipped}]] toptap($row) sdy gy
     set top [expr {$toptap($row) + $tapheight}]
     dict for {key span} $rowspans($row) {
         lassign [split $key ,] type net
@@ -785,13 +806,20 @@ foreach net [array names trunkx] {
         if {$tnet ne $net} continue
         lappend ys $yt
         if {$kind ni {tap rail lead}} {via2at $trunkx($net) $yt}
+        if {$net in {inp inn}} {
+            # the via2 and via3 landings alone are below the metal3 minimum area, so a larger pad joins them
+            via3at $trunkx($net) $yt
+            paintbox metal3 [expr {$trunkx($net) - 0.25}] [expr {$yt - 0.25}] [expr {$trunkx($net) + 0.25}] [expr {$yt + 0.25}]
+        }
     }
     if {$net in {inp inn}} {lappend ys 0.0}
     if {[llength $ys] == 0} continue
     set half [expr {[regexp {^(vss|vdd)} $net] ? $powerwidth / 2.0 : 0.2}]
     set y0 [tcl::mathfunc::min {*}$ys]
     set y1 [tcl::mathfunc::max {*}$ys]
-    paintbox metal3 [expr {$trunkx($net) - $half}] [expr {$y0 - 0.3}] [expr {$trunkx($net) + $half}] [expr {$y1 + 0.3}]
+    # input trunks on metal4, clear of the metal3 trunks beside them
+    set layer [expr {$net in {inp inn} ? "metal4" : "metal3"}]
+    paintbox $layer [expr {$trunkx($net) - $half}] [expr {$y0 - 0.3}] [expr {$trunkx($net) + $half}] [expr {$y1 + 0.3}]
     set trunkspan($net) [list $y0 $y1]
 }
 
@@ -826,7 +854,7 @@ foreach net {inp inn outp outn cmfb vcm p1 p1b p2 p2b vbn vbp vcn vcp vdd vss} {
     } elseif {$net in {outp outn}} {
         pin $net metal3 [expr {$xmax - 0.4}] $edgey($net) $index
     } elseif {$net in {inp inn}} {
-        pin $net metal3 $trunkx($net) 0.0 $index
+        pin $net metal4 $trunkx($net) 0.0 $index
     } elseif {[info exists trunkx($net)] && $net ni $edgenets} {
         pin $net metal3 $trunkx($net) [lindex $trunkspan($net) 1] $index
     } else {
