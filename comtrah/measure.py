@@ -19,13 +19,13 @@ def settle(path, level):
 
 
 def sfdr(path, level, warmup=WARMUP, samples=SAMPLES, cycles=CYCLES):
-    """Spectrum of the output read once a hold, 10 ns after the falling clock edge."""
+    """Spectrum and mean of the output read once a hold, 10 ns after the falling clock edge."""
     columns = waveform.read(path, ["time", "v(clk)", "vd"])
     falls = waveform.edges(columns["time"], columns["v(clk)"], level, falling=True)
     if len(falls) != warmup + samples:
         raise waveform.WaveformError(f"{path}: {len(falls)} holds, not {warmup + samples}")
     held = waveform.at(columns["time"], columns["vd"], falls[warmup:] + DELAY)
-    return spectrum.analyse(held, cycles)
+    return {**spectrum.analyse(held, cycles), "offset_mv": np.mean(held) * 1e3}
 
 
 def feedthrough(path, start, frequency=CYCLES / (SAMPLES * PERIOD), step=50e-12):

@@ -57,6 +57,11 @@ def test_sfdr_third_harmonic():
     assert result["amplitude"] == pytest.approx(0.5 * 10 ** (-1 / 20), rel=1e-3)
 
 
+def test_sfdr_output_offset():
+    assert measure.sfdr(case("sine_hd3_65.txt"), LEVEL)["offset_mv"] == pytest.approx(0, abs=1e-6)
+    assert measure.sfdr(case("sine_offset_3mv.txt"), LEVEL)["offset_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
 def test_sfdr_second_harmonic():
     result = measure.sfdr(case("sine_hd2_58.txt"), LEVEL)
     assert result["sfdr_db"] == pytest.approx(58.0, abs=0.05)

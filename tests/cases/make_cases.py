@@ -44,7 +44,7 @@ def settling_case(name, taus, step, start_level):
     write(name, ["time", "v(clk)", "vd"], zip(time, clk, differential))
 
 
-def sine_case(name, harmonics, noise=0.0, seed=1):
+def sine_case(name, harmonics, noise=0.0, seed=1, dc=0.0):
     """144 holds, 16 of warm-up, of a coherent sine (61 cycles in 128 samples) with harmonics at given dBc."""
     rng = np.random.default_rng(seed)
     holds = 144
@@ -55,7 +55,7 @@ def sine_case(name, harmonics, noise=0.0, seed=1):
         phase = 2 * np.pi * 61 * (index - 16) / 128
         value = amplitude * np.sin(phase)
         value += sum(amplitude * 10 ** (level / 20) * np.sin(order * phase) for order, level in harmonics.items())
-        value += noise * rng.standard_normal()
+        value += noise * rng.standard_normal() + dc
         for offset, level in ((0, 0), (EDGE, VDD), (HALF - EDGE / 2, VDD), (HALF + EDGE / 2, 0), (PERIOD - EDGE, 0)):
             time.append(start + offset)
             clk.append(level)
@@ -94,6 +94,7 @@ if __name__ == "__main__":
     settling_case("settle_slow_last.txt", (1.2e-9, 2.4e-9), 0.5, -0.25)
     sine_case("sine_hd3_65.txt", {3: -65, 2: -72})
     sine_case("sine_hd2_58.txt", {2: -58, 5: -70})
+    sine_case("sine_offset_3mv.txt", {3: -65}, dc=3e-3)
     feedthrough_case("feedthrough_70.txt", -70)
     damaged("settle_tau1n2.txt", "settle_truncated.txt", keep_lines=900)
     damaged("sine_hd3_65.txt", "sine_garbled.txt", garble=(300, "1.2.3e-4"))
