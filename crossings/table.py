@@ -37,33 +37,34 @@ def read_log(path):
 
 def main():
     folder, crossings, benches = sys.argv[1], sys.argv[2].split(), sys.argv[3].split()
+    extra = [tuple(pair.split("/")) for pair in sys.argv[4].split()] if len(sys.argv) > 4 else []
+    pairs = [(crossing, bench) for crossing in crossings for bench in benches] + extra
     lines = ["| Crossing | Testbench | Run | Figures | Rows |", "|---|---|---|---|---|"]
     records = []
 
-    for crossing in crossings:
-        for bench in benches:
-            path = os.path.join(folder, "logs", crossing, f"{bench}.log")
-            if not os.path.exists(path):
-                lines.append(f"| {crossing} | {bench} | no log | | |")
-                continue
-            figures, rows, problems, status = read_log(path)
+    for crossing, bench in pairs:
+        path = os.path.join(folder, "logs", crossing, f"{bench}.log")
+        if not os.path.exists(path):
+            lines.append(f"| {crossing} | {bench} | no log | | |")
+            continue
+        figures, rows, problems, status = read_log(path)
 
-            # a run that stopped is a result, so its message goes in the table
-            if problems or not figures:
-                message = "; ".join(problems) or "no figure printed"
-                run = f"stopped (exit {status}): {message}"
-            elif any(not verdict.startswith("met") for _, verdict, _ in rows):
-                run = f"finished (exit {status}), misses a row"
-            else:
-                run = f"finished (exit {status})"
+        # a run that stopped is a result, so its message goes in the table
+        if problems or not figures:
+            message = "; ".join(problems) or "no figure printed"
+            run = f"stopped (exit {status}): {message}"
+        elif any(not verdict.startswith("met") for _, verdict, _ in rows):
+            run = f"finished (exit {status}), misses a row"
+        else:
+            run = f"finished (exit {status})"
 
-            shown = [f"{where + ' ' if where else ''}{name}={value}" for where, name, value in figures]
-            judged = [f"{name} {verdict}: {detail}" for name, verdict, detail in rows]
-            lines.append(f"| {crossing} | {bench} | {run} | {'<br>'.join(shown)} | {'<br>'.join(judged)} |")
-            records += [[crossing, bench, where, name, value] for where, name, value in figures]
-            records += [[crossing, bench, "", f"row {name}", f"{verdict}: {detail}"] for name, verdict, detail in rows]
-            if not run.startswith("finished (exit 0)"):
-                records.append([crossing, bench, "", "run", run])
+        shown = [f"{where + ' ' if where else ''}{name}={value}" for where, name, value in figures]
+        judged = [f"{name} {verdict}: {detail}" for name, verdict, detail in rows]
+        lines.append(f"| {crossing} | {bench} | {run} | {'<br>'.join(shown)} | {'<br>'.join(judged)} |")
+        records += [[crossing, bench, where, name, value] for where, name, value in figures]
+        records += [[crossing, bench, "", f"row {name}", f"{verdict}: {detail}"] for name, verdict, detail in rows]
+        if not run.startswith("finished (exit 0)"):
+            records.append([crossing, bench, "", "run", run])
 
     with open(os.path.join(folder, "table.md"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
