@@ -5,8 +5,8 @@ array set size {
     M2   {nfet_01v8_lvt  10    0.15 12}
     M3   {pfet_01v8      10    0.35 18}
     M4   {pfet_01v8      10    0.35 18}
-    M5   {pfet_01v8_lvt  12.5  0.35 12}
-    M6   {pfet_01v8_lvt  12.5  0.35 12}
+    M5   {pfet_01v8_lvt  12.5  0.4  12}
+    M6   {pfet_01v8_lvt  12.5  0.4  12}
     M7   {nfet_01v8_lvt  7.5   0.15 7}
     M8   {nfet_01v8_lvt  7.5   0.15 7}
     M9   {nfet_01v8      12    0.5  4}
@@ -15,8 +15,8 @@ array set size {
     M12  {nfet_01v8_lvt  10    0.15 3}
     M13  {nfet_01v8_lvt  10    0.15 3}
     M14  {nfet_01v8      10    0.5  6}
-    M15  {pfet_01v8_lvt  12.5  0.35 3}
-    M16  {pfet_01v8_lvt  12.5  0.35 3}
+    M15  {pfet_01v8_lvt  12.5  0.4  3}
+    M16  {pfet_01v8_lvt  12.5  0.4  3}
     M17  {nfet_01v8_lvt  7.5   0.15 2}
     M18  {nfet_01v8_lvt  7.5   0.15 2}
     M19  {nfet_01v8      12    0.5  2}

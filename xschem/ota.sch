@@ -55,14 +55,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l7 lab=vbp}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l8 lab=vdd}
 T {as M3} 1850 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 340 0 1 {name=M5 W=150 L=0.35 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 340 0 1 {name=M5 W=150 L=0.4 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 280 340 0 0 {name=l9 lab=vdd}
-T {gm/Id 10, its gate load sets
-the boost_p phase margin} 150 330 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 340 0 0 {name=M6 W=150 L=0.35 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {gm/Id 10, its gate load sets the boost_p
+phase margin, L 0.4 for the Vth that keeps
+its Vds at 1.71 V and 70 C} 150 330 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 340 0 0 {name=M6 W=150 L=0.4 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -168,7 +169,7 @@ C {devices/lab_pin.sym} 2800 460 0 1 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 2800 530 0 1 {name=l39 lab=vss}
 T {M24: as M14, a quarter of the tail
 taken from the replica, so M20 cancels} 2580 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3140 340 0 0 {name=M15 W=37.5 L=0.35 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3140 340 0 0 {name=M15 W=37.5 L=0.4 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -176,7 +177,7 @@ C {devices/lab_pin.sym} 3120 340 0 0 {name=l40 lab=gpp}
 C {devices/lab_pin.sym} 3160 340 0 1 {name=l41 lab=vdd}
 T {M15-M18: cascodes on the booster outputs
 hold rfold and rsink at the fold and sink levels} 3580 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 340 0 1 {name=M16 W=37.5 L=0.35 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 340 0 1 {name=M16 W=37.5 L=0.4 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
