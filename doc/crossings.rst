@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The sign-off corners pair the slow process with the cold end and the low supply, and the fast process with the hot end and the high supply. The crossings below pair them the other ways that the specification's ranges allow (1.71 to 1.89 V, 0 to 70 C), and set the resistors and capacitors against the transistors. Each block's shortest testbenches were run once at each crossing, outside CI. Every figure on this page is an ngspice simulation of this circuit with the extracted layout of ota (capacitance only) and the schematics of the other cells, at the trim code that each testbench picks at 27 C.
+The sign-off corners pair the slow process with the cold end and the low supply, and the fast process with the hot end and the high supply. The crossings below pair them the other ways that the specification's ranges allow (1.71 to 1.89 V, 0 to 70 C), and set the resistors and capacitors against the transistors. Each block's shortest testbenches and the OTA's operating point were run once at each crossing, and sfdr at ss_hot_1v71, outside CI. Every figure on this page is an ngspice simulation of this circuit with the extracted layout of ota (capacitance only) and the schematics of the other cells, at the trim code that each testbench picks at 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ The sign-off corners pair the slow process with the cold end and the low supply,
      - 70 C
      - high
 
-The testbenches are settle for the whole track-and-hold, ota_ac and loop for the OTA and its boosters, trim and startup for the bias, switch for the input switch and clkgen for the clock generator.
+The testbenches are settle for the whole track-and-hold, ota_ac, ota_op and loop for the OTA and its boosters, trim and startup for the bias, switch for the input switch and clkgen for the clock generator, and sfdr at ss_hot_1v71, where the headroom is least. ota_op runs on the schematic of ota, because it reads the devices by their schematic names.
 
 Running the crossings
 ---------------------
@@ -46,15 +46,18 @@ The corners are in ``crossings/comtrah_crossings.toml``. It includes the sign-of
 
    signoff sim crossings/comtrah_crossings.toml BENCH --corner CROSSING --samples 0 -j 1 --out build/crossings/runs/CROSSING/BENCH
 
-Two runs go at a time, each ngspice on one thread. The output and exit status of each run are kept in ``build/crossings/logs/CROSSING/BENCH.log``, and ``build/crossings/table.md`` and ``figures.csv`` collect every printed figure, every row verdict and the message of any run that stopped. A run that stops with an error stays in the table with its message. One ``make crossings`` of the 35 runs took about 15 minutes of wall time on 8 cores shared with other runs.
+with ``--schematic`` added for ota_op.
+
+Two runs go at a time, each ngspice on one thread. The output and exit status of each run are kept in ``build/crossings/logs/CROSSING/BENCH.log``, and ``build/crossings/table.md`` and ``figures.csv`` collect every printed figure, every row verdict and the message of any run that stopped. A run that stops with an error stays in the table with its message. One ``make crossings`` of the 41 runs took WALLTIME of wall time on 8 cores shared with other runs.
 
 Note the following about these runs:
 
 * ``--corner`` replaces each row's own corners, so the rows held at tt alone (settle_tt) are judged at the crossing as well. Only the rows that hold at every corner count here.
 * ``--samples 0`` leaves out the rows with mismatch samples (bias_trim, bias_spread, bias_drift), so no trim figure is judged by signoff in these runs. The trim error below, without mismatch, is set against the 5 % of bias_trim.
 * The startup rows set 0 C and 70 C, so startup runs at both ends whatever the crossing's temperature. trim picks its code at 27 C and reads the drift at 0 C and 70 C. For these two testbenches the crossing sets the process, the supply and the passives only.
-* The row settle_input_cm moves the input common mode to vcm - 0.1 V and vcm + 0.1 V, so settle runs at those two as well as at vcm at every crossing.
-* sfdr, feedthrough, noise and ota_op were not run at the crossings, and neither were the mismatch samples.
+* The rows settle_input_cm and sfdr_input_cm move the input common mode to vcm - 0.1 V and vcm + 0.1 V, so settle runs at those two as well as at vcm at every crossing, and sfdr at ss_hot_1v71.
+* feedthrough and noise were not run at the crossings, sfdr only at ss_hot_1v71, and no mismatch samples were run.
+* ota_op is a design run with no row. Its figures are set against the plan's 50 mV of Vds - Vdsat for every device and 150 mV from floor and ceiling for each booster output.
 
 Results
 -------

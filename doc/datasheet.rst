@@ -12,9 +12,9 @@ Block diagram
 
                  S1 tg_in (p1)      Cs 1 pF         x+
      vinp ──R──o/ o──┬── s+ ──||────────┬────────────── inn ┐
-                     │                  └─o/ o─ voutp       │  ota: folded cascode     outp ─── voutp
-                     └──o/ o── voutp    S3 tg_rst (p1a)     │  boost_n, boost_p        outn ─── voutn
-                       S2 tg_fb (p2)                x- ──── inp ┘  SC CMFB (cmfb)
+                     │                  └─o/ o─ vcm         │  ota: folded cascode     outp ──┬──┬── voutp
+                     └──o/ o── voutp    S3 tg_rst (p1a)     │  boost_n, boost_p               S4 =Cd
+                       S2 tg_fb (p2)                x- ──── inp ┘  SC CMFB (cmfb)      outn ──┴──┴── voutn
      vinn ── (mirror image of the p side)
      clk ──────── clkgen ── p1, p1a, p2, p2a and complements (switch gates, and out to the next stage)
      trim[3:0] ── bias ──── vbn, vbp, vcn, vcp (to ota), ibias_test (test pin)
@@ -30,7 +30,11 @@ Block diagram
    * - Cs
      - Sampling capacitor, cap_mim_m3_1 of 1 pF per side. The bottom plate (node s) faces the input and output, the top plate faces the OTA summing node x.
    * - S3 (tg_rst)
-     - Reset switch from x to the output, closed in track. It opens first (p1a), so the sample is taken on the node that sits at vcm whatever the signal.
+     - Reset switch from x to vcm, closed in track. It opens first (p1a), so the sample is taken on the node that sits at vcm whatever the signal.
+   * - S4 (tg_out)
+     - Output short, closed in track (p1), where the OTA has no feedback. A small transmission gate (3 um NMOS, 2 um PMOS).
+   * - Cd
+     - Differential load of about 0.36 pF across the outputs (two cap_mim_m3_1 of 9.5 um square, turned opposite ways), which narrows the noise bandwidth of the hold loop.
    * - S2 (tg_fb)
      - Feedback switch from the output to s, closed in hold (p2). It flips Cs around the OTA.
    * - ota
@@ -40,7 +44,7 @@ Block diagram
    * - bias
      - Constant-gm reference with a start-up circuit, wide-swing cascode mirrors and a resistor Rb (res_high_po) trimmed in 16 binary steps. It gives every bias voltage of ota and a 1:1 copy of the reference current at ibias_test.
 
-The OTA is defined by outp - outn = A (inp - inn), so x+ drives inn and both S3 in track and S2 in hold close negative loops. Hold starts at the falling edge of clk, and the 10 ns settling time counts from that edge, so the delay of the clock generator is spent from it.
+The OTA is defined by outp - outn = A (inp - inn), so x+ drives inn and S2 closes a negative loop in hold. x is reset to vcm rather than to the OTA output, so the OTA's offset is not stored. It reaches the output as about Vos/beta and is printed by the sfdr testbench (offset_mv). Hold starts at the falling edge of clk, and the 10 ns settling time counts from that edge, so the delay of the clock generator is spent from it.
 
 Pins
 ----
@@ -178,7 +182,7 @@ The table holds every row of the specification and of the project, with its limi
 
 .. include:: results.rst
 
-The feedthrough figure rests on an estimate of 5 fF between the input and node s of each S1, because the undrawn switch has no other path from the input to the held node. The noise row is an estimate from .noise in hold with the sampled kT/C added, because ngspice has no periodic noise analysis. The rows of ota alone are also signed off on the drawn core by ``signoff run signoff/ota.toml`` (drc and lvs clean, ota_gain of 89.8, 92.7 and 85.1 dB at tt, ss_cold and ff_hot).
+The feedthrough figure rests on an estimate of 5 fF between the input and node s of each S1, because the undrawn switch has no other path from the input to the held node. The noise row is the root sum of squares of two .noise runs, an estimate because ngspice has no periodic noise analysis: the OTA and switch noise in hold at the output (hold_uv), and the noise frozen on Cs and Cx when S3 opens, (x+ - x-)/beta - (s+ - s-) of the circuit in track (track_uv), which holds the sampled noise of S1 and the source. The description of the row, which the locked limits keep, names the former estimate. The rows of ota alone are also signed off on the drawn core by ``signoff run signoff/ota.toml`` (drc and lvs clean, ota_gain of 88.3, 91.8 and 82.1 dB at tt, ss_cold and ff_hot).
 
 Trim procedure
 --------------
@@ -282,7 +286,7 @@ Each held sample is computed from the input and its slope at the falling clock e
      - y += ft_in (v(t) - v(ts)) + ft_quad (dv/dt(t) - dv/dt(ts)) / (2 pi ft_freq)
      - 200 ns of the sine with the clock stopped in hold
    * - noise
-     - Gaussian, rms from .noise in hold with the sampled kT/C, fixed seed
+     - Gaussian, rms noise_uv of the noise testbench (hold and frozen track terms), fixed seed
      - the noise testbench
 
 The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) fits these parameters at the corner from one transient of the track-and-hold with ota extracted, writes them to params.txt and to 128_params.svh (``defparam`` lines) in its run folder, and runs the model on the sfdr testbench's record and on a 4096-point record with noise. The table below gives its figures on the extracted core (``signoff sim signoff/comtrah.toml model --corner CORNER``).
@@ -296,37 +300,32 @@ The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) fit
      - ss_cold
      - ff_hot
    * - SFDR of the transistors, 61 cycles in 128 samples (dB)
-     - 80.26
-     - 79.63
-     - 81.44
+     - 91.93
+     - 77.69
+     - 96.78
    * - SFDR of the model, same record without noise (dB)
-     - 79.94
-     - 79.57
-     - 81.37
+     - 91.87
+     - 77.41
+     - 96.42
    * - difference, row model_sfdr (3 dB max)
-     - 0.32
      - 0.06
-     - 0.06
+     - 0.27
+     - 0.36
+   * - output noise of the model, noise_uv of the noise testbench (uV)
+     - 196.6
+     - 188.9
+     - 225.0
    * - SNDR of the model, 1951 cycles in 4096 samples with noise (dB), row sndr (59 dB min, stretch)
-     - 61.97
-     - 61.88
-     - 61.16
+     - 64.15
+     - 64.31
+     - 62.98
 
-The residual of a moving input is fitted on holds 16 to 47 of the same tone and clock as the sfdr record, so the model is fitted on a quarter of the record it is compared with and describes the circuit at that tone. Away from 19 MHz its slope terms are an extrapolation, and its static part (d1, d3) still applies to a slow input, although the slow ramp does not show it. The n-side input switch drawn as the wrong cell (tests/faults/s1n_wrong_cell.patch) is a planted fault that the model does not follow: the transistors read 56.1, 48.0 and 64.9 dB at tt, ss_cold and ff_hot, and the model 70.7, 67.1 and 78.8 dB.
+The residual of a moving input is fitted on holds 16 to 47 of the same tone and clock as the sfdr record, so the model is fitted on a quarter of the record it is compared with and describes the circuit at that tone. Away from 19 MHz its slope terms are an extrapolation, and its static part (d1, d3) still applies to a slow input, although the slow ramp does not show it. The n-side input switch drawn as the wrong cell (tests/faults/s1n_wrong_cell.patch) is a planted fault that the model does not follow: at tt the transistors read 56.01 dB and the model 68.27 dB (``signoff sim signoff/comtrah.toml model --corner tt`` on a patched copy).
 
 Limits not met
 --------------
 
-These items stand in signoff/pending, and ``signoff run signoff/comtrah.toml`` runs and prints each of them.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 75
-
-   * - Item
-     - State
-   * - noise (stretch row, gates nothing)
-     - Missed. The estimate reads 249.6 uV at tt, 252.4 uV at ss_cold and 275.1 uV at ff_hot against 250 uV max, with ota extracted.
+No row of the specification is missed at any corner. signoff/pending lists the MDAC stage and its logic fault, which are not built yet. Outside the sign-off corners, the crossing runs (doc/crossings.rst) list the cases where the headroom falls below the plan's 50 mV of Vds - Vdsat or 150 mV of booster output range, and boost_p's phase margin of 44.9 degrees at ss, 1.71 V and 70 C.
 
 The model bench takes 13 to 15 CPU-minutes a corner at tt against its 9 minute target (doc/runtime.rst). That is a target of the plan, not a limit of the specification.
 
@@ -353,7 +352,7 @@ The curves are drawn by doc/plots.py (``make plots``) from the run folders that 
 
 .. figure:: ota_layout.png
 
-   Layout of ota, 233 um by 154 um, drawn by layout/ota.tcl (``make layout-png``). doc/layout.rst describes it.
+   Layout of ota, 239 um by 153 um, drawn by layout/ota.tcl (``make layout-png``). doc/layout.rst describes it.
 
 .. figure:: spectrum.png
 

@@ -11,17 +11,22 @@ The plan (the architecture and its review) was followed except in the points bel
 * **Input switch devices and sizing.** The plan makes S1 of LVT devices sized for equal Ron at vcm and vcm + 0.25 V. Sized that way (NMOS L 0.5 um, Wp = 2 Wn), a tracking transient of both sides through 100 ohm onto 1 pF at -1 dBFS and 19.06 MHz gave HD3 of -66 dBc at tt and -60 dBc at ss_cold, against the -69 dBc allocation, because the Ron(v) rule leaves out the signal-dependent channel charge. The first cut (L 0.35 um for both devices and Wp = 1.25 Wn, from a grid of 87 sizings) cancelled the channel charge against Ron(v) at vcm, but only there. At 1.71 V and 0 C the body effect cuts off the LVT NMOS near 1.05 V while the LVT PMOS, with its n-well at VDD, is still weak, so the Ron of an LVT pair peaks near 1.0 V (108 ohm for the first cut, against 27 ohm at 0.5 V). An input common mode 0.1 V away from vcm moves the swing onto the slope or across the peak of that curve. A grid of 18 LVT sizings (Wn 44 to 120 um, Wp/Wn 1.25 to 4, NMOS L 0.15 and 0.35 um) left the tracking HD3 at ss_cold with the input at vcm + 0.1 V between 49 and 56 dB below the fundamental. S1 is therefore a native nfet_03v3_nvt (48 um by 0.5 um) beside a pfet_01v8_lvt (16 um by 0.35 um). The native device has a threshold near 0 V and a small body effect, so Ron stays between 43 and 59 ohm from vcm - 0.25 V to vcm + 0.25 V at the three corners, and the PMOS only trims the top of the range. A grid of 36 such sizings gave a worst tracking HD3 or HD5 of 70 to 86 dB below the fundamental over the three corners and the three input common modes, and the chosen one reads 84.9 dB. A PMOS of 24 um, tried first, gave 83.2 dB of sfdr at tt with the input at vcm - 0.1 V, against 86.2 dB with the first cut, because it raises the HD3 at the bottom of the range. At 16 um the HD3 at tt is the same at both ends of the range. The grids were scratch decks of the tracking circuit of the switch design run. In hold the native gate sits 0.5 V or more below both terminals, but the device still conducts up to 21 nA at ff_hot with the input at vcm - 0.35 V. That current flows into node s, which the OTA drives in hold, so it does not move the held charge. The native device is a 3.3 V device with its own implant, which the layout of tg_in must allow for.
 * **CMFB sampling capacitors.** Cs,cm is 100 fF per side, not 50 fF. With 50 fF the SC CMFB removes a fifth of its error each cycle, and a bench warm-up of 16 cycles from an initial condition set for tt left 5 to 11 mV of common-mode error at ss_cold and ff_hot. 100 fF removes about a third each cycle. Cs,cm loads the outputs only in track.
 * **CMFB reference.** The SC CMFB stores vcm - vbcm, and it has no loop gain on the gap between vbcm and the sink gate that the OTA needs, so that gap is the output common-mode error in hold. vbcm comes from a replica of one OTA branch inside ota, at half scale in the OTA's own fingers: half a fold source (M11) less a copy of a quarter of the tail (M22 to M24) into half a sink (M19), with cascodes whose gates sit on the booster outputs, so that the replica's fold and sink nodes sit where the OTA's do, and input devices on the summing nodes, so that its tail copy sits at the OTA tail's own Vds in hold. The first cut built the branch in the bias cell at 1/6 scale in fingers of the 1/30 size, where one of five mismatch samples stopped at 5.8 mV (sfdr at tt), and its narrower sink fingers moved the nominal error from +1.4 mV at tt to -3.9 mV at ff_hot.
-* **Tail current.** The plan biases the tail from vbt. In hold the summing nodes sit at vcm - beta (vin_cm - vcm), and at ss_cold with vin_cm = vcm + 0.1 V the tail is left 145 mV of Vds, where its current fell 4 % to 6 %. The sinks then need a different gate in hold than in track, and the sink-gate capacitance on cmfb (about the size of Cc) passes that difference to the output common mode, which stopped settle and sfdr at the 5 mV check (6.0 to 8.1 mV). A longer tail (L 1 um) cut the DC change to 2.75 % but not the error. The tail gate now comes from a flipped voltage follower inside ota: a quarter-tail copy M14 whose drain rtail is held at the tail level by input devices on the summing nodes (M12, M13), fed from fold-source fingers (M20) through a cascode (M21). The loop sets tgate for that current at the tail's own Vds, so the tail current moves by 0.16 % for x from vcm - 0.09 V to vcm + 0.09 V (cm_gap), and vbt is gone. The sink current is now a difference of two PMOS currents from vbp, and the vbcm replica subtracts a copy of M14's current, so the mismatch of M20 cancels.
+* **Tail current.** The plan biases the tail from vbt. In hold the summing nodes sit at vcm - beta (vin_cm - vcm), and at ss_cold with vin_cm = vcm + 0.1 V the tail is left 145 mV of Vds, where its current fell 4 % to 6 %. The sinks then need a different gate in hold than in track, and the sink-gate capacitance on cmfb (about the size of Cc) passes that difference to the output common mode, which stopped settle and sfdr at the 5 mV check (6.0 to 8.1 mV). A longer tail (L 1 um) cut the DC change to 2.75 % but not the error. The tail gate now comes from a flipped voltage follower inside ota: an eighth-tail copy M14 whose drain rtail is held at the tail level by input devices on the summing nodes (M12, M13), fed from fold-source fingers (M20) through a cascode (M21). The loop sets tgate for that current at the tail's own Vds, so the tail current moves by 0.16 % for x from vcm - 0.09 V to vcm + 0.09 V (cm_gap), and vbt is gone. The sink current is now a difference of two PMOS currents from vbp, and the vbcm replica subtracts a copy of M14's current, so the mismatch of M20 cancels.
 * **Booster CMFB range.** The booster CMFB pairs steered 15 uA. In mismatch, vbp and the booster's own devices moved its current balance past that range in some samples: the boost_p pair ran at 0.7 of 16 uA, the PMOS cascode gates rose by 190 mV, the fold sources were left 0.14 V of Vsd, and the common-mode gap reached -8.4 mV (cm_gap, tt, sample 1). Each booster CMFB pair now steers about 30 uA, centred, and the booster tails were raised by the same amount so the input pairs keep their current.
-* **Sinks.** The sinks are twice as wide (124 um at L 0.5, gm/Id 15), so a current error moves the needed gate less and their own mismatch is smaller. With the booster fix, the mismatch spread of the common-mode gap over 20 samples fell from 3.1 mV to 1.6 mV (cm_gap, tt). Doubling the fold sources' W and L as well gave 1.7 mV with the old booster CMFB but lowered the fold-node pole from 2.4 to 1.4 GHz and gave 0.83 mV of settling error at ss_cold, so the fold sources stay at L 0.35 um.
+* **Sinks.** The sinks are 48 um at L 0.5 um (gm/Id 11, 3.6 mS against the input pair's 5.7 mS at tt), not the plan's devices of more gm than the input pair, because at 124 um (gm/Id 15, 5.0 mS) they set 30 % of the hold noise. Narrower sinks at gm/Id 7.6 (24 um) cut their share further but left a common-mode gap spread of 3.1 mV over 20 samples (see Noise), so the width is a compromise between the noise and the output common mode in mismatch. The fold sources keep L 0.35 um for the fold-node pole.
 * **CMFB switches.** The eight CMFB transmission gates are at least size (0.42 um NMOS and PMOS). At the first cut's sizes their channel charge lifted the output common mode by about 4 mV at tt and ss_cold. At least size the offset is about +2 mV at tt and ss_cold and near 0 at ff_hot.
-* **Booster bandwidth on the extracted core.** With ota extracted, the 50 fF of wiring on each booster output and the replica cascodes on the same nets cut the booster unity-gain frequencies to about 210 MHz, and boost_p_low read 1.05 at ff_hot (loop). The booster input pairs are three times wider and their currents higher (boost_n 120 uA, boost_p 110 uA in the tail), which puts both ratios between 1.7 and 2.0 on the extracted core. The boosters' own differential phase margins are 50 to 57 degrees (boost_n) and 35 to 36 degrees (boost_p), which no row judges.
+* **Booster bandwidth on the extracted core.** With ota extracted, the 50 fF of wiring on each booster output and the replica cascodes on the same nets cut the booster unity-gain frequencies to about 210 MHz, and boost_p_low read 1.05 at ff_hot (loop). The booster input pairs are three times wider and their currents higher (boost_n 120 uA, boost_p 110 uA in the tail). The boosters' own differential phase margins are now judged by the rows boost_n_pm and boost_p_pm (see PMOS cascodes and boost_p).
+* **Summing-node reset.** S3 resets x to vcm in track, not to the OTA output, and a new switch S4 (tg_out) shorts the two outputs in track. With S3 across x and the output, the OTA's unity-gain noise was frozen on x when S3 opened and reached the held sample multiplied by 1/beta: the track term read 278 uV at tt against 244 uV in hold (noise, schematic of the former OTA). Reset to vcm, the term is the kT/C of S3 on Cs and Cx and the sampled noise of S1 and the source, 90 uV at tt on the extracted core. The offset of the OTA is no longer stored, so it reaches the output as about Vos/beta, and sfdr prints the output offset (offset_mv) of each mismatch sample. Without S4 the OTA has no feedback in track and rails on its offset. S4 is small (3 um NMOS, 2 um PMOS), because a few kohm hold the outputs together against the OTA's output resistance, and a small switch injects little charge when it opens.
+* **Input pair and feedback factor.** The input pair is 120 um by 0.15 um (gm/Id 22), not 120 um by 0.5 um. The long pair and the replica input devices put about 0.55 pF on each summing node, and the feedback factor read 0.50 to 0.53 on the extracted core (0.9 in the plan). It is now 0.777, 0.800 and 0.751 at tt, ss_cold and ff_hot on the extracted core (ota_ac), with 19 fF of wiring on each input (make cap-split). A pair of 160 um gave 0.763 on the schematic at tt, and 0.15 um is the kit's shortest length.
+* **Noise-bandwidth load.** A differential load of about 0.36 pF sits across the outputs (two 9.5 um MIM squares turned opposite ways in spice/comtrah.spice), which the plan does not have. It narrows the hold loop's noise bandwidth and lowers the closed-loop bandwidth to 248 MHz at tt (loop), while settle still reads well inside its limit. At 0.26 pF, its first size, it cut hold_uv from 212 to 173 uV at tt on the schematic. The last step to 0.36 pF was taken for boost_p (see PMOS cascodes and boost_p).
+* **NMOS cascodes.** The main NMOS cascodes M7 and M8 and their replicas M17 and M18 are LVT. At the same gate level from boost_n their lower Vgs lifts the sink drains, which the sinks at low gm/Id need for their larger Vdsat.
+* **PMOS cascodes and boost_p.** M5 and M6 are 150 um by 0.4 um, not 87.5 um by 0.35 um. boost_p drives their gates, and the larger gate load lowers its unity-gain frequency against its internal poles. At 150 um by 0.35 um its phase margin rose from 35 to 37 degrees to 45.1 to 46.0 degrees on the extracted core, but it read 44.9 and 45.0 degrees at the crossings ss_hot_1v71 and ff_hot_rc_high, and boost_p_low, which falls with the same change, read 1.02 at ss_cold_rc_low (loop). L 0.4 um adds gate load, and the larger differential load lowers the closed-loop bandwidth that boost_p_low compares with, so both margins rose together (boost_p_pm 46.1 to 48.6 degrees and boost_p_low 1.04 to 1.18 over the corners and those crossings). The longer cascodes also have a higher threshold, which lifted their Vds - Vdsat at ss_hot_1v71 from 19.1 to 50.3 mV. The replica cascodes M15 and M16 follow at half scale (37.5 um by 0.4 um each), because at a third of scale the replica fold node sat away from the OTA's and the common-mode gap grew to 2.4 mV at ss_cold.
 * **Trim range.** The trim spans -31 % to +50 % in current at tt, not -35 % to +45 %, because with equal resistor units and a current that goes as 1/Rb^2 a largest step of 7 % and a low end of -35 % cannot both hold. The unit was sized for the step. No sample of the 60 in the trim run needed an end code.
 * **Trim pins.** trim[3:0] is four separate pins in the bias schematic, because xschem writes a bus pin with commas, which a SPICE reader takes as one port.
-* **Worst headroom case.** The least tail margin at ss_cold occurs with x at vcm - 0.1 V, not at vin_cm = vcm + 0.1 V as the plan assumed. ota_op runs both. Its least Vds - Vdsat is now 47.6 mV at ss_cold, on the tail copy M14, whose input devices run at a lower Vds than the input pair and so leave rtail a little below the tail node. The tail itself keeps more than 50 mV.
+* **Worst headroom case.** The least tail margin at ss_cold occurs with x at vcm - 0.1 V, not at vin_cm = vcm + 0.1 V as the plan assumed. ota_op runs both. The input devices of the tail copy run at a lower Vds than the input pair, and at L 0.15 um the pair's DIBL lowers its Vgs, so rtail sits below the tail node. M12 and M13 therefore run at half the pair's current density, and the tail and its copies are wide (M0 480 um) for a low Vdsat. The least Vds - Vdsat at ss_cold is 53.5 mV (ota_op, schematic).
 * **Model terms.** The plan's model fits tracking from a run of S1 in track, a quadratic pedestal from a slow ramp, and a single-pole residual with a slew limit from steps. On the extracted core that model read 5.9 dB above the transistors' SFDR at tt, and the model now reads its tracking at the p1a edge of a sampled sine and carries the residual of that sine's holds (see Model).
 * **Model fault.** The plan names S3 clocked by p1 as the fault that moves the model's figure. It moves the transistors' SFDR at tt only from 80.26 to 80.50 dB, so it can't fail model_sfdr, and it is not kept. The fault is the n-side S1 instantiated as the feedback switch cell (see Model).
-* **Testbench warm-up.** The transient testbenches run 16 warm-up cycles, not 32, with cmfb and the outputs started from initial conditions near their steady levels. That halves the run time, and the common-mode check before measuring still holds every run to 5 mV (20 mV in feedthrough).
+* **Testbench warm-up.** The transient testbenches run 16 warm-up cycles, not 32, with cmfb and the outputs started from initial conditions near their steady levels (cmfb at 0.82 V, the sink bias of the three corners within 10 mV). That halves the run time, and the common-mode check before measuring still holds every run to 5 mV (20 mV in feedthrough).
 
 OTA and boosters
 ----------------
@@ -63,6 +68,21 @@ OTA and boosters
    * - No operating point in the loop deck at ff_hot
      - Gmin and source stepping failed with the bench servos unbounded.
      - The servo on cmfb is limited to the supply range, and the hold fixture sets a nodeset at vdd/2 on x and the outputs.
+   * - Tail copy M14 with 44.6 mV of Vds - Vdsat at ss_cold with x at vcm - 0.1 V, once the input pair was 0.15 um long (ota_op)
+     - The pair's DIBL at its larger Vds lowers its Vgs against the replica input devices, so rtail sits below the tail node.
+     - Tail from 320 to 480 um and M14 from 40 to 60 um for a lower Vdsat, which gives 53.5 mV. M12 and M13 at the pair's own density (20 um) gave 34.7 mV, so they stay at 30 um.
+   * - Output common mode 6.1 to 7.1 mV from vcm at ss_cold (settle), once the PMOS cascodes were 150 um
+     - The replica cascodes M15 and M16 stayed at 25 um, a third of the new scale, so the replica fold node and the gap between vbcm and the needed sink gate moved (cm_gap 2.35 mV at ss_cold).
+     - M15 and M16 at half scale, 37.5 um each, which puts the gap at 0.21 mV.
+   * - Output common mode 5.0 to 5.9 mV from vcm at ss_cold at the end of the warm-up (settle)
+     - cmfb started at vdd/2 - 0.14 V (0.715 V at ss_cold), but the narrower sinks had moved their bias to 0.81 V, and the SC CMFB removes about a fifth of the error each cycle.
+     - cmfb starts at 0.82 V, the sink bias of the three corners within 10 mV, and the error is 1.2 mV at ss_cold.
+   * - boost_p differential phase margin of 36 to 40 degrees (loop, schematic)
+     - boost_p's unity-gain frequency sat too close to its internal poles, because its load is the gate of the PMOS cascodes.
+     - PMOS cascodes from 87.5 to 150 um, which gives 53 degrees on the schematic and 45.1 to 46.0 degrees on the extracted core, where the fold-node wiring slows the booster further, and then L 0.4 um with the larger differential load (see the departures).
+   * - PMOS cascode M5 with 18 mV of Vds - Vdsat at ss_hot_1v71 with the outputs at vcm + 0.25 V (ota_op)
+     - Its margin is set by the boost_p output level (vcp) plus the cascode's threshold, less the output, and hardly by its width: 62.5, 125 and 150 um gave 17.1, 18.7 and 19.0 mV.
+     - L from 0.35 to 0.4 um, whose higher threshold gives 50.3 mV.
 
 Bias
 ----
@@ -335,7 +355,7 @@ With mismatch, the output common mode moves by a few mV from sample to sample, b
    * - vbcm replica inside ota at half scale in its own fingers, tail follower, booster CMFB range doubled, sinks widened (ota extracted)
      - Met. The five samples read 79.6 to 83.7 dB, with the output common mode -0.65 to 4.08 mV from vcm. Without mismatch it is 0.13, 0.35 and -1.64 mV at tt, ss_cold and ff_hot (sfdr).
 
-The common-mode design run cm_gap gives the gap between the sink gate that the OTA needs in hold and vbcm, which is the output common-mode error before the CMFB switches inject. On the schematic at tt its 20 samples spread with a sigma of 1.67 mV, from -4.75 to 2.19 mV (``signoff sim signoff/comtrah.toml cm_gap --corner tt --schematic --samples 20``), against 3.1 mV before the booster CMFB and the sinks were changed. The switches add about +2 mV at tt. The third sample of sfdr_mismatch is therefore 0.9 mV inside the check, and a part at the edge of the 20-sample spread can reach it. The largest terms left are the replica fold source M11 and the main fold sources, whose short channels (L 0.35 um) are kept for the fold-node pole.
+The common-mode design run cm_gap gives the gap between the sink gate that the OTA needs in hold and vbcm, which is the output common-mode error before the CMFB switches inject. On the schematic at tt its 20 samples spread with a sigma of 2.21 mV, from -3.46 to 3.38 mV (``signoff sim signoff/comtrah.toml cm_gap --corner tt --schematic --samples 20``). It was 1.67 mV with the former sinks of 124 um at gm/Id 15, and 3.12 mV with sinks of 24 um at gm/Id 7.6, because a sink of low gm/Id turns each current error into a larger gate error, and a small sink has a larger threshold mismatch of its own (see Noise). The switches add about +1.3 mV at tt (settle). The fold sources, whose short channels (L 0.35 um) are kept for the fold-node pole, and the replica devices are the other large terms.
 
 Schematics
 ----------
@@ -375,7 +395,185 @@ The model (model/comtrah.sv) computes each held sample from the input and its sl
 
 The sampled sine in the block transient is the same tone as the sfdr record's, and its holds are 16 to 47 of the same clock, so the residual of the sampled holds is fitted on a quarter of the record that the model is compared with. The agreement of the 128-point records therefore shows that the model's terms describe the circuit at that tone, not that they predict it at another. The 4096-point record runs at 19.05 MHz with the same terms.
 
-Open misses
------------
+Noise
+-----
 
-**noise.** The stretch row reads 249.6 uV at tt, 252.4 uV at ss_cold and 275.1 uV at ff_hot with ota extracted (``signoff run signoff/comtrah.toml``), and 260.6, 277.9 and 282.1 uV with ota as its schematic (``signoff sim signoff/comtrah.toml noise --schematic``), against 250 uV. It read 244, 253 and 265 uV on the first cut. The OTA's own noise in hold is 244 to 265 uV on the schematic (hold_uv), above the plan's 150 to 180 uV estimate. The rise since the first cut was not broken down by device.
+The noise testbench (benches/noise.sp) counts the noise that the held sample carries in two terms. hold_uv is the output noise of the hold configuration, integrated from 1 kHz to 20 GHz at the OTA's output pins. track_uv is the output noise of the same fixture switched to track (S1, S3 and S4 closed, S2 and the next stage's switch open), read as (x+ - x-)/beta - (s+ - s-). That is the charge on Cs and Cx when S3 opens, which reaches the output as vout = vs + (x_hold - x_track)/beta, and it holds the sampled noise of S1 and the source. beta is read in the same deck by an AC run of the hold configuration at 1 MHz. noise_uv is the root sum of squares of the two, and the model takes it as its output noise. Both terms are .noise runs of a static circuit, because ngspice has no periodic noise analysis, so the figure is an estimate that leaves out the noise folded by the switching.
+
+The figures below are from ``signoff sim signoff/comtrah.toml noise --corner CORNER``. The former design is the OTA and reset of the previous landing (S3 from x to the output, input pair of 120 um by 0.5 um, sinks of 124 um) with this testbench, on its schematic. The present design is on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure (uV)
+     - former, tt
+     - former, ff_hot
+     - now, tt
+     - now, ss_cold
+     - now, ff_hot
+     - limit
+   * - hold_uv
+     - 243.8
+     - 264.7
+     - 174.9
+     - 171.0
+     - 199.8
+     -
+   * - track_uv
+     - 278.5
+     - 334.0
+     - 89.8
+     - 80.1
+     - 103.5
+     -
+   * - noise_uv
+     - 370.1
+     - 426.2
+     - 196.6
+     - 188.9
+     - 225.0
+     - 250
+   * - beta
+     - 0.645
+     - 0.612
+     - 0.777
+     - 0.800
+     - 0.751
+     -
+
+The budget by device comes from the integrated .noise contributions of each device of the same runs, summed by group. Each figure is the group's rms share in uV, with its percentage of the term's power in parentheses. Groups under 1 % in every column are left out. The extracted devices were assigned to groups by their nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Hold term
+     - former, tt
+     - former, ff_hot
+     - now, tt
+     - now, ff_hot
+   * - sinks
+     - 134.7 (30.5 %)
+     - 151.0 (32.5 %)
+     - 91.9 (27.6 %)
+     - 105.3 (27.8 %)
+   * - input pair
+     - 104.4 (18.3 %)
+     - 119.1 (20.2 %)
+     - 81.1 (21.5 %)
+     - 93.9 (22.1 %)
+   * - fold sources
+     - 92.6 (14.4 %)
+     - 102.7 (15.0 %)
+     - 64.1 (13.4 %)
+     - 71.0 (12.6 %)
+   * - boost_p
+     - 59.9 (6.0 %)
+     - 63.4 (5.7 %)
+     - 56.6 (10.5 %)
+     - 71.8 (12.9 %)
+   * - boost_n
+     - 70.0 (8.2 %)
+     - 69.4 (6.9 %)
+     - 42.7 (6.0 %)
+     - 47.0 (5.5 %)
+   * - next stage's switch
+     - 65.4 (7.2 %)
+     - 68.3 (6.7 %)
+     - 44.6 (6.5 %)
+     - 48.5 (5.9 %)
+   * - S2
+     - 67.7 (7.7 %)
+     - 69.0 (6.8 %)
+     - 41.8 (5.7 %)
+     - 43.6 (4.8 %)
+   * - NMOS cascodes
+     - 51.5 (4.5 %)
+     - 48.7 (3.4 %)
+     - 40.5 (5.4 %)
+     - 44.5 (5.0 %)
+   * - PMOS cascodes
+     - 42.9 (3.1 %)
+     - 43.8 (2.7 %)
+     - 32.1 (3.4 %)
+     - 36.9 (3.4 %)
+   * - whole term
+     - 243.8
+     - 264.7
+     - 174.9
+     - 199.8
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Track term
+     - former, tt
+     - former, ff_hot
+     - now, tt
+     - now, ff_hot
+   * - sinks
+     - 162.8 (34.2 %)
+     - 198.0 (35.2 %)
+     - 0.1
+     - 0.1
+   * - input pair
+     - 131.0 (22.1 %)
+     - 157.9 (22.4 %)
+     - 3.3 (0.1 %)
+     - 3.6 (0.1 %)
+   * - fold sources
+     - 116.1 (17.4 %)
+     - 136.0 (16.6 %)
+     - 2.5 (0.1 %)
+     - 2.6 (0.1 %)
+   * - boost_n
+     - 86.0 (9.5 %)
+     - 103.5 (9.6 %)
+     - 0.1
+     - 0.1
+   * - boost_p
+     - 81.0 (8.5 %)
+     - 93.9 (7.9 %)
+     - 2.1 (0.1 %)
+     - 1.7
+   * - S3
+     - 42.8 (2.4 %)
+     - 48.3 (2.1 %)
+     - 73.1 (66.3 %)
+     - 82.1 (63.0 %)
+   * - source resistors (100 ohm)
+     - 40.3 (2.1 %)
+     - 45.5 (1.9 %)
+     - 50.6 (31.8 %)
+     - 60.6 (34.3 %)
+   * - PMOS cascodes
+     - 40.6 (2.1 %)
+     - 53.2 (2.5 %)
+     - 1.7
+     - 1.7
+   * - NMOS cascodes
+     - 33.8 (1.5 %)
+     - 41.6 (1.6 %)
+     - 0.1
+     - 0.1
+   * - S1
+     - 8.8 (0.1 %)
+     - 12.2 (0.1 %)
+     - 11.1 (1.5 %)
+     - 16.4 (2.5 %)
+   * - whole term
+     - 278.5
+     - 334.0
+     - 89.8
+     - 103.5
+
+With S3 across x and the output, the track term was the OTA's own noise in unity gain, frozen on x and multiplied by 1/beta. With x reset to vcm it is the kT/C of S3 on Cs and Cx and that of S1 and the source on Cs, and the OTA drops out of it. In hold the load devices gave more than half of the noise because they carried more gm than the input pair. The sinks now carry 3.6 mS and the fold sources 5.65 mS against the pair's 5.7 mS at tt, the larger feedback factor lowers the noise gain, and the differential load narrows the noise bandwidth. The fold sources were left as they were, because their length sets the fold-node pole. The sinks are still the largest group. boost_p's share rose on the extracted core, where the wiring of the fold nodes lowers the booster's bandwidth against the loop.
+
+The steps of the redesign, each at tt on the schematic unless it says otherwise: the first cut of this design (pair 120 um by 0.18 um, x reset to vcm) gave 247.5 uV and beta 0.784. A pair of 160 um by 0.15 um with an eighth-tail copy gave 237.7 uV and beta 0.763. Sinks of 24 um gave 230.9 uV, and the differential load 195.3 uV (223.6 uV at ff_hot). The input pair of 120 um then gave 187.9 uV and beta 0.792, but 24 um sinks left the common-mode gap with a sigma of 3.12 mV over 20 samples (-4.37 to 5.59 mV, cm_gap at tt), so a mismatch sample of the sfdr testbench could stop at its 5 mV common-mode check. Sinks of 48 um by 0.5 um gave 195.4 uV and a sigma of 2.20 mV (-3.46 to 3.47 mV), and sinks of 96 um by 1 um gave 201.0 uV, 1.75 mV and a boost_n phase margin of 45.3 degrees at ss_cold (loop). The design keeps 48 um by 0.5 um.
+
+Open items
+----------
+
+Every row of both configurations is met at every corner, the stretch row noise included. The thinnest margins are boost_p_pm at ff_hot (45.07 degrees against 45) and boost_p_low at ff_hot (1.08 against 1), which move in opposite directions with boost_p's bandwidth, and the feedback factor at ff_hot (0.7508 against the 0.75 that the MDAC stage needs). The crossing cases that miss the plan's 50 mV of Vds - Vdsat or 150 mV of booster headroom are listed in the crossing table. signoff/pending holds the MDAC stage and its logic fault, which are not built yet.

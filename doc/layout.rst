@@ -1,7 +1,7 @@
 Layout of the OTA core
 ======================
 
-The drawn core is the cell ota: the folded-cascode amplifier with the replica branches that set the tail gate (tgate) and vbcm, boost_n, boost_p and the switched-capacitor CMFB. It is drawn by one Magic script, layout/ota.tcl, which places the kit's own device generators (``magic::gencell``), wires them with plain boxes and contacts and labels the pins on metal in the top cell. ``make layout`` runs it and writes build/layout/ota.gds, with the .mag views beside it. The cell is 231.90 um wide and 152.98 um high (35,638 um\ :sup:`2`, the ota.area_um2 figure of ``signoff run signoff/ota.toml``).
+The drawn core is the cell ota: the folded-cascode amplifier with the replica branches that set the tail gate (tgate) and vbcm, boost_n, boost_p and the switched-capacitor CMFB. It is drawn by one Magic script, layout/ota.tcl, which places the kit's own device generators (``magic::gencell``), wires them with plain boxes and contacts and labels the pins on metal in the top cell. ``make layout`` runs it and writes build/layout/ota.gds, with the .mag views beside it. The cell is 239.21 um wide and 153.28 um high (36,666 um\ :sup:`2`, the ota.area_um2 figure of ``signoff run signoff/ota.toml``).
 
 .. image:: ota_layout.png
 
@@ -54,7 +54,7 @@ Matching
    * - input pair
      - Single fingers, ABBAABBAABBA over BAABBAABBAAB, a common centroid over both rows, with dummies at both ends of each row and a guard ring of its own. The second row is the first mirrored about the line between them. Neighbouring fingers alternate in orientation, so each fold stripe faces a stripe of the same fold node and each tail stripe a tail stripe. Only the pair's own tracks and the vss tap strips run over it.
    * - sinks
-     - Single fingers ABBA of 12 um, the height of the tail row, with dummies at both ends, mirrored about the axis.
+     - Single fingers ABBAABBA of 12 um, the height of the tail row, with dummies at both ends, mirrored about the axis.
    * - cascodes, fold sources
      - Interdigitated ABAB with dummies at both ends, the NMOS cascodes in single fingers and the PMOS cascodes and fold sources in two-finger units. The two-finger units are symmetric, and the single-finger cascodes are mirrored about the axis, so both halves have the same drain and source orientation.
    * - replica branches
@@ -120,44 +120,44 @@ The table gives the split of this drawing and, for comparison, that of the previ
      - Total, previous drawing (devices, routing)
    * - foldp
      - 30 fF
-     - 123.9 fF
-     - 19.0 fF
-     - 142.8 fF
+     - 123.1 fF
+     - 20.1 fF
+     - 143.3 fF
      - 114.3 fF (73.9, 40.4)
    * - foldn
      - 30 fF
-     - 123.9 fF
-     - 30.1 fF
-     - 153.9 fF
+     - 123.1 fF
+     - 31.2 fF
+     - 154.3 fF
      - 123.5 fF (73.9, 49.5)
    * - outp
      - 40 fF
-     - 55.8 fF
-     - 42.1 fF
-     - 97.9 fF
+     - 55.1 fF
+     - 42.8 fF
+     - 98.0 fF
      - 100.3 fF (63.5, 36.8)
    * - outn
      - 40 fF
-     - 55.5 fF
-     - 48.3 fF
-     - 103.8 fF
+     - 54.9 fF
+     - 49.0 fF
+     - 103.9 fF
      - 106.1 fF (63.2, 42.9)
    * - inp
      - 10 fF
      - 9.5 fF
-     - 9.3 fF
+     - 9.2 fF
      - 18.8 fF
      - 31.6 fF (17.6, 14.0)
    * - inn
      - 10 fF
      - 9.5 fF
      - 9.7 fF
-     - 19.3 fF
+     - 19.2 fF
      - 31.1 fF (17.6, 13.4)
 
 The inputs matter most, because the feedback factor Cs/(Cs+Cx) of the hold configuration must be 0.75 or more with the extracted core. The first drawing of this schematic, with the routing of the previous one, gave 22.9 fF on inp and 23.1 fF on inn, and the ota_ac testbench printed a feedback factor of 0.7475 at ff_hot. Three changes of the input routing were kept, each measured with the split above. Moving the tail trunk from 1.2 um to 2.8 um beyond the inp trunk cut inp to 21.8 fF. Drawing both input trunks on metal4 cut inp to 20.1 fF and inn to 21.1 fF. Flipping the second input row, so that the input trunks end between the rows instead of above the second, cut inp to 18.8 fF and inn to 19.2 fF (19.3 fF after the metal3 landing pads of the trunk vias were enlarged for the minimum-area rule). A second free track between the inp and inn gate tracks was also tried. It cut the coupling between the inputs from 2.6 fF to 2.2 fF but added 0.4 fF to inp and 0.9 fF to inn against vss, so it was not kept.
 
-The feedback factor printed by the ota_ac testbench (``signoff sim signoff/ota.toml ota_ac --corner CORNER``, with ``--schematic`` for the schematic) is:
+The feedback factor printed by the ota_ac testbench (``signoff sim signoff/comtrah.toml ota_ac --corner CORNER``, with ``--schematic`` for the schematic) is:
 
 .. list-table::
    :header-rows: 1
@@ -169,15 +169,15 @@ The feedback factor printed by the ota_ac testbench (``signoff sim signoff/ota.t
    * - extracted
      - 0.7774
      - 0.8001
-     - 0.7506
+     - 0.7508
    * - schematic
      - 0.7916
      - 0.8140
      - 0.7639
 
-The extracted core meets 0.75 at ff_hot with a margin of 0.0006. The ff_hot figure rose by 0.0031 while each input lost about 4 fF, so that margin is worth about 1 fF on each input.
+The design target of 0.75 is met at every corner, at ff_hot with a margin of 0.0008. The ff_hot figure rose by 0.0031 while each input lost about 4 fF, so that margin is worth about 1 fF on each input.
 
-The inputs still miss their target. Their largest partners are vss (9.7 fF on inp and 10.5 fF on inn, 3.3 fF of it in the device cells), each other (2.6 fF) and tail (2.2 and 1.9 fF). The device part of the fold nodes grew from 73.9 fF to 123.9 fF with the L 0.15 input pair in single fingers and the larger PMOS cascodes. Its largest partners in the device cells are vdd (26.0 fF), the substrate (21.6 fF), tail (19.8 fF), the output of the same side (17.1 fF) and the other fold node (14.6 fF). The booster outputs carry 52 to 58 fF each (gpp, gpn, gnp, gnn), 18 to 21 fF of it between the two outputs of a booster.
+The inputs still miss their target. Their largest partners are vss (9.7 fF on inp and 10.5 fF on inn, 3.3 fF of it in the device cells), each other (2.6 fF) and tail (2.2 and 1.9 fF). The device part of the fold nodes grew from 73.9 fF to 123.1 fF with the L 0.15 input pair in single fingers and the larger PMOS cascodes. Its largest partners in the device cells are vdd (26.0 fF), the substrate (21.6 fF), tail (19.8 fF), the output of the same side (17.1 fF) and the other fold node (14.6 fF). The booster outputs carry 52 to 58 fF each (gpp, gpn, gnp, gnn), 18 to 21 fF of it between the two outputs of a booster.
 
 Every T&H, OTA and loop testbench of signoff/comtrah.toml simulates this extracted ota, and its own estimated wire loads have left the testbenches. The settling error 10 ns into hold is 0.010, 0.174 and 0.037 mV at tt, ss_cold and ff_hot extracted, against 0.025, 0.159 and 0.0054 mV on the schematic, so the layout of this size keeps the row with room.
 
