@@ -48,7 +48,7 @@ The corners are in ``crossings/comtrah_crossings.toml``. It includes the sign-of
 
 with ``--schematic`` added for ota_op.
 
-Two runs go at a time, each ngspice on one thread. The output and exit status of each run are kept in ``build/crossings/logs/CROSSING/BENCH.log``, and ``build/crossings/table.md`` and ``figures.csv`` collect every printed figure, every row verdict and the message of any run that stopped. A run that stops with an error stays in the table with its message. One ``make crossings`` of the 41 runs took WALLTIME of wall time on 8 cores shared with other runs.
+Two runs go at a time, each ngspice on one thread. The output and exit status of each run are kept in ``build/crossings/logs/CROSSING/BENCH.log``, and ``build/crossings/table.md`` and ``figures.csv`` collect every printed figure, every row verdict and the message of any run that stopped. A run that stops with an error stays in the table with its message. One ``make crossings`` of the 41 runs took 47 minutes of wall time on 8 cores, beside a whole CI run.
 
 Note the following about these runs:
 
@@ -62,7 +62,7 @@ Note the following about these runs:
 Results
 -------
 
-Every one of the 35 runs finished, and every figure met its row of the specification at every crossing. No block stopped working. The table gives the main figures, from ``make crossings``.
+Every one of the 41 runs finished, and every row of the specification was met at every crossing. No block stopped working. The table gives the main figures, from ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -78,22 +78,22 @@ Every one of the 35 runs finished, and every figure met its row of the specifica
      - Status
    * - settle, error 10 ns into hold (settle.error_mv)
      - 0.49 mV max
-     - 0.092
-     - 0.031
-     - 0.027
-     - 0.054
-     - 0.020
+     - 0.039
+     - 0.038
+     - 0.018
+     - 0.004
+     - 0.032
      - met
    * - settle_input_cm at vcm - 0.1 V and vcm + 0.1 V
      - 0.49 mV max
-     - 0.103, 0.079
-     - 0.028, 0.033
-     - 0.030, 0.026
-     - 0.063, 0.039
-     - 0.019, 0.021
+     - 0.041, 0.024
+     - 0.037, 0.039
+     - 0.017, 0.025
+     - 0.016, 0.025
+     - 0.029, 0.034
      - met
    * - trim code picked at 27 C (settle.trim_code)
-     -
+     - 
      - 13
      - 2
      - 1
@@ -110,60 +110,100 @@ Every one of the 35 runs finished, and every figure met its row of the specifica
      - met
    * - output common mode before the first step (settle.cm_error_mv), testbench check
      - 5 mV max
-     - 0.26
-     - 0.24
-     - 2.03
-     - 1.53
-     - -0.76
-     - within the check
+     - 1.14
+     - 0.89
+     - 1.48
+     - 1.71
+     - 0.60
+     - met
    * - ota_gain (ota_ac.gain_db)
      - 70 dB min
-     - 91.8
-     - 83.0
-     - 87.5
-     - 86.6
-     - 87.4
+     - 91.5
+     - 82.0
+     - 85.0
+     - 88.0
+     - 85.2
      - met
+   * - feedback factor in hold (ota_ac.beta)
+     - 
+     - 0.799
+     - 0.751
+     - 0.755
+     - 0.757
+     - 0.797
+     - printed
    * - loop_pm (loop.pm_deg)
      - 60 deg min
-     - 84.4
-     - 77.8
-     - 80.8
-     - 83.1
-     - 81.0
+     - 71.8
+     - 63.3
+     - 67.0
+     - 70.3
+     - 67.8
      - met
    * - cm_pm (loop.cm_pm_deg)
      - 45 deg min
-     - 97.7
-     - 95.3
-     - 93.6
-     - 96.2
-     - 94.4
+     - 105.3
+     - 102.1
+     - 100.0
+     - 104.5
+     - 100.9
+     - met
+   * - boost_n_pm, boost_p_pm (loop)
+     - 45 deg min
+     - 49.7, 46.1
+     - 55.4, 46.5
+     - 56.6, 47.8
+     - 53.1, 48.6
+     - 53.9, 46.2
      - met
    * - boost_n_low, boost_n_high
      - 1 min
-     - 1.95, 3.20
-     - 1.68, 3.72
-     - 1.88, 3.79
-     - 1.80, 3.75
-     - 1.85, 3.54
+     - 1.81, 2.75
+     - 1.70, 3.27
+     - 1.66, 3.54
+     - 1.57, 3.15
+     - 1.88, 3.19
      - met
    * - boost_p_low, boost_p_high
      - 1 min
-     - 1.77, 3.53
-     - 1.68, 3.74
-     - 1.88, 3.78
-     - 1.76, 3.84
-     - 1.85, 3.55
+     - 1.13, 4.40
+     - 1.06, 5.24
+     - 1.10, 5.35
+     - 1.04, 4.75
+     - 1.18, 5.09
      - met
    * - boost_n_cm_pm, boost_p_cm_pm
      - 45 deg min
-     - 81.2, 79.2
-     - 77.0, 79.3
-     - 80.9, 79.9
-     - 83.7, 80.5
-     - 74.9, 78.8
+     - 82.4, 83.4
+     - 78.0, 83.8
+     - 81.1, 84.2
+     - 84.9, 84.5
+     - 76.3, 83.2
      - met
+   * - least Vds - Vdsat of ota (ota_op.min_vdsat_margin_mv, schematic)
+     - 50 mV (plan)
+     - 50.3
+     - 57.7
+     - 37.3
+     - 48.4
+     - 55.7
+     - below the plan at a crossing
+   * - boost_n floor, ceiling (ota_op, schematic)
+     - 150 mV (plan)
+     - 609, 51.6
+     - 592, 177.5
+     - 640, 577.1
+     - 673, 410.9
+     - 592, 203.9
+     - below the plan at a crossing
+   * - boost_p floor, ceiling (ota_op, schematic)
+     - 150 mV (plan)
+     - 273, 378.1
+     - 612, 169.6
+     - 869, 361.0
+     - 526, 551.5
+     - 629, 178.2
+     - within the plan
    * - bias_trim without mismatch (trim.error_pct)
      - 5 % max
      - 1.81
@@ -173,37 +213,21 @@ Every one of the 35 runs finished, and every figure met its row of the specifica
      - 0.62
      - met
    * - bias_spread before trim (trim.untrimmed_pct)
-     -
-     - -22.7
-     - 35.8
-     - 37.7
-     - 41.4
-     - -24.4
+     - 
+     - -22.74
+     - 35.81
+     - 37.73
+     - 41.37
+     - -24.42
      - printed
    * - bias_drift 0 to 70 C (trim.drift_pct)
-     -
-     - 31.6
-     - 32.1
-     - 31.7
-     - 32.2
-     - 31.2
+     - 
+     - 31.57
+     - 32.09
+     - 31.72
+     - 32.18
+     - 31.21
      - printed
-   * - startup at 0 C and 70 C (startup.time_us)
-     - 5 us max
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - met
-   * - startup_off at 0 C and 70 C (startup.residual_pct)
-     - 1 % max
-     - 0.0017, 0.0017
-     - 0.0036, 0.0061
-     - 0.0981, 0.0950
-     - 0.0018, 0.0018
-     - 0.0925, 0.0908
-     - met
    * - next_stage_phase, p2a falls before p2 (clkgen.p2a_lead_fall_ns)
      - 0.1 ns min
      - 0.276
@@ -212,42 +236,49 @@ Every one of the 35 runs finished, and every figure met its row of the specifica
      - 0.270
      - 0.192
      - met
-   * - clk to p2 (clkgen.clk_to_p2_ns)
-     -
-     - 1.17
-     - 0.94
-     - 0.78
-     - 1.18
-     - 0.81
-     - printed
-   * - skew of a phase and its complement (clkgen.skew_ps)
-     -
-     - 16.7
-     - 15.5
-     - 17.9
-     - 15.7
-     - 13.1
-     - printed
-   * - S1 tracking HD3 and HD5 below the fundamental at vcm (switch)
-     -
-     - 110.4, 103.6
-     - 102.6, 115.7
-     - 109.0, 121.9
-     - 101.2, 99.1
-     - 98.3, 112.2
-     - no row
-   * - S1 tracking HD3 at vcm - 0.1 V and vcm + 0.1 V (switch)
-     -
-     - 116.7, 87.9
-     - 97.6, 92.7
-     - 92.3, 93.6
-     - 85.5, 99.3
-     - 110.6, 92.5
-     - no row
+   * - sfdr, sfdr_input_cm at vcm, vcm - 0.1 V and vcm + 0.1 V (sfdr.sfdr_db)
+     - 60 dB min
+     - 82.2, 82.8, 79.1
+     - -
+     - -
+     - -
+     - -
+     - met
+   * - power (sfdr.power_mw)
+     - 5 mW max
+     - 4.67
+     - -
+     - -
+     - -
+     - -
+     - met
 
-The least margins are at ff_hot_1v71, the fast process at the hot end and the low supply, where ota_gain reads 83.0 dB, loop_pm 77.8 deg and both booster ratios about 1.68. settle reads its largest error, 0.092 mV, at ss_hot_1v71. trim picks code 1 at ff_cold_1v89 and ss_cold_rc_low, one code from the low end of the range, as it does at ff_hot in sign-off. The switch testbench has no row of the specification. Its HD3 lies 85 dB or more below the fundamental and its HD5 99 dB or more at every crossing and input common mode, above the 69 dB that the plan allocates to switch tracking.
+The cases below the plan's headroom are these. Each device named stays in saturation, and every row that the crossing runs is met there.
 
-An earlier ``make crossings`` on the first cut (LVT input switch, tail bias from vbt, vbcm replica in the bias cell, ota as its schematic) also met every row. Its least margins were at ff_hot_1v71 (ota_gain 79.8 dB, loop_pm 76.3 deg, boost_p_low 1.77), and at ss_hot_1v71 the output common mode before the first step was 3.7 mV from vcm, against 0.26 mV now.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 12 48
+
+   * - Crossing
+     - Device or output
+     - Figure
+     - Reason
+   * - ss_hot_1v71
+     - boost_n output, its ceiling (output cascode bn.M7 and bn.M8)
+     - 51.6 mV
+     - The boost_n outputs sit at vcn, its CMFB reference, which a slow NMOS at 70 C sets high, while the PMOS output stack hangs from the 1.71 V supply. The loop rows hold there (boost_n_pm 49.7 degrees, boost_n_low 1.81).
+   * - ff_cold_1v89
+     - bn.M11 and bn.M12, the current sources of boost_n's CMFB pair
+     - 37.3 mV
+     - Their drains sit a Vgs of the CMFB pair below the booster outputs, and a fast cold NMOS near vcn leaves them little. boost_n_cm_pm reads 81 degrees there.
+   * - ss_cold_rc_low
+     - bn.M11 and bn.M12
+     - 48.4 mV
+     - The same devices, 1.6 mV short of the plan.
+
+At ss_hot_1v71, where the review found 17.9 mV on the PMOS cascodes, they now keep 50.3 mV, because their length of 0.4 um raises their threshold. The least margins of the rows are at ff_hot_1v71, the fast process at the hot end and the low supply, where ota_gain and loop_pm read their lowest figures. boost_p_low is least at ss_cold_rc_low. settle reads its largest error at ss_hot_1v71. trim picks code 1 at ff_cold_1v89 and ss_cold_rc_low, one code from the low end of the range, as it does at ff_hot in sign-off. The switch testbench has no row of the specification (see Every figure).
+
+An earlier ``make crossings`` on the circuit of the previous landing (S3 from x to the output, input pair at L 0.5 um) also met every row it ran, but ota_op and sfdr were not part of it.
 
 Every figure
 ------------
@@ -263,36 +294,36 @@ settle
    "trim_code", 13, 2, 1, 1, 13
    "trim_reading_ua", 20.388, 20.268, 19.64, 20.152, 19.91
    "ibias_a", -2.4366e-05, -2.4309e-05, -1.7293e-05, -1.7694e-05, -2.3765e-05
-   "common_v", 0.60609, 0.60628, 0.69793, 0.60729, 0.6953
-   "commonn_v", 1.1061, 1.1062, 1.1979, 1.1072, 1.1953
-   "vcm_v", 0.85583, 0.85602, 0.94589, 0.85573, 0.94604
+   "common_v", 0.60675, 0.60684, 0.69704, 0.60699, 0.69671
+   "commonn_v", 1.1067, 1.1068, 1.197, 1.1069, 1.1967
+   "vcm_v", 0.85559, 0.85592, 0.94555, 0.85525, 0.9461
    "ibias_ua", 24.366, 24.309, 17.293, 17.694, 23.765
-   "cm_error_mv", 0.256, 0.2383, 2.0275, 1.5348, -0.76025
-   "rise_error_mv", -0.090154, 0.030762, 0.027241, -0.050356, 0.020404
-   "fall_error_mv", 0.092368, -0.026226, -0.022872, 0.05401, -0.016115
-   "error_mv", 0.092368, 0.030762, 0.027241, 0.05401, 0.020404
+   "cm_error_mv", 1.1389, 0.89325, 1.4758, 1.7093, 0.5954
+   "rise_error_mv", -0.034519, 0.037739, 0.017718, 0.0035376, 0.032252
+   "fall_error_mv", 0.039353, -0.03257, -0.014177, 0.0010068, -0.0295
+   "error_mv", 0.039353, 0.037739, 0.017718, 0.0035376, 0.032252
    "trim_code (cm_offset=-0.1)", 13, 2, 1, 1, 13
    "trim_reading_ua (cm_offset=-0.1)", 20.388, 20.268, 19.64, 20.152, 19.91
    "ibias_a (cm_offset=-0.1)", -2.4366e-05, -2.4309e-05, -1.7293e-05, -1.7694e-05, -2.3765e-05
-   "common_v (cm_offset=-0.1)", 0.60633, 0.60641, 0.69796, 0.60748, 0.69541
-   "commonn_v (cm_offset=-0.1)", 1.1062, 1.1062, 1.1977, 1.1072, 1.1952
-   "vcm_v (cm_offset=-0.1)", 0.85609, 0.85624, 0.94611, 0.85599, 0.94628
+   "common_v (cm_offset=-0.1)", 0.60702, 0.60698, 0.69713, 0.60706, 0.6969
+   "commonn_v (cm_offset=-0.1)", 1.1069, 1.1069, 1.197, 1.1069, 1.1968
+   "vcm_v (cm_offset=-0.1)", 0.85594, 0.8562, 0.94585, 0.85557, 0.94644
    "ibias_ua (cm_offset=-0.1)", 24.366, 24.309, 17.293, 17.694, 23.765
-   "cm_error_mv (cm_offset=-0.1)", 0.15465, 0.0603, 1.7346, 1.3667, -0.9699
-   "rise_error_mv (cm_offset=-0.1)", -0.09892, 0.02837, 0.029702, -0.059473, 0.018834
-   "fall_error_mv (cm_offset=-0.1)", 0.10253, -0.023713, -0.025508, 0.062828, -0.013584
-   "error_mv (cm_offset=-0.1)", 0.10253, 0.02837, 0.029702, 0.062828, 0.018834
+   "cm_error_mv (cm_offset=-0.1)", 1.017, 0.71285, 1.2275, 1.4274, 0.4133
+   "rise_error_mv (cm_offset=-0.1)", -0.033644, 0.036695, -0.017299, 0.015779, 0.025944
+   "fall_error_mv (cm_offset=-0.1)", 0.040603, -0.034281, 0.0096063, -0.010399, -0.028667
+   "error_mv (cm_offset=-0.1)", 0.040603, 0.036695, 0.017299, 0.015779, 0.028667
    "trim_code (cm_offset=0.1)", 13, 2, 1, 1, 13
    "trim_reading_ua (cm_offset=0.1)", 20.388, 20.268, 19.64, 20.152, 19.91
    "ibias_a (cm_offset=0.1)", -2.4366e-05, -2.4309e-05, -1.7293e-05, -1.7694e-05, -2.3765e-05
-   "common_v (cm_offset=0.1)", 0.60541, 0.60595, 0.69791, 0.60678, 0.6952
-   "commonn_v (cm_offset=0.1)", 1.1056, 1.1061, 1.1981, 1.1069, 1.1953
-   "vcm_v (cm_offset=0.1)", 0.85547, 0.85577, 0.94565, 0.8554, 0.94582
+   "common_v (cm_offset=0.1)", 0.60687, 0.60665, 0.69694, 0.60711, 0.69648
+   "commonn_v (cm_offset=0.1)", 1.1069, 1.1067, 1.197, 1.1071, 1.1965
+   "vcm_v (cm_offset=0.1)", 0.85523, 0.85562, 0.94525, 0.85491, 0.94576
    "ibias_ua (cm_offset=0.1)", 24.366, 24.309, 17.293, 17.694, 23.765
-   "cm_error_mv (cm_offset=0.1)", 0.0108, 0.25725, 2.3395, 1.4598, -0.56135
-   "rise_error_mv (cm_offset=0.1)", -0.075888, 0.033243, 0.02611, -0.033431, 0.020827
-   "fall_error_mv (cm_offset=0.1)", 0.078901, -0.027898, -0.021476, 0.038901, -0.016966
-   "error_mv (cm_offset=0.1)", 0.078901, 0.033243, 0.02611, 0.038901, 0.020827
+   "cm_error_mv (cm_offset=0.1)", 1.6496, 1.0494, 1.7128, 2.2208, 0.73565
+   "rise_error_mv (cm_offset=0.1)", -0.016591, 0.039108, 0.024602, 0.024505, 0.033768
+   "fall_error_mv (cm_offset=0.1)", 0.023767, -0.030731, -0.016775, -0.015293, -0.027718
+   "error_mv (cm_offset=0.1)", 0.023767, 0.039108, 0.024602, 0.024505, 0.033768
 
 ota_ac
 ~~~~~~
@@ -302,8 +333,25 @@ ota_ac
 
    "trim_code", 13, 2, 1, 1, 13
    "trim_reading_ua", 20.388, 20.268, 19.64, 20.152, 19.91
-   "gain_db", 91.829, 82.984, 87.455, 86.565, 87.416
+   "gain_db", 91.455, 81.984, 85.048, 88, 85.244
    "gain_sign", 1, 1, 1, 1, 1
+   "beta", 0.79873, 0.75075, 0.75483, 0.75739, 0.79684
+
+ota_op
+~~~~~~
+
+.. csv-table::
+   :header: "Figure", "ss_hot_1v71", "ff_hot_1v71", "ff_cold_1v89", "ss_cold_rc_low", "ff_hot_rc_high"
+
+   "trim_code", 13, 2, 1, 1, 13
+   "trim_reading_ua", 20.388, 20.268, 19.64, 20.152, 19.91
+   "out_diff", -0.49926..0.49926, -0.49784..0.49784, -0.49858..0.49858, -0.49899..0.49899, -0.49857..0.49857
+   "x_common", -0.1..0.1, -0.1..0.1, -0.1..0.1, -0.1..0.1, -0.1..0.1
+   "min_vdsat_margin_mv", 50.306, 57.659, 37.312, 48.434, 55.706
+   "boost_n_floor_mv", 609.38, 592.43, 640.19, 672.61, 591.99
+   "boost_n_ceiling_mv", 51.605, 177.53, 577.12, 410.87, 203.88
+   "boost_p_floor_mv", 273.29, 611.6, 868.95, 526.24, 629.06
+   "boost_p_ceiling_mv", 378.08, 169.61, 360.98, 551.53, 178.24
 
 loop
 ~~~~
@@ -311,23 +359,23 @@ loop
 .. csv-table::
    :header: "Figure", "ss_hot_1v71", "ff_hot_1v71", "ff_cold_1v89", "ss_cold_rc_low", "ff_hot_rc_high"
 
-   "lf_gain_db", 86.245, 77.097, 81.213, 80.73, 82.12
-   "pm_deg", 84.43, 77.779, 80.759, 83.066, 80.964
-   "f_closed_mhz", 227.28, 223.56, 195.79, 212.08, 211.34
-   "beta", 0.65258, 0.59088, 0.59579, 0.5975, 0.65114
-   "ugf_mhz", 438.99, 420.25, 386.71, 422.4, 387.92
-   "cm_pm_deg", 97.667, 95.335, 93.604, 96.243, 94.447
-   "f_fold_mhz", 1415.4, 1401.4, 1393.5, 1433, 1385.8
-   "boost_n_ugf_mhz", 442.57, 376.34, 367.74, 382.28, 390.94
-   "boost_n_pm_deg", 49.782, 57.398, 56.382, 52.934, 55.355
-   "boost_n_low", 1.9472, 1.6834, 1.8783, 1.8025, 1.8498
-   "boost_n_high", 3.1981, 3.7237, 3.7895, 3.7487, 3.5449
-   "boost_n_cm_pm_deg", 81.177, 77.041, 80.892, 83.727, 74.882
-   "boost_p_ugf_mhz", 401.29, 374.92, 368.91, 373.27, 390.39
-   "boost_p_pm_deg", 35.131, 36.165, 36.492, 37.956, 34.514
-   "boost_p_low", 1.7656, 1.677, 1.8842, 1.76, 1.8472
-   "boost_p_high", 3.5271, 3.7379, 3.7774, 3.8392, 3.5499
-   "boost_p_cm_pm_deg", 79.24, 79.327, 79.887, 80.523, 78.818
+   "lf_gain_db", 88.143, 78.662, 81.671, 84.316, 82.427
+   "pm_deg", 71.835, 63.253, 66.95, 70.338, 67.823
+   "f_closed_mhz", 262.46, 250.18, 236.49, 266.36, 230.43
+   "beta", 0.77476, 0.72973, 0.73464, 0.73264, 0.77885
+   "ugf_mhz", 339.27, 320.31, 305.83, 352.91, 287.73
+   "cm_pm_deg", 105.31, 102.06, 99.997, 104.48, 100.94
+   "f_fold_mhz", 1307, 1395.1, 1386, 1316.9, 1383.3
+   "boost_n_ugf_mhz", 475.76, 426.07, 391.6, 418.32, 434.11
+   "boost_n_pm_deg", 49.687, 55.365, 56.608, 53.129, 53.91
+   "boost_n_low", 1.8127, 1.703, 1.6559, 1.5705, 1.884
+   "boost_n_high", 2.7471, 3.2744, 3.5394, 3.148, 3.1865
+   "boost_n_cm_pm_deg", 82.409, 77.971, 81.081, 84.872, 76.327
+   "boost_p_ugf_mhz", 296.84, 266.12, 259.17, 277.25, 271.61
+   "boost_p_pm_deg", 46.065, 46.483, 47.802, 48.638, 46.18
+   "boost_p_low", 1.131, 1.0637, 1.0959, 1.0409, 1.1787
+   "boost_p_high", 4.403, 5.2424, 5.348, 4.7497, 5.0929
+   "boost_p_cm_pm_deg", 83.391, 83.808, 84.17, 84.525, 83.17
 
 trim
 ~~~~
@@ -353,8 +401,8 @@ startup
    "final_a (temp=0)", 1.791e-05, 1.7778e-05, 1.7261e-05, 1.7669e-05, 1.7525e-05
    "residual_a (temp=0)", 3.0502e-10, 6.3643e-10, 1.6938e-08, 3.2081e-10, 1.6212e-08
    "reference_ua (temp=0)", 17.91, 17.778, 17.261, 17.669, 17.525
-   "settled_s (temp=0)", 9.5438e-06, 9.4909e-06, 9.4492e-06, 9.5011e-06, 9.4802e-06
-   "settled_at_us (temp=0)", 9.5438, 9.4909, 9.4492, 9.5011, 9.4802
+   "settled_s (temp=0)", 9.5438e-06, 9.4909e-06, 9.4492e-06, 9.501e-06, 9.4802e-06
+   "settled_at_us (temp=0)", 9.5438, 9.4909, 9.4492, 9.501, 9.4802
    "time_us (temp=0)", 0, 0, 0, 0, 0
    "residual_pct (temp=0)", 0.0017031, 0.0035798, 0.098128, 0.0018156, 0.09251
    "trim_code (temp=70)", 13, 2, 1, 1, 13
@@ -362,8 +410,8 @@ startup
    "final_a (temp=70)", 2.4339e-05, 2.4273e-05, 2.3481e-05, 2.4146e-05, 2.3729e-05
    "residual_a (temp=70)", 4.1875e-10, 1.489e-09, 2.2307e-08, 4.3564e-10, 2.1549e-08
    "reference_ua (temp=70)", 24.339, 24.273, 23.481, 24.146, 23.729
-   "settled_s (temp=70)", 9.7177e-06, 9.6716e-06, 9.4651e-06, 9.6844e-06, 9.5038e-06
-   "settled_at_us (temp=70)", 9.7177, 9.6716, 9.4651, 9.6844, 9.5038
+   "settled_s (temp=70)", 9.7176e-06, 9.6716e-06, 9.4648e-06, 9.6845e-06, 9.5038e-06
+   "settled_at_us (temp=70)", 9.7176, 9.6716, 9.4648, 9.6845, 9.5038
    "time_us (temp=70)", 0, 0, 0, 0, 0
    "residual_pct (temp=70)", 0.0017205, 0.0061344, 0.095002, 0.0018041, 0.090812
 
@@ -421,6 +469,61 @@ clkgen
    "skew_ps", 16.69, 15.51, 17.87, 15.69, 13.07
    "idd_ua", 206.3, 231.05, 241.9, 195.08, 263.32
 
+sfdr
+~~~~
+
+.. csv-table::
+   :header: "Figure", "ss_hot_1v71", "ff_hot_1v71", "ff_cold_1v89", "ss_cold_rc_low", "ff_hot_rc_high"
+
+   "trim_code", 13, , , , 
+   "trim_reading_ua", 20.388, , , , 
+   "ibias_a", -2.4367e-05, , , , 
+   "common_v", 1.0058, , , , 
+   "commonn_v", 0.70852, , , , 
+   "vcm_v", 0.85541, , , , 
+   "ibias_ua", 24.367, , , , 
+   "cm_error_mv", 1.7518, , , , 
+   "supply_a", -0.0027287, , , , 
+   "power_mw", 4.6661, , , , 
+   "sfdr_db", 82.16, , , , 
+   "sndr_db", 81.73, , , , 
+   "thd_db", -82.013, , , , 
+   "amplitude", 0.44492, , , , 
+   "spur_bin", 55, , , , 
+   "offset_mv", -0.0034821, , , , 
+   "trim_code (cm_offset=-0.1)", 13, , , , 
+   "trim_reading_ua (cm_offset=-0.1)", 20.388, , , , 
+   "ibias_a (cm_offset=-0.1)", -2.4367e-05, , , , 
+   "common_v (cm_offset=-0.1)", 1.0059, , , , 
+   "commonn_v (cm_offset=-0.1)", 0.70879, , , , 
+   "vcm_v (cm_offset=-0.1)", 0.85577, , , , 
+   "ibias_ua (cm_offset=-0.1)", 24.367, , , , 
+   "cm_error_mv (cm_offset=-0.1)", 1.6023, , , , 
+   "supply_a (cm_offset=-0.1)", -0.002729, , , , 
+   "power_mw (cm_offset=-0.1)", 4.6667, , , , 
+   "sfdr_db (cm_offset=-0.1)", 82.839, , , , 
+   "sndr_db (cm_offset=-0.1)", 82.205, , , , 
+   "thd_db (cm_offset=-0.1)", -82.521, , , , 
+   "amplitude (cm_offset=-0.1)", 0.44491, , , , 
+   "spur_bin (cm_offset=-0.1)", 55, , , , 
+   "offset_mv (cm_offset=-0.1)", 0.048513, , , , 
+   "trim_code (cm_offset=0.1)", 13, , , , 
+   "trim_reading_ua (cm_offset=0.1)", 20.388, , , , 
+   "ibias_a (cm_offset=0.1)", -2.4367e-05, , , , 
+   "common_v (cm_offset=0.1)", 1.006, , , , 
+   "commonn_v (cm_offset=0.1)", 0.70859, , , , 
+   "vcm_v (cm_offset=0.1)", 0.85503, , , , 
+   "ibias_ua (cm_offset=0.1)", 24.367, , , , 
+   "cm_error_mv (cm_offset=0.1)", 2.2759, , , , 
+   "supply_a (cm_offset=0.1)", -0.0027285, , , , 
+   "power_mw (cm_offset=0.1)", 4.6658, , , , 
+   "sfdr_db (cm_offset=0.1)", 79.112, , , , 
+   "sndr_db (cm_offset=0.1)", 78.923, , , , 
+   "thd_db (cm_offset=0.1)", -79.037, , , , 
+   "amplitude (cm_offset=0.1)", 0.44492, , , , 
+   "spur_bin (cm_offset=0.1)", 55, , , , 
+   "offset_mv (cm_offset=0.1)", -0.053959, , , ,
+
 feedthrough
 -----------
 
@@ -434,16 +537,16 @@ The feedthrough row (-65 dB max) rests on an estimate of 5 fF between the input 
      - ft_db at 15 fF
      - Coupling at -65 dB (estimate)
    * - tt
-     - -76.31 dB
-     - -66.70 dB
-     - 18 fF
+     - -81.97 dB
+     - -72.37 dB
+     - 35 fF
    * - ss_cold
-     - -77.64 dB
-     - -68.07 dB
-     - 21 fF
+     - -84.39 dB
+     - -74.82 dB
+     - 46 fF
    * - ff_hot
-     - -75.65 dB
-     - -65.97 dB
-     - 17 fF
+     - -80.64 dB
+     - -70.96 dB
+     - 30 fF
 
-The figure rises by 9.57 to 9.68 dB at every corner when the coupling triples, close to 20 log10(3) = 9.54 dB, so the held output's tone is nearly proportional to s1_coupling. The coupling at which the row would be reached is an estimate from the straight line through the two points in amplitude, and it was not simulated. By that estimate the row holds at the three corners for up to about 17 fF on each S1, or about 3.4 times the present estimate, with ff_hot the corner that sets it. The first cut, with the LVT input switch and ota as its schematic, read -77.50, -78.78 and -76.80 dB at 5 fF and -67.96, -69.24 and -67.25 dB at 15 fF.
+The figure rises by 9.57 to 9.68 dB at every corner when the coupling triples, close to 20 log10(3) = 9.54 dB, so the held output's tone is nearly proportional to s1_coupling. The coupling at which the row would be reached is an estimate from the straight line through the two points in amplitude, and it was not simulated. By that estimate the row holds at the three corners for up to about 30 fF on each S1, or about 6 times the present estimate, with ff_hot the corner that sets it. The circuit of the previous landing read -76.31, -77.64 and -75.65 dB at 5 fF. The present circuit is 4.9 to 6.7 dB lower, and which of its changes lowered it was not isolated.

@@ -182,7 +182,7 @@ The table holds every row of the specification and of the project, with its limi
 
 .. include:: results.rst
 
-The feedthrough figure rests on an estimate of 5 fF between the input and node s of each S1, because the undrawn switch has no other path from the input to the held node. The noise row is the root sum of squares of two .noise runs, an estimate because ngspice has no periodic noise analysis: the OTA and switch noise in hold at the output (hold_uv), and the noise frozen on Cs and Cx when S3 opens, (x+ - x-)/beta - (s+ - s-) of the circuit in track (track_uv), which holds the sampled noise of S1 and the source. The description of the row, which the locked limits keep, names the former estimate. The rows of ota alone are also signed off on the drawn core by ``signoff run signoff/ota.toml`` (drc and lvs clean, ota_gain of 88.3, 91.8 and 82.1 dB at tt, ss_cold and ff_hot).
+The feedthrough figure rests on an estimate of 5 fF between the input and node s of each S1, because the undrawn switch has no other path from the input to the held node. The noise row is the root sum of squares of two .noise runs, an estimate because ngspice has no periodic noise analysis: the OTA and switch noise in hold at the output (hold_uv), and the noise frozen on Cs and Cx when S3 opens, (x+ - x-)/beta - (s+ - s-) of the circuit in track (track_uv), which holds the sampled noise of S1 and the source. The description of the row, which the locked limits keep, names the former estimate. The rows of ota alone are also signed off on the drawn core by ``signoff run signoff/ota.toml`` (drc and lvs clean, ota_gain of 89.4, 92.8 and 83.3 dB at tt, ss_cold and ff_hot).
 
 Trim procedure
 --------------
@@ -289,7 +289,7 @@ Each held sample is computed from the input and its slope at the falling clock e
      - Gaussian, rms noise_uv of the noise testbench (hold and frozen track terms), fixed seed
      - the noise testbench
 
-The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) fits these parameters at the corner from one transient of the track-and-hold with ota extracted, writes them to params.txt and to 128_params.svh (``defparam`` lines) in its run folder, and runs the model on the sfdr testbench's record and on a 4096-point record with noise. The table below gives its figures on the extracted core (``signoff sim signoff/comtrah.toml model --corner CORNER``).
+The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) fits these parameters at the corner from one transient of the track-and-hold with ota extracted, writes them to params.txt and to 128_params.svh (``defparam`` lines) in its run folder, and runs the model on the sfdr testbench's record and on a 4096-point record with noise. The table below gives its figures on the extracted core (model rows of ``signoff run signoff/comtrah.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -300,32 +300,32 @@ The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) fit
      - ss_cold
      - ff_hot
    * - SFDR of the transistors, 61 cycles in 128 samples (dB)
-     - 91.93
-     - 77.69
-     - 96.78
+     - 91.75
+     - 79.05
+     - 88.86
    * - SFDR of the model, same record without noise (dB)
-     - 91.87
-     - 77.41
-     - 96.42
+     - 91.45
+     - 78.83
+     - 89.12
    * - difference, row model_sfdr (3 dB max)
-     - 0.06
-     - 0.27
-     - 0.36
+     - 0.30
+     - 0.21
+     - 0.26
    * - output noise of the model, noise_uv of the noise testbench (uV)
-     - 196.6
-     - 188.9
-     - 225.0
+     - 188.4
+     - 178.5
+     - 217.4
    * - SNDR of the model, 1951 cycles in 4096 samples with noise (dB), row sndr (59 dB min, stretch)
-     - 64.15
-     - 64.31
-     - 62.98
+     - 64.50
+     - 64.84
+     - 63.26
 
-The residual of a moving input is fitted on holds 16 to 47 of the same tone and clock as the sfdr record, so the model is fitted on a quarter of the record it is compared with and describes the circuit at that tone. Away from 19 MHz its slope terms are an extrapolation, and its static part (d1, d3) still applies to a slow input, although the slow ramp does not show it. The n-side input switch drawn as the wrong cell (tests/faults/s1n_wrong_cell.patch) is a planted fault that the model does not follow: at tt the transistors read 56.01 dB and the model 68.27 dB (``signoff sim signoff/comtrah.toml model --corner tt`` on a patched copy).
+The residual of a moving input is fitted on holds 16 to 47 of the same tone and clock as the sfdr record, so the model is fitted on a quarter of the record it is compared with and describes the circuit at that tone. Away from 19 MHz its slope terms are an extrapolation, and its static part (d1, d3) still applies to a slow input, although the slow ramp does not show it. The n-side input switch drawn as the wrong cell (tests/faults/s1n_wrong_cell.patch) is a planted fault that the model does not follow: the transistors read 56.02, 47.83 and 64.66 dB at tt, ss_cold and ff_hot, and the model 68.45, 66.65 and 73.96 dB, so model_sfdr reads 12.4, 18.8 and 9.3 dB and the fault is caught at every corner (faults of ``signoff run signoff/comtrah.toml``).
 
 Limits not met
 --------------
 
-No row of the specification is missed at any corner. signoff/pending lists the MDAC stage and its logic fault, which are not built yet. Outside the sign-off corners, the crossing runs (doc/crossings.rst) list the cases where the headroom falls below the plan's 50 mV of Vds - Vdsat or 150 mV of booster output range, and boost_p's phase margin of 44.9 degrees at ss, 1.71 V and 70 C.
+No row of the specification is missed at any corner. signoff/pending lists the MDAC stage and its logic fault, which are not built yet. Outside the sign-off corners, the crossing runs (doc/crossings.rst) list the three cases where a device of boost_n falls below the plan's 50 mV of Vds - Vdsat or a booster output below its 150 mV of range. Every row is met at every crossing.
 
 The model bench takes 13 to 15 CPU-minutes a corner at tt against its 9 minute target (doc/runtime.rst). That is a target of the plan, not a limit of the specification.
 

@@ -17,8 +17,8 @@ The plan (the architecture and its review) was followed except in the points bel
 * **CMFB switches.** The eight CMFB transmission gates are at least size (0.42 um NMOS and PMOS). At the first cut's sizes their channel charge lifted the output common mode by about 4 mV at tt and ss_cold. At least size the offset is about +2 mV at tt and ss_cold and near 0 at ff_hot.
 * **Booster bandwidth on the extracted core.** With ota extracted, the 50 fF of wiring on each booster output and the replica cascodes on the same nets cut the booster unity-gain frequencies to about 210 MHz, and boost_p_low read 1.05 at ff_hot (loop). The booster input pairs are three times wider and their currents higher (boost_n 120 uA, boost_p 110 uA in the tail). The boosters' own differential phase margins are now judged by the rows boost_n_pm and boost_p_pm (see PMOS cascodes and boost_p).
 * **Summing-node reset.** S3 resets x to vcm in track, not to the OTA output, and a new switch S4 (tg_out) shorts the two outputs in track. With S3 across x and the output, the OTA's unity-gain noise was frozen on x when S3 opened and reached the held sample multiplied by 1/beta: the track term read 278 uV at tt against 244 uV in hold (noise, schematic of the former OTA). Reset to vcm, the term is the kT/C of S3 on Cs and Cx and the sampled noise of S1 and the source, 90 uV at tt on the extracted core. The offset of the OTA is no longer stored, so it reaches the output as about Vos/beta, and sfdr prints the output offset (offset_mv) of each mismatch sample. Without S4 the OTA has no feedback in track and rails on its offset. S4 is small (3 um NMOS, 2 um PMOS), because a few kohm hold the outputs together against the OTA's output resistance, and a small switch injects little charge when it opens.
-* **Input pair and feedback factor.** The input pair is 120 um by 0.15 um (gm/Id 22), not 120 um by 0.5 um. The long pair and the replica input devices put about 0.55 pF on each summing node, and the feedback factor read 0.50 to 0.53 on the extracted core (0.9 in the plan). It is now 0.777, 0.800 and 0.751 at tt, ss_cold and ff_hot on the extracted core (ota_ac), with 19 fF of wiring on each input (make cap-split). A pair of 160 um gave 0.763 on the schematic at tt, and 0.15 um is the kit's shortest length.
-* **Noise-bandwidth load.** A differential load of about 0.36 pF sits across the outputs (two 9.5 um MIM squares turned opposite ways in spice/comtrah.spice), which the plan does not have. It narrows the hold loop's noise bandwidth and lowers the closed-loop bandwidth to 248 MHz at tt (loop), while settle still reads well inside its limit. At 0.26 pF, its first size, it cut hold_uv from 212 to 173 uV at tt on the schematic. The last step to 0.36 pF was taken for boost_p (see PMOS cascodes and boost_p).
+* **Input pair and feedback factor.** The input pair is 120 um by 0.15 um (gm/Id 22), not 120 um by 0.5 um. The long pair and the replica input devices put about 0.55 pF on each summing node, and the feedback factor read 0.50 to 0.53 on the extracted core (0.9 in the plan). It is now 0.778, 0.801 and 0.753 at tt, ss_cold and ff_hot on the extracted core (ota_ac), with 19 fF of wiring on each input (make cap-split). A pair of 160 um gave 0.763 on the schematic at tt, and 0.15 um is the kit's shortest length.
+* **Noise-bandwidth load.** A differential load of about 0.36 pF sits across the outputs (two 9.5 um MIM squares turned opposite ways in spice/comtrah.spice), which the plan does not have. It narrows the hold loop's noise bandwidth and lowers the closed-loop bandwidth to 248 MHz at tt (loop), while settle reads 0.044, 0.060 and 0.055 mV at tt, ss_cold and ff_hot against 0.49 mV. At 0.26 pF, its first size, it cut hold_uv from 212 to 173 uV at tt on the schematic. The last step to 0.36 pF was taken for boost_p (see PMOS cascodes and boost_p).
 * **NMOS cascodes.** The main NMOS cascodes M7 and M8 and their replicas M17 and M18 are LVT. At the same gate level from boost_n their lower Vgs lifts the sink drains, which the sinks at low gm/Id need for their larger Vdsat.
 * **PMOS cascodes and boost_p.** M5 and M6 are 150 um by 0.4 um, not 87.5 um by 0.35 um. boost_p drives their gates, and the larger gate load lowers its unity-gain frequency against its internal poles. At 150 um by 0.35 um its phase margin rose from 35 to 37 degrees to 45.1 to 46.0 degrees on the extracted core, but it read 44.9 and 45.0 degrees at the crossings ss_hot_1v71 and ff_hot_rc_high, and boost_p_low, which falls with the same change, read 1.02 at ss_cold_rc_low (loop). L 0.4 um adds gate load, and the larger differential load lowers the closed-loop bandwidth that boost_p_low compares with, so both margins rose together (boost_p_pm 46.1 to 48.6 degrees and boost_p_low 1.04 to 1.18 over the corners and those crossings). The longer cascodes also have a higher threshold, which lifted their Vds - Vdsat at ss_hot_1v71 from 19.1 to 50.3 mV. The replica cascodes M15 and M16 follow at half scale (37.5 um by 0.4 um each), because at a third of scale the replica fold node sat away from the OTA's and the common-mode gap grew to 2.4 mV at ss_cold.
 * **Trim range.** The trim spans -31 % to +50 % in current at tt, not -35 % to +45 %, because with equal resistor units and a current that goes as 1/Rb^2 a largest step of 7 % and a low end of -35 % cannot both hold. The unit was sized for the step. No sample of the 60 in the trim run needed an end code.
@@ -391,7 +391,7 @@ The model (model/comtrah.sv) computes each held sample from the input and its sl
      - The pedestal is a cubic on the differential sample.
    * - S3 clocked by p1 (the plan's model fault) gave 80.50 dB on the transistors at tt, against 80.26 dB (``signoff sim signoff/comtrah.toml model --corner tt`` on a patched copy, ota extracted).
      - The native S1 injects little signal-dependent charge, and the halves cancel the first-order shift of the sampling instant, so giving up bottom-plate sampling costs this design almost nothing.
-     - The fault is the n-side S1 instantiated as tg_fb (tests/faults/s1n_wrong_cell.patch). The halves then track through different switches, and the transistors read 56.12, 48.00 and 64.90 dB at tt, ss_cold and ff_hot while the model, which fits one tau(v) to both halves, reads 70.71, 67.11 and 78.82 dB, so model_sfdr reads 14.6, 19.1 and 13.9 dB and the fault is caught at every corner (``signoff run signoff/comtrah.toml``).
+     - The fault is the n-side S1 instantiated as tg_fb (tests/faults/s1n_wrong_cell.patch). The halves then track through different switches, and the transistors read 56.12, 48.00 and 64.90 dB at tt, ss_cold and ff_hot while the model, which fits one tau(v) to both halves, reads 70.71, 67.11 and 78.82 dB, so model_sfdr reads 14.6, 19.1 and 13.9 dB and the fault is caught at every corner (``signoff run signoff/comtrah.toml``). On the present circuit it reads 12.4, 18.8 and 9.3 dB.
 
 The sampled sine in the block transient is the same tone as the sfdr record's, and its holds are 16 to 47 of the same clock, so the residual of the sampled holds is fitted on a quarter of the record that the model is compared with. The agreement of the 128-point records therefore shows that the model's terms describe the circuit at that tone, not that they predict it at another. The 4096-point record runs at 19.05 MHz with the same terms.
 
@@ -400,7 +400,7 @@ Noise
 
 The noise testbench (benches/noise.sp) counts the noise that the held sample carries in two terms. hold_uv is the output noise of the hold configuration, integrated from 1 kHz to 20 GHz at the OTA's output pins. track_uv is the output noise of the same fixture switched to track (S1, S3 and S4 closed, S2 and the next stage's switch open), read as (x+ - x-)/beta - (s+ - s-). That is the charge on Cs and Cx when S3 opens, which reaches the output as vout = vs + (x_hold - x_track)/beta, and it holds the sampled noise of S1 and the source. beta is read in the same deck by an AC run of the hold configuration at 1 MHz. noise_uv is the root sum of squares of the two, and the model takes it as its output noise. Both terms are .noise runs of a static circuit, because ngspice has no periodic noise analysis, so the figure is an estimate that leaves out the noise folded by the switching.
 
-The figures below are from ``signoff sim signoff/comtrah.toml noise --corner CORNER``. The former design is the OTA and reset of the previous landing (S3 from x to the output, input pair of 120 um by 0.5 um, sinks of 124 um) with this testbench, on its schematic. The present design is on the extracted core.
+The figures below are from ``signoff sim signoff/comtrah.toml noise --corner CORNER``. The former design is the OTA and reset of the previous landing (S3 from x to the output, input pair of 120 um by 0.5 um, sinks of 124 um) with this testbench, on its schematic. The present design is on the extracted core, from the noise runs of ``signoff run signoff/comtrah.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -416,30 +416,30 @@ The figures below are from ``signoff sim signoff/comtrah.toml noise --corner COR
    * - hold_uv
      - 243.8
      - 264.7
-     - 174.9
-     - 171.0
-     - 199.8
+     - 165.7
+     - 159.5
+     - 191.3
      -
    * - track_uv
      - 278.5
      - 334.0
-     - 89.8
-     - 80.1
-     - 103.5
+     - 89.6
+     - 80.0
+     - 103.3
      -
    * - noise_uv
      - 370.1
      - 426.2
-     - 196.6
-     - 188.9
-     - 225.0
+     - 188.4
+     - 178.5
+     - 217.4
      - 250
    * - beta
      - 0.645
      - 0.612
-     - 0.777
-     - 0.800
-     - 0.751
+     - 0.778
+     - 0.801
+     - 0.753
      -
 
 The budget by device comes from the integrated .noise contributions of each device of the same runs, summed by group. Each figure is the group's rms share in uV, with its percentage of the term's power in parentheses. Groups under 1 % in every column are left out. The extracted devices were assigned to groups by their nets.
@@ -456,53 +456,53 @@ The budget by device comes from the integrated .noise contributions of each devi
    * - sinks
      - 134.7 (30.5 %)
      - 151.0 (32.5 %)
-     - 91.9 (27.6 %)
-     - 105.3 (27.8 %)
+     - 89.1 (28.9 %)
+     - 103.0 (29.0 %)
    * - input pair
      - 104.4 (18.3 %)
      - 119.1 (20.2 %)
-     - 81.1 (21.5 %)
-     - 93.9 (22.1 %)
+     - 77.9 (22.1 %)
+     - 90.6 (22.4 %)
    * - fold sources
      - 92.6 (14.4 %)
      - 102.7 (15.0 %)
-     - 64.1 (13.4 %)
-     - 71.0 (12.6 %)
+     - 60.8 (13.4 %)
+     - 67.5 (12.5 %)
    * - boost_p
      - 59.9 (6.0 %)
      - 63.4 (5.7 %)
-     - 56.6 (10.5 %)
-     - 71.8 (12.9 %)
+     - 53.1 (10.3 %)
+     - 69.1 (13.1 %)
    * - boost_n
      - 70.0 (8.2 %)
      - 69.4 (6.9 %)
-     - 42.7 (6.0 %)
-     - 47.0 (5.5 %)
+     - 40.3 (5.9 %)
+     - 44.7 (5.5 %)
    * - next stage's switch
      - 65.4 (7.2 %)
      - 68.3 (6.7 %)
-     - 44.6 (6.5 %)
-     - 48.5 (5.9 %)
+     - 40.4 (6.0 %)
+     - 44.2 (5.3 %)
    * - S2
      - 67.7 (7.7 %)
      - 69.0 (6.8 %)
-     - 41.8 (5.7 %)
-     - 43.6 (4.8 %)
+     - 38.1 (5.3 %)
+     - 39.8 (4.3 %)
    * - NMOS cascodes
      - 51.5 (4.5 %)
      - 48.7 (3.4 %)
-     - 40.5 (5.4 %)
-     - 44.5 (5.0 %)
+     - 35.7 (4.6 %)
+     - 39.8 (4.3 %)
    * - PMOS cascodes
      - 42.9 (3.1 %)
      - 43.8 (2.7 %)
-     - 32.1 (3.4 %)
-     - 36.9 (3.4 %)
+     - 30.9 (3.5 %)
+     - 36.2 (3.6 %)
    * - whole term
      - 243.8
      - 264.7
-     - 174.9
-     - 199.8
+     - 165.7
+     - 191.3
 
 .. list-table::
    :header-rows: 1
@@ -522,12 +522,12 @@ The budget by device comes from the integrated .noise contributions of each devi
      - 131.0 (22.1 %)
      - 157.9 (22.4 %)
      - 3.3 (0.1 %)
-     - 3.6 (0.1 %)
+     - 3.5 (0.1 %)
    * - fold sources
      - 116.1 (17.4 %)
      - 136.0 (16.6 %)
      - 2.5 (0.1 %)
-     - 2.6 (0.1 %)
+     - 2.5 (0.1 %)
    * - boost_n
      - 86.0 (9.5 %)
      - 103.5 (9.6 %)
@@ -536,18 +536,18 @@ The budget by device comes from the integrated .noise contributions of each devi
    * - boost_p
      - 81.0 (8.5 %)
      - 93.9 (7.9 %)
-     - 2.1 (0.1 %)
-     - 1.7
+     - 1.9
+     - 1.5
    * - S3
      - 42.8 (2.4 %)
      - 48.3 (2.1 %)
-     - 73.1 (66.3 %)
-     - 82.1 (63.0 %)
+     - 73.0 (66.2 %)
+     - 81.8 (62.8 %)
    * - source resistors (100 ohm)
      - 40.3 (2.1 %)
      - 45.5 (1.9 %)
-     - 50.6 (31.8 %)
-     - 60.6 (34.3 %)
+     - 50.7 (31.9 %)
+     - 60.6 (34.5 %)
    * - PMOS cascodes
      - 40.6 (2.1 %)
      - 53.2 (2.5 %)
@@ -566,14 +566,14 @@ The budget by device comes from the integrated .noise contributions of each devi
    * - whole term
      - 278.5
      - 334.0
-     - 89.8
-     - 103.5
+     - 89.6
+     - 103.3
 
-With S3 across x and the output, the track term was the OTA's own noise in unity gain, frozen on x and multiplied by 1/beta. With x reset to vcm it is the kT/C of S3 on Cs and Cx and that of S1 and the source on Cs, and the OTA drops out of it. In hold the load devices gave more than half of the noise because they carried more gm than the input pair. The sinks now carry 3.6 mS and the fold sources 5.65 mS against the pair's 5.7 mS at tt, the larger feedback factor lowers the noise gain, and the differential load narrows the noise bandwidth. The fold sources were left as they were, because their length sets the fold-node pole. The sinks are still the largest group. boost_p's share rose on the extracted core, where the wiring of the fold nodes lowers the booster's bandwidth against the loop.
+With S3 across x and the output, the track term was the OTA's own noise in unity gain, frozen on x and multiplied by 1/beta. With x reset to vcm it is the kT/C of S3 on Cs and Cx and that of S1 and the source on Cs, and the OTA drops out of it. In hold the load devices gave more than half of the noise because they carried more gm than the input pair. The sinks now carry 3.6 mS and the fold sources 5.65 mS against the pair's 5.7 mS at tt (ota_op, schematic), the larger feedback factor lowers the noise gain, and the differential load narrows the noise bandwidth. The fold sources were left as they were, because their length sets the fold-node pole. The sinks are still the largest group. boost_p's share rose on the extracted core, where the wiring of the fold nodes lowers the booster's bandwidth against the loop.
 
-The steps of the redesign, each at tt on the schematic unless it says otherwise: the first cut of this design (pair 120 um by 0.18 um, x reset to vcm) gave 247.5 uV and beta 0.784. A pair of 160 um by 0.15 um with an eighth-tail copy gave 237.7 uV and beta 0.763. Sinks of 24 um gave 230.9 uV, and the differential load 195.3 uV (223.6 uV at ff_hot). The input pair of 120 um then gave 187.9 uV and beta 0.792, but 24 um sinks left the common-mode gap with a sigma of 3.12 mV over 20 samples (-4.37 to 5.59 mV, cm_gap at tt), so a mismatch sample of the sfdr testbench could stop at its 5 mV common-mode check. Sinks of 48 um by 0.5 um gave 195.4 uV and a sigma of 2.20 mV (-3.46 to 3.47 mV), and sinks of 96 um by 1 um gave 201.0 uV, 1.75 mV and a boost_n phase margin of 45.3 degrees at ss_cold (loop). The design keeps 48 um by 0.5 um.
+The steps of the redesign, each at tt on the schematic unless it says otherwise: the first cut of this design (pair 120 um by 0.18 um, x reset to vcm) gave 247.5 uV and beta 0.784. A pair of 160 um by 0.15 um with an eighth-tail copy gave 237.7 uV and beta 0.763. Sinks of 24 um gave 230.9 uV, and the differential load 195.3 uV (223.6 uV at ff_hot). The input pair of 120 um then gave 187.9 uV and beta 0.792, but 24 um sinks left the common-mode gap with a sigma of 3.12 mV over 20 samples (-4.37 to 5.59 mV, cm_gap at tt), so a mismatch sample of the sfdr testbench could stop at its 5 mV common-mode check. Sinks of 48 um by 0.5 um gave 195.4 uV and a sigma of 2.20 mV (-3.46 to 3.47 mV), and sinks of 96 um by 1 um gave 201.0 uV, 1.75 mV and a boost_n phase margin of 45.3 degrees at ss_cold (loop). The design keeps 48 um by 0.5 um. The PMOS cascodes at L 0.4 um and the differential load of 0.36 pF, added last for boost_p, took the extracted figure at tt from 196.6 to 188.4 uV.
 
 Open items
 ----------
 
-Every row of both configurations is met at every corner, the stretch row noise included. The thinnest margins are boost_p_pm at ff_hot (45.07 degrees against 45) and boost_p_low at ff_hot (1.08 against 1), which move in opposite directions with boost_p's bandwidth, and the feedback factor at ff_hot (0.7508 against the 0.75 that the MDAC stage needs). The crossing cases that miss the plan's 50 mV of Vds - Vdsat or 150 mV of booster headroom are listed in the crossing table. signoff/pending holds the MDAC stage and its logic fault, which are not built yet.
+Every row of both configurations is met at every corner, the stretch row noise included. The thinnest margins are boost_p_pm at ff_hot (46.2 degrees against 45) and boost_p_low at ff_hot (1.08 against 1), which move in opposite directions with boost_p's bandwidth, and the feedback factor at ff_hot (0.753 against the 0.75 that the MDAC stage needs). The crossing cases that miss the plan's 50 mV of Vds - Vdsat or 150 mV of booster headroom are listed in the crossing table. signoff/pending holds the MDAC stage and its logic fault, which are not built yet.

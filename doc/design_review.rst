@@ -208,7 +208,7 @@ The first cut was read as a designer reads it and checked with single runs (C1 t
 
 The changes made for these cases depart from the plan in the input switch (a native NMOS), the tail bias (a local follower instead of vbt), the place of the vbcm replica and the booster CMFB currents. They were checked by the runs above and by the crossing runs, and they have not been given a review by reviewers outside this work.
 
-On the present circuit, ota_op (``signoff sim signoff/comtrah.toml ota_op --corner CORNER --schematic``) gives a least Vds - Vdsat of 82.6 mV at tt, 53.5 mV at ss_cold and 55.4 mV at ff_hot over every device of ota but the CMFB switches. The 53.5 mV at ss_cold is on the tail copy M14 with x at vcm - 0.1 V, where the tail M0 keeps 60.2 mV. Each booster output keeps 179 mV or more from its floor and its ceiling at the three corners (R2), the least being the boost_p ceiling at ff_hot.
+On the present circuit, ota_op (``signoff sim signoff/comtrah.toml ota_op --corner CORNER --schematic``) gives a least Vds - Vdsat of 82.6 mV at tt, 53.5 mV at ss_cold and 55.4 mV at ff_hot over every device of ota but the CMFB switches. The 53.5 mV at ss_cold is on the tail copy M14 with x at vcm - 0.1 V, where the tail M0 keeps 60.2 mV. Each booster output keeps 191 mV or more from its floor and its ceiling at the three corners (R2), the least being the boost_p ceiling at ff_hot.
 
 Review of the noise figure and the hold margins
 -----------------------------------------------
@@ -227,22 +227,22 @@ A review of the drawn design (R18 to R21) found that the printed noise left out 
    * - R18
      - The noise testbench left out the noise frozen on x when S3 opens, which reaches the output multiplied by 1/beta. With S3 across x and the output it was 278 uV at tt (schematic), and the whole figure about 370 uV against 250 uV. beta was 0.50 to 0.53 on the extracted core.
      - serious
-     - The testbench prints hold_uv, track_uv and noise_uv, their root sum of squares, and the model takes noise_uv. x is reset to vcm in track and the outputs are shorted by S4. The input pair is 0.15 um long, and a differential load narrows the noise bandwidth. noise_uv is 196.6, 188.9 and 225.0 uV at tt, ss_cold and ff_hot, and beta 0.777, 0.800 and 0.751. The OTA offset is no longer stored, and sfdr prints the output offset (offset_mv).
+     - The testbench prints hold_uv, track_uv and noise_uv, their root sum of squares, and the model takes noise_uv. x is reset to vcm in track and the outputs are shorted by S4. The input pair is 0.15 um long, and a differential load narrows the noise bandwidth. noise_uv is 188.4, 178.5 and 217.4 uV at tt, ss_cold and ff_hot, and beta 0.778, 0.801 and 0.753. The OTA offset is no longer stored, and sfdr prints the output offset (offset_mv).
      - The row noise and the model's sndr at the three corners (``signoff run signoff/comtrah.toml``), and ota_ac for beta. The terms and the steps of the redesign are in the design notes (Noise).
    * - R19
      - The sinks (5.0 mS) and fold sources (5.6 mS) out-gm the input pair (4.5 mS), so the load set half the hold noise, and the rise was not broken down by device.
      - moderate
-     - Sinks of 48 um at gm/Id 11 (3.6 mS against the pair's 5.7 mS at tt). The fold sources keep their size for the fold-node pole. The budget by device, before and after, at tt and ff_hot is in the design notes (Noise). The sinks are still the largest group, at 27.6 % of the hold term at tt.
+     - Sinks of 48 um at gm/Id 11 (3.6 mS against the pair's 5.7 mS at tt). The fold sources keep their size for the fold-node pole. The budget by device, before and after, at tt and ff_hot is in the design notes (Noise). The sinks are still the largest group, at 28.9 % of the hold term at tt.
      - The noise testbench's .noise contributions at tt and ff_hot, and cm_gap with 20 samples at tt (schematic), which holds the sink width against the common-mode gap in mismatch.
    * - R20
      - The least headroom is at the crossing ss, 1.71 V, 70 C (17.9 mV on the PMOS cascode M6, 46.6 mV on the boost_n ceiling), and ss_cold with low passives gave 29.3 mV on M20. ota_op and sfdr were not part of make crossings.
      - moderate
-     - make crossings runs ota_op at every crossing and sfdr at ss_hot_1v71. The tail and its copies are wider, M12 and M13 run at half the pair's current density, and M7, M8, M17 and M18 are LVT. At the three corners every device keeps 53 mV or more and every booster output 179 mV (ota_op, schematic). The crossing cases below 50 mV or 150 mV are listed in the crossing table with their figures and reasons.
+     - make crossings runs ota_op at every crossing and sfdr at ss_hot_1v71. The tail and its copies are wider, M12 and M13 run at half the pair's current density, and M7, M8, M17 and M18 are LVT. At the three corners every device keeps 53 mV or more and every booster output 191 mV (ota_op, schematic). The crossing cases below 50 mV or 150 mV are listed in the crossing table with their figures and reasons.
      - ota_op at the three corners and make crossings (see Crossings).
    * - R21
      - boost_p's own differential phase margin was 35 to 38 degrees, and no row judged either booster's.
      - moderate
-     - Rows boost_n_pm and boost_p_pm of 45 degrees or more at every corner. The PMOS cascodes are 150 um, whose gate load sets boost_p's bandwidth. boost_p_pm reads 45.2, 46.0 and 45.1 degrees and boost_n_pm 52.5, 50.6 and 55.1 degrees at tt, ss_cold and ff_hot. boost_p_low, which the same change lowers, reads 1.13, 1.11 and 1.08.
+     - Rows boost_n_pm and boost_p_pm of 45 degrees or more at every corner. The PMOS cascodes are 150 um by 0.4 um, whose gate load sets boost_p's bandwidth, and the larger differential load lowers the closed-loop bandwidth that boost_p_low compares with. boost_p_pm reads 46.7, 47.6 and 46.2 degrees and boost_n_pm 52.5, 50.6 and 55.1 degrees at tt, ss_cold and ff_hot, and boost_p_low 1.13, 1.15 and 1.08.
      - The rows boost_n_pm and boost_p_pm (loop, ``signoff run signoff/comtrah.toml``).
 
 The changes made for these findings depart from the plan in the reset of x (to vcm, with the outputs shorted by S4 in track), the differential load across the outputs, the input pair's length and the sink and cascode sizes. They were checked by the runs above and by the crossing runs, and they have not been given a review by reviewers outside this work.
@@ -301,4 +301,4 @@ Each figure is the SFDR of the 61-in-128 record in dB, with ota extracted. The t
      - 88.06
      - 89.97
 
-The slew term changes nothing, because the fitted slewing threshold (3.3 to 4.1 V, the fastest output slope in hold of 2.6 to 3.9 V/ns times the closed-loop time constant of 1.0 to 1.3 ns) lies above every step that the record makes. The residual of the reset step is 2e-5 to 4e-4 of the step and linear, and that of the previous sample below 2 uV, so together they move the SFDR by 0.05 dB or less. The terms that set the SFDR are the tracking at the sampling instant, the pedestal and the residual of the sampled holds. The table and these figures describe the circuit of the previous landing, before the changes of R18 to R21. On the present circuit the model bench reads 91.93, 77.69 and 96.78 dB on the transistors at tt, ss_cold and ff_hot against 91.87, 77.41 and 96.42 dB for the model (sfdr_delta_db of 0.06, 0.27 and 0.36 dB), and the model's SNDR over 4096 points, with the whole noise figure of the noise testbench, is 64.15, 64.31 and 62.98 dB (``signoff sim signoff/comtrah.toml model --corner CORNER``). With the planted fault s1n_wrong_cell the transistors read 56.01 dB at tt and the model 68.27 dB.
+The slew term changes nothing, because the fitted slewing threshold (3.3 to 4.1 V, the fastest output slope in hold of 2.6 to 3.9 V/ns times the closed-loop time constant of 1.0 to 1.3 ns) lies above every step that the record makes. The residual of the reset step is 2e-5 to 4e-4 of the step and linear, and that of the previous sample below 2 uV, so together they move the SFDR by 0.05 dB or less. The terms that set the SFDR are the tracking at the sampling instant, the pedestal and the residual of the sampled holds. The table and these figures describe the circuit of the previous landing, before the changes of R18 to R21. On the present circuit the model bench reads 91.75, 79.05 and 88.86 dB on the transistors at tt, ss_cold and ff_hot against 91.45, 78.83 and 89.12 dB for the model (sfdr_delta_db of 0.30, 0.21 and 0.26 dB), and the model's SNDR over 4096 points, with the whole noise figure of the noise testbench, is 64.50, 64.84 and 63.26 dB (``signoff run signoff/comtrah.toml``). With the planted fault s1n_wrong_cell, model_sfdr reads 12.4, 18.8 and 9.3 dB.

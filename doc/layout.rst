@@ -167,19 +167,19 @@ The feedback factor printed by the ota_ac testbench (``signoff sim signoff/comtr
      - ss_cold
      - ff_hot
    * - extracted
-     - 0.7774
-     - 0.8001
-     - 0.7508
+     - 0.7784
+     - 0.8008
+     - 0.7527
    * - schematic
      - 0.7916
      - 0.8140
      - 0.7639
 
-The design target of 0.75 is met at every corner, at ff_hot with a margin of 0.0008. The ff_hot figure rose by 0.0031 while each input lost about 4 fF, so that margin is worth about 1 fF on each input.
+The design target of 0.75 is met at every corner, at ff_hot with a margin of 0.0027 (ota_ac of ``signoff run signoff/comtrah.toml``). The ff_hot figure rose by 0.0031 while each input lost about 4 fF, so that margin is worth about 3 fF on each input.
 
 The inputs still miss their target. Their largest partners are vss (9.7 fF on inp and 10.5 fF on inn, 3.3 fF of it in the device cells), each other (2.6 fF) and tail (2.2 and 1.9 fF). The device part of the fold nodes grew from 73.9 fF to 123.1 fF with the L 0.15 input pair in single fingers and the larger PMOS cascodes. Its largest partners in the device cells are vdd (26.0 fF), the substrate (21.6 fF), tail (19.8 fF), the output of the same side (17.1 fF) and the other fold node (14.6 fF). The booster outputs carry 52 to 58 fF each (gpp, gpn, gnp, gnn), 18 to 21 fF of it between the two outputs of a booster.
 
-Every T&H, OTA and loop testbench of signoff/comtrah.toml simulates this extracted ota, and its own estimated wire loads have left the testbenches. The settling error 10 ns into hold is 0.010, 0.174 and 0.037 mV at tt, ss_cold and ff_hot extracted, against 0.025, 0.159 and 0.0054 mV on the schematic, so the layout of this size keeps the row with room.
+Every T&H, OTA and loop testbench of signoff/comtrah.toml simulates this extracted ota, and its own estimated wire loads have left the testbenches.
 
 The rows that simulate ota, on its extracted netlist (``signoff run signoff/comtrah.toml``) and on its schematic (``signoff sim signoff/comtrah.toml BENCH --schematic --samples 0``), with the other cells as schematics in both:
 
@@ -196,70 +196,76 @@ The rows that simulate ota, on its extracted netlist (``signoff run signoff/comt
    * - settle
      - 0.49 mV max
      - extracted / schematic
-     - 0.010 / 0.025 mV
-     - 0.174 / 0.159 mV
-     - 0.037 / 0.0054 mV
+     - 0.044 / 0.005 mV
+     - 0.060 / 0.077 mV
+     - 0.055 / 0.002 mV
    * - sfdr
      - 60 dB min
      - extracted / schematic
-     - 80.3 / 90.3 dB
-     - 79.6 / 86.7 dB
-     - 81.4 / 107.4 dB
+     - 91.8 / 103.1 dB
+     - 79.0 / 78.5 dB
+     - 88.9 / 96.9 dB
    * - ota_gain
      - 70 dB min
      - extracted / schematic
-     - 89.8 / 89.8 dB
-     - 92.7 / 92.6 dB
-     - 85.1 / 85.0 dB
+     - 89.4 / 89.3 dB
+     - 92.8 / 92.8 dB
+     - 83.3 / 83.3 dB
    * - feedthrough
      - -65 dB max
      - extracted / schematic
-     - -76.3 / -76.4 dB
-     - -77.6 / -77.8 dB
-     - -75.7 / -75.8 dB
+     - -82.0 / -82.0 dB
+     - -84.4 / -84.5 dB
+     - -80.6 / -80.7 dB
    * - loop_pm
      - 60 deg min
      - extracted / schematic
-     - 82.2 / 85.5 deg
-     - 87.1 / 91.0 deg
-     - 78.2 / 82.0 deg
+     - 69.8 / 77.3 deg
+     - 75.7 / 83.6 deg
+     - 63.6 / 70.8 deg
    * - cm_pm
      - 45 deg min
      - extracted / schematic
-     - 94.5 / 93.9 deg
-     - 97.5 / 97.0 deg
-     - 94.3 / 93.7 deg
+     - 101.2 / 100.7 deg
+     - 105.5 / 105.5 deg
+     - 101.0 / 100.3 deg
+   * - boost_n_pm, boost_p_pm
+     - 45 deg min
+     - extracted / schematic
+     - 52.5, 46.7 / 49.8, 55.0 deg
+     - 50.6, 47.6 / 49.2, 55.1 deg
+     - 55.1, 46.2 / 50.8, 54.5 deg
    * - boost_n_low, boost_n_high
      - 1 min
      - extracted / schematic
-     - 1.96, 3.48 / 4.07, 2.39
-     - 1.96, 3.44 / 4.03, 2.38
-     - 1.72, 3.70 / 3.56, 2.55
+     - 1.77, 3.04 / 4.03, 2.15
+     - 1.76, 2.94 / 4.03, 2.08
+     - 1.70, 3.30 / 3.79, 2.33
    * - boost_p_low, boost_p_high
      - 1 min
      - extracted / schematic
-     - 1.88, 3.64 / 2.95, 3.30
-     - 1.88, 3.59 / 3.03, 3.16
-     - 1.72, 3.70 / 2.62, 3.46
+     - 1.13, 4.74 / 1.54, 5.63
+     - 1.15, 4.51 / 1.63, 5.16
+     - 1.08, 5.20 / 1.37, 6.44
    * - boost_n_cm_pm, boost_p_cm_pm
      - 45 deg min
      - extracted / schematic
-     - 79.6, 79.3 / 72.0, 77.9 deg
-     - 82.8, 80.1 / 76.2, 78.6 deg
-     - 77.1, 79.0 / 68.2, 77.7 deg
+     - 80.4, 83.6 / 70.8, 84.2 deg
+     - 84.5, 84.0 / 76.1, 84.4 deg
+     - 77.7, 83.5 / 66.8, 84.2 deg
    * - noise (stretch)
      - 250 uV max
      - extracted / schematic
-     - 249.6 / 260.6 uV
-     - 252.4 / 277.9 uV
-     - 275.1 / 282.1 uV
+     - 188.4 / 186.1 uV
+     - 178.5 / 177.9 uV
+     - 217.4 / 214.4 uV
 
-With the extracted wiring on the booster outputs the booster unity-gain frequencies are about half those of the schematic, which moves the boost ratios toward the closed-loop bandwidth. The SFDR is 6 to 26 dB lower with ota extracted, with the third harmonic still the largest spur, and the cause of that drop was not isolated. Every row still holds with room.
+With the extracted wiring on the fold nodes and booster outputs the booster unity-gain frequencies are about half those of the schematic, which moves the boost ratios toward the closed-loop bandwidth. The SFDR is lower with ota extracted at tt and ff_hot, with the third harmonic still the largest spur, and the cause of that drop was not isolated. Every row still holds.
 
 Sign-off
 --------
 
-``signoff run signoff/ota.toml`` passes drc (the kit's KLayout deck and Magic's full rules), lvs (80 devices and 16 ports) and pex (2987 fF of wiring), and the row ota_gain, which simulates the extracted ota with its hold-phase load (ota_ac testbench):
+``signoff run signoff/ota.toml`` passes drc (the kit's KLayout deck and Magic's full rules), lvs (80 devices and 16 ports) and pex (3062 fF of wiring), and the row ota_gain, which simulates the extracted ota with its hold-phase load (ota_ac testbench):
 
 .. list-table::
    :header-rows: 1
@@ -271,10 +277,10 @@ Sign-off
      - ff_hot
    * - ota_gain
      - 70 dB min
-     - 87.53 dB
-     - 90.82 dB
-     - 81.51 dB
+     - 89.35 dB
+     - 92.83 dB
+     - 83.34 dB
 
-The bias cell and the switches tg_fb, tg_in and tg_cm of the hold configuration are not drawn. ``make layout`` writes their schematic netlists as plain subcircuits to build/layout/hold_fixtures.spice, which the configuration adds to every simulation through ``spice.include``, so the testbench runs the extracted ota inside schematic fixtures. Listing those cells in the library with an empty layout instead makes the row fail as judged on the schematic, since they have no layout.
+The bias cell and the switches tg_fb, tg_in, tg_rst, tg_out and tg_cm of the hold configuration are not drawn. ``make layout`` writes their schematic netlists as plain subcircuits to build/layout/hold_fixtures.spice, which the configuration adds to every simulation through ``spice.include``, so the testbench runs the extracted ota inside schematic fixtures. Listing those cells in the library with an empty layout instead makes the row fail as judged on the schematic, since they have no layout.
 
 The configuration also plants tests/faults/ota_cmfb_cap_reversed.patch, which draws the CMFB capacitor C3 with its plates reversed, and lvs catches it. One whole ``signoff run signoff/ota.toml`` takes about 28 s, and 75 s of CPU time. Antennas and metal density are not checked.
