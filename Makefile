@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 XSCHEM_HOME := $(CURDIR)/build/home
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test unit typed signoff sim design-runs held-clock clean layout layout-png cap-split plots results-table
+.PHONY: all netlists test unit typed signoff sim design-runs offset-budget held-clock clean layout layout-png cap-split plots results-table
 
 all: netlists layout
 	signoff sim $(CONFIG) settle --corner tt
@@ -86,6 +86,14 @@ design-runs: netlists layout
 	signoff sim $(CONFIG) cm_gap --corner tt --schematic --samples 20
 	signoff sim $(CONFIG) clkgen --corner tt
 	signoff sim $(CONFIG) switch --corner ss_cold
+	$(MAKE) offset-budget
+
+# output offset of ota by device, from the hold fixture of the noise testbench on the schematic
+offset-budget: netlists
+	for corner in tt ss_cold; do \
+	  signoff sim $(CONFIG) noise --corner $$corner --schematic --samples 0 --out build/budget/$$corner > /dev/null && \
+	  $(PYTHON) benches/offset_budget.py build/budget/$$corner/spec/noise/$$corner || exit 1; \
+	done
 
 # the feedthrough testbench with its clock held from the start must refuse to measure
 held-clock:
@@ -98,7 +106,7 @@ held-clock:
 # crossings of the supply and temperature ranges, run once outside CI
 CROSSING_CONFIG := crossings/comtrah_crossings.toml
 CROSSINGS := ss_hot_1v71 ff_hot_1v71 ff_cold_1v89 ss_cold_rc_low ff_hot_rc_high
-CROSSING_BENCHES := settle ota_ac ota_op loop trim startup switch clkgen
+CROSSING_BENCHES := settle offset ota_ac ota_op loop trim startup switch clkgen
 # the long sfdr transient only where the headroom is least
 CROSSING_EXTRA := ss_hot_1v71/sfdr
 CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/logs/$(crossing)/%.log)) \

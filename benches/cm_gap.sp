@@ -1,9 +1,10 @@
-comtrah output common-mode error in hold from the vbcm replica, x at vcm and vcm -/+ 0.09 V
+comtrah output common-mode error in hold from the vbcm buffer, x at vcm and vcm -/+ 0.09 V
 
 .include hold_config.spice
 
-* the servo holds the outputs at vcm, so cmfb is the sink gate that the ota needs and its gap to vbcm
-* is the output common-mode error that the sc cmfb leaves, before its switches inject
+* the servo holds the outputs at vcm, so cmfb is the sink gate that the ota needs, and its gap to
+* vbcm is the offset of the vbcm buffer, the output common-mode error that the sc cmfb leaves before
+* its switches inject
 .control
 set num_threads=1
 let gaps = vector(3)

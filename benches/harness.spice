@@ -11,14 +11,7 @@ ccm vcm 0 10p
 .param cm_offset=0
 .param vin_cm={vdd/2+cm_offset}
 
-rinp vinp_source vinp 100
-rinn vinn_source vinn 100
-rclk clk_source clk 50
-
-.include trim_code.spice
-
-xdut vinp vinn voutp voutn clk vcm trim[3] trim[2] trim[1] trim[0] ibias_test p1 p1b p2 p2b p2a p2ab vdd vss comtrah
-xnext voutp voutn vcm p1 p1b p2 p2b p2a p2ab vdd vss next_stage
+.include dut.spice
 
 * cmfb has no dc path, so it starts near the sink bias (0.81 to 0.83 V at the three corners, ota_op
 * operating point) with the cmfb capacitors charged to their steady level, and the warm-up only trims the rest

@@ -37,56 +37,56 @@ foreach dev xdut.xm6.msky130_fd_pr__pfet_01v8_lvt xdut.xm7.msky130_fd_pr__nfet_0
     set worst = $dev
   end
 end
-foreach dev xdut.xm21.msky130_fd_pr__pfet_01v8_lvt xdut.xm12.msky130_fd_pr__nfet_01v8_lvt xdut.xm13.msky130_fd_pr__nfet_01v8_lvt xdut.xm14.msky130_fd_pr__nfet_01v8 xdut.xm11.msky130_fd_pr__pfet_01v8 xdut.xm22.msky130_fd_pr__nfet_01v8_lvt
+foreach dev xdut.xm21.msky130_fd_pr__pfet_01v8_lvt xdut.xm12.msky130_fd_pr__nfet_01v8_lvt xdut.xm13.msky130_fd_pr__nfet_01v8_lvt xdut.xm14.msky130_fd_pr__nfet_01v8 xdut.xmb3.msky130_fd_pr__pfet_01v8_lvt xdut.xmb4.msky130_fd_pr__pfet_01v8_lvt
   let margin = abs(@m.{$dev}[vds]) - abs(@m.{$dev}[vdsat])
   if margin < least
     let least = margin
     set worst = $dev
   end
 end
-foreach dev xdut.xm23.msky130_fd_pr__nfet_01v8_lvt xdut.xm24.msky130_fd_pr__nfet_01v8 xdut.xm15.msky130_fd_pr__pfet_01v8_lvt xdut.xm16.msky130_fd_pr__pfet_01v8_lvt xdut.xm17.msky130_fd_pr__nfet_01v8_lvt xdut.xm18.msky130_fd_pr__nfet_01v8_lvt
+foreach dev xdut.xmb1.msky130_fd_pr__nfet_01v8_lvt xdut.xmb2.msky130_fd_pr__nfet_01v8_lvt xdut.xmb5.msky130_fd_pr__nfet_01v8 xdut.xbn.xm0.msky130_fd_pr__pfet_01v8 xdut.xbn.xm1.msky130_fd_pr__pfet_01v8_lvt xdut.xbn.xm2.msky130_fd_pr__pfet_01v8_lvt
   let margin = abs(@m.{$dev}[vds]) - abs(@m.{$dev}[vdsat])
   if margin < least
     let least = margin
     set worst = $dev
   end
 end
-foreach dev xdut.xm19.msky130_fd_pr__nfet_01v8 xdut.xbn.xm0.msky130_fd_pr__pfet_01v8 xdut.xbn.xm1.msky130_fd_pr__pfet_01v8_lvt xdut.xbn.xm2.msky130_fd_pr__pfet_01v8_lvt xdut.xbn.xm3.msky130_fd_pr__nfet_01v8 xdut.xbn.xm4.msky130_fd_pr__nfet_01v8
+foreach dev xdut.xbn.xm3.msky130_fd_pr__nfet_01v8 xdut.xbn.xm4.msky130_fd_pr__nfet_01v8 xdut.xbn.xm5.msky130_fd_pr__nfet_01v8 xdut.xbn.xm6.msky130_fd_pr__nfet_01v8 xdut.xbn.xm7.msky130_fd_pr__pfet_01v8_lvt xdut.xbn.xm8.msky130_fd_pr__pfet_01v8_lvt
   let margin = abs(@m.{$dev}[vds]) - abs(@m.{$dev}[vdsat])
   if margin < least
     let least = margin
     set worst = $dev
   end
 end
-foreach dev xdut.xbn.xm5.msky130_fd_pr__nfet_01v8 xdut.xbn.xm6.msky130_fd_pr__nfet_01v8 xdut.xbn.xm7.msky130_fd_pr__pfet_01v8_lvt xdut.xbn.xm8.msky130_fd_pr__pfet_01v8_lvt xdut.xbn.xm9.msky130_fd_pr__pfet_01v8 xdut.xbn.xm10.msky130_fd_pr__pfet_01v8
+foreach dev xdut.xbn.xm9.msky130_fd_pr__pfet_01v8 xdut.xbn.xm10.msky130_fd_pr__pfet_01v8 xdut.xbn.xm11.msky130_fd_pr__nfet_01v8 xdut.xbn.xm12.msky130_fd_pr__nfet_01v8 xdut.xbn.xm13.msky130_fd_pr__nfet_01v8 xdut.xbn.xm14.msky130_fd_pr__nfet_01v8
   let margin = abs(@m.{$dev}[vds]) - abs(@m.{$dev}[vdsat])
   if margin < least
     let least = margin
     set worst = $dev
   end
 end
-foreach dev xdut.xbn.xm11.msky130_fd_pr__nfet_01v8 xdut.xbn.xm12.msky130_fd_pr__nfet_01v8 xdut.xbn.xm13.msky130_fd_pr__nfet_01v8 xdut.xbn.xm14.msky130_fd_pr__nfet_01v8 xdut.xbn.xm15.msky130_fd_pr__nfet_01v8 xdut.xbn.xm16.msky130_fd_pr__nfet_01v8
+foreach dev xdut.xbn.xm15.msky130_fd_pr__nfet_01v8 xdut.xbn.xm16.msky130_fd_pr__nfet_01v8 xdut.xbp.xm0.msky130_fd_pr__nfet_01v8 xdut.xbp.xm1.msky130_fd_pr__nfet_01v8_lvt xdut.xbp.xm2.msky130_fd_pr__nfet_01v8_lvt xdut.xbp.xm3.msky130_fd_pr__pfet_01v8
   let margin = abs(@m.{$dev}[vds]) - abs(@m.{$dev}[vdsat])
   if margin < least
     let least = margin
     set worst = $dev
   end
 end
-foreach dev xdut.xbp.xm0.msky130_fd_pr__nfet_01v8 xdut.xbp.xm1.msky130_fd_pr__nfet_01v8_lvt xdut.xbp.xm2.msky130_fd_pr__nfet_01v8_lvt xdut.xbp.xm3.msky130_fd_pr__pfet_01v8 xdut.xbp.xm4.msky130_fd_pr__pfet_01v8 xdut.xbp.xm5.msky130_fd_pr__pfet_01v8_lvt
+foreach dev xdut.xbp.xm4.msky130_fd_pr__pfet_01v8 xdut.xbp.xm5.msky130_fd_pr__pfet_01v8_lvt xdut.xbp.xm6.msky130_fd_pr__pfet_01v8_lvt xdut.xbp.xm7.msky130_fd_pr__nfet_01v8 xdut.xbp.xm8.msky130_fd_pr__nfet_01v8 xdut.xbp.xm9.msky130_fd_pr__nfet_01v8
   let margin = abs(@m.{$dev}[vds]) - abs(@m.{$dev}[vdsat])
   if margin < least
     let least = margin
     set worst = $dev
   end
 end
-foreach dev xdut.xbp.xm6.msky130_fd_pr__pfet_01v8_lvt xdut.xbp.xm7.msky130_fd_pr__nfet_01v8 xdut.xbp.xm8.msky130_fd_pr__nfet_01v8 xdut.xbp.xm9.msky130_fd_pr__nfet_01v8 xdut.xbp.xm10.msky130_fd_pr__nfet_01v8 xdut.xbp.xm11.msky130_fd_pr__pfet_01v8
+foreach dev xdut.xbp.xm10.msky130_fd_pr__nfet_01v8 xdut.xbp.xm11.msky130_fd_pr__pfet_01v8 xdut.xbp.xm12.msky130_fd_pr__pfet_01v8 xdut.xbp.xm13.msky130_fd_pr__pfet_01v8_lvt xdut.xbp.xm14.msky130_fd_pr__pfet_01v8_lvt xdut.xbp.xm15.msky130_fd_pr__pfet_01v8_lvt
   let margin = abs(@m.{$dev}[vds]) - abs(@m.{$dev}[vdsat])
   if margin < least
     let least = margin
     set worst = $dev
   end
 end
-foreach dev xdut.xbp.xm12.msky130_fd_pr__pfet_01v8 xdut.xbp.xm13.msky130_fd_pr__pfet_01v8_lvt xdut.xbp.xm14.msky130_fd_pr__pfet_01v8_lvt xdut.xbp.xm15.msky130_fd_pr__pfet_01v8_lvt xdut.xbp.xm16.msky130_fd_pr__pfet_01v8_lvt
+foreach dev xdut.xbp.xm16.msky130_fd_pr__pfet_01v8_lvt
   let margin = abs(@m.{$dev}[vds]) - abs(@m.{$dev}[vdsat])
   if margin < least
     let least = margin

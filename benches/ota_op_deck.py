@@ -10,9 +10,10 @@ def devices(path):
         match = re.match(r"\*{0,2}\.subckt (\S+)", line)
         if match:
             cell = match.group(1)
-        match = re.match(r"(X[Mm]\S*) \S+ \S+ \S+ \S+ sky130_fd_pr__(\S+)", line)
-        if match and cell != "cmfb":
-            found.append((cell, match.group(1).lower(), match.group(2)))
+        match = re.match(r"(X[Mm]\S*) (\S+) \S+ (\S+) \S+ sky130_fd_pr__(\S+)", line)
+        # gate capacitors, with drain and source on one net, have no headroom to judge
+        if match and cell != "cmfb" and match.group(2) != match.group(3):
+            found.append((cell, match.group(1).lower(), match.group(4)))
     return found
 
 

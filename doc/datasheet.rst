@@ -38,13 +38,13 @@ Block diagram
    * - S2 (tg_fb)
      - Feedback switch from the output to s, closed in hold (p2). It flips Cs around the OTA.
    * - ota
-     - Folded-cascode OTA with an LVT NMOS input pair. boost_n regulates the NMOS cascodes and boost_p the LVT PMOS cascodes. A switched-capacitor CMFB, with its reference from a replica branch inside ota, sets the output common mode.
+     - Folded-cascode OTA with an LVT NMOS input pair. boost_n regulates the NMOS cascodes and boost_p the LVT PMOS cascodes. A switched-capacitor CMFB sets the output common mode, with its reference vbcm driven from cmfb by a unity-gain buffer inside ota.
    * - clkgen
      - Non-overlapping clock generator. p1a falls before p1, and p2a before p2, for bottom-plate sampling here and in the next stage. Each phase has a complement for the PMOS gates.
    * - bias
      - Constant-gm reference with a start-up circuit, wide-swing cascode mirrors and a resistor Rb (res_high_po) trimmed in 16 binary steps. It gives every bias voltage of ota and a 1:1 copy of the reference current at ibias_test.
 
-The OTA is defined by outp - outn = A (inp - inn), so x+ drives inn and S2 closes a negative loop in hold. x is reset to vcm rather than to the OTA output, so the OTA's offset is not stored. It reaches the output as about Vos/beta and is printed by the sfdr testbench (offset_mv). Hold starts at the falling edge of clk, and the 10 ns settling time counts from that edge, so the delay of the clock generator is spent from it.
+The OTA is defined by outp - outn = A (inp - inn), so x+ drives inn and S2 closes a negative loop in hold. x is reset to vcm rather than to the OTA output, so the OTA's offset is not stored. It reaches the output as about Vos/beta, and the rows output_offset and output_cm bound it and the output common mode over mismatch samples at every corner (offset testbench). Hold starts at the falling edge of clk, and the 10 ns settling time counts from that edge, so the delay of the clock generator is spent from it.
 
 Pins
 ----

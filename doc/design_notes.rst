@@ -10,8 +10,8 @@ The plan (the architecture and its review) was followed except in the points bel
 
 * **Input switch devices and sizing.** The plan makes S1 of LVT devices sized for equal Ron at vcm and vcm + 0.25 V. Sized that way (NMOS L 0.5 um, Wp = 2 Wn), a tracking transient of both sides through 100 ohm onto 1 pF at -1 dBFS and 19.06 MHz gave HD3 of -66 dBc at tt and -60 dBc at ss_cold, against the -69 dBc allocation, because the Ron(v) rule leaves out the signal-dependent channel charge. The first cut (L 0.35 um for both devices and Wp = 1.25 Wn, from a grid of 87 sizings) cancelled the channel charge against Ron(v) at vcm, but only there. At 1.71 V and 0 C the body effect cuts off the LVT NMOS near 1.05 V while the LVT PMOS, with its n-well at VDD, is still weak, so the Ron of an LVT pair peaks near 1.0 V (108 ohm for the first cut, against 27 ohm at 0.5 V). An input common mode 0.1 V away from vcm moves the swing onto the slope or across the peak of that curve. A grid of 18 LVT sizings (Wn 44 to 120 um, Wp/Wn 1.25 to 4, NMOS L 0.15 and 0.35 um) left the tracking HD3 at ss_cold with the input at vcm + 0.1 V between 49 and 56 dB below the fundamental. S1 is therefore a native nfet_03v3_nvt (48 um by 0.5 um) beside a pfet_01v8_lvt (16 um by 0.35 um). The native device has a threshold near 0 V and a small body effect, so Ron stays between 43 and 59 ohm from vcm - 0.25 V to vcm + 0.25 V at the three corners, and the PMOS only trims the top of the range. A grid of 36 such sizings gave a worst tracking HD3 or HD5 of 70 to 86 dB below the fundamental over the three corners and the three input common modes, and the chosen one reads 84.9 dB. A PMOS of 24 um, tried first, gave 83.2 dB of sfdr at tt with the input at vcm - 0.1 V, against 86.2 dB with the first cut, because it raises the HD3 at the bottom of the range. At 16 um the HD3 at tt is the same at both ends of the range. The grids were scratch decks of the tracking circuit of the switch design run. In hold the native gate sits 0.5 V or more below both terminals, but the device still conducts up to 21 nA at ff_hot with the input at vcm - 0.35 V. That current flows into node s, which the OTA drives in hold, so it does not move the held charge. The native device is a 3.3 V device with its own implant, which the layout of tg_in must allow for.
 * **CMFB sampling capacitors.** Cs,cm is 100 fF per side, not 50 fF. With 50 fF the SC CMFB removes a fifth of its error each cycle, and a bench warm-up of 16 cycles from an initial condition set for tt left 5 to 11 mV of common-mode error at ss_cold and ff_hot. 100 fF removes about a third each cycle. Cs,cm loads the outputs only in track.
-* **CMFB reference.** The SC CMFB stores vcm - vbcm, and it has no loop gain on the gap between vbcm and the sink gate that the OTA needs, so that gap is the output common-mode error in hold. vbcm comes from a replica of one OTA branch inside ota, at half scale in the OTA's own fingers: half a fold source (M11) less a copy of a quarter of the tail (M22 to M24) into half a sink (M19), with cascodes whose gates sit on the booster outputs, so that the replica's fold and sink nodes sit where the OTA's do, and input devices on the summing nodes, so that its tail copy sits at the OTA tail's own Vds in hold. The first cut built the branch in the bias cell at 1/6 scale in fingers of the 1/30 size, where one of five mismatch samples stopped at 5.8 mV (sfdr at tt), and its narrower sink fingers moved the nominal error from +1.4 mV at tt to -3.9 mV at ff_hot.
-* **Tail current.** The plan biases the tail from vbt. In hold the summing nodes sit at vcm - beta (vin_cm - vcm), and at ss_cold with vin_cm = vcm + 0.1 V the tail is left 145 mV of Vds, where its current fell 4 % to 6 %. The sinks then need a different gate in hold than in track, and the sink-gate capacitance on cmfb (about the size of Cc) passes that difference to the output common mode, which stopped settle and sfdr at the 5 mV check (6.0 to 8.1 mV). A longer tail (L 1 um) cut the DC change to 2.75 % but not the error. The tail gate now comes from a flipped voltage follower inside ota: an eighth-tail copy M14 whose drain rtail is held at the tail level by input devices on the summing nodes (M12, M13), fed from fold-source fingers (M20) through a cascode (M21). The loop sets tgate for that current at the tail's own Vds, so the tail current moves by 0.16 % for x from vcm - 0.09 V to vcm + 0.09 V (cm_gap), and vbt is gone. The sink current is now a difference of two PMOS currents from vbp, and the vbcm replica subtracts a copy of M14's current, so the mismatch of M20 cancels.
+* **CMFB reference.** The SC CMFB stores vcm - vbcm, and it has no loop gain on the gap between vbcm and the sink gate that the OTA needs, so that gap is the output common-mode error in hold. vbcm is now driven from cmfb by a unity-gain buffer inside ota (MB1 to MB5, a five-transistor amplifier with its output on its inverting input, and C1 of 1 pF on vbcm). In steady state cmfb is the sink gate that the OTA needs, so the buffer closes the gap, and only the buffer's own offset remains. The plan's replica of one OTA branch, last built at half scale inside ota (M11, M15 to M19, M22 to M24), left a gap with a sigma of 2.21 mV at tt (cm_gap), and its cascodes hung on the boost_n outputs, which gave the OTA a second state (see Start-up and the second state). The buffer's input pair is LVT, 40 um by 4 um, and its load LVT, 16 um by 8 um, so that the diode node bdio sits near vbcm (0.865, 0.746 and 0.956 V against 0.777, 0.777 and 0.781 V at tt, ss_cold and ff_hot) and the buffer's systematic offset stays under 1 mV.
+* **Tail current.** The plan biases the tail from vbt. In hold the summing nodes sit at vcm - beta (vin_cm - vcm), and at ss_cold with vin_cm = vcm + 0.1 V the tail is left 145 mV of Vds, where its current fell 4 % to 6 %. The sinks then need a different gate in hold than in track, and the sink-gate capacitance on cmfb (about the size of Cc) passes that difference to the output common mode, which stopped settle and sfdr at the 5 mV check (6.0 to 8.1 mV). A longer tail (L 1 um) cut the DC change to 2.75 % but not the error. The tail gate now comes from a flipped voltage follower inside ota: an eighth-tail copy M14 whose drain rtail is held at the tail level by input devices on the summing nodes (M12, M13), fed from fold-source fingers (M20) through a cascode (M21). The loop sets tgate for that current at the tail's own Vds, so the tail current moves by 0.16 % for x from vcm - 0.09 V to vcm + 0.09 V (cm_gap), and vbt is gone. The sink current is now a difference of two PMOS currents from vbp.
 * **Booster CMFB range.** The booster CMFB pairs steered 15 uA. In mismatch, vbp and the booster's own devices moved its current balance past that range in some samples: the boost_p pair ran at 0.7 of 16 uA, the PMOS cascode gates rose by 190 mV, the fold sources were left 0.14 V of Vsd, and the common-mode gap reached -8.4 mV (cm_gap, tt, sample 1). Each booster CMFB pair now steers about 30 uA, centred, and the booster tails were raised by the same amount so the input pairs keep their current.
 * **Sinks.** The sinks are 48 um at L 0.5 um (gm/Id 11, 3.6 mS against the input pair's 5.7 mS at tt), not the plan's devices of more gm than the input pair, because at 124 um (gm/Id 15, 5.0 mS) they set 30 % of the hold noise. Narrower sinks at gm/Id 7.6 (24 um) cut their share further but left a common-mode gap spread of 3.1 mV over 20 samples (see Noise), so the width is a compromise between the noise and the output common mode in mismatch. The fold sources keep L 0.35 um for the fold-node pole.
 * **CMFB switches.** The eight CMFB transmission gates are at least size (0.42 um NMOS and PMOS). At the first cut's sizes their channel charge lifted the output common mode by about 4 mV at tt and ss_cold. At least size the offset is about +2 mV at tt and ss_cold and near 0 at ff_hot.
@@ -19,14 +19,16 @@ The plan (the architecture and its review) was followed except in the points bel
 * **Summing-node reset.** S3 resets x to vcm in track, not to the OTA output, and a new switch S4 (tg_out) shorts the two outputs in track. With S3 across x and the output, the OTA's unity-gain noise was frozen on x when S3 opened and reached the held sample multiplied by 1/beta: the track term read 278 uV at tt against 244 uV in hold (noise, schematic of the former OTA). Reset to vcm, the term is the kT/C of S3 on Cs and Cx and the sampled noise of S1 and the source, 90 uV at tt (noise of ``signoff run signoff/comtrah.toml``, ota extracted). The offset of the OTA is no longer stored, so it reaches the output as about Vos/beta, and sfdr prints the output offset (offset_mv) of each mismatch sample. Without S4 the OTA has no feedback in track and rails on its offset. S4 is small (3 um NMOS, 2 um PMOS), because a few kohm hold the outputs together against the OTA's output resistance, and a small switch injects little charge when it opens.
 * **Input pair and feedback factor.** The input pair is 120 um by 0.15 um (gm/Id 22), not 120 um by 0.5 um. The long pair and the replica input devices put about 0.55 pF on each summing node, and the feedback factor read 0.50 to 0.53 on the extracted core (0.9 in the plan). It is now 0.778, 0.801 and 0.753 at tt, ss_cold and ff_hot on the extracted core (ota_ac), with 19 fF of wiring on each input (make cap-split). A pair of 160 um gave 0.763 on the schematic at tt, and 0.15 um is the kit's shortest length.
 * **Noise-bandwidth load.** A differential load of about 0.36 pF sits across the outputs (two 9.5 um MIM squares turned opposite ways in spice/comtrah.spice), which the plan does not have. It narrows the hold loop's noise bandwidth and lowers the closed-loop bandwidth to 248 MHz at tt, while settle reads 0.044, 0.060 and 0.055 mV at tt, ss_cold and ff_hot against 0.49 mV (loop and settle of ``signoff run signoff/comtrah.toml``, ota extracted). At 0.26 pF, its first size, it cut hold_uv from 212 to 173 uV at tt (noise, ota schematic). The last step to 0.36 pF was taken for boost_p (see PMOS cascodes and boost_p).
-* **NMOS cascodes.** The main NMOS cascodes M7 and M8 and their replicas M17 and M18 are LVT. At the same gate level from boost_n their lower Vgs lifts the sink drains, which the sinks at low gm/Id need for their larger Vdsat.
-* **PMOS cascodes and boost_p.** M5 and M6 are 150 um by 0.4 um, not 87.5 um by 0.35 um. boost_p drives their gates, and the larger gate load lowers its unity-gain frequency against its internal poles. At 150 um by 0.35 um its phase margin rose from 35 to 37 degrees to 45.1 to 46.0 degrees on the extracted core, but it read 44.9 and 45.0 degrees at the crossings ss_hot_1v71 and ff_hot_rc_high, and boost_p_low, which falls with the same change, read 1.02 at ss_cold_rc_low (loop). L 0.4 um adds gate load, and the larger differential load lowers the closed-loop bandwidth that boost_p_low compares with, so both margins rose together (boost_p_pm 46.1 to 48.6 degrees and boost_p_low 1.04 to 1.18 over the corners and those crossings). The longer cascodes also have a higher threshold, which lifted their Vds - Vdsat at ss_hot_1v71 from 19.1 to 50.3 mV. The replica cascodes M15 and M16 follow at half scale (37.5 um by 0.4 um each), because at a third of scale the replica fold node sat away from the OTA's and the common-mode gap grew to 2.4 mV at ss_cold.
+* **NMOS cascodes.** The main NMOS cascodes M7 and M8 are LVT. At the same gate level from boost_n their lower Vgs lifts the sink drains, which the sinks at low gm/Id need for their larger Vdsat.
+* **PMOS cascodes and boost_p.** M5 and M6 are 150 um by 0.4 um, not 87.5 um by 0.35 um. boost_p drives their gates, and the larger gate load lowers its unity-gain frequency against its internal poles. At 150 um by 0.35 um its phase margin rose from 35 to 37 degrees to 45.1 to 46.0 degrees on the extracted core, but it read 44.9 and 45.0 degrees at the crossings ss_hot_1v71 and ff_hot_rc_high, and boost_p_low, which falls with the same change, read 1.02 at ss_cold_rc_low (loop). L 0.4 um adds gate load, and the larger differential load lowers the closed-loop bandwidth that boost_p_low compares with, so both margins rose together (boost_p_pm 46.1 to 48.6 degrees and boost_p_low 1.04 to 1.18 over the corners and those crossings). The longer cascodes also have a higher threshold, which lifted their Vds - Vdsat at ss_hot_1v71 from 19.1 to 50.3 mV.
 * **Trim range.** The trim spans -31 % to +50 % in current at tt, not -35 % to +45 %, because with equal resistor units and a current that goes as 1/Rb^2 a largest step of 7 % and a low end of -35 % cannot both hold. The unit was sized for the step. No sample of the 60 in the trim run needed an end code.
 * **Trim pins.** trim[3:0] is four separate pins in the bias schematic, because xschem writes a bus pin with commas, which a SPICE reader takes as one port.
 * **Worst headroom case.** The least tail margin at ss_cold occurs with x at vcm - 0.1 V, not at vin_cm = vcm + 0.1 V as the plan assumed. ota_op runs both. The input devices of the tail copy run at a lower Vds than the input pair, and at L 0.15 um the pair's DIBL lowers its Vgs, so rtail sits below the tail node. M12 and M13 therefore run at half the pair's current density, and the tail and its copies are wide (M0 480 um) for a low Vdsat. The least Vds - Vdsat at ss_cold is 53.5 mV (ota_op, schematic).
 * **Model terms.** The plan's model fits tracking from a run of S1 in track, a quadratic pedestal from a slow ramp, and a single-pole residual with a slew limit from steps. On the extracted core that model read 5.9 dB above the transistors' SFDR at tt, and the model now reads its tracking at the p1a edge of a sampled sine and carries the residual of that sine's holds (see Model).
 * **Model fault.** The plan names S3 clocked by p1 as the fault that moves the model's figure. It moves the transistors' SFDR at tt only from 80.26 to 80.50 dB, so it can't fail model_sfdr, and it is not kept. The fault is the n-side S1 instantiated as the feedback switch cell (see Model).
-* **Testbench warm-up.** The transient testbenches run 16 warm-up cycles, not 32, with cmfb and the outputs started from initial conditions near their steady levels (cmfb at 0.82 V, the sink bias of the three corners within 10 mV). That halves the run time, and the common-mode check before measuring still holds every run to 5 mV (20 mV in feedthrough).
+* **Booster loads.** The gate capacitors MC1 and MC2 (pfet_01v8_lvt, 18 um by 0.4 um) on the boost_p outputs and MC3 and MC4 (nfet_01v8_lvt, 10 um by 0.15 um) on the boost_n outputs take the place of the gate load that the replica cascodes M15 to M18 put on those nets. Without them the boosters' unity-gain frequencies rose from 392 to 521 MHz (boost_p) and from 1026 to 1300 MHz (boost_n) at tt on the schematic, closer to their own poles, and on the extracted core boost_p_pm read 37.2, 38.3 and 36.6 degrees and boost_n_pm 44.6 degrees at ss_cold (loop). With them the schematic reads 391 MHz and 55.0 degrees for boost_p and 1018 MHz and 50.1 degrees for boost_n at tt, as before the buffer.
+* **boost_n current sinks.** M3 and M4 of boost_n are 12 um wide, not 13.2 um, so they sink 60 uA, 6 uA less than half the input pair and the output branch. The booster's CMFB pairs then steer near the middle of their range, and boost_n pulls its outputs back from the floor after the supply ramp (see Start-up and the second state).
+* **Testbench warm-up.** The transient testbenches run 16 warm-up cycles, not 32, with cmfb and the outputs started from initial conditions near their steady levels (cmfb at 0.82 V, the sink bias of the three corners within 10 mV). That halves the run time, and the common-mode check before measuring still holds every run to 5 mV (20 mV in feedthrough). The offset testbench alone starts from a supply ramp with no initial condition, because it judges the start-up as well.
 
 OTA and boosters
 ----------------
@@ -83,6 +85,12 @@ OTA and boosters
    * - PMOS cascode M5 with 18 mV of Vds - Vdsat at ss_hot_1v71 with the outputs at vcm + 0.25 V (ota_op)
      - Its margin is set by the boost_p output level (vcp) plus the cascode's threshold, less the output, and hardly by its width: 62.5, 125 and 150 um gave 17.1, 18.7 and 19.0 mV.
      - L from 0.35 to 0.4 um, whose higher threshold gives 50.3 mV.
+   * - boost_p differential phase margin of 36.6 to 38.3 degrees and boost_n's of 44.6 degrees at ss_cold once the vbcm replica was removed (loop, ota extracted)
+     - The replica's cascodes M15 to M18 had been part of the load on the booster outputs, so removing them raised the boosters' unity-gain frequencies towards their own poles.
+     - Gate capacitors MC1 to MC4 of the size that restores the unity-gain frequencies (see the departures).
+   * - Mismatch sample 13 at ss_cold never started: outputs swinging between the rails with a period of three clock cycles (offset testbench, schematic and extracted)
+     - A positive loop in large signal through boost_n, the vbcm replica and the SC CMFB, entered when the bias overshoots after the supply ramp (see Start-up and the second state).
+     - vbcm from a unity-gain buffer on cmfb, and boost_n's current sinks from 13.2 to 12 um.
 
 Bias
 ----
@@ -295,6 +303,12 @@ Testbenches
    * - Start-up time read as 9.5 us for a 10 us supply ramp
      - The deck counted from the start of the ramp, where the supply is still far below its range.
      - The start-up time counts from the end of the ramp and reads 0 when the current settled while the supply was still rising.
+   * - The offset testbench stopped every sample at its steadiness check with 48 cycles (schematic, ss_cold)
+     - The bias overshoots to about 44 uA after the supply ramp and settles over about 1.5 us, and the output common mode followed it by about 0.15 mV a hold in the last holds.
+     - 64 cycles. The common mode then moves by 0.19 to 0.29 mV over the last 8 holds (20 samples at ss_cold), inside the 0.5 mV check.
+   * - noise printed no figure once its title was two lines long
+     - ngspice takes only the first line of a deck as its title and read the second as an element.
+     - A one-line title.
    * - The model bench stopped with "no data saved for Noise analysis" (model, tt)
      - Its hold deck saved a few node voltages before the noise analysis, and ngspice then keeps no noise data.
      - The model bench runs the ota_ac and noise testbenches themselves, as it runs the sfdr testbench, and ota_ac also prints the feedback factor beta that the model's static gain needs.
@@ -337,6 +351,69 @@ Layout
      - The pair sits in the well of its own tail, which had a well tap at one end only.
      - A second well tap at the other end of the pair.
 
+Start-up and the second state
+-----------------------------
+
+The offset testbench (benches/offset.sp) starts the whole track-and-hold from a supply ramp of 200 ns with no initial condition on any node, with vcm, both inputs and the clock following the supply. It runs 64 clock cycles with zero differential input and reads the output offset and common mode 10 ns into each of the last 8 holds. A bias current outside 12 to 29 uA, or a held output that moves by more than 0.5 mV over those holds, stops it with an error, so a sample that does not start or that oscillates gives no figure and fails both rows.
+
+Before this change, mismatch sample 13 at ss_cold never reached a working state, on the schematic as on the extracted core. A copy of the testbench that saved more nodes, run on the schematic of that circuit (the previous landing), shows the mechanism. When the bias starts, its current overshoots to 44.5 uA (against 17 uA at the end of the run) for a few hundred ns. The fold sources then pull the outputs up, the sinks go into triode, and the sink drains fall to 0 V. boost_n senses the sinks and drives its outputs gnp and gnn to the floor, which cuts off the NMOS cascodes. The vbcm replica hung its own cascodes on gnp and gnn, so its NMOS side was cut off too, and vbcm rose to 1.63 V. The SC CMFB copies vcm - vbcm onto its capacitors, so cmfb rose to between 1.2 and 1.7 V and drove the sinks still harder, which held the sink drains low. The loop through boost_n, the replica and the CMFB is positive in large signal, so the circuit never left it. The output common mode swung between -0.64 V and +0.70 V with a period of three clock cycles for the rest of the run. The other 19 samples started, because there boost_n came back before vbcm had moved far.
+
+Two changes remove the second state. vbcm is driven from cmfb by a unity-gain buffer (see the departures), so it no longer depends on the booster outputs, and the loop is gone. boost_n's current sinks M3 and M4 are 12 um instead of 13.2 um, so its CMFB pairs steer near the middle of their range and pull gnp and gnn back from the floor. With both, sample 13 starts like the others, with gnp and gnn above 0.84 V from the end of the ramp, and reads 0.32 mV of offset and 0.55 mV of common mode (``signoff sim signoff/comtrah.toml offset --corner ss_cold --schematic --samples 20``, which reads -7.43 to 2.64 mV and -1.08 to 2.19 mV over its 20 samples). The bias still overshoots to 43 uA and returns to its final value over about 1.5 us. That sets the 64 cycles of the testbench.
+
+Output offset
+-------------
+
+x is reset to vcm in track, so the OTA's offset is not stored, and it reaches the output as Vos/beta. The budget by device comes from ``make offset-budget``. It runs the noise testbench's hold fixture on the schematic without mismatch, shifts the threshold of each device of ota by 1 mV, and reads the change in the difference between the summing nodes that the fixture's servo needs to hold the output difference at zero. Each device's share is that sensitivity times its threshold sigma from the kit's mismatch coefficients (3.356, 5.456, 5.856 and 10.89 mV um for nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt), and the output share is the input share divided by beta. The table gives the output share of each pair. Pairs under 0.05 mV are left out, and the buffer's devices move only the common mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Pair
+     - Sensitivity at tt
+     - tt (mV)
+     - ss_cold (mV)
+   * - input pair M1, M2 (nfet_01v8_lvt, 120 um by 0.15 um)
+     - 0.969
+     - 2.14
+     - 2.10
+   * - fold sources M3, M4 (pfet_01v8, 180 um by 0.35 um)
+     - 0.977
+     - 1.24
+     - 1.34
+   * - sinks M9, M10 (nfet_01v8, 48 um by 0.5 um)
+     - 0.636
+     - 0.75
+     - 0.81
+   * - boost_p current sources M3, M4
+     - 0.082
+     - 0.33
+     - 0.29
+   * - boost_p input pair M1, M2
+     - 0.103
+     - 0.32
+     - 0.28
+   * - boost_p current sinks M9, M10
+     - 0.038
+     - 0.15
+     - 0.14
+   * - boost_n input pair M1, M2
+     - 0.013
+     - 0.06
+     - 0.07
+   * - boost_n current sinks M3, M4
+     - 0.020
+     - 0.05
+     - 0.06
+   * - whole ota (beta 0.824 and 0.845)
+     -
+     - 2.63
+     - 2.65
+
+The input pair and the fold sources set most of the offset, because the fold sources carry about the same gm as the input pair. The spread of the offset testbench's samples agrees with the budget: on the schematic the sigma is 2.95 mV at tt and 3.09 mV at ff_hot over 10 samples and 2.94 mV at ss_cold over 20, and the switches add their charge-injection mismatch to the devices of the table.
+
+The design review saw the offset roughly double from tt to ss_cold for the same seeds. Neither the devices nor the settled circuit do that. The budget is 2.63 mV at tt and 2.65 mV at ss_cold, and the same 20 seeds of the offset testbench on the circuit of the previous landing read the same offset at tt and at ss_cold to within 0.3 mV in 18 samples, reading at holds 17 to 24 (schematic, the testbench with 24 cycles). The two that differ were the samples that had not reached their working state at ss_cold: sample 13, in the second state above, moved from 0.58 to 4.10 mV over those eight holds, and sample 20 read -2.1 mV against -0.1 mV at tt, with its common mode 56 to 85 mV from vcm. The review's deck (zero input, the ninth hold after the testbenches' initial condition, ota extracted) is not in the repository, so benches/offset_early.sp was written to its description and run on the same circuit of the previous landing (``signoff sim signoff/comtrah.toml offset_early --corner CORNER --samples 20``). It reads -6.04 to 4.13 mV at tt (sigma 3.24 mV) and -5.86 to 4.12 mV at ss_cold (sigma 3.15 mV), every seed within 1.3 mV of its tt figure, with sample 13 again at +691 mV of common mode at ss_cold. The doubling, and the review's spread at tt (sigma 7.4 mV), were therefore not reproduced by any run here, and their cause was not found. What the runs show is that the offset of a sample in its working state does not depend on the corner, and that a sample caught in the second state reads an offset that changes from hold to hold. The offset testbench fails such a sample at its steadiness check.
+
 Output common mode in mismatch
 ------------------------------
 
@@ -355,7 +432,22 @@ With mismatch, the output common mode moves by a few mV from sample to sample, b
    * - vbcm replica inside ota at half scale in its own fingers, tail follower, booster CMFB range doubled, sinks widened (ota extracted)
      - Met. The five samples read 79.6 to 83.7 dB, with the output common mode -0.65 to 4.08 mV from vcm. Without mismatch it is 0.13, 0.35 and -1.64 mV at tt, ss_cold and ff_hot (sfdr).
 
-The common-mode design run cm_gap gives the gap between the sink gate that the OTA needs in hold and vbcm, which is the output common-mode error before the CMFB switches inject. On the schematic at tt its 20 samples spread with a sigma of 2.21 mV, from -3.46 to 3.38 mV (``signoff sim signoff/comtrah.toml cm_gap --corner tt --schematic --samples 20``). It was 1.67 mV with the former sinks of 124 um at gm/Id 15, and 3.12 mV with sinks of 24 um at gm/Id 7.6, because a sink of low gm/Id turns each current error into a larger gate error, and a small sink has a larger threshold mismatch of its own (see Noise). The switches add about +1.3 mV at tt (settle). The fold sources, whose short channels (L 0.35 um) are kept for the fold-node pole, and the replica devices are the other large terms.
+The common-mode design run cm_gap gives the gap between the sink gate that the OTA needs in hold and vbcm, which is the output common-mode error before the CMFB switches inject. With the replica, on the schematic at tt, its 20 samples spread with a sigma of 2.21 mV, from -3.46 to 3.38 mV, and the fold sources and the replica devices were the large terms besides the sinks. With the buffer the gap is the buffer's own offset, -1.42 to 0.22 mV with a sigma of 0.58 mV over the same 20 samples (``signoff sim signoff/comtrah.toml cm_gap --corner tt --schematic --samples 20``). The switches add a few tenths of a mV. The row output_cm now judges the whole output common mode from a supply ramp over 10 samples at every corner.
+
+The buffer took three attempts, each judged by the offset testbench on the schematic at ss_cold:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - Tail of 0.5 um at L 0.5 um, load pfet_01v8 of 20 um by 4 um
+     - The buffer slewed vbcm at about 0.8 mV/ns after the supply ramp, so vbcm lagged cmfb, the outputs sat near 1.6 V for the first holds, and the common mode was still 50 to 135 mV from vcm in the last holds (samples 1 to 8).
+   * - Tail of 4 um, as the bias's own vbn device
+     - Every sample started, but the common mode read +1.6 to +2.8 mV over 10 samples at tt, against +0.4 to +0.85 mV with an ideal buffer in its place. The standard PMOS load held its diode node bdio at 0.52 V at tt and 0.43 V at ss_cold, 0.25 to 0.35 V below vbcm, and the buffer's gain of about 200 turned that into a systematic offset of about 1.2 mV.
+   * - Load pfet_01v8_lvt of 16 um by 8 um (the buffer as it stands)
+     - bdio sits at 0.865, 0.746 and 0.956 V against vbcm at 0.777 to 0.781 V at tt, ss_cold and ff_hot. With the booster loads of the departures in place, the common mode reads -1.27 to 1.92 mV at tt and -2.06 to 1.32 mV at ff_hot over 10 samples, and -1.08 to 2.19 mV over 20 samples at ss_cold. An LVT load of 8 um by 4 um gave the same bias, and the longer one halves the load's threshold mismatch.
 
 Schematics
 ----------
@@ -398,9 +490,11 @@ The sampled sine in the block transient is the same tone as the sfdr record's, a
 Noise
 -----
 
-The noise testbench (benches/noise.sp) counts the noise that the held sample carries in two terms. hold_uv is the output noise of the hold configuration, integrated from 1 kHz to 20 GHz at the OTA's output pins. track_uv is the output noise of the same fixture switched to track (S1, S3 and S4 closed, S2 and the next stage's switch open), read as (x+ - x-)/beta - (s+ - s-). That is the charge on Cs and Cx when S3 opens, which reaches the output as vout = vs + (x_hold - x_track)/beta, and it holds the sampled noise of S1 and the source. beta is read in the same deck by an AC run of the hold configuration at 1 MHz. noise_uv is the root sum of squares of the two, and the model takes it as its output noise. Both terms are .noise runs of a static circuit, because ngspice has no periodic noise analysis, so the figure is an estimate that leaves out the noise folded by the switching.
+The noise testbench (benches/noise.sp) counts the noise that the held sample carries in two terms. hold_uv is the output noise of the hold configuration, integrated from 1 kHz to 2 THz at the OTA's output pins. track_uv is the output noise of the same fixture switched to track (S1, S3 and S4 closed, S2 and the next stage's switch open), read as (x+ - x-)/beta - (s+ - s-). That is the charge on Cs and Cx when S3 opens, which reaches the output as vout = vs + (x_hold - x_track)/beta, and it holds the sampled noise of S1 and the source. beta is read in the same deck by an AC run of the hold configuration at 1 MHz. noise_uv is the root sum of squares of the two, and the model takes it as its output noise. Both terms are .noise runs of a static circuit, because ngspice has no periodic noise analysis, so the figure is an estimate that leaves out the noise folded by the switching.
 
-The figures below are from ``signoff sim signoff/comtrah.toml noise --corner CORNER``. The former design is the OTA and reset of the previous landing (S3 from x to the output, input pair of 120 um by 0.5 um, sinks of 124 um) with this testbench, on its schematic. The present design is on the extracted core, from the noise runs of ``signoff run signoff/comtrah.toml``.
+The track term cannot fall below the floor of a resistive reset. Whatever the switches, the charge that S3 freezes on Cs and Cx has a variance of at least kT/Cs on each side, and the output takes the difference divided by beta, so the floor is sqrt(2kT/(Cs beta)). The testbench prints that floor at the run's temperature (floor_uv), with Cs read from an AC run of one 22.21 um MIM square at the corner and beta from the run above, prints the .noise figure as track_noise_uv, and takes the larger of the two as track_uv. The .noise figure reads below the floor at every corner, for two reasons that the design review found. A static .noise run integrates the noise of the switch's channel resistance, and the kit's MOS channel noise at Vds = 0 is about 0.84 of 4kT/Ron in power, against 1 for a resistor, so a MOS switch into a capacitor reads about 8 % under kT/C. The noise of the switch RC also extends past the band of the run, which was 20 GHz before and is now 2 THz. The floor is exact only for a switch that opens instantly, so the figure stays an estimate.
+
+The figures below are from ``signoff sim signoff/comtrah.toml noise --corner CORNER``. The former design is the OTA and reset of an earlier landing (S3 from x to the output, input pair of 120 um by 0.5 um, sinks of 124 um) with the testbench of that time, on its schematic, where the track term was the .noise figure alone. The present design is on the extracted core, from the noise runs of ``signoff run signoff/comtrah.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -416,33 +510,47 @@ The figures below are from ``signoff sim signoff/comtrah.toml noise --corner COR
    * - hold_uv
      - 243.8
      - 264.7
-     - 165.7
-     - 159.5
-     - 191.3
+     - 178.4
+     - 171.7
+     - 207.4
+     -
+   * - track_noise_uv
+     - 278.5
+     - 334.0
+     - 91.8
+     - 81.1
+     - 106.8
+     -
+   * - floor_uv
+     -
+     -
+     - 101.2
+     - 89.9
+     - 116.9
      -
    * - track_uv
      - 278.5
      - 334.0
-     - 89.6
-     - 80.0
-     - 103.3
+     - 101.2
+     - 89.9
+     - 116.9
      -
    * - noise_uv
      - 370.1
      - 426.2
-     - 188.4
-     - 178.5
-     - 217.4
+     - 205.1
+     - 193.8
+     - 238.1
      - 250
    * - beta
      - 0.645
      - 0.612
-     - 0.778
-     - 0.801
-     - 0.753
+     - 0.810
+     - 0.829
+     - 0.786
      -
 
-The budget by device comes from the integrated .noise contributions of each device of the same runs, summed by group. Each figure is the group's rms share in uV, with its percentage of the term's power in parentheses. Groups under 1 % in every column are left out. The extracted devices were assigned to groups by their nets.
+The budget by device comes from the integrated .noise contributions of each device of the noise runs of the previous landing (band to 20 GHz, vbcm replica in place of the buffer, hold_uv 165.7 and 191.3 uV and track_uv 89.6 and 103.3 uV at tt and ff_hot), summed by group. It was not measured again on the present circuit. Each figure is the group's rms share in uV, with its percentage of the term's power in parentheses. Groups under 1 % in every column are left out. The extracted devices were assigned to groups by their nets.
 
 .. list-table::
    :header-rows: 1
@@ -451,8 +559,8 @@ The budget by device comes from the integrated .noise contributions of each devi
    * - Hold term
      - former, tt
      - former, ff_hot
-     - now, tt
-     - now, ff_hot
+     - previous, tt
+     - previous, ff_hot
    * - sinks
      - 134.7 (30.5 %)
      - 151.0 (32.5 %)
@@ -511,8 +619,8 @@ The budget by device comes from the integrated .noise contributions of each devi
    * - Track term
      - former, tt
      - former, ff_hot
-     - now, tt
-     - now, ff_hot
+     - previous, tt
+     - previous, ff_hot
    * - sinks
      - 162.8 (34.2 %)
      - 198.0 (35.2 %)

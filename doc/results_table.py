@@ -21,6 +21,7 @@ SOURCES = {
     "ota_ac": "extracted ota",
     "loop": "extracted ota",
     "noise": "extracted ota",
+    "offset": "extracted ota",
     "trim": "schematic",
     "startup": "schematic",
     "clkgen": "schematic",

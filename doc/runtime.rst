@@ -19,6 +19,12 @@ CI aims at 30 minutes on 8 cores. Each testbench's CPU time was measured once on
      - 202 s
      - 432 s
      - 72 min
+   * - offset, supply ramp and 64 cycles (1.8 us)
+     - 3 corners with 10 mismatch samples
+     - none
+     - not built
+     - 214 s
+     - 107 min
    * - settle, two stretched holds
      - 3 corners, 2 input common modes at ss_cold
      - 1 min
@@ -78,6 +84,12 @@ CI aims at 30 minutes on 8 cores. Each testbench's CPU time was measured once on
      - 20 s
      - 7 s, 7 s
      - 6.7 s (schematic), 7.9 s
+     - none
+   * - offset_early, cm_gap and the offset budget (design runs)
+     - none
+     - none
+     - not built
+     - not measured
      - none
 
 The model bench's figure is the wall time of one run at tt (``signoff sim signoff/comtrah.toml model --corner tt``) while three other single-thread runs shared the machine, split by the times at which its run folder's files were written. It is 13.1 minutes (14.8 minutes in an earlier run with other load) against its 9 minute target, because its own sfdr transient alone takes 7 to 8 minutes on the extracted core. The model fault reruns the whole bench at every corner.

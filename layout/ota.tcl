@@ -11,25 +11,25 @@ array set size {
     M8   {nfet_01v8_lvt  7.5   0.15 7}
     M9   {nfet_01v8      12    0.5  4}
     M10  {nfet_01v8      12    0.5  4}
-    M11  {pfet_01v8      10    0.35 9}
     M12  {nfet_01v8_lvt  10    0.15 3}
     M13  {nfet_01v8_lvt  10    0.15 3}
     M14  {nfet_01v8      10    0.5  6}
-    M15  {pfet_01v8_lvt  12.5  0.4  3}
-    M16  {pfet_01v8_lvt  12.5  0.4  3}
-    M17  {nfet_01v8_lvt  7.5   0.15 2}
-    M18  {nfet_01v8_lvt  7.5   0.15 2}
-    M19  {nfet_01v8      12    0.5  2}
     M20  {pfet_01v8      10    0.35 2}
     M21  {pfet_01v8_lvt  12.5  0.35 2}
-    M22  {nfet_01v8_lvt  10    0.15 4}
-    M23  {nfet_01v8_lvt  10    0.15 4}
-    M24  {nfet_01v8      10    0.5  12}
+    MB1  {nfet_01v8_lvt  10    4    4}
+    MB2  {nfet_01v8_lvt  10    4    4}
+    MB3  {pfet_01v8_lvt  8     8    2}
+    MB4  {pfet_01v8_lvt  8     8    2}
+    MB5  {nfet_01v8      4     0.5  1}
+    MC1  {pfet_01v8_lvt  9     0.4  2}
+    MC2  {pfet_01v8_lvt  9     0.4  2}
+    MC3  {nfet_01v8_lvt  5     0.15 2}
+    MC4  {nfet_01v8_lvt  5     0.15 2}
     bn.M0  {pfet_01v8     6.12 0.35 5}
     bn.M1  {pfet_01v8_lvt 10   0.35 6}
     bn.M2  {pfet_01v8_lvt 10   0.35 6}
-    bn.M3  {nfet_01v8     6.6  0.5  2}
-    bn.M4  {nfet_01v8     6.6  0.5  2}
+    bn.M3  {nfet_01v8     6    0.5  2}
+    bn.M4  {nfet_01v8     6    0.5  2}
     bn.M5  {nfet_01v8     3    0.15 1}
     bn.M6  {nfet_01v8     3    0.15 1}
     bn.M7  {pfet_01v8_lvt 5    0.35 2}
@@ -167,8 +167,9 @@ proc placeunits {units x} {
     return [list $placed $x]
 }
 
-# the kit interleaves gate contacts of short multi-finger devices, so those dummies get one finger
-proc dummyfingers {l} {expr {$l < 0.26 ? 1 : 2}}
+# the kit interleaves gate contacts of short multi-finger devices, so those dummies get one finger.
+# Dummies of long devices get one finger as well, because a second finger at L 4 or 8 only adds row width.
+proc dummyfingers {l} {expr {$l < 0.26 || $l > 2.0 ? 1 : 2}}
 
 proc stripex {x l k} {expr {$x + 0.145 + 2.0 * $k * [halfpitch $l]}}
 proc gatex {x l k} {expr {$x + 0.145 + (2.0 * $k + 1) * [halfpitch $l]}}
@@ -414,9 +415,9 @@ proc interleave {a b} {
 }
 
 # single fingers of a pair in the order of pattern (A, B), source and drain mirrored about the middle
-proc pairfingers {pattern nameA gateA sourceA drainA nameB gateB sourceB drainB {well vdd}} {
+proc pairfingers {pattern nameA gateA sourceA drainA nameB gateB sourceB drainB {well vdd} {first 0}} {
     set units {}
-    set count [dict create A 0 B 0]
+    set count [dict create A $first B $first]
     set half [expr {[string length $pattern] / 2.0}]
     set i 0
     foreach side [split $pattern ""] {
@@ -442,14 +443,15 @@ set rows(A) [list n vss [dict create \
     core [concat [list [dummy M0 vss]] [lrange $tailunits 0 [expr {$half - 1}]] [list {gap 3.0} [dummy M9 vss]] \
         [pairfingers ABBAABBA M9 cmfb vss sinkp M10 cmfb vss sinkn] [list [dummy M9 vss] {gap 3.0}] \
         [lrange $tailunits $half end] [list [dummy M0 vss]]] \
-    rep [concat [list [dummy M14 vss]] [fingers M14 tgate vss rtail] [fingers M24 tgate vss rcopy] [fingers M19 vbcm vss rsink] \
-        [list [dummy M19 vss]]]]]
+    rep [concat [list [dummy M14 vss]] [fingers M14 tgate vss rtail] [list [dummy M14 vss]]]]]
 
 # input pair in common centroid over two rows, in single fingers of alternating orientation,
-# so that each fold stripe faces a stripe of its own net and each tail stripe a tail stripe
+# so that each fold stripe faces a stripe of its own net and each tail stripe a tail stripe.
+# The vbcm buffer pair is split over the same two rows, ABBA over BAAB.
 set pattern [repeatpattern ABBA [lindex $size(M1) 3]]
+set buffer ABBA
 set count [dict create A 0 B 0]
-foreach row {B1 B2} replica {M12 M13} copy {M22 M23} gate {inp inn} {
+foreach row {B1 B2} replica {M12 M13} gate {inp inn} first {0 2} {
     set units [list [dummy M1 vss]]
     set position 0
     foreach side [split $pattern ""] {
@@ -466,8 +468,11 @@ foreach row {B1 B2} replica {M12 M13} copy {M22 M23} gate {inp inn} {
     }
     lappend units [dummy M1 vss]
     set rows($row) [list n vss [dict create core $units \
-        side [concat [fingers $replica $gate rtail tgate] [fingers $copy $gate rcopy rfold] [list [dummy $replica vss]]]]]
+        side [concat [fingers $replica $gate rtail tgate] [list [dummy $replica vss]]] \
+        rep [concat [list [dummy MB1 vss]] [pairfingers $buffer MB1 cmfb btail bdio MB2 vbcm btail vbcm vss $first] \
+            [list [dummy MB1 vss]]]]]
     set pattern [string map {A B B A} $pattern]
+    set buffer [string map {A B B A} $buffer]
 }
 
 set cascodes [expr {2 * [lindex $size(M7) 3]}]
@@ -478,7 +483,7 @@ set rows(D) [list n vss [dict create \
         [fingers bn.M16 vcn vdd bn.ctb]] \
     core [concat [list [dummy M7 vss]] [pairfingers [repeatpattern AB $cascodes] M7 gnp sinkp outp M8 gnn sinkn outn] \
         [list [dummy M7 vss]]] \
-    rep [concat [fingers M17 gnp rsink vbcm] [fingers M18 gnn rsink vbcm]] \
+    rep [concat [pairfingers BAAB MC3 gnp vss vss MC4 gnn vss vss] [fingers MB5 vbn vss btail]] \
     cm [list [dev cm.M1n p1 {outp cm.bp}] [dev cm.M5n p2 {cm.bp vcm}] [dev cm.M3n p1 {outn cm.bn}] \
         [dev cm.M7n p2 {cm.bn vcm}] [dev cm.M2n p1 {cmfb cm.tp}] [dev cm.M6n p2 {cm.tp vbcm}] \
         [dev cm.M4n p1 {cmfb cm.tn}] [dev cm.M8n p2 {cm.tn vbcm}]] \
@@ -495,7 +500,8 @@ set rows(E) [list p vdd [dict create \
         [pairfingers [repeatpattern ABBA [expr {2 * [lindex $size(bn.M1) 3]}]] bn.M1 sinkn $well bn.foldn bn.M2 sinkp $well bn.foldp $well] \
         [list [dummy bn.M1 $well $well] [list wtap $well]]] \
     core [concat [list [dummy M5 vdd]] [interleave [fingers M5 gpp foldp outp] [fingers M6 gpn foldn outn]] [list [dummy M5 vdd]]] \
-    rep [concat [fingers M15 gpp rfold vbcm] [fingers M16 gpn rfold vbcm] [fingers M21 vcp tsource tgate]] \
+    rep [concat [fingers MC1 gpp vdd vdd] [fingers MC2 gpn vdd vdd] [fingers M21 vcp tsource tgate] [list [dummy MB3 vdd]] \
+        [pairfingers AB MB3 bdio vdd bdio MB4 bdio vdd vbcm] [list [dummy MB3 vdd]]] \
     cm [list [dev cm.M1p p1b {outp cm.bp}] [dev cm.M5p p2b {cm.bp vcm}] [dev cm.M3p p1b {outn cm.bn}] \
         [dev cm.M7p p2b {cm.bn vcm}] [dev cm.M2p p1b {cmfb cm.tp}] [dev cm.M6p p2b {cm.tp vbcm}] \
         [dev cm.M4p p1b {cmfb cm.tn}] [dev cm.M8p p2b {cm.tn vbcm}]] \
@@ -506,7 +512,8 @@ set rows(E) [list p vdd [dict create \
 
 set rows(F) [list p vdd [dict create \
     core [concat [list [dummy M3 vdd]] [interleave [fingers M3 vbp vdd foldp] [fingers M4 vbp vdd foldn]] [list [dummy M3 vdd]]] \
-    rep [concat [fingers M11 vbp vdd rfold] [fingers M20 vbp vdd tsource] [list [dummy M11 vdd]]]]]
+    rep [concat [fingers M20 vbp vdd tsource] [list [dummy MB3 vdd]] \
+        [pairfingers BA MB3 bdio vdd bdio MB4 bdio vdd vbcm vdd 1] [list [dummy MB3 vdd]]]]]
 
 set roworder {A B1 B2 D E F}
 set flipped {B2}
@@ -527,7 +534,7 @@ foreach row $roworder {
 # trunk channels: nets in order, left to right
 set channel(L)  {vss.l vdd.l vbp}
 set channel(C1) {bn.tail bn.foldp bn.foldn gnp gnn sinkp sinkn}
-set channel(Cm) {foldp rtail rfold foldn outp rsink vbcm outn tgate tsource rcopy}
+set channel(Cm) {foldp rtail foldn outp vbcm outn tgate tsource bdio btail}
 set channel(C2) {cmfb}
 set channel(C3) {cm.bp cm.bn cm.tp cm.tn vcm gpp gpn}
 set channel(C4) {bp.tail bp.foldp bp.foldn vdd.r vss.r}
@@ -862,7 +869,7 @@ foreach net {inp inn outp outn cmfb vcm p1 p1b p2 p2b vbn vbp vcn vcp vdd vss} {
         pin $net metal2 [expr {$net in $edgenets ? 0.2 : $x}] $yt $index
     }
 }
-foreach net {foldp foldn sinkp sinkn tail gnp gnn gpp gpn vbcm rfold rtail rsink tgate tsource rcopy} {
+foreach net {foldp foldn sinkp sinkn tail gnp gnn gpp gpn vbcm rtail tgate tsource bdio btail} {
     pin $net metal3 $trunkx($net) [lindex $trunkspan($net) 0] 0
 }
 

@@ -100,11 +100,11 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 290 0 1 {name=M2 W=60 L=0.35 nf=6 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 540 0 1 {name=M3 W=13.2 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 540 0 1 {name=M3 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 200 540 0 0 {name=M4 W=13.2 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 540 0 0 {name=M4 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -201,8 +201,9 @@ T {M9, M10: 20 uA} 1100 140 0 0 0.2 0.2 {}
 T {M7, M8: half the main cascode density,
 40 mV more Vsd above} 1100 260 0 0 0.2 0.2 {}
 T {M5, M6: main cascode density} 1100 400 0 0 0.2 0.2 {}
-T {M3, M4: 66 uA, half the pair and
-the 20 uA output branch} 1100 510 0 0 0.2 0.2 {}
+T {M3, M4: 60 uA, 6 uA under half the pair and
+the 20 uA output branch, so the CMFB pairs steer
+mid-range and pull the outputs back from either rail} 1100 510 0 0 0.2 0.2 {}
 T {M13, M15: CMFB current taken from the input tail, no mirror pole.
 Std Vt for drain room at ff_hot} 1480 130 0 0 0.2 0.2 {}
 T {M14, M16: reference side} 1480 200 0 0 0.2 0.2 {}

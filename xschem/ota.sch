@@ -138,75 +138,6 @@ C {devices/lab_pin.sym} -780 580 0 1 {name=l28 lab=vss}
 C {devices/lab_pin.sym} -780 650 0 1 {name=l29 lab=vss}
 T {an eighth of the tail. The loop sets tgate
 for its current at the tail's own Vds} -650 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 100 0 0 {name=M11 W=90 L=0.35 nf=9 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3280 100 0 0 {name=l30 lab=vbp}
-C {devices/lab_pin.sym} 3320 100 0 1 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} 3320 30 0 1 {name=l32 lab=vdd}
-T {half a fold source, in its fingers} 3450 85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2620 300 0 0 {name=M22 W=40 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2600 300 0 0 {name=l33 lab=inp}
-C {devices/lab_pin.sym} 2640 300 0 1 {name=l34 lab=vss}
-T {M22, M23: a third of an input device each,
-so rcopy sits near the tail level} 2580 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2980 300 0 1 {name=M23 W=40 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3000 300 0 1 {name=l35 lab=inn}
-C {devices/lab_pin.sym} 2960 300 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2780 460 0 0 {name=M24 W=120 L=0.5 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2760 460 0 0 {name=l37 lab=tgate}
-C {devices/lab_pin.sym} 2800 460 0 1 {name=l38 lab=vss}
-C {devices/lab_pin.sym} 2800 530 0 1 {name=l39 lab=vss}
-T {M24: as M14, a quarter of the tail
-taken from the replica, so M20 cancels} 2580 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3140 340 0 0 {name=M15 W=37.5 L=0.4 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3120 340 0 0 {name=l40 lab=gpp}
-C {devices/lab_pin.sym} 3160 340 0 1 {name=l41 lab=vdd}
-T {M15-M18: cascodes on the booster outputs
-hold rfold and rsink at the fold and sink levels} 3580 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 340 0 1 {name=M16 W=37.5 L=0.4 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3520 340 0 1 {name=l42 lab=gpn}
-C {devices/lab_pin.sym} 3480 340 0 0 {name=l43 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3140 560 0 0 {name=M17 W=15 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3120 560 0 0 {name=l44 lab=gnp}
-C {devices/lab_pin.sym} 3160 560 0 1 {name=l45 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 560 0 1 {name=M18 W=15 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3520 560 0 1 {name=l46 lab=gnn}
-C {devices/lab_pin.sym} 3480 560 0 0 {name=l47 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3340 760 0 1 {name=M19 W=24 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3320 760 0 0 {name=l48 lab=vss}
-C {devices/lab_pin.sym} 3320 840 0 1 {name=l49 lab=vss}
-T {half a sink, so vbcm is the
-sink gate that the ota needs} 3620 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 520 0 0 {name=C1 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3700 590 0 1 {name=l50 lab=vss}
-T {1 pF against the
-cmfb refresh kick} 3715 600 0 0 0.2 0.2 {}
 C {boost_n.sym} 1400 600 2 0 {name=xbn}
 C {devices/lab_pin.sym} 1480 520 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1480 540 0 1 {name=l52 lab=vdd}
@@ -241,7 +172,6 @@ C {devices/lab_pin.sym} 2220 630 0 0 {name=l74 lab=p2b}
 C {devices/lab_pin.sym} 2220 650 0 0 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 2220 670 0 0 {name=l76 lab=vss}
 T {tail replica (flipped voltage follower)} -1060 -60 0 0 0.4 0.4 {}
-T {vbcm replica} 2580 -60 0 0 0.4 0.4 {}
 N 160 0 280 0 {}
 N 280 0 1720 0 {}
 N 280 0 280 70 {}
@@ -323,44 +253,121 @@ N -820 580 -1060 580 {}
 N -1060 580 -1060 330 {}
 N -1060 330 -960 330 {}
 N -780 610 -780 650 {}
-N 3320 30 3320 70 {}
-N 3320 130 3320 200 {}
-N 2640 200 2960 200 {}
-N 2960 200 3160 200 {}
-N 3160 200 3240 200 {}
-N 3240 200 3320 200 {}
-N 3320 200 3480 200 {}
-C {devices/lab_wire.sym} 3240 200 0 0 {name=l89 lab=rfold}
-N 2640 200 2640 270 {}
-N 2960 200 2960 270 {}
-N 2640 330 2640 380 {}
-N 2960 330 2960 380 {}
-N 2640 380 2720 380 {}
-N 2720 380 2800 380 {}
-N 2800 380 2960 380 {}
-N 2800 380 2800 430 {}
-C {devices/lab_wire.sym} 2720 380 0 0 {name=l90 lab=rcopy}
-N 2800 490 2800 530 {}
-N 3160 200 3160 310 {}
-N 3480 200 3480 310 {}
-N 3160 370 3160 460 {}
-N 3480 370 3480 460 {}
-N 3160 460 3320 460 {}
-N 3320 460 3480 460 {}
-N 3480 460 3600 460 {}
-N 3600 460 3700 460 {}
-N 3700 460 3700 490 {}
-N 3700 550 3700 590 {}
-C {devices/lab_wire.sym} 3320 460 0 0 {name=l91 lab=vbcm}
-N 3160 460 3160 530 {}
-N 3480 460 3480 530 {}
-N 3160 590 3160 660 {}
-N 3480 590 3480 660 {}
-N 3160 660 3240 660 {}
-N 3240 660 3320 660 {}
-N 3320 660 3480 660 {}
-N 3320 660 3320 730 {}
-C {devices/lab_wire.sym} 3240 660 0 0 {name=l92 lab=rsink}
-N 3360 760 3600 760 {}
-N 3600 760 3600 460 {}
-N 3320 790 3320 840 {}
+T {vbcm buffer} 2580 -60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 100 0 1 {name=MB3 W=16 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2800 100 0 0 {name=l89 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2980 100 0 0 {name=MB4 W=16 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3000 100 0 1 {name=l90 lab=vdd}
+T {MB3, MB4: LVT at L 8, so bdio sits within
+0.18 V of vbcm at all three corners and the
+gain of about 200 leaves under 1 mV of it} 3120 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2780 340 0 0 {name=MB1 W=40 L=4 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2760 340 0 0 {name=l91 lab=cmfb}
+C {devices/lab_pin.sym} 2800 340 0 1 {name=l92 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3020 340 0 1 {name=MB2 W=40 L=4 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3000 340 0 0 {name=l93 lab=vss}
+T {MB1, MB2: LVT for headroom under
+cmfb at 0.78 V, 160 um2 each for a pair
+offset of 0.43 mV sigma} 3120 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 520 0 0 {name=MB5 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2860 520 0 0 {name=l94 lab=vbn}
+C {devices/lab_pin.sym} 2900 520 0 1 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 2900 600 0 1 {name=l96 lab=vss}
+T {as the bias's own vbn device: enough
+current to follow cmfb from the supply ramp} 2580 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 400 0 0 {name=C1 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3300 470 0 1 {name=l97 lab=vss}
+T {1 pF against the
+cmfb refresh kick} 3315 480 0 0 0.2 0.2 {}
+N 2800 30 3000 30 {}
+C {devices/lab_pin.sym} 2800 30 0 0 {name=l98 lab=vdd}
+N 2800 30 2800 70 {}
+N 3000 30 3000 70 {}
+N 2840 100 2900 100 {}
+N 2900 100 2960 100 {}
+N 2900 100 2900 200 {}
+N 2800 200 2900 200 {}
+C {devices/lab_wire.sym} 2850 200 0 0 {name=l99 lab=bdio}
+N 2800 130 2800 200 {}
+N 2800 200 2800 310 {}
+N 3000 130 3000 220 {}
+N 3000 220 3000 310 {}
+N 3000 220 3100 220 {}
+N 3100 220 3300 220 {}
+N 3300 220 3300 370 {}
+N 3100 220 3100 340 {}
+N 3100 340 3040 340 {}
+C {devices/lab_wire.sym} 3200 220 0 0 {name=l100 lab=vbcm}
+N 2800 370 2800 420 {}
+N 3000 370 3000 420 {}
+N 2800 420 2900 420 {}
+N 2900 420 3000 420 {}
+N 2900 420 2900 490 {}
+C {devices/lab_wire.sym} 2850 420 0 0 {name=l101 lab=btail}
+N 2900 550 2900 600 {}
+N 3300 430 3300 470 {}
+T {booster loads} 3580 -60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3640 100 0 0 {name=MC1 W=18 L=0.4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3620 100 0 0 {name=l102 lab=gpp}
+C {devices/lab_pin.sym} 3660 100 0 1 {name=l103 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 100 0 1 {name=MC2 W=18 L=0.4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3860 100 0 1 {name=l104 lab=gpn}
+C {devices/lab_pin.sym} 3820 100 0 0 {name=l105 lab=vdd}
+N 3660 30 3820 30 {}
+N 3660 30 3660 70 {}
+N 3820 30 3820 70 {}
+N 3660 70 3700 70 {}
+N 3700 70 3700 130 {}
+N 3700 130 3660 130 {}
+N 3820 70 3780 70 {}
+N 3780 70 3780 130 {}
+N 3780 130 3820 130 {}
+C {devices/lab_pin.sym} 3740 30 0 0 {name=l106 lab=vdd}
+T {MC1, MC2: gate load on the boost_p outputs,
+which holds its unity-gain frequency near 400 MHz,
+below its own poles (45 degrees of margin)} 3580 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3640 440 0 0 {name=MC3 W=10 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3620 440 0 0 {name=l107 lab=gnp}
+C {devices/lab_pin.sym} 3660 440 0 1 {name=l108 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3840 440 0 1 {name=MC4 W=10 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3860 440 0 1 {name=l109 lab=gnn}
+C {devices/lab_pin.sym} 3820 440 0 0 {name=l110 lab=vss}
+N 3660 470 3660 510 {}
+N 3820 470 3820 510 {}
+N 3660 510 3820 510 {}
+N 3660 410 3700 410 {}
+N 3700 410 3700 470 {}
+N 3700 470 3660 470 {}
+N 3820 410 3780 410 {}
+N 3780 410 3780 470 {}
+N 3780 470 3820 470 {}
+C {devices/lab_pin.sym} 3740 510 0 0 {name=l111 lab=vss}
+T {MC3, MC4: the same for boost_n,
+near 1 GHz} 3580 540 0 0 0.2 0.2 {}

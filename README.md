@@ -13,7 +13,7 @@ Comtrah is the input track-and-hold of a 10-bit, 40 MS/s pipelined ADC in the re
  trim[3:0] ── bias ── vbn vbp vcn vcp (to ota), ibias_test
 ```
 
-The OTA is defined by outp - outn = A (inp - inn), so x+ drives inn and S2 closes a negative loop in hold. In track S3 holds each summing node x at vcm and S4 shorts the outputs, so the OTA's offset is not stored and appears at the output (the sfdr testbench prints it as offset_mv). Hold starts at the falling edge of clk, and the 10 ns settling time counts from that edge.
+The OTA is defined by outp - outn = A (inp - inn), so x+ drives inn and S2 closes a negative loop in hold. In track S3 holds each summing node x at vcm and S4 shorts the outputs, so the OTA's offset is not stored and appears at the output. The rows output_offset and output_cm bound it, with the output common mode, over mismatch samples at every corner, read by the offset testbench from a supply ramp with no initial condition. Hold starts at the falling edge of clk, and the 10 ns settling time counts from that edge.
 
 ## Results
 
@@ -87,7 +87,7 @@ make          # netlists every cell, draws ota and runs the settling testbench a
 make test     # unit tests, the check of typed-out files, and both whole signoff runs
 ```
 
-The last line of each `signoff run` (signoff/ota.toml for the drawn core, then signoff/comtrah.toml for the whole track-and-hold) is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which `.ci/run` prints. While designing, `make sim BENCH=settle CORNER=ss_cold` runs one testbench at one corner, and `make design-runs` runs the operating-point, common-mode gap, clock and switch design runs. `make crossings` runs the shortest testbenches of every block once at the five crossings of process, supply, temperature and passives, outside CI, and tabulates them in build/crossings/.
+The last line of each `signoff run` (signoff/ota.toml for the drawn core, then signoff/comtrah.toml for the whole track-and-hold) is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which `.ci/run` prints. While designing, `make sim BENCH=settle CORNER=ss_cold` runs one testbench at one corner, `make design-runs` runs the operating-point, common-mode gap, clock and switch design runs, and `make offset-budget` prints the output offset of ota by device at tt and ss_cold. `make crossings` runs the shortest testbenches of every block once at the five crossings of process, supply, temperature and passives, outside CI, and tabulates them in build/crossings/.
 
 ## Ports
 
