@@ -72,11 +72,12 @@ def settling(levels, early, late, slew):
     if not slew > 0:
         raise FitError(f"output slew rate {slew:.3g} V/s is not positive")
 
-    # magnitudes, because the loop rings and the residual can change sign
-    ratios = np.abs(late[:, 0] / late[:, 1])
-    if np.any(~np.isfinite(ratios)) or np.any(ratios <= 1):
+    # mean magnitudes over the holds, because the loop rings and one hold's residual can pass
+    # through zero near 5 ns or 8 ns
+    ratio = np.mean(np.abs(late[:, 0])) / np.mean(np.abs(late[:, 1]))
+    if not np.isfinite(ratio) or ratio <= 1:
         raise FitError("the residual does not fall from 5 ns to 8 ns into hold")
-    tau_cl = float(np.mean(3e-9 / np.log(ratios)))
+    tau_cl = float(3e-9 / np.log(ratio))
 
     params = {"tau_cl": tau_cl, "vlin": slew * tau_cl, "slew": slew, "r10": 1.0}
     params["r10"] = float(np.mean(early / settle_error(params, levels)))

@@ -475,6 +475,9 @@ The model (model/comtrah.sv) computes each held sample from the input and its sl
    * - With tracking read at p1a the model still read 84.26, 82.70 and 83.80 dB against 80.26, 79.63 and 81.44 dB.
      - Between p1a and 10 ns into hold the circuit adds a third harmonic of its own: S3 opens while Cs still carries the input's current, the OTA is open until p2, and the hold starts from an output that follows the input slope (33 mV at full-scale slope 0.6 ns after the clock edge, sfdr testbench of ``signoff run`` at tt, ota extracted). Steps out of a still input and the slow ramp don't show it, and a slow ramp's static bow differs from that of a sine's holds (at ss_cold a cubic of 0.77e-3 against -0.45e-3, model bench, ota extracted).
      - The residual of the sampled sine's holds, beyond all other terms, is fitted as (h0 + h2 v^2 + h4 v^4) dv/dt + d1 v + d3 v^3 on the differential input. The model then reads 79.94, 79.57 and 81.37 dB (0.32, 0.06 and 0.06 dB from the transistors).
+   * - The model bench stopped at ff_hot on the planted fault s1n_wrong_cell with "the residual does not fall from 5 ns to 8 ns into hold", so the fault's row gave no value there and the fault check failed (faults of ``signoff run signoff/comtrah.toml``, ota extracted).
+     - The faulted circuit rings in hold, and one of its two reset steps passed through zero near 5 ns (-71 uV at 5 ns, +942 uV at 8 ns, against -9603 and -351 uV for the other). The fit took the ratio of each hold's residuals and refused any hold whose residual did not fall.
+     - The closed-loop time constant comes from the ratio of the mean residual magnitudes over the holds, which falls from 4837 to 646 uV there. tests/test_model_fit.py holds that case and a residual that grows, which the fit still refuses.
    * - A residual of the form dv exp(-(t10 - ts)/tau) overstates a slewing step by dv/vlin.
      - After slewing, the remaining error is vlin, not dv.
      - The model starts the exponential tail from vlin once the slewing ends, and tests/test_model_fit.py checks the third harmonic of a synthetic slew-limited amplifier.

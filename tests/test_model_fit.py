@@ -80,6 +80,22 @@ def test_settling_recovers_a_slewing_amplifier():
     assert found["r10"] == pytest.approx(np.exp(-10), rel=1e-6)
 
 
+def test_settling_takes_a_hold_that_rings_through_zero():
+    # residuals in uV of the planted fault s1n_wrong_cell at ff_hot: the second hold passes through
+    # zero near 5 ns, but the residual of the two holds together falls
+    levels = np.array([0.45, -0.45])
+    late = np.array([[-9602.8e-6, -350.9e-6], [-70.9e-6, 942.4e-6]])
+    found = model_fit.settling(levels, np.array([-144.7e-6, -150.1e-6]), late, slew=2e9)
+    assert found["tau_cl"] == pytest.approx(3e-9 / np.log((9602.8 + 70.9) / (350.9 + 942.4)), rel=1e-6)
+
+
+def test_settling_refuses_a_residual_that_grows():
+    levels = np.array([0.45, -0.45])
+    late = np.array([[1e-4, 2e-4], [-1e-4, -3e-4]])
+    with pytest.raises(model_fit.FitError):
+        model_fit.settling(levels, np.array([1e-4, 1e-4]), late, slew=2e9)
+
+
 def test_model_residual_gives_the_amplifier_third_harmonic():
     # samples of a slew-limited amplifier 10 ns after each step from the reset level
     levels = np.array([0.45, -0.45])
