@@ -43,8 +43,8 @@ xs3n xn vcm p1a p1ab vdd vss tg_rst
 xs4 outp outn p1 p1b vdd vss tg_out
 
 * differential noise-bandwidth load of the t&h outputs, as in spice/comtrah.spice
-xcdp outp outn sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1
-xcdn outn outp sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1
+xcdp outp outn sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1
+xcdn outn outp sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1
 
 * next stage: 1 pF per side through its sampling switch, reset switch open
 xnsp outp nextp p2 p2b vdd vss tg_cm

@@ -34,7 +34,7 @@ Block diagram
    * - S4 (tg_out)
      - Output short, closed in track (p1), where the OTA has no feedback. A small transmission gate (3 um NMOS, 2 um PMOS).
    * - Cd
-     - Differential load of about 0.36 pF across the outputs (two cap_mim_m3_1 of 9.5 um square, turned opposite ways), which narrows the noise bandwidth of the hold loop.
+     - Differential load of about 0.44 pF across the outputs (two cap_mim_m3_1 of 10.5 um square, turned opposite ways), which narrows the noise bandwidth of the hold loop.
    * - S2 (tg_fb)
      - Feedback switch from the output to s, closed in hold (p2). It flips Cs around the OTA.
    * - ota
@@ -182,7 +182,7 @@ The table holds every row of the specification and of the project, with its limi
 
 .. include:: results.rst
 
-The feedthrough figure rests on an estimate of 5 fF between the input and node s of each S1, because the undrawn switch has no other path from the input to the held node. The noise row is the root sum of squares of two .noise runs, an estimate because ngspice has no periodic noise analysis: the OTA and switch noise in hold at the output (hold_uv), and the noise frozen on Cs and Cx when S3 opens, (x+ - x-)/beta - (s+ - s-) of the circuit in track (track_uv), which holds the sampled noise of S1 and the source. The description of the row, which the locked limits keep, names the former estimate. The rows of ota alone are also signed off on the drawn core by ``signoff run signoff/ota.toml`` (drc and lvs clean, ota_gain of 89.4, 92.8 and 83.3 dB at tt, ss_cold and ff_hot).
+The feedthrough figure rests on an estimate of 5 fF between the input and node s of each S1, because the undrawn switch has no other path from the input to the held node. The noise row is the root sum of squares of two .noise runs, an estimate because ngspice has no periodic noise analysis: the OTA and switch noise in hold at the output (hold_uv), and the noise frozen on Cs and Cx when S3 opens, (x+ - x-)/beta - (s+ - s-) of the circuit in track (track_uv), which holds the sampled noise of S1 and the source. The description of the row, which the locked limits keep, names the former estimate. The rows of ota alone are also signed off on the drawn core by ``signoff run signoff/ota.toml`` (drc and lvs clean, ota_gain of 90.0, 93.7 and 83.9 dB at tt, ss_cold and ff_hot).
 
 Trim procedure
 --------------
@@ -352,7 +352,7 @@ The curves are drawn by doc/plots.py (``make plots``) from the run folders that 
 
 .. figure:: ota_layout.png
 
-   Layout of ota, 239 um by 153 um, drawn by layout/ota.tcl (``make layout-png``). doc/layout.rst describes it.
+   Layout of ota, 253 um by 155 um, drawn by layout/ota.tcl (``make layout-png``). doc/layout.rst describes it.
 
 .. figure:: spectrum.png
 

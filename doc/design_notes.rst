@@ -18,7 +18,7 @@ The plan (the architecture and its review) was followed except in the points bel
 * **Booster bandwidth on the extracted core.** With ota extracted, the 50 fF of wiring on each booster output and the replica cascodes on the same nets cut the booster unity-gain frequencies to about 210 MHz, and boost_p_low read 1.05 at ff_hot (loop). The booster input pairs are three times wider and their currents higher (boost_n 120 uA, boost_p 110 uA in the tail). The boosters' own differential phase margins are now judged by the rows boost_n_pm and boost_p_pm (see PMOS cascodes and boost_p).
 * **Summing-node reset.** S3 resets x to vcm in track, not to the OTA output, and a new switch S4 (tg_out) shorts the two outputs in track. With S3 across x and the output, the OTA's unity-gain noise was frozen on x when S3 opened and reached the held sample multiplied by 1/beta: the track term read 278 uV at tt against 244 uV in hold (noise, schematic of the former OTA). Reset to vcm, the term is the kT/C of S3 on Cs and Cx and the sampled noise of S1 and the source, 90 uV at tt (noise of ``signoff run signoff/comtrah.toml``, ota extracted). The offset of the OTA is no longer stored, so it reaches the output as about Vos/beta, and sfdr prints the output offset (offset_mv) of each mismatch sample. Without S4 the OTA has no feedback in track and rails on its offset. S4 is small (3 um NMOS, 2 um PMOS), because a few kohm hold the outputs together against the OTA's output resistance, and a small switch injects little charge when it opens.
 * **Input pair and feedback factor.** The input pair is 120 um by 0.15 um (gm/Id 22), not 120 um by 0.5 um. The long pair and the replica input devices put about 0.55 pF on each summing node, and the feedback factor read 0.50 to 0.53 on the extracted core (0.9 in the plan). It is now 0.778, 0.801 and 0.753 at tt, ss_cold and ff_hot on the extracted core (ota_ac), with 19 fF of wiring on each input (make cap-split). A pair of 160 um gave 0.763 on the schematic at tt, and 0.15 um is the kit's shortest length.
-* **Noise-bandwidth load.** A differential load of about 0.36 pF sits across the outputs (two 9.5 um MIM squares turned opposite ways in spice/comtrah.spice), which the plan does not have. It narrows the hold loop's noise bandwidth and lowers the closed-loop bandwidth to 248 MHz at tt, while settle reads 0.044, 0.060 and 0.055 mV at tt, ss_cold and ff_hot against 0.49 mV (loop and settle of ``signoff run signoff/comtrah.toml``, ota extracted). At 0.26 pF, its first size, it cut hold_uv from 212 to 173 uV at tt (noise, ota schematic). The last step to 0.36 pF was taken for boost_p (see PMOS cascodes and boost_p).
+* **Noise-bandwidth load.** A differential load of about 0.44 pF sits across the outputs (two 10.5 um MIM squares turned opposite ways in spice/comtrah.spice), which the plan does not have. It narrows the hold loop's noise bandwidth and lowers the closed-loop bandwidth. SETTLE_TEXT At 0.26 pF, its first size, it cut hold_uv from 212 to 173 uV at tt (noise, ota schematic). The step to 0.36 pF was taken for boost_p (see PMOS cascodes and boost_p). The last step, from 9.5 um to 10.5 um squares, was taken when the buffer raised the feedback factor: with the closed-loop bandwidth up by about 4 %, boost_p_low read 0.984 at the crossing ss_cold_rc_low (make crossings, with 9.5 um squares), and with 10.5 um squares it reads 1.030 there and 1.082 at ff_hot, where loop_pm reads 63.3 degrees (``signoff sim crossings/comtrah_crossings.toml loop --corner ss_cold_rc_low`` and ``signoff sim signoff/comtrah.toml loop --corner ff_hot``, ota extracted, with 10 um squares between, at 1.006 and 1.064).
 * **NMOS cascodes.** The main NMOS cascodes M7 and M8 are LVT. At the same gate level from boost_n their lower Vgs lifts the sink drains, which the sinks at low gm/Id need for their larger Vdsat.
 * **PMOS cascodes and boost_p.** M5 and M6 are 150 um by 0.4 um, not 87.5 um by 0.35 um. boost_p drives their gates, and the larger gate load lowers its unity-gain frequency against its internal poles. At 150 um by 0.35 um its phase margin rose from 35 to 37 degrees to 45.1 to 46.0 degrees on the extracted core, but it read 44.9 and 45.0 degrees at the crossings ss_hot_1v71 and ff_hot_rc_high, and boost_p_low, which falls with the same change, read 1.02 at ss_cold_rc_low (loop). L 0.4 um adds gate load, and the larger differential load lowers the closed-loop bandwidth that boost_p_low compares with, so both margins rose together (boost_p_pm 46.1 to 48.6 degrees and boost_p_low 1.04 to 1.18 over the corners and those crossings). The longer cascodes also have a higher threshold, which lifted their Vds - Vdsat at ss_hot_1v71 from 19.1 to 50.3 mV.
 * **Trim range.** The trim spans -31 % to +50 % in current at tt, not -35 % to +45 %, because with equal resistor units and a current that goes as 1/Rb^2 a largest step of 7 % and a low end of -35 % cannot both hold. The unit was sized for the step. No sample of the 60 in the trim run needed an end code.

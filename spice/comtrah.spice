@@ -29,10 +29,10 @@ xs3n xn vcm p1a p1ab vdd vss tg_rst
 xso voutp voutn p1 p1b vdd vss tg_out
 
 * differential load that narrows the noise bandwidth of the hold loop: two mim capacitors
-* of 9.5 um square, about 0.18 pF each, turned opposite ways so that each output carries one
+* of 10.5 um square, about 0.22 pF each, turned opposite ways so that each output carries one
 * bottom plate
-xcdp voutp voutn sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
-xcdn voutn voutp sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+xcdp voutp voutn sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcdn voutn voutp sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 
 * wire loads
 * bottom plate: metal 3 plate of 22.5 um square (6.3 fF area, 3.7 fF fringe) and 20 um of route to S1 and S2

@@ -8,7 +8,7 @@ Comtrah is the input track-and-hold of a 10-bit, 40 MS/s pipelined ADC in the re
                  │                  └─o/ o─ vcm        │  ota: folded cascode,   outp ──┬──┬── voutp ── next stage
                  └──o/ o── voutp    S3 tg_rst (p1a)    │  boost_n, boost_p,            S4 =Cd    (1 pF per side)
                    S2 tg_fb (p2)                 x- ── inp ┘  SC CMFB          outn ──┴──┴── voutn
- vinn ── (mirror image of the p side)           S4 tg_out (p1) shorts the outputs, Cd 0.36 pF across them
+ vinn ── (mirror image of the p side)           S4 tg_out (p1) shorts the outputs, Cd 0.44 pF across them
  clk ── clkgen ── p1, p1a, p2, p2a and complements (to the switches and out)
  trim[3:0] ── bias ── vbn vbp vcn vcp (to ota), ibias_test
 ```
@@ -60,7 +60,7 @@ On this landing both `signoff run signoff/ota.toml` and `signoff run signoff/com
 
 The noise figure is the root sum of squares of two .noise runs of the hold fixture (benches/noise.sp): the output noise in hold (hold_uv) and the noise frozen on Cs and Cx when S3 opens at the end of track, (x+ - x-)/beta - (s+ - s-) of the circuit in track (track_uv), which holds the sampled noise of S1 and the source. ngspice has no periodic noise analysis, so it is an estimate from static circuits of the two phases. The row's description, which the locked limits keep, still names the former estimate (hold noise with the sampled kT/C added). The model takes the same figure as its output noise.
 
-The drawn core is signed off on its own by `signoff run signoff/ota.toml` (kind analog): drc and lvs clean, pex, and ota_gain on the extracted ota of 89.4, 92.8 and 83.3 dB at the three corners (SIGNOFF PASS). Its layout, 239 um by 153 um, is described in doc/layout.rst.
+The drawn core is signed off on its own by `signoff run signoff/ota.toml` (kind analog): drc and lvs clean, pex, and ota_gain on the extracted ota of 90.0, 93.7 and 83.9 dB at the three corners (SIGNOFF PASS). Its layout, 253 um by 155 um, is described in doc/layout.rst.
 
 ![ota layout](doc/ota_layout.png)
 
