@@ -37,7 +37,7 @@ The sign-off corners pair the slow process with the cold end and the low supply,
      - 70 C
      - high
 
-The testbenches are settle for the whole track-and-hold, ota_ac, ota_op and loop for the OTA and its boosters, trim and startup for the bias, switch for the input switch and clkgen for the clock generator, and sfdr at ss_hot_1v71, where the headroom is least. ota_op runs on the schematic of ota, because it reads the devices by their schematic names.
+The testbenches are settle and offset for the whole track-and-hold, ota_ac, ota_op and loop for the OTA and its boosters, trim and startup for the bias, switch for the input switch and clkgen for the clock generator, and sfdr at ss_hot_1v71, where the headroom is least. ota_op runs on the schematic of ota, because it reads the devices by their schematic names.
 
 Running the crossings
 ---------------------
@@ -48,12 +48,12 @@ The corners are in ``crossings/comtrah_crossings.toml``. It includes the sign-of
 
 with ``--schematic`` added for ota_op.
 
-Two runs go at a time, each ngspice on one thread. The output and exit status of each run are kept in ``build/crossings/logs/CROSSING/BENCH.log``, and ``build/crossings/table.md`` and ``figures.csv`` collect every printed figure, every row verdict and the message of any run that stopped. A run that stops with an error stays in the table with its message. One ``make crossings`` of the 41 runs took 47 minutes of wall time on 8 cores, beside a whole CI run.
+Two runs go at a time, each ngspice on one thread. The output and exit status of each run are kept in ``build/crossings/logs/CROSSING/BENCH.log``, and ``build/crossings/table.md`` and ``figures.csv`` collect every printed figure, every row verdict and the message of any run that stopped. A run that stops with an error stays in the table with its message. One ``make crossings`` of the 46 runs took about 60 minutes of wall time on 8 cores, beside a whole CI run.
 
 Note the following about these runs:
 
 * ``--corner`` replaces each row's own corners, so the rows held at tt alone (settle_tt) are judged at the crossing as well. Only the rows that hold at every corner count here.
-* ``--samples 0`` leaves out the rows with mismatch samples (bias_trim, bias_spread, bias_drift), so no trim figure is judged by signoff in these runs. The trim error below, without mismatch, is set against the 5 % of bias_trim.
+* ``--samples 0`` leaves out the rows with mismatch samples (bias_trim, bias_spread, bias_drift, output_offset, output_cm), so no trim figure and no offset is judged by signoff in these runs. The offset testbench runs without mismatch, so it shows that the whole track-and-hold starts from the supply ramp at the crossing, and its common mode is set against the 4 mV of output_cm. The trim error below, without mismatch, is set against the 5 % of bias_trim.
 * The startup rows set 0 C and 70 C, so startup runs at both ends whatever the crossing's temperature. trim picks its code at 27 C and reads the drift at 0 C and 70 C. For these two testbenches the crossing sets the process, the supply and the passives only.
 * The rows settle_input_cm and sfdr_input_cm move the input common mode to vcm - 0.1 V and vcm + 0.1 V, so settle runs at those two as well as at vcm at every crossing, and sfdr at ss_hot_1v71.
 * feedthrough and noise were not run at the crossings, sfdr only at ss_hot_1v71, and no mismatch samples were run.
@@ -62,7 +62,7 @@ Note the following about these runs:
 Results
 -------
 
-Every one of the 41 runs finished, and every row of the specification was met at every crossing. No block stopped working. The table gives the main figures, from ``make crossings``.
+Every one of the 46 runs finished, and every row of the specification was met at every crossing. No block stopped working. The table gives the main figures, from ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -78,22 +78,22 @@ Every one of the 41 runs finished, and every row of the specification was met at
      - Status
    * - settle, error 10 ns into hold (settle.error_mv)
      - 0.49 mV max
-     - 0.039
-     - 0.038
-     - 0.018
-     - 0.004
+     - 0.043
      - 0.032
+     - 0.017
+     - 0.014
+     - 0.015
      - met
    * - settle_input_cm at vcm - 0.1 V and vcm + 0.1 V
      - 0.49 mV max
-     - 0.041, 0.024
-     - 0.037, 0.039
-     - 0.017, 0.025
-     - 0.016, 0.025
-     - 0.029, 0.034
+     - 0.044, 0.025
+     - 0.032, 0.032
+     - 0.056, 0.007
+     - 0.021, 0.024
+     - 0.010, 0.018
      - met
    * - trim code picked at 27 C (settle.trim_code)
-     - 
+     -
      - 13
      - 2
      - 1
@@ -110,91 +110,107 @@ Every one of the 41 runs finished, and every row of the specification was met at
      - met
    * - output common mode before the first step (settle.cm_error_mv), testbench check
      - 5 mV max
-     - 1.14
-     - 0.89
-     - 1.48
-     - 1.71
-     - 0.60
+     - -0.23
+     - -0.37
+     - -0.82
+     - -0.18
+     - -0.96
+     - met
+   * - output common mode from a supply ramp, without mismatch (offset.common_mv)
+     - 4 mV max
+     - 0.83
+     - 0.79
+     - 0.46
+     - 1.31
+     - -0.08
+     - met
+   * - output offset from a supply ramp, without mismatch (offset.offset_mv)
+     - 20 mV max
+     - -0.0032
+     - -0.0022
+     - -0.0041
+     - -0.0058
+     - -0.0019
      - met
    * - ota_gain (ota_ac.gain_db)
      - 70 dB min
-     - 91.5
-     - 82.0
-     - 85.0
-     - 88.0
-     - 85.2
+     - 91.8
+     - 82.5
+     - 85.6
+     - 89.1
+     - 85.6
      - met
    * - feedback factor in hold (ota_ac.beta)
-     - 
-     - 0.799
-     - 0.751
-     - 0.755
-     - 0.757
-     - 0.797
+     -
+     - 0.826
+     - 0.783
+     - 0.787
+     - 0.789
+     - 0.825
      - printed
    * - loop_pm (loop.pm_deg)
      - 60 deg min
-     - 71.8
-     - 63.3
-     - 67.0
-     - 70.3
-     - 67.8
+     - 72.0
+     - 62.9
+     - 66.8
+     - 70.2
+     - 67.9
      - met
    * - cm_pm (loop.cm_pm_deg)
      - 45 deg min
-     - 105.3
-     - 102.1
+     - 100.5
+     - 99.4
+     - 98.4
      - 100.0
-     - 104.5
-     - 100.9
+     - 98.9
      - met
    * - boost_n_pm, boost_p_pm (loop)
      - 45 deg min
-     - 49.7, 46.1
-     - 55.4, 46.5
-     - 56.6, 47.8
-     - 53.1, 48.6
-     - 53.9, 46.2
+     - 51.7, 45.7
+     - 56.1, 45.8
+     - 57.5, 48.6
+     - 54.0, 49.4
+     - 54.9, 46.0
      - met
    * - boost_n_low, boost_n_high
      - 1 min
-     - 1.81, 2.75
-     - 1.70, 3.27
-     - 1.66, 3.54
-     - 1.57, 3.15
-     - 1.88, 3.19
+     - 1.73, 2.90
+     - 1.63, 3.40
+     - 1.59, 3.70
+     - 1.52, 3.27
+     - 1.82, 3.32
      - met
    * - boost_p_low, boost_p_high
      - 1 min
-     - 1.13, 4.40
-     - 1.06, 5.24
-     - 1.10, 5.35
-     - 1.04, 4.75
-     - 1.18, 5.09
+     - 1.15, 4.37
+     - 1.07, 5.16
+     - 1.08, 5.45
+     - 1.03, 4.83
+     - 1.19, 5.07
      - met
    * - boost_n_cm_pm, boost_p_cm_pm
      - 45 deg min
-     - 82.4, 83.4
-     - 78.0, 83.8
-     - 81.1, 84.2
-     - 84.9, 84.5
-     - 76.3, 83.2
+     - 80.6, 86.6
+     - 78.8, 87.4
+     - 82.3, 87.3
+     - 82.7, 87.5
+     - 77.1, 86.6
      - met
    * - least Vds - Vdsat of ota (ota_op.min_vdsat_margin_mv, schematic)
      - 50 mV (plan)
-     - 50.3
-     - 57.7
-     - 37.3
-     - 48.4
+     - -27.2
+     - 69.7
+     - 56.2
+     - 49.8
      - 55.7
      - below the plan at a crossing
    * - boost_n floor, ceiling (ota_op, schematic)
      - 150 mV (plan)
-     - 609, 51.6
-     - 592, 177.5
-     - 640, 577.1
-     - 673, 410.9
-     - 592, 203.9
+     - 686, -27.2
+     - 654, 112.2
+     - 693, 523.3
+     - 732, 350.6
+     - 656, 137.0
      - below the plan at a crossing
    * - boost_p floor, ceiling (ota_op, schematic)
      - 150 mV (plan)
@@ -213,7 +229,7 @@ Every one of the 41 runs finished, and every row of the specification was met at
      - 0.62
      - met
    * - bias_spread before trim (trim.untrimmed_pct)
-     - 
+     -
      - -22.74
      - 35.81
      - 37.73
@@ -221,7 +237,7 @@ Every one of the 41 runs finished, and every row of the specification was met at
      - -24.42
      - printed
    * - bias_drift 0 to 70 C (trim.drift_pct)
-     - 
+     -
      - 31.57
      - 32.09
      - 31.72
@@ -238,7 +254,7 @@ Every one of the 41 runs finished, and every row of the specification was met at
      - met
    * - sfdr, sfdr_input_cm at vcm, vcm - 0.1 V and vcm + 0.1 V (sfdr.sfdr_db)
      - 60 dB min
-     - 82.2, 82.8, 79.1
+     - 84.2, 84.7, 80.0
      - -
      - -
      - -
@@ -246,12 +262,13 @@ Every one of the 41 runs finished, and every row of the specification was met at
      - met
    * - power (sfdr.power_mw)
      - 5 mW max
-     - 4.67
+     - 4.07
      - -
      - -
      - -
      - -
      - met
+
 
 The cases below the plan's headroom are these. Each device named stays in saturation, and every row that the crossing runs is met there.
 
@@ -264,19 +281,23 @@ The cases below the plan's headroom are these. Each device named stays in satura
      - Figure
      - Reason
    * - ss_hot_1v71
-     - boost_n output, its ceiling (output cascode bn.M7 and bn.M8)
-     - 51.6 mV
-     - The boost_n outputs sit at vcn, its CMFB reference, which a slow NMOS at 70 C sets high, while the PMOS output stack hangs from the 1.71 V supply. The loop rows hold there (boost_n_pm 49.7 degrees, boost_n_low 1.81).
-   * - ff_cold_1v89
-     - bn.M11 and bn.M12, the current sources of boost_n's CMFB pair
-     - 37.3 mV
-     - Their drains sit a Vgs of the CMFB pair below the booster outputs, and a fast cold NMOS near vcn leaves them little. boost_n_cm_pm reads 81 degrees there.
+     - boost_n output, its ceiling (output cascode bn.M8)
+     - -27.2 mV
+     - The boost_n outputs sit at vcn, its CMFB reference, which a slow NMOS at 70 C sets high, while the PMOS output stack hangs from the 1.71 V supply. The narrower current sinks of boost_n (see the design notes, Start-up and the second state) raised the outputs further, from 51.6 mV of ceiling in the run before, so in the static sweep of ota_op (outputs 0.5 V apart, x 0.1 V from vcm) bn.M8 leaves saturation. The rows hold there (boost_n_pm 51.7 degrees, boost_n_low 1.63, settle and sfdr met).
+   * - ff_hot_1v71
+     - boost_n output, its ceiling
+     - 112.2 mV
+     - The same cause at the fast corner and the low supply (177.5 mV in the run before).
+   * - ff_hot_rc_high
+     - boost_n output, its ceiling
+     - 137.0 mV
+     - The same cause (203.9 mV in the run before).
    * - ss_cold_rc_low
-     - bn.M11 and bn.M12
-     - 48.4 mV
-     - The same devices, 1.6 mV short of the plan.
+     - bn.M9, a current source of boost_n's output stack
+     - 49.8 mV
+     - 0.2 mV short of the plan. bn.M11 and bn.M12, short of it here and at ff_cold_1v89 in the run before, now keep more.
 
-At ss_hot_1v71, where the review found 17.9 mV on the PMOS cascodes, they now keep 50.3 mV, because their length of 0.4 um raises their threshold. The least margins of the rows are at ff_hot_1v71, the fast process at the hot end and the low supply, where ota_gain and loop_pm read their lowest figures. boost_p_low is least at ss_cold_rc_low. settle reads its largest error at ss_hot_1v71. trim picks code 1 at ff_cold_1v89 and ss_cold_rc_low, one code from the low end of the range, as it does at ff_hot in sign-off. The switch testbench has no row of the specification (see Every figure).
+At ss_hot_1v71, where the review found 17.9 mV on the PMOS cascodes, they kept 50.3 mV in the run before this one, because their length of 0.4 um raises their threshold. In this run the least device there is the boost_n output cascode above. The offset testbench started from its supply ramp at every crossing, and its output common mode reads -0.08 to 1.31 mV without mismatch. boost_p_pm is 45.7 to 49.4 degrees over the crossings, as thin as at ff_hot in sign-off. The least margins of the other rows are at ff_hot_1v71, the fast process at the hot end and the low supply, where ota_gain and loop_pm read their lowest figures. boost_p_low is least at ss_cold_rc_low. settle reads its largest error at ss_hot_1v71. trim picks code 1 at ff_cold_1v89 and ss_cold_rc_low, one code from the low end of the range, as it does at ff_hot in sign-off. The switch testbench has no row of the specification (see Every figure).
 
 An earlier ``make crossings`` on the circuit of the previous landing (S3 from x to the output, input pair at L 0.5 um) also met every row it ran, but ota_op and sfdr were not part of it.
 
@@ -294,36 +315,53 @@ settle
    "trim_code", 13, 2, 1, 1, 13
    "trim_reading_ua", 20.388, 20.268, 19.64, 20.152, 19.91
    "ibias_a", -2.4366e-05, -2.4309e-05, -1.7293e-05, -1.7694e-05, -2.3765e-05
-   "common_v", 0.60675, 0.60684, 0.69704, 0.60699, 0.69671
-   "commonn_v", 1.1067, 1.1068, 1.197, 1.1069, 1.1967
-   "vcm_v", 0.85559, 0.85592, 0.94555, 0.85525, 0.9461
+   "common_v", 0.60543, 0.60575, 0.69474, 0.60507, 0.69523
+   "commonn_v", 1.1054, 1.1057, 1.1947, 1.105, 1.1952
+   "vcm_v", 0.85562, 0.85609, 0.94554, 0.85522, 0.94618
    "ibias_ua", 24.366, 24.309, 17.293, 17.694, 23.765
-   "cm_error_mv", 1.1389, 0.89325, 1.4758, 1.7093, 0.5954
-   "rise_error_mv", -0.034519, 0.037739, 0.017718, 0.0035376, 0.032252
-   "fall_error_mv", 0.039353, -0.03257, -0.014177, 0.0010068, -0.0295
-   "error_mv", 0.039353, 0.037739, 0.017718, 0.0035376, 0.032252
+   "cm_error_mv", -0.2336, -0.36735, -0.82035, -0.18055, -0.96125
+   "rise_error_mv", -0.036457, 0.031626, -0.014424, -0.0072006, 0.013795
+   "fall_error_mv", 0.043243, -0.029681, 0.017399, 0.014089, -0.014853
+   "error_mv", 0.043243, 0.031626, 0.017399, 0.014089, 0.014853
    "trim_code (cm_offset=-0.1)", 13, 2, 1, 1, 13
    "trim_reading_ua (cm_offset=-0.1)", 20.388, 20.268, 19.64, 20.152, 19.91
    "ibias_a (cm_offset=-0.1)", -2.4366e-05, -2.4309e-05, -1.7293e-05, -1.7694e-05, -2.3765e-05
-   "common_v (cm_offset=-0.1)", 0.60702, 0.60698, 0.69713, 0.60706, 0.6969
-   "commonn_v (cm_offset=-0.1)", 1.1069, 1.1069, 1.197, 1.1069, 1.1968
-   "vcm_v (cm_offset=-0.1)", 0.85594, 0.8562, 0.94585, 0.85557, 0.94644
+   "common_v (cm_offset=-0.1)", 0.60556, 0.60679, 0.69566, 0.6051, 0.69617
+   "commonn_v (cm_offset=-0.1)", 1.1054, 1.1067, 1.1956, 1.105, 1.1961
+   "vcm_v (cm_offset=-0.1)", 0.85606, 0.85653, 0.94601, 0.85565, 0.94669
    "ibias_ua (cm_offset=-0.1)", 24.366, 24.309, 17.293, 17.694, 23.765
-   "cm_error_mv (cm_offset=-0.1)", 1.017, 0.71285, 1.2275, 1.4274, 0.4133
-   "rise_error_mv (cm_offset=-0.1)", -0.033644, 0.036695, -0.017299, 0.015779, 0.025944
-   "fall_error_mv (cm_offset=-0.1)", 0.040603, -0.034281, 0.0096063, -0.010399, -0.028667
-   "error_mv (cm_offset=-0.1)", 0.040603, 0.036695, 0.017299, 0.015779, 0.028667
+   "cm_error_mv (cm_offset=-0.1)", -0.56575, 0.19765, -0.39275, -0.6071, -0.54445
+   "rise_error_mv (cm_offset=-0.1)", -0.036203, 0.030934, -0.056454, -0.017418, 0.0029262
+   "fall_error_mv (cm_offset=-0.1)", 0.043924, -0.032282, 0.049219, 0.020597, -0.0097887
+   "error_mv (cm_offset=-0.1)", 0.043924, 0.032282, 0.056454, 0.020597, 0.0097887
    "trim_code (cm_offset=0.1)", 13, 2, 1, 1, 13
    "trim_reading_ua (cm_offset=0.1)", 20.388, 20.268, 19.64, 20.152, 19.91
    "ibias_a (cm_offset=0.1)", -2.4366e-05, -2.4309e-05, -1.7293e-05, -1.7694e-05, -2.3765e-05
-   "common_v (cm_offset=0.1)", 0.60687, 0.60665, 0.69694, 0.60711, 0.69648
-   "commonn_v (cm_offset=0.1)", 1.1069, 1.1067, 1.197, 1.1071, 1.1965
-   "vcm_v (cm_offset=0.1)", 0.85523, 0.85562, 0.94525, 0.85491, 0.94576
+   "common_v (cm_offset=0.1)", 0.60582, 0.60439, 0.69364, 0.60514, 0.69408
+   "commonn_v (cm_offset=0.1)", 1.1058, 1.1044, 1.1937, 1.1052, 1.1941
+   "vcm_v (cm_offset=0.1)", 0.85516, 0.85558, 0.94506, 0.85474, 0.94566
    "ibias_ua (cm_offset=0.1)", 24.366, 24.309, 17.293, 17.694, 23.765
-   "cm_error_mv (cm_offset=0.1)", 1.6496, 1.0494, 1.7128, 2.2208, 0.73565
-   "rise_error_mv (cm_offset=0.1)", -0.016591, 0.039108, 0.024602, 0.024505, 0.033768
-   "fall_error_mv (cm_offset=0.1)", 0.023767, -0.030731, -0.016775, -0.015293, -0.027718
-   "error_mv (cm_offset=0.1)", 0.023767, 0.039108, 0.024602, 0.024505, 0.033768
+   "cm_error_mv (cm_offset=0.1)", 0.6558, -1.1902, -1.4022, 0.411, -1.57
+   "rise_error_mv (cm_offset=0.1)", -0.016195, 0.031727, 0.0011783, 0.024414, 0.018032
+   "fall_error_mv (cm_offset=0.1)", 0.024616, -0.026314, 0.0068155, -0.013208, -0.015236
+   "error_mv (cm_offset=0.1)", 0.024616, 0.031727, 0.0068155, 0.024414, 0.018032
+
+offset
+~~~~~~
+
+.. csv-table::
+   :header: "Figure", "ss_hot_1v71", "ff_hot_1v71", "ff_cold_1v89", "ss_cold_rc_low", "ff_hot_rc_high"
+
+   "trim_code", 13, 2, 1, 1, 13
+   "trim_reading_ua", 20.388, 20.268, 19.64, 20.152, 19.91
+   "ibias_a", -2.4425e-05, -2.4391e-05, -1.7368e-05, -1.7743e-05, -2.3857e-05
+   "ibias_ua", 24.425, 24.391, 17.368, 17.743, 23.857
+   "vd_at", -3.2399e-06..-3.1621e-06, -2.2375e-06..-2.1599e-06, -4.195e-06..-4.0797e-06, -5.9558e-06..-5.843e-06, -1.9432e-06..-1.8701e-06
+   "vc_at", 0.00062259..0.00082926, 0.00055315..0.00078575, 0.00021499..0.00046213, 0.00107..0.0013082, -0.0003019..-7.8407e-05
+   "offset_spread_mv", 7.7841e-05, 7.7616e-05, 0.00011527, 0.00011281, 7.308e-05
+   "common_spread_mv", 0.20668, 0.2326, 0.24714, 0.23819, 0.22349
+   "offset_mv", -0.003191, -0.0021599, -0.0040797, -0.005843, -0.0018701
+   "common_mv", 0.82926, 0.78575, 0.46213, 1.3082, -0.078407
 
 ota_ac
 ~~~~~~
@@ -333,9 +371,9 @@ ota_ac
 
    "trim_code", 13, 2, 1, 1, 13
    "trim_reading_ua", 20.388, 20.268, 19.64, 20.152, 19.91
-   "gain_db", 91.455, 81.984, 85.048, 88, 85.244
+   "gain_db", 91.832, 82.494, 85.595, 89.127, 85.642
    "gain_sign", 1, 1, 1, 1, 1
-   "beta", 0.79873, 0.75075, 0.75483, 0.75739, 0.79684
+   "beta", 0.82624, 0.78298, 0.78699, 0.78903, 0.82479
 
 ota_op
 ~~~~~~
@@ -345,12 +383,12 @@ ota_op
 
    "trim_code", 13, 2, 1, 1, 13
    "trim_reading_ua", 20.388, 20.268, 19.64, 20.152, 19.91
-   "out_diff", -0.49926..0.49926, -0.49784..0.49784, -0.49858..0.49858, -0.49899..0.49899, -0.49857..0.49857
+   "out_diff", -0.49929..0.49929, -0.49795..0.49795, -0.49867..0.49867, -0.49912..0.49912, -0.49863..0.49863
    "x_common", -0.1..0.1, -0.1..0.1, -0.1..0.1, -0.1..0.1, -0.1..0.1
-   "min_vdsat_margin_mv", 50.306, 57.659, 37.312, 48.434, 55.706
-   "boost_n_floor_mv", 609.38, 592.43, 640.19, 672.61, 591.99
-   "boost_n_ceiling_mv", 51.605, 177.53, 577.12, 410.87, 203.88
-   "boost_p_floor_mv", 273.29, 611.6, 868.95, 526.24, 629.06
+   "min_vdsat_margin_mv", -27.232, 69.665, 56.233, 49.754, 55.706
+   "boost_n_floor_mv", 685.95, 654.5, 692.6, 731.67, 655.74
+   "boost_n_ceiling_mv", -27.232, 112.22, 523.33, 350.6, 136.99
+   "boost_p_floor_mv", 273.28, 611.6, 868.95, 526.23, 629.06
    "boost_p_ceiling_mv", 378.08, 169.61, 360.98, 551.53, 178.24
 
 loop
@@ -359,23 +397,23 @@ loop
 .. csv-table::
    :header: "Figure", "ss_hot_1v71", "ff_hot_1v71", "ff_cold_1v89", "ss_cold_rc_low", "ff_hot_rc_high"
 
-   "lf_gain_db", 88.143, 78.662, 81.671, 84.316, 82.427
-   "pm_deg", 71.835, 63.253, 66.95, 70.338, 67.823
-   "f_closed_mhz", 262.46, 250.18, 236.49, 266.36, 230.43
-   "beta", 0.77476, 0.72973, 0.73464, 0.73264, 0.77885
-   "ugf_mhz", 339.27, 320.31, 305.83, 352.91, 287.73
-   "cm_pm_deg", 105.31, 102.06, 99.997, 104.48, 100.94
-   "f_fold_mhz", 1307, 1395.1, 1386, 1316.9, 1383.3
-   "boost_n_ugf_mhz", 475.76, 426.07, 391.6, 418.32, 434.11
-   "boost_n_pm_deg", 49.687, 55.365, 56.608, 53.129, 53.91
-   "boost_n_low", 1.8127, 1.703, 1.6559, 1.5705, 1.884
-   "boost_n_high", 2.7471, 3.2744, 3.5394, 3.148, 3.1865
-   "boost_n_cm_pm_deg", 82.409, 77.971, 81.081, 84.872, 76.327
-   "boost_p_ugf_mhz", 296.84, 266.12, 259.17, 277.25, 271.61
-   "boost_p_pm_deg", 46.065, 46.483, 47.802, 48.638, 46.18
-   "boost_p_low", 1.131, 1.0637, 1.0959, 1.0409, 1.1787
-   "boost_p_high", 4.403, 5.2424, 5.348, 4.7497, 5.0929
-   "boost_p_cm_pm_deg", 83.391, 83.808, 84.17, 84.525, 83.17
+   "lf_gain_db", 88.708, 79.435, 82.471, 85.561, 83.049
+   "pm_deg", 71.968, 62.914, 66.827, 70.224, 67.937
+   "f_closed_mhz", 258.68, 251.13, 234.59, 263.68, 228.06
+   "beta", 0.80121, 0.75981, 0.76488, 0.76223, 0.80578
+   "ugf_mhz", 325.81, 312.38, 293.74, 337.74, 277.34
+   "cm_pm_deg", 100.45, 99.403, 98.393, 100.05, 98.911
+   "f_fold_mhz", 1301, 1390.1, 1381.4, 1310.7, 1378.2
+   "boost_n_ugf_mhz", 448.1, 409.3, 373.44, 401.3, 415.18
+   "boost_n_pm_deg", 51.731, 56.126, 57.51, 53.995, 54.853
+   "boost_n_low", 1.7323, 1.6298, 1.5919, 1.5219, 1.8205
+   "boost_n_high", 2.9034, 3.3963, 3.6991, 3.2662, 3.3194
+   "boost_n_cm_pm_deg", 80.562, 78.759, 82.259, 82.695, 77.106
+   "boost_p_ugf_mhz", 297.61, 269.48, 253.32, 271.53, 271.87
+   "boost_p_pm_deg", 45.723, 45.785, 48.629, 49.369, 45.99
+   "boost_p_low", 1.1505, 1.0731, 1.0798, 1.0298, 1.1921
+   "boost_p_high", 4.3716, 5.1584, 5.4532, 4.8272, 5.0692
+   "boost_p_cm_pm_deg", 86.62, 87.359, 87.304, 87.508, 86.628
 
 trim
 ~~~~
@@ -478,51 +516,51 @@ sfdr
    "trim_code", 13, , , , 
    "trim_reading_ua", 20.388, , , , 
    "ibias_a", -2.4367e-05, , , , 
-   "common_v", 1.0058, , , , 
-   "commonn_v", 0.70852, , , , 
-   "vcm_v", 0.85541, , , , 
+   "common_v", 1.0056, , , , 
+   "commonn_v", 0.70868, , , , 
+   "vcm_v", 0.85556, , , , 
    "ibias_ua", 24.367, , , , 
-   "cm_error_mv", 1.7518, , , , 
-   "supply_a", -0.0027287, , , , 
-   "power_mw", 4.6661, , , , 
-   "sfdr_db", 82.16, , , , 
-   "sndr_db", 81.73, , , , 
-   "thd_db", -82.013, , , , 
+   "cm_error_mv", 1.5867, , , , 
+   "supply_a", -0.0023777, , , , 
+   "power_mw", 4.0658, , , , 
+   "sfdr_db", 84.168, , , , 
+   "sndr_db", 83.189, , , , 
+   "thd_db", -83.532, , , , 
    "amplitude", 0.44492, , , , 
    "spur_bin", 55, , , , 
-   "offset_mv", -0.0034821, , , , 
+   "offset_mv", -0.00105, , , , 
    "trim_code (cm_offset=-0.1)", 13, , , , 
    "trim_reading_ua (cm_offset=-0.1)", 20.388, , , , 
    "ibias_a (cm_offset=-0.1)", -2.4367e-05, , , , 
-   "common_v (cm_offset=-0.1)", 1.0059, , , , 
-   "commonn_v (cm_offset=-0.1)", 0.70879, , , , 
-   "vcm_v (cm_offset=-0.1)", 0.85577, , , , 
+   "common_v (cm_offset=-0.1)", 1.0058, , , , 
+   "commonn_v (cm_offset=-0.1)", 0.709, , , , 
+   "vcm_v (cm_offset=-0.1)", 0.85601, , , , 
    "ibias_ua (cm_offset=-0.1)", 24.367, , , , 
-   "cm_error_mv (cm_offset=-0.1)", 1.6023, , , , 
-   "supply_a (cm_offset=-0.1)", -0.002729, , , , 
-   "power_mw (cm_offset=-0.1)", 4.6667, , , , 
-   "sfdr_db (cm_offset=-0.1)", 82.839, , , , 
-   "sndr_db (cm_offset=-0.1)", 82.205, , , , 
-   "thd_db (cm_offset=-0.1)", -82.521, , , , 
-   "amplitude (cm_offset=-0.1)", 0.44491, , , , 
+   "cm_error_mv (cm_offset=-0.1)", 1.3735, , , , 
+   "supply_a (cm_offset=-0.1)", -0.002378, , , , 
+   "power_mw (cm_offset=-0.1)", 4.0664, , , , 
+   "sfdr_db (cm_offset=-0.1)", 84.715, , , , 
+   "sndr_db (cm_offset=-0.1)", 83.08, , , , 
+   "thd_db (cm_offset=-0.1)", -83.57, , , , 
+   "amplitude (cm_offset=-0.1)", 0.44492, , , , 
    "spur_bin (cm_offset=-0.1)", 55, , , , 
-   "offset_mv (cm_offset=-0.1)", 0.048513, , , , 
+   "offset_mv (cm_offset=-0.1)", 0.031464, , , , 
    "trim_code (cm_offset=0.1)", 13, , , , 
    "trim_reading_ua (cm_offset=0.1)", 20.388, , , , 
    "ibias_a (cm_offset=0.1)", -2.4367e-05, , , , 
-   "common_v (cm_offset=0.1)", 1.006, , , , 
-   "commonn_v (cm_offset=0.1)", 0.70859, , , , 
-   "vcm_v (cm_offset=0.1)", 0.85503, , , , 
+   "common_v (cm_offset=0.1)", 1.0059, , , , 
+   "commonn_v (cm_offset=0.1)", 0.70878, , , , 
+   "vcm_v (cm_offset=0.1)", 0.85506, , , , 
    "ibias_ua (cm_offset=0.1)", 24.367, , , , 
-   "cm_error_mv (cm_offset=0.1)", 2.2759, , , , 
-   "supply_a (cm_offset=0.1)", -0.0027285, , , , 
-   "power_mw (cm_offset=0.1)", 4.6658, , , , 
-   "sfdr_db (cm_offset=0.1)", 79.112, , , , 
-   "sndr_db (cm_offset=0.1)", 78.923, , , , 
-   "thd_db (cm_offset=0.1)", -79.037, , , , 
-   "amplitude (cm_offset=0.1)", 0.44492, , , , 
+   "cm_error_mv (cm_offset=0.1)", 2.2786, , , , 
+   "supply_a (cm_offset=0.1)", -0.0023774, , , , 
+   "power_mw (cm_offset=0.1)", 4.0654, , , , 
+   "sfdr_db (cm_offset=0.1)", 80.011, , , , 
+   "sndr_db (cm_offset=0.1)", 79.673, , , , 
+   "thd_db (cm_offset=0.1)", -79.817, , , , 
+   "amplitude (cm_offset=0.1)", 0.44494, , , , 
    "spur_bin (cm_offset=0.1)", 55, , , , 
-   "offset_mv (cm_offset=0.1)", -0.053959, , , ,
+   "offset_mv (cm_offset=0.1)", -0.035833, , , ,
 
 feedthrough
 -----------
@@ -549,4 +587,4 @@ The feedthrough row (-65 dB max) rests on an estimate of 5 fF between the input 
      - -70.96 dB
      - 30 fF
 
-The figure rises by 9.57 to 9.68 dB at every corner when the coupling triples, close to 20 log10(3) = 9.54 dB, so the held output's tone is nearly proportional to s1_coupling. The coupling at which the row would be reached is an estimate from the straight line through the two points in amplitude, and it was not simulated. By that estimate the row holds at the three corners for up to about 30 fF on each S1, or about 6 times the present estimate, with ff_hot the corner that sets it. The circuit of the previous landing read -76.31, -77.64 and -75.65 dB at 5 fF. The present circuit is 4.9 to 6.7 dB lower, and which of its changes lowered it was not isolated.
+The figure rises by 9.57 to 9.68 dB at every corner when the coupling triples, close to 20 log10(3) = 9.54 dB, so the held output's tone is nearly proportional to s1_coupling. The coupling at which the row would be reached is an estimate from the straight line through the two points in amplitude, and it was not simulated. By that estimate the row holds at the three corners for up to about 30 fF on each S1, or about 6 times the present estimate, with ff_hot the corner that sets it. The circuit of the previous landing read -76.31, -77.64 and -75.65 dB at 5 fF. The present circuit is 4.9 to 6.7 dB lower, and which of its changes lowered it was not isolated. With the vbcm buffer and the output load of 10.5 um squares the row reads -82.52, -85.06 and -81.15 dB at 5 fF (``signoff run signoff/comtrah.toml``). The table above is from the circuit before them, and the runs at 15 fF were not repeated.

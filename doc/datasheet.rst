@@ -182,7 +182,7 @@ The table holds every row of the specification and of the project, with its limi
 
 .. include:: results.rst
 
-The feedthrough figure rests on an estimate of 5 fF between the input and node s of each S1, because the undrawn switch has no other path from the input to the held node. The noise row is the root sum of squares of two .noise runs, an estimate because ngspice has no periodic noise analysis: the OTA and switch noise in hold at the output (hold_uv), and the noise frozen on Cs and Cx when S3 opens, (x+ - x-)/beta - (s+ - s-) of the circuit in track (track_uv), which holds the sampled noise of S1 and the source. The description of the row, which the locked limits keep, names the former estimate. The rows of ota alone are also signed off on the drawn core by ``signoff run signoff/ota.toml`` (drc and lvs clean, ota_gain of 90.0, 93.7 and 83.9 dB at tt, ss_cold and ff_hot).
+The feedthrough figure rests on an estimate of 5 fF between the input and node s of each S1, because the undrawn switch has no other path from the input to the held node. The noise row is the root sum of squares of two .noise runs, an estimate because ngspice has no periodic noise analysis: the OTA and switch noise in hold at the output (hold_uv), and the noise frozen on Cs and Cx when S3 opens, (x+ - x-)/beta - (s+ - s-) of the circuit in track (track_uv), which holds the sampled noise of S1 and the source. track_uv is never taken below sqrt(2kT/(Cs beta)), the floor of any resistive reset, which is the larger figure at every corner. The description of the row, which the locked limits keep, names the former estimate. The rows of ota alone are also signed off on the drawn core by ``signoff run signoff/ota.toml`` (drc and lvs clean, ota_gain of 90.0, 93.7 and 83.9 dB at tt, ss_cold and ff_hot).
 
 Trim procedure
 --------------
@@ -300,32 +300,32 @@ The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) fit
      - ss_cold
      - ff_hot
    * - SFDR of the transistors, 61 cycles in 128 samples (dB)
-     - 91.75
-     - 79.05
-     - 88.86
+     - 91.08
+     - 79.84
+     - 87.97
    * - SFDR of the model, same record without noise (dB)
-     - 91.45
-     - 78.83
-     - 89.12
+     - 89.87
+     - 80.22
+     - 88.50
    * - difference, row model_sfdr (3 dB max)
-     - 0.30
-     - 0.21
-     - 0.26
+     - 1.21
+     - 0.37
+     - 0.53
    * - output noise of the model, noise_uv of the noise testbench (uV)
-     - 188.4
-     - 178.5
-     - 217.4
+     - 190.6
+     - 177.8
+     - 221.4
    * - SNDR of the model, 1951 cycles in 4096 samples with noise (dB), row sndr (59 dB min, stretch)
-     - 64.50
-     - 64.84
-     - 63.26
+     - 64.40
+     - 64.91
+     - 63.10
 
-The residual of a moving input is fitted on holds 16 to 47 of the same tone and clock as the sfdr record, so the model is fitted on a quarter of the record it is compared with and describes the circuit at that tone. Away from 19 MHz its slope terms are an extrapolation, and its static part (d1, d3) still applies to a slow input, although the slow ramp does not show it. The n-side input switch drawn as the wrong cell (tests/faults/s1n_wrong_cell.patch) is a planted fault that the model does not follow: the transistors read 56.02, 47.83 and 64.66 dB at tt, ss_cold and ff_hot, and the model 68.45, 66.65 and 73.96 dB, so model_sfdr reads 12.4, 18.8 and 9.3 dB and the fault is caught at every corner (faults of ``signoff run signoff/comtrah.toml``).
+The residual of a moving input is fitted on holds 16 to 47 of the same tone and clock as the sfdr record, so the model is fitted on a quarter of the record it is compared with and describes the circuit at that tone. Away from 19 MHz its slope terms are an extrapolation, and its static part (d1, d3) still applies to a slow input, although the slow ramp does not show it. The n-side input switch drawn as the wrong cell (tests/faults/s1n_wrong_cell.patch) is a planted fault that the model does not follow: the transistors read 56.01, 47.81 and 64.64 dB at tt, ss_cold and ff_hot, and the model 68.25, 66.76 and 73.83 dB, so model_sfdr reads 12.2, 19.0 and 9.2 dB and the fault is caught at every corner (faults of ``signoff run signoff/comtrah.toml``).
 
 Limits not met
 --------------
 
-No row of the specification is missed at any corner. signoff/pending lists the MDAC stage and its logic fault, which are not built yet. Outside the sign-off corners, the crossing runs (doc/crossings.rst) list the three cases where a device of boost_n falls below the plan's 50 mV of Vds - Vdsat or a booster output below its 150 mV of range. Every row is met at every crossing.
+No row of the specification is missed at any corner, and the rows output_offset and output_cm hold over 10 mismatch samples at each corner. signoff/pending lists the MDAC stage and its logic fault, which are not built yet. Outside the sign-off corners, the crossing runs (doc/crossings.rst) list the four cases where a device of boost_n falls below the plan's 50 mV of Vds - Vdsat or a booster output below its 150 mV of range, the worst being the boost_n output cascode at ss_hot_1v71, which leaves saturation by 27 mV in the static sweep of ota_op. Every row is met at every crossing.
 
 The model bench takes 13 to 15 CPU-minutes a corner at tt against its 9 minute target (doc/runtime.rst). That is a target of the plan, not a limit of the specification.
 

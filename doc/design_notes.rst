@@ -17,8 +17,8 @@ The plan (the architecture and its review) was followed except in the points bel
 * **CMFB switches.** The eight CMFB transmission gates are at least size (0.42 um NMOS and PMOS). At the first cut's sizes their channel charge lifted the output common mode by about 4 mV at tt and ss_cold. At least size the offset is about +2 mV at tt and ss_cold and near 0 at ff_hot.
 * **Booster bandwidth on the extracted core.** With ota extracted, the 50 fF of wiring on each booster output and the replica cascodes on the same nets cut the booster unity-gain frequencies to about 210 MHz, and boost_p_low read 1.05 at ff_hot (loop). The booster input pairs are three times wider and their currents higher (boost_n 120 uA, boost_p 110 uA in the tail). The boosters' own differential phase margins are now judged by the rows boost_n_pm and boost_p_pm (see PMOS cascodes and boost_p).
 * **Summing-node reset.** S3 resets x to vcm in track, not to the OTA output, and a new switch S4 (tg_out) shorts the two outputs in track. With S3 across x and the output, the OTA's unity-gain noise was frozen on x when S3 opened and reached the held sample multiplied by 1/beta: the track term read 278 uV at tt against 244 uV in hold (noise, schematic of the former OTA). Reset to vcm, the term is the kT/C of S3 on Cs and Cx and the sampled noise of S1 and the source, 90 uV at tt (noise of ``signoff run signoff/comtrah.toml``, ota extracted). The offset of the OTA is no longer stored, so it reaches the output as about Vos/beta, and sfdr prints the output offset (offset_mv) of each mismatch sample. Without S4 the OTA has no feedback in track and rails on its offset. S4 is small (3 um NMOS, 2 um PMOS), because a few kohm hold the outputs together against the OTA's output resistance, and a small switch injects little charge when it opens.
-* **Input pair and feedback factor.** The input pair is 120 um by 0.15 um (gm/Id 22), not 120 um by 0.5 um. The long pair and the replica input devices put about 0.55 pF on each summing node, and the feedback factor read 0.50 to 0.53 on the extracted core (0.9 in the plan). It is now 0.778, 0.801 and 0.753 at tt, ss_cold and ff_hot on the extracted core (ota_ac), with 19 fF of wiring on each input (make cap-split). A pair of 160 um gave 0.763 on the schematic at tt, and 0.15 um is the kit's shortest length.
-* **Noise-bandwidth load.** A differential load of about 0.44 pF sits across the outputs (two 10.5 um MIM squares turned opposite ways in spice/comtrah.spice), which the plan does not have. It narrows the hold loop's noise bandwidth and lowers the closed-loop bandwidth. SETTLE_TEXT At 0.26 pF, its first size, it cut hold_uv from 212 to 173 uV at tt (noise, ota schematic). The step to 0.36 pF was taken for boost_p (see PMOS cascodes and boost_p). The last step, from 9.5 um to 10.5 um squares, was taken when the buffer raised the feedback factor: with the closed-loop bandwidth up by about 4 %, boost_p_low read 0.984 at the crossing ss_cold_rc_low (make crossings, with 9.5 um squares), and with 10.5 um squares it reads 1.030 there and 1.082 at ff_hot, where loop_pm reads 63.3 degrees (``signoff sim crossings/comtrah_crossings.toml loop --corner ss_cold_rc_low`` and ``signoff sim signoff/comtrah.toml loop --corner ff_hot``, ota extracted, with 10 um squares between, at 1.006 and 1.064).
+* **Input pair and feedback factor.** The input pair is 120 um by 0.15 um (gm/Id 22), not 120 um by 0.5 um. The long pair and the replica input devices put about 0.55 pF on each summing node, and the feedback factor read 0.50 to 0.53 on the extracted core (0.9 in the plan). It was 0.778, 0.801 and 0.753 at tt, ss_cold and ff_hot on the extracted core (ota_ac) with the replica, whose copies M22 and M23 of the input pair sat on the summing nodes, and it is 0.808, 0.828 and 0.785 with the buffer, with 17 fF of wiring on each input (make cap-split). A pair of 160 um gave 0.763 on the schematic at tt, and 0.15 um is the kit's shortest length.
+* **Noise-bandwidth load.** A differential load of about 0.44 pF sits across the outputs (two 10.5 um MIM squares turned opposite ways in spice/comtrah.spice), which the plan does not have. It narrows the hold loop's noise bandwidth and lowers the closed-loop bandwidth. The closed-loop bandwidth is 245 MHz at tt (loop), and settle reads 0.032, 0.086 and 0.052 mV at tt, ss_cold and ff_hot against 0.49 mV (settle of ``signoff run signoff/comtrah.toml``, ota extracted). At 0.26 pF, its first size, it cut hold_uv from 212 to 173 uV at tt (noise, ota schematic). The step to 0.36 pF was taken for boost_p (see PMOS cascodes and boost_p). The last step, from 9.5 um to 10.5 um squares, was taken when the buffer raised the feedback factor: with the closed-loop bandwidth up by about 4 %, boost_p_low read 0.984 at the crossing ss_cold_rc_low (make crossings, with 9.5 um squares), and with 10.5 um squares it reads 1.030 there and 1.082 at ff_hot, where loop_pm reads 63.3 degrees (``signoff sim crossings/comtrah_crossings.toml loop --corner ss_cold_rc_low`` and ``signoff sim signoff/comtrah.toml loop --corner ff_hot``, ota extracted, with 10 um squares between, at 1.006 and 1.064).
 * **NMOS cascodes.** The main NMOS cascodes M7 and M8 are LVT. At the same gate level from boost_n their lower Vgs lifts the sink drains, which the sinks at low gm/Id need for their larger Vdsat.
 * **PMOS cascodes and boost_p.** M5 and M6 are 150 um by 0.4 um, not 87.5 um by 0.35 um. boost_p drives their gates, and the larger gate load lowers its unity-gain frequency against its internal poles. At 150 um by 0.35 um its phase margin rose from 35 to 37 degrees to 45.1 to 46.0 degrees on the extracted core, but it read 44.9 and 45.0 degrees at the crossings ss_hot_1v71 and ff_hot_rc_high, and boost_p_low, which falls with the same change, read 1.02 at ss_cold_rc_low (loop). L 0.4 um adds gate load, and the larger differential load lowers the closed-loop bandwidth that boost_p_low compares with, so both margins rose together (boost_p_pm 46.1 to 48.6 degrees and boost_p_low 1.04 to 1.18 over the corners and those crossings). The longer cascodes also have a higher threshold, which lifted their Vds - Vdsat at ss_hot_1v71 from 19.1 to 50.3 mV.
 * **Trim range.** The trim spans -31 % to +50 % in current at tt, not -35 % to +45 %, because with equal resistor units and a current that goes as 1/Rb^2 a largest step of 7 % and a low end of -35 % cannot both hold. The unit was sized for the step. No sample of the 60 in the trim run needed an end code.
@@ -358,7 +358,7 @@ The offset testbench (benches/offset.sp) starts the whole track-and-hold from a 
 
 Before this change, mismatch sample 13 at ss_cold never reached a working state, on the schematic as on the extracted core. A copy of the testbench that saved more nodes, run on the schematic of that circuit (the previous landing), shows the mechanism. When the bias starts, its current overshoots to 44.5 uA (against 17 uA at the end of the run) for a few hundred ns. The fold sources then pull the outputs up, the sinks go into triode, and the sink drains fall to 0 V. boost_n senses the sinks and drives its outputs gnp and gnn to the floor, which cuts off the NMOS cascodes. The vbcm replica hung its own cascodes on gnp and gnn, so its NMOS side was cut off too, and vbcm rose to 1.63 V. The SC CMFB copies vcm - vbcm onto its capacitors, so cmfb rose to between 1.2 and 1.7 V and drove the sinks still harder, which held the sink drains low. The loop through boost_n, the replica and the CMFB is positive in large signal, so the circuit never left it. The output common mode swung between -0.64 V and +0.70 V with a period of three clock cycles for the rest of the run. The other 19 samples started, because there boost_n came back before vbcm had moved far.
 
-Two changes remove the second state. vbcm is driven from cmfb by a unity-gain buffer (see the departures), so it no longer depends on the booster outputs, and the loop is gone. boost_n's current sinks M3 and M4 are 12 um instead of 13.2 um, so its CMFB pairs steer near the middle of their range and pull gnp and gnn back from the floor. With both, sample 13 starts like the others, with gnp and gnn above 0.84 V from the end of the ramp, and reads 0.32 mV of offset and 0.55 mV of common mode (``signoff sim signoff/comtrah.toml offset --corner ss_cold --schematic --samples 20``, which reads -7.43 to 2.64 mV and -1.08 to 2.19 mV over its 20 samples). The bias still overshoots to 43 uA and returns to its final value over about 1.5 us. That sets the 64 cycles of the testbench.
+Two changes remove the second state. vbcm is driven from cmfb by a unity-gain buffer (see the departures), so it no longer depends on the booster outputs, and the loop is gone. boost_n's current sinks M3 and M4 are 12 um instead of 13.2 um, so its CMFB pairs steer near the middle of their range and pull gnp and gnn back from the floor. With both, sample 13 starts like the others, with gnp and gnn above 0.84 V from the end of the ramp, and reads 0.32 mV of offset and 0.55 mV of common mode (``signoff sim signoff/comtrah.toml offset --corner ss_cold --schematic --samples 20``, which reads -7.43 to 2.64 mV and -1.08 to 2.19 mV over its 20 samples). The bias still overshoots to 43 uA and returns to its final value over about 1.5 us. That sets the 64 cycles of the testbench. At the start of the run every supply is at 0 V, where ngspice finds the operating point only by its transient fallback, which signoff notes for this testbench.
 
 Output offset
 -------------
@@ -410,7 +410,7 @@ x is reset to vcm in track, so the OTA's offset is not stored, and it reaches th
      - 2.63
      - 2.65
 
-The input pair and the fold sources set most of the offset, because the fold sources carry about the same gm as the input pair. The spread of the offset testbench's samples agrees with the budget: on the schematic the sigma is 2.95 mV at tt and 3.09 mV at ff_hot over 10 samples and 2.94 mV at ss_cold over 20, and the switches add their charge-injection mismatch to the devices of the table.
+The input pair and the fold sources set most of the offset, because the fold sources carry about the same gm as the input pair. The spread of the offset testbench's samples agrees with the budget: on the schematic the sigma is 2.95 mV at tt and 3.09 mV at ff_hot over 10 samples and 2.94 mV at ss_cold over 20, and the switches add their charge-injection mismatch to the devices of the table. On the extracted core the rows read a sigma of 2.10, 2.04 and 2.25 mV over their 10 samples at tt, ss_cold and ff_hot (``signoff run signoff/comtrah.toml``), with other draws than the schematic, because the extracted netlist orders its devices differently.
 
 The design review saw the offset roughly double from tt to ss_cold for the same seeds. Neither the devices nor the settled circuit do that. The budget is 2.63 mV at tt and 2.65 mV at ss_cold, and the same 20 seeds of the offset testbench on the circuit of the previous landing read the same offset at tt and at ss_cold to within 0.3 mV in 18 samples, reading at holds 17 to 24 (schematic, the testbench with 24 cycles). The two that differ were the samples that had not reached their working state at ss_cold: sample 13, in the second state above, moved from 0.58 to 4.10 mV over those eight holds, and sample 20 read -2.1 mV against -0.1 mV at tt, with its common mode 56 to 85 mV from vcm. The review's deck (zero input, the ninth hold after the testbenches' initial condition, ota extracted) is not in the repository, so benches/offset_early.sp was written to its description and run on the same circuit of the previous landing (``signoff sim signoff/comtrah.toml offset_early --corner CORNER --samples 20``). It reads -6.04 to 4.13 mV at tt (sigma 3.24 mV) and -5.86 to 4.12 mV at ss_cold (sigma 3.15 mV), every seed within 1.3 mV of its tt figure, with sample 13 again at +691 mV of common mode at ss_cold. The doubling, and the review's spread at tt (sigma 7.4 mV), were therefore not reproduced by any run here, and their cause was not found. What the runs show is that the offset of a sample in its working state does not depend on the corner, and that a sample caught in the second state reads an offset that changes from hold to hold. The offset testbench fails such a sample at its steadiness check.
 
@@ -486,7 +486,7 @@ The model (model/comtrah.sv) computes each held sample from the input and its sl
      - The pedestal is a cubic on the differential sample.
    * - S3 clocked by p1 (the plan's model fault) gave 80.50 dB on the transistors at tt, against 80.26 dB (``signoff sim signoff/comtrah.toml model --corner tt`` on a patched copy, ota extracted).
      - The native S1 injects little signal-dependent charge, and the halves cancel the first-order shift of the sampling instant, so giving up bottom-plate sampling costs this design almost nothing.
-     - The fault is the n-side S1 instantiated as tg_fb (tests/faults/s1n_wrong_cell.patch). The halves then track through different switches, and the transistors read 56.12, 48.00 and 64.90 dB at tt, ss_cold and ff_hot while the model, which fits one tau(v) to both halves, reads 70.71, 67.11 and 78.82 dB, so model_sfdr reads 14.6, 19.1 and 13.9 dB and the fault is caught at every corner (``signoff run signoff/comtrah.toml``). On the present circuit it reads 12.4, 18.8 and 9.3 dB.
+     - The fault is the n-side S1 instantiated as tg_fb (tests/faults/s1n_wrong_cell.patch). The halves then track through different switches, and the transistors read 56.12, 48.00 and 64.90 dB at tt, ss_cold and ff_hot while the model, which fits one tau(v) to both halves, reads 70.71, 67.11 and 78.82 dB, so model_sfdr reads 14.6, 19.1 and 13.9 dB and the fault is caught at every corner (``signoff run signoff/comtrah.toml``). On the present circuit it reads 12.2, 19.0 and 9.2 dB.
 
 The sampled sine in the block transient is the same tone as the sfdr record's, and its holds are 16 to 47 of the same clock, so the residual of the sampled holds is fitted on a quarter of the record that the model is compared with. The agreement of the 128-point records therefore shows that the model's terms describe the circuit at that tone, not that they predict it at another. The 4096-point record runs at 19.05 MHz with the same terms.
 
@@ -687,4 +687,4 @@ The steps of the redesign, each at tt on the schematic unless it says otherwise:
 Open items
 ----------
 
-Every row of both configurations is met at every corner, the stretch row noise included. The thinnest margins are boost_p_pm at ff_hot (46.2 degrees against 45) and boost_p_low at ff_hot (1.08 against 1), which move in opposite directions with boost_p's bandwidth, and the feedback factor at ff_hot (0.753 against the 0.75 that the MDAC stage needs). The crossing cases that miss the plan's 50 mV of Vds - Vdsat or 150 mV of booster headroom are listed in the crossing table. signoff/pending holds the MDAC stage and its logic fault, which are not built yet.
+Every row of both configurations is met at every corner, the stretch row noise and the rows output_offset and output_cm over their mismatch samples included. The thinnest margins are boost_p_pm at ff_hot (45.8 degrees against 45), boost_p_low at ff_hot (1.08 against 1), which move in opposite directions with boost_p's bandwidth, and loop_pm at ff_hot (63.3 degrees against 60). The review's doubling of the offset from tt to ss_cold was not reproduced, and its cause is not known (see Output offset). The per-device noise budget was not measured again on this circuit. The crossing cases that miss the plan's headroom are listed in the crossing table. signoff/pending holds the MDAC stage and its logic fault, which are not built yet.

@@ -301,7 +301,7 @@ Each figure is the SFDR of the 61-in-128 record in dB, with ota extracted. The t
      - 88.06
      - 89.97
 
-The slew term changes nothing, because the fitted slewing threshold (3.3 to 4.1 V, the fastest output slope in hold of 2.6 to 3.9 V/ns times the closed-loop time constant of 1.0 to 1.3 ns) lies above every step that the record makes. The residual of the reset step is 2e-5 to 4e-4 of the step and linear, and that of the previous sample below 2 uV, so together they move the SFDR by 0.05 dB or less. The terms that set the SFDR are the tracking at the sampling instant, the pedestal and the residual of the sampled holds. The table and these figures describe the circuit of the previous landing, before the changes of R18 to R21. On the present circuit the model bench reads 91.75, 79.05 and 88.86 dB on the transistors at tt, ss_cold and ff_hot against 91.45, 78.83 and 89.12 dB for the model (sfdr_delta_db of 0.30, 0.21 and 0.26 dB), and the model's SNDR over 4096 points, with the whole noise figure of the noise testbench, is 64.50, 64.84 and 63.26 dB (``signoff run signoff/comtrah.toml``). With the planted fault s1n_wrong_cell, model_sfdr reads 12.4, 18.8 and 9.3 dB.
+The slew term changes nothing, because the fitted slewing threshold (3.3 to 4.1 V, the fastest output slope in hold of 2.6 to 3.9 V/ns times the closed-loop time constant of 1.0 to 1.3 ns) lies above every step that the record makes. The residual of the reset step is 2e-5 to 4e-4 of the step and linear, and that of the previous sample below 2 uV, so together they move the SFDR by 0.05 dB or less. The terms that set the SFDR are the tracking at the sampling instant, the pedestal and the residual of the sampled holds. The table and these figures describe the circuit of the previous landing, before the changes of R18 to R21. On the present circuit, with the buffer, the model bench reads 91.08, 79.84 and 87.97 dB on the transistors at tt, ss_cold and ff_hot against 89.87, 80.22 and 88.50 dB for the model (sfdr_delta_db of 1.21, 0.37 and 0.53 dB), and the model's SNDR over 4096 points, with the whole noise figure of the noise testbench, is 64.40, 64.91 and 63.10 dB (``signoff run signoff/comtrah.toml``). With the planted fault s1n_wrong_cell, model_sfdr reads 12.2, 19.0 and 9.2 dB.
 
 Review of the noise redesign
 ----------------------------
@@ -320,17 +320,17 @@ The redesign of R18 to R21 was read against the specification and measured in co
    * - R28
      - The track term read 89.6, 80.0 and 103.3 uV at tt, ss_cold and ff_hot, below the floor of any resistive reset, sqrt(2kT/(Cs beta)). The .noise runs stopped at 20 GHz, and the kit's MOS channel noise at Vds = 0 reads under 4kT/Ron.
      - moderate
-     - The noise testbench integrates to 2 THz, prints the floor at the run's temperature with Cs and beta of the corner (floor_uv), and takes the larger of the floor and the .noise figure (track_noise_uv) as track_uv, which the model also takes. The floor is the larger at every corner: NOISE_FIGURES. The design notes (Noise) give the reasons.
+     - The noise testbench integrates to 2 THz, prints the floor at the run's temperature with Cs and beta of the corner (floor_uv), and takes the larger of the floor and the .noise figure (track_noise_uv) as track_uv, which the model also takes. The floor is the larger at every corner: floor_uv reads 101.3, 90.0 and 117.0 uV against a track_noise_uv of 92.0, 81.2 and 107.0 uV at tt, ss_cold and ff_hot, and noise_uv reads 190.6, 177.8 and 221.4 uV against 250 uV. The design notes (Noise) give the reasons.
      - The row noise and the model's sndr at the three corners.
    * - R29
      - The OTA's offset is not stored and no row bounded it. A deck read in the ninth hold gave -14.9 to 9.2 mV at tt and -32.1 to 18.9 mV at ss_cold over 20 samples, with the same seeds about doubled at ss_cold.
      - serious
-     - The offset testbench starts from a supply ramp without initial conditions and reads the offset 10 ns into the last 8 of 64 holds, and the rows output_offset (within 20 mV, 2 % of full scale) and output_cm judge it over 10 mismatch samples at every corner. OFFSET_FIGURES The budget by device at tt and ss_cold and the cause of the doubling are in the design notes (Output offset). The MDAC stage section of the architecture counts the T&H's offset in the stage's range.
+     - The offset testbench starts from a supply ramp without initial conditions and reads the offset 10 ns into the last 8 of 64 holds, and the rows output_offset (within 20 mV, 2 % of full scale) and output_cm judge it over 10 mismatch samples at every corner. The offset reads -2.19 to 4.52 mV at tt, -2.05 to 4.66 mV at ss_cold and -2.49 to 4.70 mV at ff_hot, with a sigma of 2.0 to 2.3 mV. The budget by device at tt and ss_cold and the cause of the doubling are in the design notes (Output offset). The MDAC stage section of the architecture counts the T&H's offset in the stage's range.
      - The rows output_offset and output_cm, and ``make offset-budget``.
    * - R30
      - The output common mode in hold reached 4.8 to 6.0 mV over mismatch, past the testbenches' 5 mV check, and cm_gap gave a sigma of 2.21 mV at tt (schematic, 20 samples).
      - moderate
-     - vbcm is driven from cmfb by a unity-gain buffer inside ota in place of the replica, so only the buffer's own offset is left (design notes, CMFB reference). CM_FIGURES The 5 mV check of the testbenches is unchanged.
+     - vbcm is driven from cmfb by a unity-gain buffer inside ota in place of the replica, so only the buffer's own offset is left (design notes, CMFB reference). The output common mode reads -0.17 to 1.70 mV at tt, -0.21 to 2.21 mV at ss_cold and -0.77 to 1.38 mV at ff_hot, and cm_gap gives a sigma of 0.58 mV (-1.42 to 0.22 mV, schematic, 20 samples at tt). The 5 mV check of the testbenches is unchanged.
      - The row output_cm at every corner, and cm_gap (make design-runs).
    * - R31
      - Mismatch sample 13 at ss_cold never reached a working state: its outputs swung between the rails with a period near three clock cycles.

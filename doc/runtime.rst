@@ -1,7 +1,7 @@
 Run times
 =========
 
-CI aims at 30 minutes on 8 cores. Each testbench's CPU time was measured once on one thread at tt with ``/usr/bin/time signoff sim signoff/comtrah.toml BENCH --corner tt --samples 0 -j 1``, so each figure includes the netlisting and the 16 operating points of the trim search that the T&H and OTA testbenches make first. Where a row moves the input common mode (settle_input_cm, sfdr_input_cm), that command runs the testbench three times, and the figure below is the third of the measured total. The T&H and OTA testbenches simulate the extracted ota, whose capacitors make them two to seven times slower than on the first cut's schematic. The testbenches add up to about 176 CPU-minutes in CI. On the present circuit one whole run of ``.ci/run`` in a fresh clone with an empty HOME took 50.1 minutes of wall time and 227 CPU-minutes (226.4 user, 0.9 system) on 8 cores, over the 30 minute aim, while ``make crossings`` ran beside it on two more threads. In ``signoff run signoff/comtrah.toml`` the rows took 33 minutes, most of it the sfdr transients and the model bench, and the faults 16 minutes after them, most of it the model fault's three model runs. ``signoff run signoff/ota.toml`` took under a minute. Two runs on the circuit of the previous landing, without the crossings beside them, took 39.8 and 36.1 minutes and 190 and 175 CPU-minutes. The per-testbench figures of the table were measured on the circuit of the previous landing and were not measured again.
+CI aims at 30 minutes on 8 cores. Each testbench's CPU time was measured once on one thread at tt with ``/usr/bin/time signoff sim signoff/comtrah.toml BENCH --corner tt --samples 0 -j 1``, so each figure includes the netlisting and the 16 operating points of the trim search that the T&H and OTA testbenches make first. Where a row moves the input common mode (settle_input_cm, sfdr_input_cm), that command runs the testbench three times, and the figure below is the third of the measured total. The T&H and OTA testbenches simulate the extracted ota, whose capacitors make them two to seven times slower than on the first cut's schematic. The testbenches add up to about 283 CPU-minutes in CI, 107 of them the offset testbench, whose figure was measured on the circuit before the booster loads and the larger output load, with other runs sharing the machine. On the present circuit one whole run of ``.ci/run`` in a fresh clone with an empty HOME took 56.6 minutes of wall time and 305 CPU-minutes (304.1 user, 1.1 system) on 8 cores, over the 30 minute aim, while ``make crossings`` ran beside it on two more threads. In ``signoff run signoff/comtrah.toml`` the rows took 40.4 minutes, most of it the sfdr transients, the offset samples and the model bench, and the faults 15.4 minutes after them, most of it the model fault's three model runs. ``signoff run signoff/ota.toml`` took under a minute. The run of the previous landing took 50.1 minutes and 227 CPU-minutes. The per-testbench figures of the table other than offset were measured on earlier circuits and were not measured again.
 
 .. list-table::
    :header-rows: 1

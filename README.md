@@ -23,42 +23,44 @@ The table below comes from `signoff run signoff/comtrah.toml` on this landing. E
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| settle_tt: Full-scale step, differential error 10 ns into hold against final value, typical corner | 0.49 mV max | 0.044 mV |  |  | extracted ota | met |
-| settle: Full-scale step, differential error 10 ns into hold against final value, extracted core | 0.49 mV max | 0.044 mV | 0.060 mV | 0.055 mV | extracted ota | met |
-| sfdr: SFDR at -1 dBFS, 61 cycles in 128 samples (19.06 MHz) | 60 dB min | 91.8 dB | 79.0 dB | 88.9 dB | extracted ota | met |
-| sfdr_mismatch: SFDR at -1 dBFS, 19.06 MHz, mismatch samples at the typical corner (5 samples) | 60 dB min | 88.3 to 96.8 dB |  |  | extracted ota | met |
-| ota_gain: OTA DC gain | 70 dB min | 89.4 dB | 92.8 dB | 83.3 dB | extracted ota | met |
-| feedthrough: Hold-mode feedthrough, full-scale 19.06 MHz input, switches held in hold | -65 dB max | -82.0 dB | -84.4 dB | -80.6 dB | extracted ota | met |
+| settle_tt: Full-scale step, differential error 10 ns into hold against final value, typical corner | 0.49 mV max | 0.032 mV |  |  | extracted ota | met |
+| settle: Full-scale step, differential error 10 ns into hold against final value, extracted core | 0.49 mV max | 0.032 mV | 0.086 mV | 0.052 mV | extracted ota | met |
+| sfdr: SFDR at -1 dBFS, 61 cycles in 128 samples (19.06 MHz) | 60 dB min | 91.1 dB | 79.8 dB | 88.0 dB | extracted ota | met |
+| sfdr_mismatch: SFDR at -1 dBFS, 19.06 MHz, mismatch samples at the typical corner (5 samples) | 60 dB min | 88.2 to 96.7 dB |  |  | extracted ota | met |
+| ota_gain: OTA DC gain | 70 dB min | 90.0 dB | 93.7 dB | 83.9 dB | extracted ota | met |
+| feedthrough: Hold-mode feedthrough, full-scale 19.06 MHz input, switches held in hold | -65 dB max | -82.5 dB | -85.1 dB | -81.2 dB | extracted ota | met |
 | bias_trim: Bias current error after trim at 27 C, process and supply corners with mismatch (27 C; 20 samples) | 5 % max | 0.051 to 2.70 % | 0.057 to 3.14 % | 0.009 to 2.60 % | schematic | met |
 | bias_spread: Bias current error before trim at 27 C (printed; 27 C; 20 samples) | printed | -3.04 to 3.45 % | -25.32 to -19.59 % | 34.30 to 41.84 % | schematic | printed |
 | bias_drift: Bias current drift from 0 C to 70 C at the trimmed code (printed; 27 C; 20 samples) | printed | 30.47 to 32.73 % | 30.33 to 32.33 % | 31.00 to 32.73 % | schematic | printed |
-| power: Power at 40 MS/s | 5 mW max | 4.14 mW |  |  | extracted ota | met |
-| sndr: SNDR from a 4096-point FFT of the model | 59 dB min (stretch) | 64.5 dB | 64.8 dB | 63.3 dB | model | met |
-| noise: Integrated output noise in hold, estimate from .noise with the sampled kT/C added | 250 uV max (stretch) | 188.4 uV | 178.5 uV | 217.4 uV | extracted ota | met |
-| model_sfdr: Model SFDR against transistor SFDR at the same corner | 3 dB max | 0.3 dB | 0.21 dB | 0.26 dB | model | met |
-| loop_pm: Main differential loop phase margin in hold | 60 deg min | 69.8 deg | 75.7 deg | 63.6 deg | extracted ota | met |
-| cm_pm: Main common-mode loop phase margin in hold | 45 deg min | 101.2 deg | 105.5 deg | 101.0 deg | extracted ota | met |
-| boost_n_low: NMOS-cascode booster unity-gain frequency over the closed-loop bandwidth | 1 min | 1.77 | 1.76 | 1.70 | extracted ota | met |
-| boost_n_high: Fold-node pole over the NMOS-cascode booster unity-gain frequency | 1 min | 3.04 | 2.94 | 3.30 | extracted ota | met |
-| boost_p_low: PMOS-cascode booster unity-gain frequency over the closed-loop bandwidth | 1 min | 1.13 | 1.15 | 1.08 | extracted ota | met |
-| boost_p_high: Fold-node pole over the PMOS-cascode booster unity-gain frequency | 1 min | 4.74 | 4.51 | 5.20 | extracted ota | met |
-| boost_n_cm_pm: NMOS-cascode booster common-mode loop phase margin | 45 deg min | 80.4 deg | 84.5 deg | 77.7 deg | extracted ota | met |
-| boost_p_cm_pm: PMOS-cascode booster common-mode loop phase margin | 45 deg min | 83.6 deg | 84.0 deg | 83.5 deg | extracted ota | met |
+| power: Power at 40 MS/s | 5 mW max | 3.62 mW |  |  | extracted ota | met |
+| sndr: SNDR from a 4096-point FFT of the model | 59 dB min (stretch) | 64.4 dB | 64.9 dB | 63.1 dB | model | met |
+| noise: Integrated output noise in hold, estimate from .noise with the sampled kT/C added | 250 uV max (stretch) | 190.6 uV | 177.8 uV | 221.4 uV | extracted ota | met |
+| model_sfdr: Model SFDR against transistor SFDR at the same corner | 3 dB max | 1.2 dB | 0.37 dB | 0.53 dB | model | met |
+| loop_pm: Main differential loop phase margin in hold | 60 deg min | 69.8 deg | 75.8 deg | 63.3 deg | extracted ota | met |
+| cm_pm: Main common-mode loop phase margin in hold | 45 deg min | 98.5 deg | 100.7 deg | 98.8 deg | extracted ota | met |
+| boost_n_low: NMOS-cascode booster unity-gain frequency over the closed-loop bandwidth | 1 min | 1.70 | 1.72 | 1.63 | extracted ota | met |
+| boost_n_high: Fold-node pole over the NMOS-cascode booster unity-gain frequency | 1 min | 3.19 | 3.08 | 3.43 | extracted ota | met |
+| boost_p_low: PMOS-cascode booster unity-gain frequency over the closed-loop bandwidth | 1 min | 1.13 | 1.14 | 1.08 | extracted ota | met |
+| boost_p_high: Fold-node pole over the PMOS-cascode booster unity-gain frequency | 1 min | 4.79 | 4.61 | 5.16 | extracted ota | met |
+| boost_n_cm_pm: NMOS-cascode booster common-mode loop phase margin | 45 deg min | 79.6 deg | 80.5 deg | 79.4 deg | extracted ota | met |
+| boost_p_cm_pm: PMOS-cascode booster common-mode loop phase margin | 45 deg min | 86.7 deg | 86.8 deg | 86.9 deg | extracted ota | met |
 | startup: Bias start-up time after a 10 us supply ramp, at both ends of the temperature range (0 C and 70 C) | 5 us max | 0, 0 us | 0, 0 us | 0, 0 us | schematic | met |
 | startup_off: Start-up circuit current after start-up, share of the reference current (0 C and 70 C) | 1 % max | 0.014, 0.016 % | 0.0017, 0.0017 % | 0.10, 0.10 % | schematic | met |
 | next_stage_phase: p2a falls before p2 at the end of hold, so that the next stage opens its sampling switch before p2 opens its input switch | 0.1 ns min | 0.23 ns | 0.27 ns | 0.19 ns | schematic | met |
 | bench_trim: Test-pin current at the code that each testbench picks at 27 C, within half of a 7 % trim step of 20 uA | 19.3 to 20.7 uA | 20.01 uA | 20.39 uA | 19.64 uA | extracted ota | met |
-| boost_n_pm: NMOS-cascode booster differential loop phase margin | 45 deg min | 52.5 deg | 50.6 deg | 55.1 deg | extracted ota | met |
-| boost_p_pm: PMOS-cascode booster differential loop phase margin | 45 deg min | 46.7 deg | 47.6 deg | 46.2 deg | extracted ota | met |
-| settle_input_cm: Full-scale step, error 10 ns into hold, input common mode at either end of vcm within 0.1 V (cm_offset -0.1 and 0.1) | 0.49 mV max |  | 0.045, 0.090 mV |  | extracted ota | met |
-| sfdr_input_cm: SFDR at -1 dBFS, 19.06 MHz, input common mode at either end of vcm within 0.1 V (cm_offset -0.1 and 0.1) | 60 dB min |  | 77.4, 76.9 dB |  | extracted ota | met |
-| model.sfdr_db: Model SFDR at -1 dBFS, 61 cycles in 128 samples (printed) | printed | 91.4 dB | 78.8 dB | 89.1 dB | model | printed |
+| boost_n_pm: NMOS-cascode booster differential loop phase margin | 45 deg min | 53.7 deg | 51.9 deg | 55.8 deg | extracted ota | met |
+| boost_p_pm: PMOS-cascode booster differential loop phase margin | 45 deg min | 47.1 deg | 48.6 deg | 45.8 deg | extracted ota | met |
+| settle_input_cm: Full-scale step, error 10 ns into hold, input common mode at either end of vcm within 0.1 V (cm_offset -0.1 and 0.1) | 0.49 mV max |  | 0.158, 0.103 mV |  | extracted ota | met |
+| sfdr_input_cm: SFDR at -1 dBFS, 19.06 MHz, input common mode at either end of vcm within 0.1 V (cm_offset -0.1 and 0.1) | 60 dB min |  | 77.5, 77.8 dB |  | extracted ota | met |
+| output_offset: Differential output 10 ns into hold with zero differential input, from a supply ramp, mismatch samples at every corner (10 samples) | -20 to 20 mV | -2.189 to 4.517 mV | -2.050 to 4.660 mV | -2.488 to 4.695 mV | extracted ota | met |
+| output_cm: Output common mode 10 ns into hold against vcm, from a supply ramp, mismatch samples at every corner (10 samples) | -4 to 4 mV | -0.170 to 1.697 mV | -0.211 to 2.211 mV | -0.774 to 1.383 mV | extracted ota | met |
+| model.sfdr_db: Model SFDR at -1 dBFS, 61 cycles in 128 samples (printed) | printed | 89.9 dB | 80.2 dB | 88.5 dB | model | printed |
 
 <!-- results table end -->
 
 On this landing both `signoff run signoff/ota.toml` and `signoff run signoff/comtrah.toml` end in SIGNOFF PASS, and the stretch row noise is met at every corner.
 
-The noise figure is the root sum of squares of two .noise runs of the hold fixture (benches/noise.sp): the output noise in hold (hold_uv) and the noise frozen on Cs and Cx when S3 opens at the end of track, (x+ - x-)/beta - (s+ - s-) of the circuit in track (track_uv), which holds the sampled noise of S1 and the source. ngspice has no periodic noise analysis, so it is an estimate from static circuits of the two phases. The row's description, which the locked limits keep, still names the former estimate (hold noise with the sampled kT/C added). The model takes the same figure as its output noise.
+The noise figure is the root sum of squares of two .noise runs of the hold fixture (benches/noise.sp): the output noise in hold (hold_uv) and the noise frozen on Cs and Cx when S3 opens at the end of track, (x+ - x-)/beta - (s+ - s-) of the circuit in track (track_uv), which holds the sampled noise of S1 and the source. track_uv is never taken below sqrt(2kT/(Cs beta)), the floor of any resistive reset, which is the larger figure at every corner. ngspice has no periodic noise analysis, so it is an estimate from static circuits of the two phases. The row's description, which the locked limits keep, still names the former estimate (hold noise with the sampled kT/C added). The model takes the same figure as its output noise.
 
 The drawn core is signed off on its own by `signoff run signoff/ota.toml` (kind analog): drc and lvs clean, pex, and ota_gain on the extracted ota of 90.0, 93.7 and 83.9 dB at the three corners (SIGNOFF PASS). Its layout, 253 um by 155 um, is described in doc/layout.rst.
 
