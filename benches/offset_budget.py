@@ -4,9 +4,11 @@ python3 benches/offset_budget.py build/budget/tt/spec/noise/tt"""
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from comtrah import ngspice  # noqa: E402
 
 # threshold mismatch of one device, sigma times sqrt(W L) in mV um (sw_mm_vth0 of the kit's continuous models)
 PELGROM = {"nfet_01v8": 3.356, "nfet_01v8_lvt": 5.456, "pfet_01v8": 5.856, "pfet_01v8_lvt": 10.89}
@@ -33,7 +35,8 @@ def control(found):
         lines += [f"let d0 = {delvto}", "set d0 = $&d0", f"let d1 = d0 + {STEP}", "set d1 = $&d1",
                   f"alter {delvto} = $d1", "op", f"let s{index} = v(xp) - v(xn) - $x0", f"print s{index}",
                   f"alter {delvto} = $d0"]
-    lines += ["alter @vmp[acmag] = 0.5", "alter @vmn[acmag] = 0.5", "alter @vmn[acphase] = 180", "ac lin 1 1meg 1meg", "print abs(v(xp) - v(xn))/abs(v(outp) - v(outn))", ".endc"]
+    lines += ["alter @vmp[acmag] = 0.5", "alter @vmn[acmag] = 0.5", "alter @vmn[acphase] = 180", "ac lin 1 1meg 1meg",
+              "let beta = abs(v(xp) - v(xn))/abs(v(outp) - v(outn))", "print beta", ".endc"]
     return "\n".join(lines)
 
 
@@ -55,26 +58,19 @@ def main():
         (folder / netlist.name).write_text(netlist.read_text())
     text = deck.read_text().replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0")
     text = re.sub(r"^\.control.*?^\.endc", lambda _: control(found), text, flags=re.S | re.M)
-    (folder / "run.sp").write_text(text)
 
     # signoff's start-up file, so that the run sees the same simulator settings
-    spice_init = source.parents[2] / "spice"
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(spice_init))
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "run.log").write_text(log)
-
-    beta = re.search(r"^abs\(v\(xp\) - v\(xn\)\)/abs\(v\(outp\) - v\(outn\)\) = ([-\d.e+]+)", log, re.M)
-    if run.returncode or not beta:
-        sys.exit(f"error: the sensitivity run failed, see {folder / 'run.log'}")
-    beta = float(beta.group(1))
+    os.environ["SPICE_USERINIT_DIR"] = str(source.parents[2] / "spice")
+    try:
+        log = ngspice.run(folder.resolve(), "run", text)
+        beta = ngspice.printed(log, ["beta"], "the sensitivity run")["beta"]
+        gains = ngspice.printed(log, [f"s{index}" for index in range(len(found))], "the sensitivity run")
+    except ngspice.SimulationError as error:
+        sys.exit(f"error: {error}, see {folder / 'run.log'}")
 
     rows = []
     for index, (path, model, width, length) in enumerate(found):
-        match = re.search(rf"^s{index} = ([-\d.e+]+)", log, re.M)
-        if not match:
-            sys.exit(f"error: no sensitivity for {path}, see {folder / 'run.log'}")
-        gain = float(match.group(1)) / STEP
+        gain = gains[f"s{index}"] / STEP
         sigma_vt = PELGROM[model] / math.sqrt(width * length)
         rows.append((abs(gain) * sigma_vt, path, model, width, length, gain, sigma_vt))
     rows.sort(reverse=True)
