@@ -10,7 +10,7 @@ The plan (the architecture and its review) was followed except in the points bel
 
 * **Input switch devices and sizing.** The plan makes S1 of LVT devices sized for equal Ron at vcm and vcm + 0.25 V. Sized that way (NMOS L 0.5 um, Wp = 2 Wn), a tracking transient of both sides through 100 ohm onto 1 pF at -1 dBFS and 19.06 MHz gave HD3 of -66 dBc at tt and -60 dBc at ss_cold, against the -69 dBc allocation, because the Ron(v) rule leaves out the signal-dependent channel charge. The first cut (L 0.35 um for both devices and Wp = 1.25 Wn, from a grid of 87 sizings) cancelled the channel charge against Ron(v) at vcm, but only there. At 1.71 V and 0 C the body effect cuts off the LVT NMOS near 1.05 V while the LVT PMOS, with its n-well at VDD, is still weak, so the Ron of an LVT pair peaks near 1.0 V (108 ohm for the first cut, against 27 ohm at 0.5 V). An input common mode 0.1 V away from vcm moves the swing onto the slope or across the peak of that curve. A grid of 18 LVT sizings (Wn 44 to 120 um, Wp/Wn 1.25 to 4, NMOS L 0.15 and 0.35 um) left the tracking HD3 at ss_cold with the input at vcm + 0.1 V between 49 and 56 dB below the fundamental. S1 is therefore a native nfet_03v3_nvt (48 um by 0.5 um) beside a pfet_01v8_lvt (16 um by 0.35 um). The native device has a threshold near 0 V and a small body effect, so Ron stays between 43 and 59 ohm from vcm - 0.25 V to vcm + 0.25 V at the three corners, and the PMOS only trims the top of the range. A grid of 36 such sizings gave a worst tracking HD3 or HD5 of 70 to 86 dB below the fundamental over the three corners and the three input common modes, and the chosen one reads 84.9 dB. A PMOS of 24 um, tried first, gave 83.2 dB of sfdr at tt with the input at vcm - 0.1 V, against 86.2 dB with the first cut, because it raises the HD3 at the bottom of the range. At 16 um the HD3 at tt is the same at both ends of the range. The grids were scratch decks of the tracking circuit of the switch design run. In hold the native gate sits 0.5 V or more below both terminals, but the device still conducts up to 21 nA at ff_hot with the input at vcm - 0.35 V. That current flows into node s, which the OTA drives in hold, so it does not move the held charge. The native device is a 3.3 V device with its own implant, which the layout of tg_in must allow for.
 * **CMFB sampling capacitors.** Cs,cm is 100 fF per side, not 50 fF. With 50 fF the SC CMFB removes a fifth of its error each cycle, and a bench warm-up of 16 cycles from an initial condition set for tt left 5 to 11 mV of common-mode error at ss_cold and ff_hot. 100 fF removes about a third each cycle. Cs,cm loads the outputs only in track.
-* **CMFB reference.** The SC CMFB stores vcm - vbcm, and it has no loop gain on the gap between vbcm and the sink gate that the OTA needs, so that gap is the output common-mode error in hold. vbcm is now driven from cmfb by a unity-gain buffer inside ota (MB1 to MB5, a five-transistor amplifier with its output on its inverting input, and C1 of 1 pF on vbcm). In steady state cmfb is the sink gate that the OTA needs, so the buffer closes the gap, and only the buffer's own offset remains. The plan's replica of one OTA branch, last built at half scale inside ota (M11, M15 to M19, M22 to M24), left a gap with a sigma of 2.21 mV at tt (cm_gap), and its cascodes hung on the boost_n outputs, which gave the OTA a second state (see Start-up and the second state). The buffer's input pair is LVT, 40 um by 4 um, and its load LVT, 16 um by 8 um, so that the diode node bdio sits near vbcm (0.865, 0.746 and 0.956 V against 0.777, 0.777 and 0.781 V at tt, ss_cold and ff_hot) and the buffer's systematic offset stays under 1 mV.
+* **CMFB reference.** The SC CMFB stores vcm - vbcm, and it has no loop gain on the gap between vbcm and the sink gate that the OTA needs, so that gap is the output common-mode error in hold. vbcm is now driven from cmfb by a unity-gain buffer inside ota (MB1 to MB5, a five-transistor amplifier with its output on its inverting input, and C1 of 1 pF on vbcm). In steady state cmfb is the sink gate that the OTA needs, so the buffer closes the gap, and only the buffer's own offset remains. The plan's replica of one OTA branch, last built at half scale inside ota (M11, M15 to M19, M22 to M24), left a gap with a sigma of 2.21 mV at tt (cm_gap), and its cascodes hung on the boost_n outputs, which gave the OTA a second state (see Start-up and the second state). The buffer's input pair is LVT, 40 um by 4 um, and its load LVT, 16 um by 8 um, so that the diode node bdio sits near vbcm (0.865, 0.746 and 0.956 V against 0.777, 0.777 and 0.781 V at tt, ss_cold and ff_hot, read 1.19 us into a copy of the offset testbench without mismatch on the schematic, which is not kept) and the buffer's systematic offset stays under 1 mV.
 * **Tail current.** The plan biases the tail from vbt. In hold the summing nodes sit at vcm - beta (vin_cm - vcm), and at ss_cold with vin_cm = vcm + 0.1 V the tail is left 145 mV of Vds, where its current fell 4 % to 6 %. The sinks then need a different gate in hold than in track, and the sink-gate capacitance on cmfb (about the size of Cc) passes that difference to the output common mode, which stopped settle and sfdr at the 5 mV check (6.0 to 8.1 mV). A longer tail (L 1 um) cut the DC change to 2.75 % but not the error. The tail gate now comes from a flipped voltage follower inside ota: an eighth-tail copy M14 whose drain rtail is held at the tail level by input devices on the summing nodes (M12, M13), fed from fold-source fingers (M20) through a cascode (M21). The loop sets tgate for that current at the tail's own Vds, so the tail current moves by 0.16 % for x from vcm - 0.09 V to vcm + 0.09 V (cm_gap), and vbt is gone. The sink current is now a difference of two PMOS currents from vbp.
 * **Booster CMFB range.** The booster CMFB pairs steered 15 uA. In mismatch, vbp and the booster's own devices moved its current balance past that range in some samples: the boost_p pair ran at 0.7 of 16 uA, the PMOS cascode gates rose by 190 mV, the fold sources were left 0.14 V of Vsd, and the common-mode gap reached -8.4 mV (cm_gap, tt, sample 1). Each booster CMFB pair now steers about 30 uA, centred, and the booster tails were raised by the same amount so the input pairs keep their current.
 * **Sinks.** The sinks are 48 um at L 0.5 um (gm/Id 11, 3.6 mS against the input pair's 5.7 mS at tt), not the plan's devices of more gm than the input pair, because at 124 um (gm/Id 15, 5.0 mS) they set 30 % of the hold noise. Narrower sinks at gm/Id 7.6 (24 um) cut their share further but left a common-mode gap spread of 3.1 mV over 20 samples (see Noise), so the width is a compromise between the noise and the output common mode in mismatch. The fold sources keep L 0.35 um for the fold-node pole.
@@ -410,7 +410,7 @@ x is reset to vcm in track, so the OTA's offset is not stored, and it reaches th
      - 2.63
      - 2.65
 
-The input pair and the fold sources set most of the offset, because the fold sources carry about the same gm as the input pair. The spread of the offset testbench's samples agrees with the budget: on the schematic the sigma is 2.95 mV at tt and 3.09 mV at ff_hot over 10 samples and 2.94 mV at ss_cold over 20, and the switches add their charge-injection mismatch to the devices of the table. On the extracted core the rows read a sigma of 2.10, 2.04 and 2.25 mV over their 10 samples at tt, ss_cold and ff_hot (``signoff run signoff/comtrah.toml``), with other draws than the schematic, because the extracted netlist orders its devices differently.
+The input pair and the fold sources set most of the offset, because the fold sources carry about the same gm as the input pair. The spread of the offset testbench's samples agrees with the budget: on the schematic the sigma is 2.95 mV at tt and 3.09 mV at ff_hot over 10 samples and 2.94 mV at ss_cold over 20 (``signoff sim signoff/comtrah.toml offset --corner CORNER --schematic --samples N``), and the switches add their charge-injection mismatch to the devices of the table. On the extracted core the rows read a sigma of 2.10, 2.04 and 2.25 mV over their 10 samples at tt, ss_cold and ff_hot (``signoff run signoff/comtrah.toml``), with other draws than the schematic, because the extracted netlist orders its devices differently.
 
 The design review saw the offset roughly double from tt to ss_cold for the same seeds. Neither the devices nor the settled circuit do that. The budget is 2.63 mV at tt and 2.65 mV at ss_cold, and the same 20 seeds of the offset testbench on the circuit of the previous landing read the same offset at tt and at ss_cold to within 0.3 mV in 18 samples, reading at holds 17 to 24 (schematic, the testbench with 24 cycles). The two that differ were the samples that had not reached their working state at ss_cold: sample 13, in the second state above, moved from 0.58 to 4.10 mV over those eight holds, and sample 20 read -2.1 mV against -0.1 mV at tt, with its common mode 56 to 85 mV from vcm. The review's deck (zero input, the ninth hold after the testbenches' initial condition, ota extracted) is not in the repository, so benches/offset_early.sp was written to its description and run on the same circuit of the previous landing (``signoff sim signoff/comtrah.toml offset_early --corner CORNER --samples 20``). It reads -6.04 to 4.13 mV at tt (sigma 3.24 mV) and -5.86 to 4.12 mV at ss_cold (sigma 3.15 mV), every seed within 1.3 mV of its tt figure, with sample 13 again at +691 mV of common mode at ss_cold. The doubling, and the review's spread at tt (sigma 7.4 mV), were therefore not reproduced by any run here, and their cause was not found. What the runs show is that the offset of a sample in its working state does not depend on the corner, and that a sample caught in the second state reads an offset that changes from hold to hold. The offset testbench fails such a sample at its steadiness check.
 
@@ -434,7 +434,7 @@ With mismatch, the output common mode moves by a few mV from sample to sample, b
 
 The common-mode design run cm_gap gives the gap between the sink gate that the OTA needs in hold and vbcm, which is the output common-mode error before the CMFB switches inject. With the replica, on the schematic at tt, its 20 samples spread with a sigma of 2.21 mV, from -3.46 to 3.38 mV, and the fold sources and the replica devices were the large terms besides the sinks. With the buffer the gap is the buffer's own offset, -1.42 to 0.22 mV with a sigma of 0.58 mV over the same 20 samples (``signoff sim signoff/comtrah.toml cm_gap --corner tt --schematic --samples 20``). The switches add a few tenths of a mV. The row output_cm now judges the whole output common mode from a supply ramp over 10 samples at every corner.
 
-The buffer took three attempts, each judged by the offset testbench on the schematic at ss_cold:
+The buffer took three attempts, each judged by the offset testbench on the schematic (``signoff sim signoff/comtrah.toml offset --corner CORNER --schematic --samples N``). The first two ran on ota's netlist edited by hand, and the ideal buffer of the second was a unity-gain controlled source in place of MB1 to MB5. Those netlists are not kept.
 
 .. list-table::
    :header-rows: 1
@@ -443,7 +443,7 @@ The buffer took three attempts, each judged by the offset testbench on the schem
    * - Attempt
      - Result
    * - Tail of 0.5 um at L 0.5 um, load pfet_01v8 of 20 um by 4 um
-     - The buffer slewed vbcm at about 0.8 mV/ns after the supply ramp, so vbcm lagged cmfb, the outputs sat near 1.6 V for the first holds, and the common mode was still 50 to 135 mV from vcm in the last holds (samples 1 to 8).
+     - At ss_cold the buffer slewed vbcm at about 0.8 mV/ns after the supply ramp, so vbcm lagged cmfb, the outputs sat near 1.6 V for the first holds, and the common mode was still 50 to 135 mV from vcm in the last holds (samples 1 to 8).
    * - Tail of 4 um, as the bias's own vbn device
      - Every sample started, but the common mode read +1.6 to +2.8 mV over 10 samples at tt, against +0.4 to +0.85 mV with an ideal buffer in its place. The standard PMOS load held its diode node bdio at 0.52 V at tt and 0.43 V at ss_cold, 0.25 to 0.35 V below vbcm, and the buffer's gain of about 200 turned that into a systematic offset of about 1.2 mV.
    * - Load pfet_01v8_lvt of 16 um by 8 um (the buffer as it stands)
