@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 XSCHEM_HOME := $(CURDIR)/build/home
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test unit typed signoff sim design-runs offset-budget held-clock clean layout layout-png cap-split plots results-table
+.PHONY: all netlists test unit typed signoff sim design-runs offset-budget held-clock clean layout layout-png cap-split plots results-table model-tone
 
 all: netlists layout
 	signoff sim $(CONFIG) settle --corner tt
@@ -26,12 +26,18 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SUBCELLS:%=xschem/
 	  -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-layout: build/layout/ota.gds build/layout/hold_fixtures.spice
+layout: build/layout/ota.gds build/layout/hold_fixtures.spice build/layout/ota_merged.spice
 
 build/layout/ota.gds: layout/ota.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# the netlist that the T&H testbenches simulate: Magic's, through signoff's extraction, with parallel fingers
+# joined, because one device a finger makes every transient about twice as slow and changes no figure
+build/layout/ota_merged.spice: build/layout/ota.gds layout/merge_fingers.py
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice $@
 
 # the undrawn cells of the hold testbench as plain subcircuits, which signoff/ota.toml includes
 build/layout/hold_fixtures.spice: $(LAYOUT_FIXTURES:%=build/xschem/%.spice)
@@ -79,6 +85,14 @@ signoff: netlists layout
 
 sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the model against the transistors at any coherent tone of CYCLES in 128 samples
+CYCLES ?= 61
+model-tone: netlists layout
+	@mkdir -p build/model_tone
+	signoff sim $(CONFIG) model --corner $(CORNER) --at cycles=$(CYCLES) --out build/model_tone/$(CORNER)_$(CYCLES) \
+	  > build/model_tone/$(CORNER)_$(CYCLES).log 2>&1 || { tail -3 build/model_tone/$(CORNER)_$(CYCLES).log; exit 1; }
+	$(PYTHON) benches/model_tone.py build/model_tone/$(CORNER)_$(CYCLES)
 
 design-runs: netlists layout
 	signoff sim $(CONFIG) ota_op --corner ss_cold --schematic

@@ -9,7 +9,7 @@ comtrah hold-mode feedthrough, full-scale 19.06 MHz input, clock stopped in hold
 .param full=0.25
 .param tstopped={warmup*period+half}
 .param tstart={tstopped+50n}
-.param tstop={tstart+1u}
+.param tstop={tstart+500n}
 
 * the clock runs for the warm-up and then stays low, so the last sample is held
 vclk_warm clk_warm 0 pulse(0 {vdd} {-edge/2} {edge} {edge} {half-edge} {period})

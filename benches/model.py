@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,71 +17,99 @@ HALF = 12.5e-9
 EDGE = 100e-12
 WARMUP = 16
 AMPLITUDE = 0.25 * 10 ** (-1 / 20)
-FREQUENCY = 61 / (128 * PERIOD)
 
-# block transient: a sampled sine, feedthrough with the clock stopped, settle steps and a slow ramp.
-# Each settle step is a stretched hold at a level after one plain sample at another, differential,
-# so that it shows what the hold keeps of the previous sample
-SINE_HOLDS = 32
-FEEDTHROUGH_TIME = 250e-9
+# tracking record: a sampled sine at three tones across the band in turn, none of them coherent with a
+# 128-point record, so that no tone of a comparison is fitted. S1's own tracking is read on the top
+# plates 1 ns before S3 opens, while S3 still holds the bottom plates at vcm and before the clock edge
+# kicks them. What S3 adds as it opens is the rest of the charge held 10 ns into hold
+TONES = [5.3e6, 11.9e6, 17.7e6]
+TRACK_HOLDS = 20
+LEAD = 1e-9
+
+# feedthrough: the last tone goes on after the clock stops in the last hold
+FEEDTHROUGH_TIME = 170e-9
+
+# steps record: each pair is a plain sample at one level and a hold at another, differential, so that
+# it shows what the hold keeps of the previous sample. A pair at one level is the reference, and its
+# hold is stretched to give the final value. Then a slow ramp
 LEVEL = 0.45
 STEPS = [0.0, 0.25, 0.5, 0.9]
 PAIRS = [(sign * (LEVEL - step), sign * LEVEL) for sign in (1, -1) for step in STEPS]
 STEP_HOLD = 40e-9
-RAMP_HOLDS = 32
+RAMP_HOLDS = 16
 RAMP_SPAN = 0.48
+
+# the comparison: the sfdr testbench at the tone of a run that sets cycles, 61 in 128 by default
+SAMPLES = 128
+CYCLES = 61
+
 
 def fail(message):
     sys.exit(f"model: {message}")
 
 
-def schedule():
-    """Clock and input corners of the block transient, and the times at which each part starts."""
-    clock = [(0.0, 0.0)]
-    level = [(0.0, 0.0)]
-    marks = {}
+class Schedule:
+    """Clock and input corners of a block transient, and the times at which its parts start."""
 
-    def edge(t, before, after):
-        clock.extend([(t - EDGE / 2, before), (t + EDGE / 2, after)])
+    def __init__(self):
+        self.clock = [(0.0, 0.0)]
+        self.level = [(0.0, 0.0)]
+        self.marks = {}
+        self.time = EDGE
 
-    def move(t, value):
-        level.extend([(t - EDGE / 2, level[-1][1]), (t + EDGE / 2, value)])
+    def edge(self, t, before, after):
+        self.clock.extend([(t - EDGE / 2, before), (t + EDGE / 2, after)])
 
-    def sample(t, hold=PERIOD - HALF):
-        edge(t, 0, 1)
-        edge(t + HALF, 1, 0)
-        return t + HALF + hold
+    def move(self, value):
+        self.level.extend([(self.time - EDGE / 2, self.level[-1][1]), (self.time + EDGE / 2, value)])
 
-    time = EDGE
+    def sample(self, hold=PERIOD - HALF):
+        self.edge(self.time, 0, 1)
+        self.edge(self.time + HALF, 1, 0)
+        self.time += HALF + hold
+
+
+def tracking_schedule():
+    plan = Schedule()
     for _ in range(WARMUP):
-        time = sample(time)
-    marks["sine"] = time
-    for _ in range(SINE_HOLDS):
-        time = sample(time)
-    time = sample(time, FEEDTHROUGH_TIME)
-    marks["feedthrough"] = time - FEEDTHROUGH_TIME
-    marks["steps"] = time
+        plan.sample()
+    for index in range(len(TONES)):
+        plan.marks[f"tone{index}"] = plan.time
+        for _ in range(TRACK_HOLDS):
+            plan.sample()
+
+    # the clock stays low after the last sample, whose hold is stretched for the feedthrough
+    plan.marks["feedthrough"] = plan.time - (PERIOD - HALF)
+    plan.time = plan.marks["feedthrough"] + FEEDTHROUGH_TIME
+    plan.marks["end"] = plan.time
+    plan.level.append((plan.time, 0.0))
+    return plan
+
+
+def steps_schedule():
+    plan = Schedule()
+    for _ in range(WARMUP):
+        plan.sample()
+    plan.marks["steps"] = plan.time
     for before, after in PAIRS:
-        move(time, before)
-        time = sample(time)
-        move(time, after)
-        time = sample(time, STEP_HOLD)
-    marks["ramp"] = time
-    move(time, -RAMP_SPAN)
+        plan.move(before)
+        plan.sample()
+        plan.move(after)
+        plan.sample(STEP_HOLD if before == after else PERIOD - HALF)
+    plan.marks["ramp"] = plan.time
+    plan.move(-RAMP_SPAN)
     for _ in range(RAMP_HOLDS):
-        time = sample(time)
-    level.append((time, RAMP_SPAN))
-    marks["end"] = time
-    return clock, level, marks
+        plan.sample()
+    plan.level.append((plan.time, RAMP_SPAN))
+    plan.marks["end"] = plan.time
+    return plan
 
 
-def blocks_deck(header, netlist):
-    clock, level, marks = schedule()
-    clock_points = " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in clock)
-    level_points = " ".join(f"{t:.6e} {v:.6g}" for t, v in level)
-    sine = f"{2 * AMPLITUDE:.6g}*sin({2 * np.pi * FREQUENCY:.9g}*time)"
+def blocks_deck(header, netlist, name, plan, difference, check_from):
+    clock_points = " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in plan.clock)
+    level_points = " ".join(f"{t:.6e} {v:.6g}" for t, v in plan.level)
     return "\n".join([
-        "* model block runs: sampled sine, feedthrough, settle steps and slow ramp in one transient",
+        f"* model block run: {name}",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'comtrah.spice'}",
@@ -89,20 +118,20 @@ def blocks_deck(header, netlist):
         "",
         f"vclk_drive clk_source 0 pwl({clock_points})",
         f"vlevel level 0 pwl({level_points})",
-        f"bdiff difference 0 v = time < {marks['steps'] - 2e-9:.6e} ? {sine} : v(level)",
+        f"bdiff difference 0 v = {difference}",
         "binp vinp_source 0 v = {vin_cm} + v(difference)/2",
         "binn vinn_source 0 v = {vin_cm} - v(difference)/2",
         "",
-        f".tran 10p {marks['end']:.6e} 0 100p",
+        f".tran 10p {plan.marks['end']:.6e} 0 100p",
         "",
         ".control",
         "set num_threads=1",
         "save v(clk) v(xdut.p1a) v(voutp) v(voutn) v(vinp_source) v(vinn_source) v(xdut.sp) v(xdut.sn) v(xdut.xp) v(xdut.xn) v(vcm) i(vtest)",
         "run",
-        f"meas tran ibias_a avg i(vtest) from={marks['sine'] - PERIOD:.6e} to={marks['sine']:.6e}",
-        f"meas tran common_v avg v(voutp) from={marks['sine'] - 2e-9:.6e} to={marks['sine'] - 1e-9:.6e}",
-        f"meas tran commonn_v avg v(voutn) from={marks['sine'] - 2e-9:.6e} to={marks['sine'] - 1e-9:.6e}",
-        f"meas tran vcm_v avg v(vcm) from={marks['sine'] - 2e-9:.6e} to={marks['sine'] - 1e-9:.6e}",
+        f"meas tran ibias_a avg i(vtest) from={check_from - PERIOD:.6e} to={check_from:.6e}",
+        f"meas tran common_v avg v(voutp) from={check_from - 2e-9:.6e} to={check_from - 1e-9:.6e}",
+        f"meas tran commonn_v avg v(voutn) from={check_from - 2e-9:.6e} to={check_from - 1e-9:.6e}",
+        f"meas tran vcm_v avg v(vcm) from={check_from - 2e-9:.6e} to={check_from - 1e-9:.6e}",
         "let ibias_ua = -ibias_a*1e6",
         "let cm_error_mv = 1e3*((common_v+commonn_v)/2-vcm_v)",
         "print ibias_ua cm_error_mv",
@@ -110,7 +139,7 @@ def blocks_deck(header, netlist):
         "  echo Error: bias current $&ibias_ua uA at the test pin, outside 12 to 29 uA",
         "end",
         "if abs(cm_error_mv) > 5",
-        "  echo Error: output common mode $&cm_error_mv mV from vcm before the sampled sine",
+        "  echo Error: output common mode $&cm_error_mv mV from vcm after the warm-up",
         "end",
         "let vd = v(voutp)-v(voutn)",
         "let vind = v(vinp_source)-v(vinn_source)",
@@ -118,14 +147,29 @@ def blocks_deck(header, netlist):
         "let vsn = v(xdut.sn)-v(xdut.xn)",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata blocks.txt v(clk) v(xdut.p1a) vd vind v(vinp_source) v(vinn_source) vsp vsn",
+        f"wrdata {name}.txt v(clk) v(xdut.p1a) vd vind v(vinp_source) v(vinn_source) vsp vsn",
         ".endc",
         ".end",
         "",
-    ]), marks
+    ])
 
 
-def bench_deck(name, header, netlist):
+def tracking_deck(header, netlist, plan):
+    # each tone starts from zero at its mark, so the input is continuous
+    starts = [plan.marks[f"tone{index}"] for index in range(len(TONES))]
+    tones = [f"{2 * AMPLITUDE:.6g}*sin({2 * np.pi * tone:.9g}*(time-{start:.6e}))" for tone, start in zip(TONES, starts)]
+    difference = tones[-1]
+    for index in reversed(range(len(TONES) - 1)):
+        difference = f"time < {starts[index + 1]:.6e} ? {tones[index]} : ({difference})"
+    difference = f"time < {starts[0]:.6e} ? 0 : ({difference})"
+    return blocks_deck(header, netlist, "tracking", plan, difference, starts[0])
+
+
+def steps_deck(header, netlist, plan):
+    return blocks_deck(header, netlist, "steps", plan, "v(level)", plan.marks["steps"])
+
+
+def bench_deck(name, header, netlist, cycles=None):
     """A testbench of benches/ as it stands, with the cells of this run and its includes made absolute."""
     lines = (ROOT / "benches" / name).read_text().split("\n")
     body = []
@@ -134,6 +178,10 @@ def bench_deck(name, header, netlist):
         if match:
             line = f".include {(ROOT / 'benches' / match.group(1)).resolve()}"
         body.append(line)
+    if cycles is not None:
+        body = [re.sub(r"\bcycles=61\b", f"cycles={cycles}", line) if line.startswith(".param") else line for line in body]
+        if sum(f"cycles={cycles}" in line for line in body) != 1:
+            fail(f"{name} sets its cycles in no one .param line")
     return "\n".join([f"* model bench, {lines[0]}", f".include {header}", f".include {netlist}", *body])
 
 
@@ -152,118 +200,143 @@ def printed(log, names, name):
 
 
 def tracked(params, inputs, rates):
-    """Differential sample vs from the inputs of both sides about their common mode and their slopes."""
-    return sum(sign * (v - model_fit.tau(params, v) * rate) for sign, v, rate in zip((1, -1), inputs, rates))
+    """Differential sample from the inputs of both sides about their common mode and their slopes."""
+    return model_fit.frozen(params, inputs[0], rates[0]) - model_fit.frozen(params, inputs[1], rates[1])
 
 
 def predict(params, inputs, rates):
     """Held outputs of consecutive samples as the model computes them, without noise and feedthrough."""
     vs = tracked(params, inputs, rates)
     gain = 1 / (1 + 1 / (params["ota_gain"] * params["beta"]))
-    target = gain * vs + np.polynomial.polynomial.polyval(vs, [params[f"p{k}"] for k in range(4)])
+    target = gain * vs + np.polynomial.polynomial.polyval(vs, [params[f"p{k}"] for k in range(6)])
     previous = np.r_[0.0, target[:-1]]
-    return (target - model_fit.settle_error(params, target) - model_fit.memory_error(params, target - previous)
-            - model_fit.sampled_error(params, inputs[0] - inputs[1], rates[0] - rates[1]))
+    return target - model_fit.settle_error(params, target) - model_fit.memory_error(params, target - previous)
 
 
-def fit(folder, marks, hold, level):
-    columns = waveform.read(folder / "blocks.txt", ["time", "v(clk)", "v(xdut.p1a)", "vd", "vind", "v(vinp_source)",
-                                                     "v(vinn_source)", "vsp", "vsn"])
-    time = columns["time"]
-    falls = waveform.edges(time, columns["v(clk)"], level, falling=True)
-    sources = ("v(vinp_source)", "v(vinn_source)")
-    common = np.mean(columns[sources[0]] + columns[sources[1]]) / 2
-    slopes = [model_fit.slope(time, columns[source]) for source in sources]
+class Record:
+    """One block run's waveform, with the inputs of both sides about their common mode."""
 
-    def sides(instants):
-        """Inputs of both sides about their common mode at the instants, and their slopes there."""
-        return ([waveform.at(time, columns[source], instants) - common for source in sources],
-                [np.interp(instants, time, slope) for slope in slopes])
+    def __init__(self, path, level):
+        self.columns = waveform.read(path, ["time", "v(clk)", "v(xdut.p1a)", "vd", "vind", "v(vinp_source)",
+                                            "v(vinn_source)", "vsp", "vsn"])
+        self.time = self.columns["time"]
+        self.falls = waveform.edges(self.time, self.columns["v(clk)"], level, falling=True)
+        self.opens = waveform.edges(self.time, self.columns["v(xdut.p1a)"], level, falling=True)
+        self.sources = ("v(vinp_source)", "v(vinn_source)")
+        self.common = np.mean(self.columns[self.sources[0]] + self.columns[self.sources[1]]) / 2
+        self.slopes = [model_fit.slope(self.time, self.columns[source]) for source in self.sources]
+        self.accelerations = [model_fit.slope(self.time, slope) for slope in self.slopes]
+        self.jerks = [model_fit.slope(self.time, acceleration) for acceleration in self.accelerations]
 
-    # tracking: the charge that each side holds when S3 opens on p1a, over the sampled sine
-    opens = waveform.edges(time, columns["v(xdut.p1a)"], level, falling=True)
-    opens = opens[(opens > marks["sine"]) & (opens < marks["feedthrough"])]
-    if len(opens) != SINE_HOLDS:
-        fail(f"{len(opens)} p1a falls in the sampled sine, not {SINE_HOLDS}")
-    fits = []
-    for v, rate, plate in zip(*sides(opens), ("vsp", "vsn")):
-        sampled = waveform.at(time, columns[plate], opens)
-        fits.append(model_fit.tracking(v, rate, sampled - sampled.mean()))
-    params = {key: (fits[0][key] + fits[1][key]) / 2 for key in fits[0]}
+    def at(self, name, instants):
+        return waveform.at(self.time, self.columns[name], instants)
+
+    def sides(self, instants):
+        """Inputs of both sides at the instants, and their slopes there."""
+        return ([self.at(source, instants) - self.common for source in self.sources],
+                [np.interp(instants, self.time, slope) for slope in self.slopes])
+
+    def derivatives(self, instants):
+        """Second and third time derivatives of both sides' inputs at the instants."""
+        return [np.array([np.interp(instants, self.time, side) for side in sides]) for sides in (self.accelerations, self.jerks)]
+
+    def within(self, instants, start, end, count, what):
+        chosen = instants[(instants > start) & (instants < end)]
+        if len(chosen) != count:
+            fail(f"{len(chosen)} {what}, not {count}")
+        return chosen
+
+
+def fit(folder, plans, hold, level):
+    track = Record(folder / "tracking.txt", level)
+    steps = Record(folder / "steps.txt", level)
+    marks = plans["tracking"].marks
+
+    # tracking through S1, over the three tones
+    holds = len(TONES) * TRACK_HOLDS
+    opens = track.within(track.opens, marks["tone0"], marks["feedthrough"] + 5e-9, holds, "p1a falls in the tracking record")
+    falls = track.within(track.falls, marks["tone0"], marks["feedthrough"] + 5e-9, holds, "holds in the tracking record")
+    inputs, rates = track.sides(opens - LEAD)
+    sampled = track.at("vsp", opens - LEAD) - track.at("vsn", opens - LEAD)
+    params = model_fit.tracking(inputs, rates, *track.derivatives(opens - LEAD), sampled)
+
+    # what S3 adds as it opens
+    inputs, rates = track.sides(opens)
+    alone = model_fit.tracked(params, inputs[0], rates[0]) - model_fit.tracked(params, inputs[1], rates[1])
+    held = track.at("vsp", falls + 10e-9) - track.at("vsn", falls + 10e-9)
+    params.update(model_fit.freeze(inputs, rates, *track.derivatives(opens), alone, held))
 
     # gain of the hold loop
     params["ota_gain"] = hold["ota_gain"]
     params["beta"] = hold["beta"]
     gain = 1 / (1 + 1 / (hold["ota_gain"] * hold["beta"]))
 
-    # settle steps: every second hold is stretched
-    step_falls = falls[(falls > marks["steps"]) & (falls < marks["ramp"])]
-    if len(step_falls) != 2 * len(PAIRS):
-        fail(f"{len(step_falls)} holds in the settle steps, not {2 * len(PAIRS)}")
-    stretched = step_falls[1::2]
-    final = np.array([np.mean(waveform.at(time, columns["vd"], fall + np.linspace(35e-9, 39e-9, 9))) for fall in stretched])
-    after = np.array([pair[1] for pair in PAIRS])
+    # settle steps: the reference pairs are stretched
+    marks = plans["steps"].marks
+    step_falls = steps.within(steps.falls, marks["steps"], marks["ramp"], 2 * len(PAIRS), "holds in the settle steps")[1::2]
+    early = steps.at("vd", step_falls + 10e-9)
+    same = np.array([before == after for before, after in PAIRS])
+    stretched = step_falls[same]
+    final = np.array([np.mean(steps.at("vd", fall + np.linspace(35e-9, 39e-9, 9))) for fall in stretched])
+    after = np.array([pair[1] for pair in PAIRS])[same]
     if np.any(np.abs(final - after) > 0.02):
         fail(f"settle steps held {np.round(final, 3)} V, not {after} V")
-    early = waveform.at(time, columns["vd"], stretched + 10e-9) - final
-    late = np.column_stack([waveform.at(time, columns["vd"], stretched + t) - final for t in (5e-9, 8e-9)])
+    late = np.column_stack([steps.at("vd", stretched + t) - final for t in (5e-9, 8e-9)])
     fastest = 0.0
     for fall in stretched:
-        window = (time > fall + 0.5e-9) & (time < fall + 10e-9)
-        fastest = max(fastest, np.max(np.abs(model_fit.slope(time[window], columns["vd"][window]))))
-    same = np.array([before == after for before, after in PAIRS])
-    params.update(model_fit.settling(final[same], -early[same], -late[same], fastest))
+        window = (steps.time > fall + 0.5e-9) & (steps.time < fall + 10e-9)
+        fastest = max(fastest, np.max(np.abs(model_fit.slope(steps.time[window], steps.columns["vd"][window]))))
+    params.update(model_fit.settling(final, -(early[same] - final), -late, fastest))
 
-    # what the hold keeps of the previous sample: the sampled part of it is in the tracking fit
-    reference = {after: residual for (before, after), residual in zip(PAIRS, early) if before == after}
-    steps = np.array([after - before for before, after in PAIRS])
-    extra = np.array([reference[after] - residual for (before, after), residual in zip(PAIRS, early)])
-    params.update(model_fit.memory(steps[~same], extra[~same]))
+    # what the hold keeps of the previous sample, against the reference pair at the same level
+    reference = {pair[1]: held for pair, held in zip(PAIRS, early) if pair[0] == pair[1]}
+    moved = ~same
+    jumps = np.array([after - before for before, after in PAIRS])[moved]
+    extra = np.array([reference[after] - held for (before, after), held in zip(PAIRS, early) if before != after])
+    params.update(model_fit.memory(jumps, extra))
 
-    # slow ramp
-    ramp_falls = falls[(falls > marks["ramp"]) & (falls < marks["end"])]
-    if len(ramp_falls) != RAMP_HOLDS:
-        fail(f"{len(ramp_falls)} holds in the ramp, not {RAMP_HOLDS}")
-    held = waveform.at(time, columns["vd"], ramp_falls + 10e-9)
-    params.update(model_fit.pedestal(tracked(params, *sides(ramp_falls)), held, gain, params))
+    # slow ramp: the static error from sample to held output
+    ramp_falls = steps.within(steps.falls, marks["ramp"], marks["end"], RAMP_HOLDS, "holds in the ramp")
+    held = steps.at("vd", ramp_falls + 10e-9)
+    params.update(model_fit.pedestal(tracked(params, *steps.sides(ramp_falls)), held, gain, params))
 
     # feedthrough, once the last sample has settled
-    chosen = (time > marks["feedthrough"] + 50e-9) & (time < marks["steps"] - 3e-9)
-    params.update(model_fit.feedthrough(time[chosen], columns["vind"][chosen], columns["vd"][chosen], FREQUENCY))
-
-    # residual of the sampled sine's holds beyond the terms above
-    sine_falls = falls[(falls > marks["sine"]) & (falls < marks["feedthrough"])]
-    if len(sine_falls) != SINE_HOLDS:
-        fail(f"{len(sine_falls)} holds in the sampled sine, not {SINE_HOLDS}")
-    params.update(h0=0.0, h2=0.0, h4=0.0, d1=0.0, d3=0.0)
-    inputs, rates = sides(sine_falls)
-    held = waveform.at(time, columns["vd"], sine_falls + 10e-9)
-    params.update(model_fit.sampled(inputs[0] - inputs[1], rates[0] - rates[1], predict(params, inputs, rates) - held))
+    marks = plans["tracking"].marks
+    chosen = (track.time > marks["feedthrough"] + 50e-9) & (track.time < marks["end"] - 1e-9)
+    params.update(model_fit.feedthrough(track.time[chosen], track.columns["vind"][chosen], track.columns["vd"][chosen], TONES[-1]))
 
     params["noise"] = hold["noise_uv"] * 1e-6
-    return params, common
+    return params, (track.common + steps.common) / 2
 
 
-NAMES = {"tau0": "TAU0", "a1": "A1", "a2": "A2", "a4": "A4", "p0": "P0", "p1": "P1", "p2": "P2", "p3": "P3",
-         "ota_gain": "OTA_GAIN", "beta": "BETA", "tau_cl": "TAU_CL", "r10": "R10", "vlin": "VLIN", "slew": "SLEW",
-         "m1": "M1", "m3": "M3", "h0": "H0", "h2": "H2", "h4": "H4", "d1": "D1", "d3": "D3",
-         "ft_in": "FT_IN", "ft_quad": "FT_QUAD", "ft_freq": "FT_FREQ", "noise": "NOISE"}
+NAMES = {"tau0": "TAU0", "a1": "A1", "a2": "A2", "a4": "A4", "k2": "K2", "k3": "K3", "f1": "F1", "f2": "F2",
+         "f3": "F3", "f4": "F4", "p0": "P0", "p1": "P1",
+         "p2": "P2", "p3": "P3", "p4": "P4", "p5": "P5", "ota_gain": "OTA_GAIN", "beta": "BETA", "tau_cl": "TAU_CL",
+         "r10": "R10", "vlin": "VLIN", "slew": "SLEW", "m1": "M1", "m3": "M3", "ft_in": "FT_IN", "ft_quad": "FT_QUAD",
+         "ft_freq": "FT_FREQ", "noise": "NOISE"}
+
+# terms that a run can leave out, to show what each gives
+DROPS = {"rate": {"k2": 0.0, "k3": 0.0},
+         "tracking": {"a1": 0.0, "a2": 0.0, "a4": 0.0, "k2": 0.0, "k3": 0.0},
+         "freeze": {"f2": 0.0, "f3": 0.0, "f4": 0.0},
+         "pedestal": {"p0": 0.0, "p1": 0.0, "p2": 0.0, "p3": 0.0, "p4": 0.0, "p5": 0.0},
+         "residual": {"r10": 0.0, "m1": 0.0, "m3": 0.0}}
+
+
+def harmonics(held, cycles):
+    """Third and fifth harmonics of a coherent record, in dBc."""
+    power = spectrum.power_spectrum(held)
+    bins = spectrum.harmonic_bins(len(held), cycles, 5)
+    return {order: 10 * np.log10(power[bins[order - 2]] / power[cycles]) for order in (3, 5)}
 
 
 def icarus(folder, params, common, name, samples, cycles, noise, drop=()):
-    """Runs the model on a coherent sine record and returns its held samples."""
+    """Runs the model on a coherent sine record and returns its spectrum figures and held samples."""
     chosen = dict(params)
     if not noise:
         chosen["noise"] = 0.0
     for term in drop:
-        if term == "slew":
-            chosen["vlin"] = 1e3
-        elif term == "residual":
-            chosen.update(r10=0.0, m1=0.0, m3=0.0)
-        elif term == "sampled":
-            chosen.update(h0=0.0, h2=0.0, h4=0.0, d1=0.0, d3=0.0)
-        elif term == "pedestal":
-            chosen.update(p0=0.0, p1=0.0, p2=0.0, p3=0.0)
+        chosen.update(DROPS[term])
     lines = [f"defparam dut.{NAMES[key]} = {value:.12g};" for key, value in chosen.items()]
     (folder / f"{name}_params.svh").write_text("\n".join(lines) + "\n")
     binary = folder / f"{name}.vvp"
@@ -285,40 +358,54 @@ def icarus(folder, params, common, name, samples, cycles, noise, drop=()):
         fail(f"{output.name}: {error}")
     if held.shape != (samples,) or not np.all(np.isfinite(held)):
         fail(f"{output.name} holds {held.size} samples, not {samples} finite ones")
-    return spectrum.analyse(held, cycles)
+    return {**spectrum.analyse(held, cycles), "held": held}
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     level = float(os.environ["SIGNOFF_VDD"]) / 2
+    try:
+        cycles = spectrum.coherent_bin(SAMPLES, int(float(os.environ.get("SIGNOFF_CYCLES", CYCLES))))
+    except (ValueError, spectrum.SpectrumError) as error:
+        fail(f"cycles {os.environ.get('SIGNOFF_CYCLES')}: {error}")
 
-    text, marks = blocks_deck(header, netlist)
-    simulate(folder, "blocks", text)
-    amplifier = printed(simulate(folder, "ota_ac", bench_deck("ota_ac.sp", header, netlist)), ["gain_db", "beta"], "ota_ac")
-    noise = printed(simulate(folder, "noise", bench_deck("noise.sp", header, netlist)), ["noise_uv"], "noise")
+    # the comparison transient is the only long run, so the block runs go beside it
+    plans = {"tracking": tracking_schedule(), "steps": steps_schedule()}
+    decks = {"sfdr": bench_deck("sfdr.sp", header, netlist, cycles),
+             "tracking": tracking_deck(header, netlist, plans["tracking"]),
+             "steps": steps_deck(header, netlist, plans["steps"]),
+             "ota_ac": bench_deck("ota_ac.sp", header, netlist),
+             "noise": bench_deck("noise.sp", header, netlist)}
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        logs = dict(zip(decks, pool.map(lambda name: simulate(folder, name, decks[name]), decks)))
+    amplifier = printed(logs["ota_ac"], ["gain_db", "beta"], "ota_ac")
+    noise = printed(logs["noise"], ["noise_uv"], "noise")
     hold = {"ota_gain": 10 ** (amplifier["gain_db"] / 20), "beta": amplifier["beta"], "noise_uv": noise["noise_uv"]}
-    simulate(folder, "sfdr", bench_deck("sfdr.sp", header, netlist))
 
     try:
-        params, common = fit(folder, marks, hold, level)
-        transistor = measure.sfdr(folder / "sfdr.txt", level)
+        params, common = fit(folder, plans, hold, level)
+        transistor = measure.sfdr(folder / "sfdr.txt", level, cycles=cycles)
+        columns = waveform.read(folder / "sfdr.txt", ["time", "v(clk)", "vd"])
+        falls = waveform.edges(columns["time"], columns["v(clk)"], level, falling=True)
+        transistor_held = waveform.at(columns["time"], columns["vd"], falls[measure.WARMUP:] + measure.DELAY)
     except (waveform.WaveformError, model_fit.FitError, spectrum.SpectrumError) as error:
         fail(str(error))
     with open(folder / "params.txt", "w") as handle:
         for key, value in params.items():
             handle.write(f"{key} = {value:.9g}\n")
 
-    figures = {"sfdr_transistor_db": transistor["sfdr_db"]}
-    short = icarus(folder, params, common, "128", 128, 61, False)
-    figures["sfdr_db"] = short["sfdr_db"]
-    figures["sfdr_delta_db"] = abs(short["sfdr_db"] - transistor["sfdr_db"])
+    model = icarus(folder, params, common, "128", SAMPLES, cycles, False)
+    figures = {"cycles": cycles, "sfdr_transistor_db": transistor["sfdr_db"], "sfdr_db": model["sfdr_db"],
+               "sfdr_difference_db": model["sfdr_db"] - transistor["sfdr_db"],
+               "sfdr_delta_db": abs(model["sfdr_db"] - transistor["sfdr_db"])}
+    for who, held in (("transistor", transistor_held), ("model", model["held"])):
+        for order, value in harmonics(held, cycles).items():
+            figures[f"{who}_hd{order}_dbc"] = value
     figures["sndr_db"] = icarus(folder, params, common, "4096", 4096, 1951, True)["sndr_db"]
-    for term in ("slew", "residual", "pedestal", "sampled"):
-        figures[f"sfdr_no_{term}_db"] = icarus(folder, params, common, f"no_{term}", 128, 61, False, (term,))["sfdr_db"]
-    figures["sfdr_switch_only_db"] = icarus(folder, params, common, "switch_only", 128, 61, False,
-                                            ("slew", "residual", "pedestal", "sampled"))["sfdr_db"]
-    for key in ("tau0", "a2", "p3", "r10", "m3", "h2", "d3", "noise"):
+    for term in DROPS:
+        figures[f"sfdr_no_{term}_db"] = icarus(folder, params, common, f"no_{term}", SAMPLES, cycles, False, (term,))["sfdr_db"]
+    for key in ("tau0", "a2", "k2", "k3", "f3", "f4", "p3", "p5", "r10", "m3", "noise"):
         figures[f"fit_{key}"] = params[key]
 
     for name, value in figures.items():

@@ -3,6 +3,8 @@ comtrah output offset and common mode from a supply ramp, zero differential inpu
 .include ../spice/comtrah.spice
 .include next_stage.spice
 
+* the output common mode follows the bias back from its start-up overshoot and still moves by
+* about 0.03 mV a cycle at the end of the run, so fewer cycles shift common_mv
 .param period=25n half=12.5n edge=100p ramp=200n cycles=64 held=8
 .param tstop={ramp+cycles*period}
 
@@ -22,7 +24,7 @@ bclk clk_source 0 v = v(vdd)*v(clk_unit)
 
 .include dut.spice
 
-.tran 20p {tstop} 0 250p
+.tran 20p {tstop} 0 1n
 
 
 * the last holds of the run, read 10 ns after each falling clock edge

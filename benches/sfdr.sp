@@ -1,11 +1,12 @@
-comtrah sfdr and power, 61 cycles in 128 samples at -1 dBFS
+comtrah sfdr and power, 61 cycles in 128 samples at -1 dBFS, or the cycles that a run sets
 
 .include ../spice/comtrah.spice
 .include next_stage.spice
 .include harness.spice
 
-.param period=25n half=12.5n edge=100p warmup=16 samples=128
-.param fin={61/(samples*period)}
+* a 250 ps step moves the third harmonic by 3 dB at tt, and eight holds of warm-up leave the common mode 4 to 10 mV off
+.param period=25n half=12.5n edge=100p warmup=16 samples=128 cycles=61
+.param fin={cycles/(samples*period)}
 .param amplitude={0.25*10**(-1/20)}
 .param tstart={warmup*period}
 .param tstop={(warmup+samples)*period}

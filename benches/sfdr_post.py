@@ -8,5 +8,7 @@ from comtrah import measure
 folder = os.environ.get("SIGNOFF_DIR", ".")
 level = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
 
-for name, value in measure.sfdr(os.path.join(folder, "sfdr.txt"), level).items():
+cycles = int(float(os.environ.get("SIGNOFF_CYCLES", "61")))
+
+for name, value in measure.sfdr(os.path.join(folder, "sfdr.txt"), level, cycles=cycles).items():
     print(f"{name} = {value:.6g}")

@@ -32,6 +32,7 @@ def feedthrough(path, start, frequency=CYCLES / (SAMPLES * PERIOD), step=50e-12)
     """Output tone over input tone once the clock has stopped in hold, in dB."""
     columns = waveform.read(path, ["time", "vind", "vd"])
     grid = np.arange(start, columns["time"][-1], step)
+    grid = grid[grid <= columns["time"][-1]]
     if len(grid) < 1000:
         raise waveform.WaveformError(f"{path}: the record after {start * 1e9:.1f} ns is too short")
     into = spectrum.sine_amplitude(grid, waveform.at(columns["time"], columns["vind"], grid), frequency)

@@ -15,28 +15,93 @@ def slope(time, signal):
     return np.gradient(np.asarray(signal, dtype=float), time)
 
 
-def tracking(v, rate, sampled):
-    """Fit v - sampled = tau0 (1 + a1 v + a2 v^2 + a4 v^4) dv/dt plus a static cubic, one side at a time.
+def tracking(v, rate, acceleration, jerk, sampled):
+    """Fit the differential sample to the model's tracking terms, tau0 (1 + a2 v^2 + a4 v^4) dv/dt +
+    k2 v (dv/dt)^2 + k3 (dv/dt)^3 on each side, beside linear and static terms.
 
-    v: input of one side about its common mode at each sampling instant; rate: its slope there (V/s);
-    sampled: the voltage across that side's sampling capacitor there, less its mean. Returns tau0 in s
-    and a1, a2, a4 in 1/V, 1/V^2, 1/V^4."""
-    v = np.asarray(v, dtype=float)
-    rate = np.asarray(rate, dtype=float)
+    v, rate, acceleration, jerk: input of each side about its common mode at each sampling instant
+    and its first three time derivatives there, as pairs of arrays (p side, n side); sampled: the
+    differential sample that the capacitors hold. Returns tau0 in s, a2 and a4 in 1/V^2 and 1/V^4,
+    k2 in s^2/V^2 and k3 in s^3/V^2. Terms even in v and dv/dt cancel between the sides, so a1 is
+    not seen and is returned as zero."""
+    v, rate, acceleration, jerk = (np.asarray(x, dtype=float) for x in (v, rate, acceleration, jerk))
     sampled = np.asarray(sampled, dtype=float)
-    if not len(v) == len(rate) == len(sampled) or len(v) < 16:
-        raise FitError("the tracking fit needs 16 or more sampling instants")
-    if np.ptp(v) < 0.1 or np.ptp(rate) <= 0:
-        raise FitError(f"the tracking record spans {np.ptp(v) * 1e3:.0f} mV, too little to fit tau(v)")
-    error = v - sampled
+    count = len(sampled)
+    if any(x.shape != (2, count) for x in (v, rate, acceleration, jerk)) or count < 24:
+        raise FitError("the tracking fit needs 24 or more sampling instants on both sides")
+    if np.ptp(v[0] - v[1]) < 0.2 or np.ptp(rate[0] - rate[1]) <= 0:
+        raise FitError(f"the tracking record spans {np.ptp(v[0] - v[1]) * 1e3:.0f} mV, too little to fit tau(v)")
 
-    # static terms in track are fitted beside tau(v) and left to the pedestal, which the ramp measures
-    basis = np.column_stack([rate, v * rate, v**2 * rate, v**4 * rate, np.ones_like(v), v, v**2, v**3])
-    coefficients, *_ = np.linalg.lstsq(basis, error, rcond=None)
+    def differential(term):
+        return term(v[0], rate[0]) - term(v[1], rate[1])
+
+    error = (v[0] - v[1]) - sampled
+
+    # a tone's second and third derivatives make a gain and a phase that differ from tone to tone.
+    # They are linear, so the model leaves them out, but the fit must hold them or they land in
+    # the slope terms. The static terms are left to the pedestal, which the ramp measures
+    basis = np.column_stack([differential(lambda x, r: r), differential(lambda x, r: x**2 * r),
+                             differential(lambda x, r: x**4 * r), differential(lambda x, r: x * r**2),
+                             differential(lambda x, r: r**3), acceleration[0] - acceleration[1], jerk[0] - jerk[1],
+                             np.ones(count), v[0] - v[1], differential(lambda x, r: x**3), differential(lambda x, r: x**5)])
+    scale = np.max(np.abs(basis), axis=0)
+    if np.any(scale == 0):
+        raise FitError("the tracking record leaves a term of the fit at zero")
+
+    # on one tone the slope squared is a polynomial in v, so the terms can't be told apart
+    singular = np.linalg.svd(basis / scale, compute_uv=False)
+    if singular[-1] < 1e-6 * singular[0]:
+        raise FitError("the tracking record can't separate slope from level terms; it needs two tones")
+    coefficients, *_ = np.linalg.lstsq(basis / scale, error, rcond=None)
+    coefficients = coefficients / scale
     tau0 = coefficients[0]
     if not tau0 > 0:
         raise FitError(f"tracking time constant {tau0:.3g} s is not positive")
-    return {"tau0": tau0, "a1": coefficients[1] / tau0, "a2": coefficients[2] / tau0, "a4": coefficients[3] / tau0}
+    return {"tau0": tau0, "a1": 0.0, "a2": coefficients[1] / tau0, "a4": coefficients[2] / tau0,
+            "k2": coefficients[3], "k3": coefficients[4]}
+
+
+def freeze(v, rate, acceleration, jerk, tracked_sample, held):
+    """Fit what S3's opening adds to the sample, (f1 + f2 v^2) dv/dt + f3 v (dv/dt)^2 + f4 (dv/dt)^3 on
+    each side, beside linear and static terms.
+
+    v, rate, acceleration, jerk: as for tracking, at the instants when S3 opens; tracked_sample: the
+    differential sample that S1's tracking alone gives there; held: what the capacitors hold 10 ns into
+    hold. Returns f1 in s, f2 in s/V^2, f3 in s^2/V^2 and f4 in s^3/V^2."""
+    v, rate, acceleration, jerk = (np.asarray(x, dtype=float) for x in (v, rate, acceleration, jerk))
+    change = np.asarray(tracked_sample, dtype=float) - np.asarray(held, dtype=float)
+    count = len(change)
+    if any(x.shape != (2, count) for x in (v, rate, acceleration, jerk)) or count < 24:
+        raise FitError("the freeze fit needs 24 or more holds on both sides")
+
+    def differential(term):
+        return term(v[0], rate[0]) - term(v[1], rate[1])
+
+    basis = np.column_stack([differential(lambda x, r: r), differential(lambda x, r: x**2 * r),
+                             differential(lambda x, r: x * r**2), differential(lambda x, r: r**3),
+                             acceleration[0] - acceleration[1], jerk[0] - jerk[1],
+                             np.ones(count), v[0] - v[1], differential(lambda x, r: x**3), differential(lambda x, r: x**5)])
+    scale = np.max(np.abs(basis), axis=0)
+    if np.any(scale == 0):
+        raise FitError("the freeze record leaves a term of the fit at zero")
+    coefficients, *_ = np.linalg.lstsq(basis / scale, change, rcond=None)
+    coefficients = coefficients / scale
+    return {f"f{k + 1}": float(coefficients[k]) for k in range(4)}
+
+
+def tracked(params, v, rate):
+    """One side's sample as the model computes it."""
+    v = np.asarray(v, dtype=float)
+    rate = np.asarray(rate, dtype=float)
+    return v - tau(params, v) * rate - params["k2"] * v * rate**2 - params["k3"] * rate**3
+
+
+def frozen(params, v, rate):
+    """One side's sample once S3 has opened, as the model computes it."""
+    v = np.asarray(v, dtype=float)
+    rate = np.asarray(rate, dtype=float)
+    return (tracked(params, v, rate) - (params["f1"] + params["f2"] * v**2) * rate - params["f3"] * v * rate**2
+            - params["f4"] * rate**3)
 
 
 def tau(params, v):
@@ -98,48 +163,23 @@ def memory(steps, extra):
     return {"m1": float(m1), "m3": float(m3)}
 
 
-def sampled_error(params, v, rate):
-    """Residual 10 ns into hold of a sample of a moving input: a part that follows the input slope at
-    the sampling instant, and a static part that a slow ramp does not show (differential)."""
-    v = np.asarray(v, dtype=float)
-    rate = np.asarray(rate, dtype=float)
-    return (params["h0"] + params["h2"] * v**2 + params["h4"] * v**4) * rate + params["d1"] * v + params["d3"] * v**3
-
-
-def sampled(v, rate, extra):
-    """h0, h2, h4, d1 and d3 of the sampled-input residual, by least squares over sampled holds.
-
-    v, rate: differential input and its slope at each sampling instant; extra: the residual 10 ns into
-    each hold beyond what the other terms give."""
-    v = np.asarray(v, dtype=float)
-    rate = np.asarray(rate, dtype=float)
-    extra = np.asarray(extra, dtype=float)
-    if not len(v) == len(rate) == len(extra) or len(v) < 16:
-        raise FitError("the sampled-input fit needs 16 or more holds")
-    if np.ptp(rate) <= 0 or np.ptp(v) < 0.1:
-        raise FitError("the sampled-input fit needs a moving input over a wide range")
-    basis = np.column_stack([rate, v**2 * rate, v**4 * rate, v, v**3, np.ones_like(v)])
-    coefficients, *_ = np.linalg.lstsq(basis, extra, rcond=None)
-    return {name: float(value) for name, value in zip(("h0", "h2", "h4", "d1", "d3"), coefficients)}
-
-
 def pedestal(sampled, held, gain, params):
-    """p0 to p3 of held = gain vs + p(vs) - e(target) - m(step), from consecutive holds of a slow ramp.
+    """p0 to p5 of held = gain vs + p(vs) - e(target) - m(step), from consecutive holds of a slow ramp.
 
     sampled: differential sample vs at each hold; held: the output 10 ns into that hold. The first
     hold has no known step and is used only as the previous sample."""
     sampled = np.asarray(sampled, dtype=float)
     held = np.asarray(held, dtype=float)
-    if len(sampled) != len(held) or len(sampled) < 8:
-        raise FitError("the ramp needs eight or more holds")
+    if len(sampled) != len(held) or len(sampled) < 12:
+        raise FitError("the ramp needs twelve or more holds")
     if np.ptp(sampled) < 0.5:
-        raise FitError(f"the ramp spans {np.ptp(sampled):.3f} V, too little for a cubic")
+        raise FitError(f"the ramp spans {np.ptp(sampled):.3f} V, too little for a quintic")
     # the residuals are small, so two fixed-point passes for the targets are enough
     target = held.copy()
     for _ in range(2):
         target = held + settle_error(params, target) + np.r_[0.0, memory_error(params, np.diff(target))]
     rest = target[1:] - gain * sampled[1:]
-    coefficients = np.polynomial.polynomial.polyfit(sampled[1:], rest, 3)
+    coefficients = np.polynomial.polynomial.polyfit(sampled[1:], rest, 5)
     return {f"p{k}": float(value) for k, value in enumerate(coefficients)}
 
 

@@ -255,7 +255,7 @@ model/comtrah.sv is the real-number model for system simulation of the ADC. It i
      - logic
      - Asserted from the falling clk edge to the next rising edge.
 
-Each held sample is computed from the input and its slope at the falling clock edge:
+Each held sample is computed from the input and its slope at the falling clock edge. v is one side's input about vcm, and each term is fitted at the corner from its own block record, none of which is at the tone of a comparison:
 
 .. list-table::
    :header-rows: 1
@@ -264,32 +264,34 @@ Each held sample is computed from the input and its slope at the falling clock e
    * - Term
      - Equation
      - Fitted from
-   * - tracking, each side
-     - vs = v - tau(v) dv/dt, tau(v) = tau0 (1 + a1 v + a2 v^2 + a4 v^4)
-     - the voltage across each Cs at the p1a falls of 32 holds of a full-scale 19.06 MHz sine
+   * - tracking through S1, each side
+     - v - tau(v) dv/dt - k2 v (dv/dt)^2 - k3 (dv/dt)^3, tau(v) = tau0 (1 + a2 v^2 + a4 v^4)
+     - the top plates 1 ns before S3 opens, over 20 holds each of full-scale sines at 5.3, 11.9 and 17.7 MHz
+   * - charge that S3 leaves as it opens, each side
+     - minus (f1 + f2 v^2) dv/dt + f3 v (dv/dt)^2 + f4 (dv/dt)^3, giving vs
+     - the charge held 10 ns into the same 60 holds, beyond the tracking term
    * - static gain
      - target = g vs + p(vs), g = 1 / (1 + 1/(A beta))
      - the ota_ac testbench in the hold configuration at 100 Hz (A, beta)
-   * - pedestal
-     - p(v) = p0 + p1 v + p2 v^2 + p3 v^3
-     - 32 holds of a slow ramp over +/-0.48 V
-   * - residual of the reset step
+   * - static error of sample and hold
+     - p(v) = p0 + p1 v + ... + p5 v^5
+     - 16 holds of a slow ramp over +/-0.48 V
+   * - residual of the hold's start from the shorted outputs
      - r10 min(abs(y), vlin) exp(ts / tau_cl), ts = max(0, (abs(y) - vlin) / slew)
-     - holds at +/-0.45 V after a sample at the same level
+     - two stretched holds at +/-0.45 V after a sample at the same level
    * - residual of the previous sample
      - m1 dy + m3 dy^3, dy the step from the previous target
      - holds at +/-0.45 V after samples 0.25, 0.5 and 0.9 V away
-   * - residual of a moving input
-     - (h0 + h2 v^2 + h4 v^4) dv/dt + d1 v + d3 v^3, on the differential input
-     - the 32 holds of the sampled sine, beyond all other terms
    * - feedthrough
      - y += ft_in (v(t) - v(ts)) + ft_quad (dv/dt(t) - dv/dt(ts)) / (2 pi ft_freq)
-     - 200 ns of the sine with the clock stopped in hold
+     - 120 ns of the 17.7 MHz sine with the clock stopped in hold
    * - noise
-     - Gaussian, rms noise_uv of the noise testbench (hold and frozen track terms), fixed seed
+     - Gaussian, rms noise_uv of the noise testbench (hold and track terms with the reset floor), fixed seed
      - the noise testbench
 
-The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) fits these parameters at the corner from one transient of the track-and-hold with ota extracted, writes them to params.txt and to 128_params.svh (``defparam`` lines) in its run folder, and runs the model on the sfdr testbench's record and on a 4096-point record with noise. The table below gives its figures on the extracted core (model rows of ``signoff run signoff/comtrah.toml``).
+Terms even in v and dv/dt cancel between the sides of a differential input, so a1 is not fitted and is zero. The second and third time derivatives of the input are fitted beside the tracking and freeze terms and left out of the model, because they are linear and only move a tone's gain and phase. The static parts of those fits are left to p(v), which the ramp measures from input to output.
+
+The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) runs two short block transients (the tracking record and the steps with the ramp), the ota_ac and noise testbenches and the sfdr testbench at once, fits the parameters, writes them to params.txt and to 128_params.svh (``defparam`` lines) in its run folder, and runs the model on the sfdr testbench's record and on a 4096-point record with noise. The table below gives its figures on the extracted core (model rows of ``signoff run signoff/comtrah.toml``).
 
 .. list-table::
    :header-rows: 1

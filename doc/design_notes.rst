@@ -457,7 +457,7 @@ Every leaf cell but clkgen was redrawn as a circuit diagram in xschem from the s
 Model
 -----
 
-The model (model/comtrah.sv) computes each held sample from the input and its slope at the falling clock edge. Its bench fits every parameter at the corner from one transient of the track-and-hold with ota extracted and from the ota_ac and noise testbenches, and compares the model's SFDR over the 61-in-128 record with that of the sfdr testbench run in the same bench. The attempts and the SFDR of each term are in the design review. Each entry below is a failure of the model against the transistors, with its cause and fix.
+The model (model/comtrah.sv) computes each held sample from the input and its slope at the falling clock edge. Its bench fits every parameter at the corner from two short block transients of the track-and-hold with ota extracted and from the ota_ac and noise testbenches, and compares the model's SFDR with that of the sfdr testbench run in the same bench, over 61 cycles in 128 samples or at the tone that ``make model-tone`` sets. No block record is at a comparison's tone. Each entry below is a failure of the model against the transistors, with its cause and fix, oldest first.
 
 .. list-table::
    :header-rows: 1
@@ -488,7 +488,21 @@ The model (model/comtrah.sv) computes each held sample from the input and its sl
      - The native S1 injects little signal-dependent charge, and the halves cancel the first-order shift of the sampling instant, so giving up bottom-plate sampling costs this design almost nothing.
      - The fault is the n-side S1 instantiated as tg_fb (tests/faults/s1n_wrong_cell.patch). The halves then track through different switches, and the transistors read 56.12, 48.00 and 64.90 dB at tt, ss_cold and ff_hot while the model, which fits one tau(v) to both halves, reads 70.71, 67.11 and 78.82 dB, so model_sfdr reads 14.6, 19.1 and 13.9 dB and the fault is caught at every corner (``signoff run signoff/comtrah.toml``). On the present circuit it reads 12.2, 19.0 and 9.2 dB.
 
-The sampled sine in the block transient is the same tone as the sfdr record's, and its holds are 16 to 47 of the same clock, so the residual of the sampled holds is fitted on a quarter of the record that the model is compared with. The agreement of the 128-point records therefore shows that the model's terms describe the circuit at that tone, not that they predict it at another. The 4096-point record runs at 19.05 MHz with the same terms.
+   * - With the terms above unchanged, the model read 4.9 and 6.3 dB off the transistors at 4.06 and 11.56 MHz at tt, and 6.3 and 11.4 dB at ss_cold (design review, R22).
+     - The sampled sine of the block transient was the comparison's tone and clock, so the residual of its holds (h0 to d3) was fitted on a quarter of the record it was compared with. Its static part, d3, gave about -91 dBc at every tone at ss_cold, where the transistors read -98.4 dBc at 4.06 MHz.
+     - The residual of a moving input is gone. The mechanisms were separated on sfdr runs at 13, 37 and 61 cycles at ss_cold that also saved the plates (design review, R22), and each has its own term fitted from its own record at tones that no comparison uses.
+   * - A tracking fit on two tones, 9.1 and 23.3 MHz, per side, left residuals of 100 to 250 uV and put the model 24 dB off at ss_cold (scratch runs of the model bench, warm-up of 8, ota extracted).
+     - Each side's plate voltage carries the common-mode kick of vcm from hold to hold, which no term of one side describes. On two tones the tone-dependent gain and phase of the tracking network, which is linear, also landed in the slope terms.
+     - The fit is made on the differential sample, where the common mode cancels, with the input's second and third time derivatives fitted beside the terms and left out of the model. The residual then falls to 7.7 uV at ss_cold and 1.8 uV at tt.
+   * - A tracking fit on the charge held 10 ns into hold, with one tone above the band, put the model at 85.08 dB against the transistors' 79.56 dB at ss_cold and 19.06 MHz (same scratch runs).
+     - The charge in hold holds what S1 tracks and what S3 leaves as it opens, and their slope terms differ. A tone at 23.3 MHz weighted the fit with slopes that no tone in the band reaches.
+     - Three tones in the band (5.3, 11.9 and 17.7 MHz, 20 holds each). S1's tracking is read on the top plates while S3 still holds the bottom plates, and what S3 adds is fitted from the charge in hold beyond it.
+   * - The model read 14.5 dB above the transistors' third harmonic at ff_hot (model bench with the top plates read 0.3 ns before S3 opens).
+     - At ff_hot p1a falls within 0.3 ns of the clock edge, so the top plates were read while the clock generator kicked them. The fit left 27 to 35 uV and took a slope-squared term eight times that at tt.
+     - The top plates are read 1 ns before S3 opens, where the fit leaves 0.16 to 2.3 uV at the three corners, and S3's opening has its own term.
+   * - A first-order tracking equation, dq/dt = (v - q)/tau(v, v - q), integrated over each track phase and fitted with scipy, left 43 uV at ss_cold and read the third harmonic 3 dB low at 19.06 MHz (scratch script on the same records).
+     - S1 with the source and the bottom-plate switch is not one pole, and a resistance that follows the drop across S1 misfits the start of each track.
+     - Not used. The model keeps the slope polynomial, which fits the same records to 2.3 uV.
 
 Noise
 -----

@@ -6,10 +6,10 @@ module check_tb;
     localparam real VCM = 0.9;
     localparam real SLOPE = 1e6;
 
-    // expected outputs, worked out by hand from the model's equations and the parameters below
-    localparam real DC_OUT = 0.501450146672497;
-    localparam real RAMP_OUT = 0.20096047262051572;
-    localparam real RAMP_LATER = 0.20116047262051573;
+    // expected outputs, from the model's equations and the parameters below
+    localparam real DC_OUT = 0.5013881780695982;
+    localparam real RAMP_OUT = 0.19717640236550188;
+    localparam real RAMP_LATER = 0.19737640236550189;
     localparam real HD3_DBC = -81.0;
 
     integer failures = 0;
@@ -22,8 +22,12 @@ module check_tb;
     defparam dut_a.TAU0 = 100e-12;
     defparam dut_a.A1 = 0.5;
     defparam dut_a.A2 = 2.0;
+    defparam dut_a.K2 = 1e-14;
+    defparam dut_a.K3 = 1e-21;
     defparam dut_a.P0 = 1e-3;
     defparam dut_a.P1 = 2e-3;
+    defparam dut_a.P4 = 0.02;
+    defparam dut_a.P5 = -0.05;
     defparam dut_a.OTA_GAIN = 1e4;
     defparam dut_a.BETA = 0.5;
     defparam dut_a.TAU_CL = 1e-9;
@@ -32,10 +36,6 @@ module check_tb;
     defparam dut_a.SLEW = 1e8;
     defparam dut_a.M1 = 2e-4;
     defparam dut_a.M3 = -1e-3;
-    defparam dut_a.H0 = 1e-11;
-    defparam dut_a.H2 = 5e-11;
-    defparam dut_a.D1 = 1e-3;
-    defparam dut_a.D3 = -2e-3;
     defparam dut_a.FT_IN = 0.01;
 
     // a cubic pedestal alone, sized for a third harmonic at -81 dBc of a -1 dBFS sine

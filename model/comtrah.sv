@@ -9,11 +9,23 @@ module comtrah_model #(
     parameter real A2 = 0.0,
     parameter real A4 = 0.0,
 
-    // sampling pedestal, on the differential sample
+    // and the rise of S1's resistance with the current that it carries, in the slope squared and cubed
+    parameter real K2 = 0.0,
+    parameter real K3 = 0.0,
+
+    // charge that S3 leaves as it opens: (f1 + f2 v^2) dv/dt + f3 v (dv/dt)^2 + f4 (dv/dt)^3
+    parameter real F1 = 0.0,
+    parameter real F2 = 0.0,
+    parameter real F3 = 0.0,
+    parameter real F4 = 0.0,
+
+    // static error from sample to held output, on the differential sample
     parameter real P0 = 0.0,
     parameter real P1 = 0.0,
     parameter real P2 = 0.0,
     parameter real P3 = 0.0,
+    parameter real P4 = 0.0,
+    parameter real P5 = 0.0,
 
     // static gain of the hold loop
     parameter real OTA_GAIN = 3.0e4,
@@ -29,14 +41,6 @@ module comtrah_model #(
     // and of the step from the previous sample, which the ota still remembers
     parameter real M1 = 0.0,
     parameter real M3 = 0.0,
-
-    // and of a sample of a moving input: with the input slope at the sampling instant, and a static
-    // part that a slow ramp does not show, on the differential input
-    parameter real H0 = 0.0,
-    parameter real H2 = 0.0,
-    parameter real H4 = 0.0,
-    parameter real D1 = 0.0,
-    parameter real D3 = 0.0,
 
     // hold-mode feedthrough, in phase and in quadrature at ft_freq
     parameter real FT_IN = 0.0,
@@ -69,8 +73,17 @@ module comtrah_model #(
         return TAU0 * (1.0 + A1 * v + A2 * v * v + A4 * v * v * v * v);
     endfunction
 
+    // one side's sample: what the input leaves on its capacitor through S1, and what S3 adds as it opens
+    function automatic real tracked(input real v, input real rate);
+        return v - tau(v) * rate - K2 * v * rate * rate - K3 * rate * rate * rate;
+    endfunction
+
+    function automatic real frozen(input real v, input real rate);
+        return tracked(v, rate) - (F1 + F2 * v * v) * rate - F3 * v * rate * rate - F4 * rate * rate * rate;
+    endfunction
+
     function automatic real pedestal(input real v);
-        return P0 + P1 * v + P2 * v * v + P3 * v * v * v;
+        return P0 + v * (P1 + v * (P2 + v * (P3 + v * (P4 + v * P5))));
     endfunction
 
     // residual 10 ns into hold of a step dv from the reset level
@@ -88,11 +101,6 @@ module comtrah_model #(
     // residual 10 ns into hold left by the step dv between two samples
     function automatic real memory_error(input real dv);
         return M1 * dv + M3 * dv * dv * dv;
-    endfunction
-
-    // residual 10 ns into hold of a sample of a moving input
-    function automatic real sampled_error(input real v, input real rate);
-        return (H0 + H2 * v * v + H4 * v * v * v * v) * rate + D1 * v + D3 * v * v * v;
     endfunction
 
     // gaussian by box-muller from a seeded uniform draw
@@ -137,10 +145,9 @@ module comtrah_model #(
         real vp, vn, vs;
         vp = vinp - vcm;
         vn = vinn - vcm;
-        vs = (vp - tau(vp) * slope_p) - (vn - tau(vn) * slope_n);
+        vs = frozen(vp, slope_p) - frozen(vn, slope_n);
         target = gain * vs + pedestal(vs);
-        residual = settle_error(target) + memory_error(target - last_target)
-                   + sampled_error(vinp - vinn, slope_p - slope_n);
+        residual = settle_error(target) + memory_error(target - last_target);
         last_target = target;
         noise = NOISE > 0.0 ? NOISE * gaussian() : 0.0;
         hold_out = target - residual + noise;

@@ -24,36 +24,73 @@ def test_tone_needs_two_periods():
         spectrum.tone(time, np.cos(OMEGA * time), FREQUENCY)
 
 
-def tracking_samples(tau0, a1, a2, a4, count=32):
+def tracking_samples(tau0, a2, a4, k2=0.0, k3=0.0, count=20):
+    """Both sides' samples of a slow and then a fast tone, as the model bench's tracking record holds them."""
     instants = np.arange(count) * 25e-9
-    v = 0.2228 * np.sin(OMEGA * instants)
-    rate = 0.2228 * OMEGA * np.cos(OMEGA * instants)
-    error = tau0 * (1 + a1 * v + a2 * v**2 + a4 * v**4) * rate
-    # a track gain error and a static bow, which the fit must leave alone
-    sampled = 0.998 * v - 2e-4 * v**3 - error
-    return v, rate, sampled
+    v, rate, acceleration, jerk = [], [], [], []
+    for frequency in (9.1e6, 23.3e6):
+        omega = 2 * np.pi * frequency
+        v.append(0.2228 * np.sin(omega * instants))
+        rate.append(0.2228 * omega * np.cos(omega * instants))
+        acceleration.append(-omega**2 * v[-1])
+        jerk.append(-omega**2 * rate[-1])
+    v, rate, acceleration, jerk = (np.concatenate(x) for x in (v, rate, acceleration, jerk))
+
+    def side(x, r, a):
+        error = tau0 * (1 + a2 * x**2 + a4 * x**4) * r + k2 * x * r**2 + k3 * r**3
+        # a track gain error, a static bow and a second-order lag, which the fit must leave alone
+        return 0.998 * x - 2e-4 * x**3 - 1e-20 * a - error
+
+    sampled = side(v, rate, acceleration) - side(-v, -rate, -acceleration)
+    return [np.array([x, -x]) for x in (v, rate, acceleration, jerk)] + [sampled]
 
 
 def test_tracking_recovers_tau():
-    found = model_fit.tracking(*tracking_samples(150e-12, 0.3, 1.5, -4.0))
+    found = model_fit.tracking(*tracking_samples(150e-12, 1.5, -4.0))
     assert found["tau0"] == pytest.approx(150e-12, rel=1e-6)
-    assert found["a1"] == pytest.approx(0.3, abs=1e-6)
     assert found["a2"] == pytest.approx(1.5, abs=1e-4)
     assert found["a4"] == pytest.approx(-4.0, abs=1e-2)
+    assert abs(found["k2"]) < 1e-24 and abs(found["k3"]) < 1e-32
+
+
+def test_tracking_recovers_slope_terms():
+    # a switch whose resistance rises with its current
+    found = model_fit.tracking(*tracking_samples(450e-12, 0.06, 1.8, k2=3e-18, k3=-2e-26))
+    assert found["tau0"] == pytest.approx(450e-12, rel=1e-6)
+    assert found["k2"] == pytest.approx(3e-18, rel=1e-4)
+    assert found["k3"] == pytest.approx(-2e-26, rel=1e-4)
 
 
 def test_tracking_sign_of_curvature():
-    assert model_fit.tracking(*tracking_samples(150e-12, 0.0, -1.5, 0.0))["a2"] == pytest.approx(-1.5, abs=1e-4)
+    assert model_fit.tracking(*tracking_samples(150e-12, -1.5, 0.0))["a2"] == pytest.approx(-1.5, abs=1e-4)
 
 
-def test_tracking_rejects_short_and_flat_records():
-    v, rate, sampled = tracking_samples(150e-12, 0, 0, 0)
+def test_tracking_rejects_short_flat_and_single_tone_records():
+    v, rate, acceleration, jerk, sampled = tracking_samples(150e-12, 0, 0)
     with pytest.raises(model_fit.FitError):
-        model_fit.tracking(v[:10], rate[:10], sampled[:10])
+        model_fit.tracking(v[:, :10], rate[:, :10], acceleration[:, :10], jerk[:, :10], sampled[:10])
     with pytest.raises(model_fit.FitError):
-        model_fit.tracking(np.zeros_like(v), rate, sampled)
+        model_fit.tracking(np.zeros_like(v), rate, acceleration, jerk, sampled)
     with pytest.raises(model_fit.FitError):
-        model_fit.tracking(v, rate, v + 1e-12 * rate)
+        model_fit.tracking(v, rate, acceleration, jerk, (v[0] - v[1]) + 1e-12 * (rate[0] - rate[1]))
+    one = [np.concatenate([x[..., :20], x[..., :20]], axis=-1) for x in (v, rate, acceleration, jerk, sampled)]
+    with pytest.raises(model_fit.FitError, match="two tones"):
+        model_fit.tracking(*one)
+
+
+def test_freeze_recovers_slope_terms():
+    v, rate, acceleration, jerk, _ = tracking_samples(0.0, 0.0, 0.0)
+    wanted = {"f1": 2e-11, "f2": 1e-10, "f3": -4e-19, "f4": 3e-27}
+
+    def side(x, r, a):
+        # what S3 adds, beside a gain error, an offset and a lag that the fit must leave alone
+        return ((wanted["f1"] + wanted["f2"] * x**2) * r + wanted["f3"] * x * r**2 + wanted["f4"] * r**3
+                + 1e-3 * x + 2e-4 - 5e-21 * a)
+
+    alone = v[0] - v[1]
+    held = alone - (side(v[0], rate[0], acceleration[0]) - side(v[1], rate[1], acceleration[1]))
+    found = model_fit.freeze(v, rate, acceleration, jerk, alone, held)
+    assert found == pytest.approx(wanted, rel=1e-4)
 
 
 SETTLE = {"r10": 2e-4, "tau_cl": 1.0e-9, "vlin": 0.2, "slew": 2e8, "m1": 0.0, "m3": 0.0}
@@ -134,14 +171,15 @@ def test_memory_needs_two_step_sizes():
         model_fit.memory([0.5, -0.5], [1e-5, -1e-5])
 
 
-def test_pedestal_recovers_cubic():
-    sampled = np.linspace(-0.48, 0.48, 40)
+def test_pedestal_recovers_quintic():
+    sampled = np.linspace(-0.48, 0.48, 16)
     gain = 0.9999
     params = dict(SETTLE, m1=5e-5, m3=-2.5e-4)
-    target = gain * sampled + 1e-3 - 2e-4 * sampled + 3e-4 * sampled**2 - 2e-3 * sampled**3
+    wanted = [1e-3, -2e-4, 3e-4, -2e-3, 1e-4, 4e-3]
+    target = gain * sampled + np.polynomial.polynomial.polyval(sampled, wanted)
     held = target - model_fit.settle_error(params, target) - np.r_[0.0, model_fit.memory_error(params, np.diff(target))]
     found = model_fit.pedestal(sampled, held, gain, params)
-    assert [found[f"p{k}"] for k in range(4)] == pytest.approx([1e-3, -2e-4, 3e-4, -2e-3], abs=2e-6)
+    assert [found[f"p{k}"] for k in range(6)] == pytest.approx(wanted, abs=2e-6)
 
 
 def test_pedestal_rejects_narrow_ramp():

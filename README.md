@@ -120,14 +120,10 @@ Every testbench of the T&H and of the OTA picks its own code the same way at 27 
 
 ## Model
 
-model/comtrah.sv is a real-number SystemVerilog model of the track-and-hold for system simulation of the ADC. It takes the clock, both inputs and vcm as reals and gives each held output as the value that the next stage sees 10 ns into hold, with `held` asserted during hold. Each sample is computed from the input and its slope at the falling clock edge: tracking through a signal-dependent time constant, the static gain of the hold loop, the sampling pedestal, the residual 10 ns into hold (of the step from the reset level, of the step from the previous sample, and of a sample taken from a moving input), hold-mode feedthrough and Gaussian output noise from a fixed seed.
+model/comtrah.sv is a real-number SystemVerilog model of the track-and-hold for system simulation of the ADC. It takes the clock, both inputs and vcm as reals and gives each held output as the value that the next stage sees 10 ns into hold, with `held` asserted during hold. Each sample is computed from the input and its slope at the falling clock edge: tracking through S1 with a time constant that follows the input and a resistance that follows the slope, the charge that S3 leaves as it opens, the static gain of the hold loop, the static error of sample and hold, the residual 10 ns into hold (of the hold's start from the shorted outputs and of the step from the previous sample), hold-mode feedthrough and Gaussian output noise from a fixed seed.
 
-Its parameters are not typed in by hand. The model testbench (`signoff sim signoff/comtrah.toml model --corner CORNER`, also run by `signoff run`) simulates the track-and-hold with the extracted ota in one transient (a sampled full-scale sine, feedthrough with the clock stopped, pairs of holds at two levels and a slow ramp), runs the ota_ac and noise testbenches for the OTA gain, the feedback factor and the output noise of the held sample (noise_uv), fits every parameter at that corner, and writes them as `defparam` lines in `128_params.svh` in its run folder, beside the model records model_128.txt and model_4096.txt. It then runs the sfdr testbench on the transistors and prints the model's SFDR over the same 61-in-128 record without noise, the SNDR of a 4096-point record with noise, and the difference from the transistors' SFDR, which the row model_sfdr holds to 3 dB. The fitting is in comtrah/model_fit.py. `python3 -m pytest tests/test_model_sv.py` compiles the model with model/check_tb.sv, which checks it against values worked out by hand from its equations, and with two planted bugs, which it must catch.
+Its parameters are not typed in by hand. The model testbench (`signoff sim signoff/comtrah.toml model --corner CORNER`, also run by `signoff run`) simulates the track-and-hold with the extracted ota in two short transients (sampled full-scale sines at 5.3, 11.9 and 17.7 MHz with feedthrough at the end, then pairs of holds at two levels and a slow ramp), runs the ota_ac and noise testbenches for the OTA gain, the feedback factor and the output noise of the held sample (noise_uv), fits every parameter at that corner, and writes them as `defparam` lines in `128_params.svh` in its run folder, beside the model records model_128.txt and model_4096.txt. Beside those runs it runs the sfdr testbench on the transistors, then prints the model's SFDR over the same 61-in-128 record without noise, the SNDR of a 4096-point record with noise, and the difference from the transistors' SFDR, which the row model_sfdr holds to 3 dB. No block run is at the tone of a comparison. `make model-tone CYCLES=13 CORNER=ss_cold` runs the same testbench with the sfdr record at 13 cycles in 128 samples (any count coprime with 128 and below 64) and prints both SFDRs, their third and fifth harmonics and the difference. The fitting is in comtrah/model_fit.py. `python3 -m pytest tests/test_model_sv.py` compiles the model with model/check_tb.sv, which checks it against values computed from its equations, and with two planted bugs, which it must catch.
 
-## Repository
-
-| Path | Contents |
-|---|---|
 | xschem/ | leaf cells (ota with boost_n, boost_p and cmfb, bias, tg_in, tg_fb, tg_rst, tg_cm, clkgen), drawn as circuit diagrams with the reason for each size beside the device. The clock generator's inverter chains are typed out by xschem/clkgen_schematic.py, and `make typed` checks that it matches |
 | layout/ | the Magic script that draws ota (`make layout`), the KLayout script of its figure, the sum of extracted wire capacitance per net and its split into device cells and routing (`make cap-split`), described in doc/layout.rst |
 | spice/comtrah.spice | the top, hand-written SPICE above the leaf cells, with estimated wire loads |
