@@ -322,7 +322,74 @@ The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) run
      - 64.91
      - 63.10
 
-The residual of a moving input is fitted on holds 16 to 47 of the same tone and clock as the sfdr record, so the model is fitted on a quarter of the record it is compared with and describes the circuit at that tone. Away from 19 MHz its slope terms are an extrapolation, and its static part (d1, d3) still applies to a slow input, although the slow ramp does not show it. The n-side input switch drawn as the wrong cell (tests/faults/s1n_wrong_cell.patch) is a planted fault that the model does not follow: the transistors read 56.01, 47.81 and 64.64 dB at tt, ss_cold and ff_hot, and the model 68.25, 66.76 and 73.83 dB, so model_sfdr reads 12.2, 19.0 and 9.2 dB and the fault is caught at every corner (faults of ``signoff run signoff/comtrah.toml``).
+Model against the transistors at other tones
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-tone CYCLES=N CORNER=C`` runs the model testbench with the sfdr record at N cycles in 128 samples (``signoff sim signoff/comtrah.toml model --corner C --at cycles=N``), fitting the model from the same block runs as at 61 cycles, and prints both SFDRs, the third and fifth harmonics and the difference. Every tone that was run is in the table (ota extracted, -1 dBFS, commit 492d370). The aim is the 3 dB of model_sfdr at every tone, and every tone meets it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 24 24 22
+
+   * - Corner
+     - Cycles in 128
+     - Transistors, SFDR (HD3, HD5) in dB and dBc
+     - Model, SFDR (HD3, HD5)
+     - Model minus transistors (dB)
+   * - tt
+     - 13 (4.06 MHz)
+     - 91.34 (-91.3, -102.6)
+     - 91.05 (-91.1, -101.3)
+     - -0.29
+   * - tt
+     - 25 (7.81 MHz)
+     - 91.28 (-91.3, -101.8)
+     - 91.20 (-91.2, -101.3)
+     - -0.08
+   * - tt
+     - 37 (11.56 MHz)
+     - 91.21 (-91.2, -102.9)
+     - 91.44 (-91.4, -101.2)
+     - +0.23
+   * - tt
+     - 49 (15.31 MHz)
+     - 91.51 (-91.5, -103.5)
+     - 91.66 (-91.7, -101.2)
+     - +0.15
+   * - tt
+     - 61 (19.06 MHz)
+     - 92.52 (-92.5, -103.6)
+     - 91.45 (-91.5, -101.2)
+     - -1.07
+   * - ss_cold
+     - 13 (4.06 MHz)
+     - 94.43 (-94.5, -94.4)
+     - 92.58 (-92.6, -93.0)
+     - -1.85
+   * - ss_cold
+     - 25 (7.81 MHz)
+     - 93.09 (-93.1, -95.9)
+     - 92.57 (-92.7, -92.6)
+     - -0.51
+   * - ss_cold
+     - 37 (11.56 MHz)
+     - 90.09 (-90.1, -94.5)
+     - 89.81 (-89.8, -92.0)
+     - -0.28
+   * - ss_cold
+     - 49 (15.31 MHz)
+     - 83.85 (-83.8, -98.7)
+     - 83.97 (-84.0, -91.3)
+     - +0.12
+   * - ss_cold
+     - 61 (19.06 MHz)
+     - 79.89 (-79.9, -98.4)
+     - 78.50 (-78.5, -90.5)
+     - -1.40
+
+At tt the third harmonic of both lies near -91 dBc at every tone and comes mostly from the static error of sample and hold. At ss_cold the transistors' third harmonic grows from -94.5 to -79.9 dBc across the band, because S1 tracks through a resistance that follows both the input level and the current that S1 carries, and the model's slope terms follow it. The fifth harmonic at ss_cold is mostly static (-94 to -96 dBc up to 11.56 MHz) and comes from the hold. The model keeps it near -91 to -93 dBc at 15 and 19 MHz, where a part of the transistors' fifth that grows with frequency cancels some of the static part and leaves -98.5 dBc. The third harmonic sets the SFDR there, so this leaves the SFDR unchanged. The mechanisms and the runs that separated them are in the design review (R22).
+
+The n-side input switch drawn as the wrong cell (tests/faults/s1n_wrong_cell.patch) is a planted fault that the model does not follow, because the model has one tracking term for both halves: the transistors read 56.00, 47.81 and 64.62 dB at tt, ss_cold and ff_hot, and the model 68.89, 59.64 and 75.24 dB, so model_sfdr reads 12.9, 11.8 and 10.6 dB and the fault is caught at every corner (``signoff sim signoff/comtrah.toml model`` on a patched copy, commit 492d370).
 
 Limits not met
 --------------

@@ -313,6 +313,37 @@ Testbenches
      - Its hold deck saved a few node voltages before the noise analysis, and ngspice then keeps no noise data.
      - The model bench runs the ota_ac and noise testbenches themselves, as it runs the sfdr testbench, and ota_ac also prints the feedback factor beta that the model's static gain needs.
 
+Run time
+--------
+
+CI took 43.7 to 56.6 minutes of wall time on 8 cores, against 30. Each change below was checked against the figure that it could move, and the table gives the runs. The sfdr and model runs are of the sfdr testbench's deck as ``signoff run`` wrote it (ota extracted), rerun by hand with signoff's .spiceinit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Change
+     - Check
+     - Outcome
+   * - Parallel fingers of the extracted ota joined into one device each (layout/merge_fingers.py, 321 fingers as 83 devices), with drain and source areas summed side by side and every wiring capacitor kept
+     - sfdr at tt: 92.56 dB against 91.08 dB, third harmonic -92.6 against -91.1 dBc. At ss_cold: 79.89 against 79.84 dB. Power 3.616 mW at tt either way, and 0.35 % higher at ss_cold, where the kit's corner shift of the threshold depends on w, which is now the device's total
+     - Kept. 206 s of CPU at tt against 434 s. A joined device takes one mismatch draw for its whole area, so the mismatch samples are new draws of the same statistics
+   * - Step limit of the sfdr transient 250 ps, or none, or reltol of 1e-3
+     - At tt the third harmonic read -87.9 dBc (250 ps), -97.0 dBc with the fifth at -81.2 dBc (no limit), and -86.3 dBc (1e-3), against -91.1 dBc. A 50 ps limit read -91.1 dBc and reltol 1e-5 -91.6 dBc, and at ss_cold 50 ps read -80.5 against -79.8 dBc
+     - 100 ps and 1e-4 kept. The transistors' figure is good to about 0.7 dB, which the 3 dB of model_sfdr has to allow for
+   * - Warm-up of 8 holds instead of 16 in the sfdr, settle, feedthrough and model block runs
+     - The common mode at the start of the record was 4.3 to 11.2 mV from vcm over the three corners, past the testbenches' 5 mV check, although the sfdr figures of windows starting at hold 8 and hold 16 of one run agree within 0.4 dB
+     - 16 kept
+   * - Feedthrough record of 500 ns instead of 1 us
+     - ft_db of -82.52, -85.14 and -81.12 dB against -82.52, -85.06 and -81.15 dB at tt, ss_cold and ff_hot
+     - Kept
+   * - Offset testbench with fewer than 64 cycles, and a step limit of 1 ns instead of 250 ps
+     - The output common mode is still moving by 0.02 to 0.03 mV a cycle at cycle 64, and at 56 cycles the spread over the last 8 holds (0.61 mV) fails the 0.5 mV check. With 1 ns every one of the 30 samples stays within 0.024 mV of its figure
+     - 64 cycles kept, 1 ns step. common_mv is 0.2 to 0.3 mV short of its settled value, well inside its 4 mV limit
+   * - Model block runs in turn before the comparison
+     - Four ngspice runs side by side (tracking, steps, ota_ac, noise) beside the sfdr transient, three at a time
+     - The model bench's wall time is that of the sfdr transient and Icarus, which also bounds the fault reruns after the rows
+
 Layout
 ------
 

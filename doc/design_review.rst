@@ -301,7 +301,54 @@ Each figure is the SFDR of the 61-in-128 record in dB, with ota extracted. The t
      - 88.06
      - 89.97
 
-The slew term changes nothing, because the fitted slewing threshold (3.3 to 4.1 V, the fastest output slope in hold of 2.6 to 3.9 V/ns times the closed-loop time constant of 1.0 to 1.3 ns) lies above every step that the record makes. The residual of the reset step is 2e-5 to 4e-4 of the step and linear, and that of the previous sample below 2 uV, so together they move the SFDR by 0.05 dB or less. The terms that set the SFDR are the tracking at the sampling instant, the pedestal and the residual of the sampled holds. The table and these figures describe the circuit of the previous landing, before the changes of R18 to R21. On the present circuit, with the buffer, the model bench reads 91.08, 79.84 and 87.97 dB on the transistors at tt, ss_cold and ff_hot against 89.87, 80.22 and 88.50 dB for the model (sfdr_delta_db of 1.21, 0.37 and 0.53 dB), and the model's SNDR over 4096 points, with the whole noise figure of the noise testbench, is 64.40, 64.91 and 63.10 dB (``signoff run signoff/comtrah.toml``). With the planted fault s1n_wrong_cell, model_sfdr reads 12.2, 19.0 and 9.2 dB.
+The slew term changes nothing, because the fitted slewing threshold (3.3 to 4.1 V, the fastest output slope in hold of 2.6 to 3.9 V/ns times the closed-loop time constant of 1.0 to 1.3 ns) lies above every step that the record makes. The residual of the reset step is 2e-5 to 4e-4 of the step and linear, and that of the previous sample below 2 uV, so together they move the SFDR by 0.05 dB or less. The terms that set the SFDR were the tracking at the sampling instant, the pedestal and the residual of the sampled holds. The table and these figures describe the circuit of the previous landing, before the changes of R18 to R21, and the model as it was before R22. On the present circuit, with the buffer, the model bench reads 91.08, 79.84 and 87.97 dB on the transistors at tt, ss_cold and ff_hot against 89.87, 80.22 and 88.50 dB for the model (sfdr_delta_db of 1.21, 0.37 and 0.53 dB), and the model's SNDR over 4096 points, with the whole noise figure of the noise testbench, is 64.40, 64.91 and 63.10 dB (``signoff run signoff/comtrah.toml``). With the planted fault s1n_wrong_cell, model_sfdr reads 12.2, 19.0 and 9.2 dB.
+
+Review of the model
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The model was fitted partly on holds of the comparison record. With its fitted parameters unchanged it read 4.9 and 6.3 dB below the transistors at 4.06 and 11.56 MHz at tt, and 6.3 and 11.4 dB at ss_cold, and it had almost no fifth harmonic where the transistors show -91 to -102 dBc.
+     - serious
+     - No block record is at a comparison's tone. Each mechanism has its own term fitted from its own record: S1's tracking from the top plates over sines at 5.3, 11.9 and 17.7 MHz, what S3 adds as it opens from the charge held in the same holds, the static error of sample and hold as a quintic from the slow ramp, the residuals of the hold from step pairs. The model then meets 3 dB at every tone of 13, 25, 37, 49 and 61 cycles at tt and ss_cold (datasheet, Model against the transistors at other tones), within 1.85 dB.
+     - The row model_sfdr at every corner, ``make model-tone`` at any tone, and the planted fault s1n_wrong_cell.
+
+The mechanisms were separated at ss_cold on runs of the sfdr testbench at 13, 37 and 61 cycles that also saved both plates of each Cs (scratch copies of the deck as the last whole ``signoff run`` wrote it, ota extracted, not kept). Each figure is the third harmonic against the fundamental, with its phase against the fundamental's third power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Read at
+     - 4.06 MHz
+     - 11.56 MHz
+     - 19.06 MHz
+   * - top plates 0.5 ns before S3 opens (S1's tracking)
+     - -100.7 dBc, -118 deg
+     - -90.6 dBc, -91 deg
+     - -80.0 dBc, -101 deg
+   * - charge on Cs 10 ns into hold (after S3 opens)
+     - -97.5 dBc, -36 deg
+     - -90.1 dBc, -64 deg
+     - -79.8 dBc, -94 deg
+   * - output 10 ns into hold
+     - -94.2 dBc, -22 deg
+     - -89.5 dBc, -54 deg
+     - -79.9 dBc, -92 deg
+   * - output, fifth harmonic
+     - -95.1 dBc, 3 deg
+     - -95.3 dBc, 2 deg
+     - -100.3 dBc, -24 deg
+
+S1's tracking is in quadrature and grows about as the frequency at the low tones and as its 2.4th power at the high ones, so it needs terms in the slope squared and cubed beside tau(v). S3's opening adds an in-phase part of about -96 dBc that changes little with frequency. The hold adds a static third harmonic and a static fifth of -95 dBc, which the slow ramp measures. What the hold keeps of the previous sample is below 4 uV over every step of the record (step pairs at ss_cold, m1 of -4.8e-6 and m3 of 3.4e-6 per V^3), so incomplete settling sets neither harmonic. The failed fits on the way are in the design notes (Model).
 
 Review of the noise redesign
 ----------------------------
