@@ -11,9 +11,9 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 XSCHEM_HOME := $(CURDIR)/build/home
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test unit typed signoff sim design-runs offset-budget held-clock clean layout layout-png cap-split plots results-table model-tone
+.PHONY: all netlists test unit typed signoff sim design-runs offset-budget held-clock clean layout extracted layout-png cap-split plots results-table model-tone
 
-all: netlists layout
+all: netlists layout extracted
 	signoff sim $(CONFIG) settle --corner tt
 
 netlists: $(NETLISTS)
@@ -26,7 +26,10 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SUBCELLS:%=xschem/
 	  -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-layout: build/layout/ota.gds build/layout/hold_fixtures.spice build/layout/ota_merged.spice
+layout: build/layout/ota.gds build/layout/hold_fixtures.spice
+
+# kept out of layout, whose planted fault in signoff/ota.toml must build although it no longer matches
+extracted: build/layout/ota_merged.spice
 
 build/layout/ota.gds: layout/ota.tcl
 	@mkdir -p build/layout
@@ -79,22 +82,22 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core first, then the whole track-and-hold on its extracted netlist
-signoff: netlists layout
+signoff: netlists layout extracted
 	signoff run signoff/ota.toml
 	signoff run $(CONFIG)
 
-sim: netlists layout
+sim: netlists layout extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the model against the transistors at any coherent tone of CYCLES in 128 samples
 CYCLES ?= 61
-model-tone: netlists layout
+model-tone: netlists layout extracted
 	@mkdir -p build/model_tone
 	signoff sim $(CONFIG) model --corner $(CORNER) --at cycles=$(CYCLES) --out build/model_tone/$(CORNER)_$(CYCLES) \
 	  > build/model_tone/$(CORNER)_$(CYCLES).log 2>&1 || { tail -3 build/model_tone/$(CORNER)_$(CYCLES).log; exit 1; }
 	$(PYTHON) benches/model_tone.py build/model_tone/$(CORNER)_$(CYCLES)
 
-design-runs: netlists layout
+design-runs: netlists layout extracted
 	signoff sim $(CONFIG) ota_op --corner ss_cold --schematic
 	signoff sim $(CONFIG) ota_op --corner ff_hot --schematic
 	signoff sim $(CONFIG) cm_gap --corner tt --schematic --samples 20
@@ -103,7 +106,7 @@ design-runs: netlists layout
 	$(MAKE) offset-budget
 
 # output offset of ota by device, from the hold fixture of the noise testbench on the schematic
-offset-budget: netlists
+offset-budget: netlists layout extracted
 	for corner in tt ss_cold; do \
 	  signoff sim $(CONFIG) noise --corner $$corner --schematic --samples 0 --out build/budget/$$corner > /dev/null && \
 	  $(PYTHON) benches/offset_budget.py build/budget/$$corner/spec/noise/$$corner || exit 1; \
@@ -113,7 +116,7 @@ offset-budget: netlists
 held-clock:
 	@rm -rf build/held_clock && mkdir -p build/held_clock
 	rsync -a --exclude build --exclude .git ./ build/held_clock/
-	cd build/held_clock && patch -s -p1 < tests/faults/feedthrough_held_clock.patch && $(MAKE) -s netlists layout
+	cd build/held_clock && patch -s -p1 < tests/faults/feedthrough_held_clock.patch && $(MAKE) -s netlists layout extracted
 	-cd build/held_clock && signoff sim $(CONFIG) feedthrough --corner tt > sim.log 2>&1
 	@grep -m1 "Error: " build/held_clock/sim.log || { echo "the testbench measured with its clock held from the start"; exit 1; }
 
@@ -128,7 +131,7 @@ CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/cros
 
 .PHONY: crossings crossing-runs
 
-crossings: netlists layout
+crossings: netlists layout extracted
 	rm -rf build/crossings
 	$(MAKE) -j2 crossing-runs
 	$(PYTHON) crossings/table.py build/crossings "$(CROSSINGS)" "$(CROSSING_BENCHES)" "$(CROSSING_EXTRA)"
