@@ -3,7 +3,7 @@ Comtrah datasheet
 
 Comtrah is the input track-and-hold of a 10-bit, 40 MS/s pipelined ADC in the receive channel of a wearable ultrasound patch chip, on SKY130 at 1.8 V. It is a fully differential flip-around switched-capacitor circuit with bottom-plate sampling. Each side samples the input on a 1 pF MIM capacitor and, in hold, flips that capacitor around a folded-cascode OTA whose cascodes are regulated by two gain-boost amplifiers. A full-scale step settles to within half an LSB (0.49 mV) 10 ns into the 12.5 ns hold phase, and the held output drives the next stage of 1 pF per side.
 
-Every figure in this datasheet is a simulation in ngspice. The OTA (cell ota, with its boosters and CMFB) is drawn, and the T&H, OTA and loop testbenches simulate its extracted layout (capacitance only) with the schematics of the other cells. The bias, clock generator and switches are schematics with estimated wire loads. No part has been built.
+Every figure in this datasheet is a simulation in ngspice. The OTA (cell ota, with its boosters and CMFB) is drawn, and the T&H, OTA and loop testbenches simulate its extracted layout (capacitance only, with the parallel fingers of each device joined into one multi-finger device) with the schematics of the other cells. The bias, clock generator and switches are schematics with estimated wire loads. No part has been built.
 
 Block diagram
 -------------
@@ -302,24 +302,24 @@ The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) run
      - ss_cold
      - ff_hot
    * - SFDR of the transistors, 61 cycles in 128 samples (dB)
-     - 91.08
-     - 79.84
-     - 87.97
+     - 92.52
+     - 79.89
+     - 88.31
    * - SFDR of the model, same record without noise (dB)
-     - 89.87
-     - 80.22
-     - 88.50
+     - 91.45
+     - 78.50
+     - 88.71
    * - difference, row model_sfdr (3 dB max)
-     - 1.21
-     - 0.37
-     - 0.53
+     - 1.07
+     - 1.40
+     - 0.40
    * - output noise of the model, noise_uv of the noise testbench (uV)
-     - 190.6
-     - 177.8
-     - 221.4
+     - 190.9
+     - 178.2
+     - 221.7
    * - SNDR of the model, 1951 cycles in 4096 samples with noise (dB), row sndr (59 dB min, stretch)
      - 64.40
-     - 64.91
+     - 64.85
      - 63.10
 
 Model against the transistors at other tones
@@ -389,14 +389,14 @@ Model against the transistors at other tones
 
 At tt the third harmonic of both lies near -91 dBc at every tone and comes mostly from the static error of sample and hold. At ss_cold the transistors' third harmonic grows from -94.5 to -79.9 dBc across the band, because S1 tracks through a resistance that follows both the input level and the current that S1 carries, and the model's slope terms follow it. The fifth harmonic at ss_cold is mostly static (-94 to -96 dBc up to 11.56 MHz) and comes from the hold. The model keeps it near -91 to -93 dBc at 15 and 19 MHz, where a part of the transistors' fifth that grows with frequency cancels some of the static part and leaves -98.5 dBc. The third harmonic sets the SFDR there, so this leaves the SFDR unchanged. The mechanisms and the runs that separated them are in the design review (R22).
 
-The n-side input switch drawn as the wrong cell (tests/faults/s1n_wrong_cell.patch) is a planted fault that the model does not follow, because the model has one tracking term for both halves: the transistors read 56.00, 47.81 and 64.62 dB at tt, ss_cold and ff_hot, and the model 68.89, 59.64 and 75.24 dB, so model_sfdr reads 12.9, 11.8 and 10.6 dB and the fault is caught at every corner (``signoff sim signoff/comtrah.toml model`` on a patched copy, commit 492d370).
+The n-side input switch drawn as the wrong cell (tests/faults/s1n_wrong_cell.patch) is a planted fault that the model does not follow, because the model has one tracking term for both halves: the transistors read 56.00, 47.81 and 64.62 dB at tt, ss_cold and ff_hot, and the model 68.89, 59.64 and 75.24 dB, so model_sfdr reads 12.9, 11.8 and 10.6 dB and the fault is caught at every corner (faults of ``signoff run signoff/comtrah.toml``, commit b034484).
 
 Limits not met
 --------------
 
 No row of the specification is missed at any corner, and the rows output_offset and output_cm hold over 10 mismatch samples at each corner. signoff/pending lists the MDAC stage and its logic fault, which are not built yet. Outside the sign-off corners, the crossing runs (doc/crossings.rst) list the four cases where a device of boost_n falls below the plan's 50 mV of Vds - Vdsat or a booster output below its 150 mV of range, the worst being the boost_n output cascode at ss_hot_1v71, which leaves saturation by 27 mV in the static sweep of ota_op. Every row is met at every crossing.
 
-The model bench takes 13 to 15 CPU-minutes a corner at tt against its 9 minute target (doc/runtime.rst). That is a target of the plan, not a limit of the specification.
+The model bench takes 7.0 CPU-minutes and 3.8 minutes of wall time a corner at tt, against its 9 minute target (doc/runtime.rst).
 
 Curves
 ------

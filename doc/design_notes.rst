@@ -316,7 +316,7 @@ Testbenches
 Run time
 --------
 
-CI took 43.7 to 56.6 minutes of wall time on 8 cores, against 30. Each change below was checked against the figure that it could move, and the table gives the runs. The sfdr and model runs are of the sfdr testbench's deck as ``signoff run`` wrote it (ota extracted), rerun by hand with signoff's .spiceinit.
+CI took 43.7 to 56.6 minutes of wall time on 8 cores, against 30. Each change below was checked against the figure that it could move. The sfdr figures come from the sfdr testbench's deck as the last whole ``signoff run`` before these changes wrote it (ota extracted), rerun by hand with signoff's .spiceinit, and the others from ``signoff sim``. "Against" compares with that run.
 
 .. list-table::
    :header-rows: 1
@@ -338,7 +338,7 @@ CI took 43.7 to 56.6 minutes of wall time on 8 cores, against 30. Each change be
      - ft_db of -82.52, -85.14 and -81.12 dB against -82.52, -85.06 and -81.15 dB at tt, ss_cold and ff_hot
      - Kept
    * - Offset testbench with fewer than 64 cycles, and a step limit of 1 ns instead of 250 ps
-     - The output common mode is still moving by 0.02 to 0.03 mV a cycle at cycle 64, and at 56 cycles the spread over the last 8 holds (0.61 mV) fails the 0.5 mV check. With 1 ns every one of the 30 samples stays within 0.024 mV of its figure
+     - The output common mode is still moving by 0.02 to 0.03 mV a cycle at cycle 64, and at 56 cycles the spread over the last 8 holds (0.61 mV) fails the 0.5 mV check. With 1 ns every one of the 30 samples stays within 0.024 mV of its figure (a copy of the testbench that also prints every hold's read, on the netlist before the fingers were joined, 10 samples at each corner)
      - 64 cycles kept, 1 ns step. common_mv is 0.2 to 0.3 mV short of its settled value, well inside its 4 mV limit
    * - Model block runs in turn before the comparison
      - Four ngspice runs side by side (tracking, steps, ota_ac, noise) beside the sfdr transient, three at a time
@@ -732,4 +732,4 @@ The steps of the redesign, each at tt on the schematic unless it says otherwise:
 Open items
 ----------
 
-Every row of both configurations is met at every corner, the stretch row noise and the rows output_offset and output_cm over their mismatch samples included. The thinnest margins are boost_p_pm at ff_hot (45.8 degrees against 45), boost_p_low at ff_hot (1.08 against 1), which move in opposite directions with boost_p's bandwidth, and loop_pm at ff_hot (63.3 degrees against 60). The review's doubling of the offset from tt to ss_cold was not reproduced, and its cause is not known (see Output offset). The per-device noise budget was not measured again on this circuit. The crossing cases that miss the plan's headroom are listed in the crossing table. signoff/pending holds the MDAC stage and its logic fault, which are not built yet.
+Every row of both configurations is met at every corner, the stretch row noise and the rows output_offset and output_cm over their mismatch samples included. The thinnest margins are boost_p_pm at ff_hot (46.0 degrees against 45), boost_p_low at ff_hot (1.08 against 1), which move in opposite directions with boost_p's bandwidth, and loop_pm at ff_hot (63.4 degrees against 60). The model meets model_sfdr at every tone that was run, within 1.85 dB, but keeps the fifth harmonic near its static level at ss_cold above 15 MHz, where the transistors' falls by 7 dB (datasheet, Model). The offset testbench's common mode is still moving by 0.02 to 0.03 mV a hold when it is read (Run time). The review's doubling of the offset from tt to ss_cold was not reproduced, and its cause is not known (see Output offset). The per-device noise budget was not measured again on this circuit. The crossing cases that miss the plan's headroom are listed in the crossing table. signoff/pending holds the MDAC stage and its logic fault, which are not built yet.

@@ -301,7 +301,7 @@ Each figure is the SFDR of the 61-in-128 record in dB, with ota extracted. The t
      - 88.06
      - 89.97
 
-The slew term changes nothing, because the fitted slewing threshold (3.3 to 4.1 V, the fastest output slope in hold of 2.6 to 3.9 V/ns times the closed-loop time constant of 1.0 to 1.3 ns) lies above every step that the record makes. The residual of the reset step is 2e-5 to 4e-4 of the step and linear, and that of the previous sample below 2 uV, so together they move the SFDR by 0.05 dB or less. The terms that set the SFDR were the tracking at the sampling instant, the pedestal and the residual of the sampled holds. The table and these figures describe the circuit of the previous landing, before the changes of R18 to R21, and the model as it was before R22. On the present circuit, with the buffer, the model bench reads 91.08, 79.84 and 87.97 dB on the transistors at tt, ss_cold and ff_hot against 89.87, 80.22 and 88.50 dB for the model (sfdr_delta_db of 1.21, 0.37 and 0.53 dB), and the model's SNDR over 4096 points, with the whole noise figure of the noise testbench, is 64.40, 64.91 and 63.10 dB (``signoff run signoff/comtrah.toml``). With the planted fault s1n_wrong_cell, model_sfdr reads 12.2, 19.0 and 9.2 dB.
+The slew term changes nothing, because the fitted slewing threshold (3.3 to 4.1 V, the fastest output slope in hold of 2.6 to 3.9 V/ns times the closed-loop time constant of 1.0 to 1.3 ns) lies above every step that the record makes. The residual of the reset step is 2e-5 to 4e-4 of the step and linear, and that of the previous sample below 2 uV, so together they move the SFDR by 0.05 dB or less. The terms that set the SFDR were the tracking at the sampling instant, the pedestal and the residual of the sampled holds. The table and these figures describe the circuit of the previous landing, before the changes of R18 to R21, and the model as it was before R22. With the buffer of R30 and before R22, the model bench read 91.08, 79.84 and 87.97 dB on the transistors at tt, ss_cold and ff_hot against 89.87, 80.22 and 88.50 dB for the model. The model of R22 reads 91.45, 78.50 and 88.71 dB against 92.52, 79.89 and 88.31 dB (sfdr_delta_db of 1.07, 1.40 and 0.40 dB), the model's SNDR over 4096 points, with the whole noise figure of the noise testbench, is 64.40, 64.85 and 63.10 dB, and with the planted fault s1n_wrong_cell model_sfdr reads 12.9, 11.8 and 10.6 dB (``signoff run signoff/comtrah.toml``, commit b034484).
 
 Review of the model
 -------------------
@@ -384,5 +384,7 @@ The redesign of R18 to R21 was read against the specification and measured in co
      - serious
      - The mechanism is a positive loop in large signal through boost_n, the vbcm replica and the SC CMFB, entered when the bias overshoots at start-up (design notes, Start-up and the second state). The buffer removes the loop, and boost_n's current sinks are 12 um, so its CMFB pairs steer mid-range. Sample 13 now starts and reads 0.32 mV of offset and 0.55 mV of common mode (schematic, 20 samples at ss_cold).
      - The offset testbench at every corner, whose bias and steadiness checks fail a sample that does not start or oscillates, and its run at the five crossings (Crossings).
+
+The figures of R28 to R31 come from the whole run of the previous landing, with one device a finger in the extracted ota. With the fingers of each device joined, each device takes one mismatch draw for its whole area, so the samples are new draws: ``signoff run signoff/comtrah.toml`` now gives an output offset of -2.73 to 5.61 mV at tt, -2.67 to 5.42 mV at ss_cold and -2.93 to 6.01 mV at ff_hot (sigma 2.5 to 2.8 mV over 10 samples), an output common mode of -0.80 to 1.26, -0.66 to 1.73 and -1.44 to 0.88 mV, and noise_uv of 190.9, 178.2 and 221.7 uV.
 
 The changes for these findings depart from the plan in the source of vbcm (a buffer from cmfb instead of a replica branch) and the boost_n current sinks. They were checked by the runs above and by the crossing runs, and they have not been given a review by reviewers outside this work.
