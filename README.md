@@ -129,7 +129,7 @@ Its parameters are not typed in by hand. The model testbench (`signoff sim signo
 | spice/comtrah.spice | the top, hand-written SPICE above the leaf cells, with estimated wire loads |
 | benches/ | ngspice testbenches, their post-processing scripts and fixtures |
 | comtrah/ | measurement code: waveform reading, settling error, spectrum and SFDR, trim search and the trim command, model fitting |
-| model/ | the real-number model, the testbench that runs it on a sine record, and its check against hand values |
+| model/ | the real-number model, the testbench that runs it on a sine record, and its check against values computed from its equations |
 | tests/ | unit tests of the measurement code and of the loop testbench's netlist split, on inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two signoff configurations (comtrah.toml for the track-and-hold, ota.toml for the drawn core), their locked limits and the pending list |
 | crossings/ | the crossing corners in a configuration of their own, outside signoff/ so that CI does not run them, and the script that tabulates their runs |
