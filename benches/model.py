@@ -82,7 +82,6 @@ def tracking_schedule():
     plan.marks["feedthrough"] = plan.time - (PERIOD - HALF)
     plan.time = plan.marks["feedthrough"] + FEEDTHROUGH_TIME
     plan.marks["end"] = plan.time
-    plan.level.append((plan.time, 0.0))
     return plan
 
 
@@ -117,7 +116,7 @@ def blocks_deck(header, netlist, name, plan, difference, check_from):
         f".include {ROOT / 'benches' / 'harness.spice'}",
         "",
         f"vclk_drive clk_source 0 pwl({clock_points})",
-        f"vlevel level 0 pwl({level_points})",
+        f"vlevel level 0 pwl({level_points})" if "v(level)" in difference else "",
         f"bdiff difference 0 v = {difference}",
         "binp vinp_source 0 v = {vin_cm} + v(difference)/2",
         "binn vinn_source 0 v = {vin_cm} - v(difference)/2",
@@ -199,20 +198,6 @@ def printed(log, names, name):
         fail(str(error))
 
 
-def tracked(params, inputs, rates):
-    """Differential sample from the inputs of both sides about their common mode and their slopes."""
-    return model_fit.frozen(params, inputs[0], rates[0]) - model_fit.frozen(params, inputs[1], rates[1])
-
-
-def predict(params, inputs, rates):
-    """Held outputs of consecutive samples as the model computes them, without noise and feedthrough."""
-    vs = tracked(params, inputs, rates)
-    gain = 1 / (1 + 1 / (params["ota_gain"] * params["beta"]))
-    target = gain * vs + np.polynomial.polynomial.polyval(vs, [params[f"p{k}"] for k in range(6)])
-    previous = np.r_[0.0, target[:-1]]
-    return target - model_fit.settle_error(params, target) - model_fit.memory_error(params, target - previous)
-
-
 class Record:
     """One block run's waveform, with the inputs of both sides about their common mode."""
 
@@ -262,7 +247,7 @@ def fit(folder, plans, hold, level):
 
     # what S3 adds as it opens
     inputs, rates = track.sides(opens)
-    alone = model_fit.tracked(params, inputs[0], rates[0]) - model_fit.tracked(params, inputs[1], rates[1])
+    alone = model_fit.differential(model_fit.tracked, params, inputs, rates)
     held = track.at("vsp", falls + 10e-9) - track.at("vsn", falls + 10e-9)
     params.update(model_fit.freeze(inputs, rates, *track.derivatives(opens), alone, held))
 
@@ -298,7 +283,8 @@ def fit(folder, plans, hold, level):
     # slow ramp: the static error from sample to held output
     ramp_falls = steps.within(steps.falls, marks["ramp"], marks["end"], RAMP_HOLDS, "holds in the ramp")
     held = steps.at("vd", ramp_falls + 10e-9)
-    params.update(model_fit.pedestal(tracked(params, *steps.sides(ramp_falls)), held, gain, params))
+    sampled = model_fit.differential(model_fit.frozen, params, *steps.sides(ramp_falls))
+    params.update(model_fit.pedestal(sampled, held, gain, params))
 
     # feedthrough, once the last sample has settled
     marks = plans["tracking"].marks
@@ -385,10 +371,8 @@ def main():
 
     try:
         params, common = fit(folder, plans, hold, level)
-        transistor = measure.sfdr(folder / "sfdr.txt", level, cycles=cycles)
-        columns = waveform.read(folder / "sfdr.txt", ["time", "v(clk)", "vd"])
-        falls = waveform.edges(columns["time"], columns["v(clk)"], level, falling=True)
-        transistor_held = waveform.at(columns["time"], columns["vd"], falls[measure.WARMUP:] + measure.DELAY)
+        transistor_held = measure.held(folder / "sfdr.txt", level)
+        transistor = spectrum.analyse(transistor_held, cycles)
     except (waveform.WaveformError, model_fit.FitError, spectrum.SpectrumError) as error:
         fail(str(error))
     with open(folder / "params.txt", "w") as handle:

@@ -18,14 +18,19 @@ def settle(path, level):
     return {"rise_error_mv": errors[0] * 1e3, "fall_error_mv": errors[1] * 1e3, "error_mv": np.max(np.abs(errors)) * 1e3}
 
 
-def sfdr(path, level, warmup=WARMUP, samples=SAMPLES, cycles=CYCLES):
-    """Spectrum and mean of the output read once a hold, 10 ns after the falling clock edge."""
+def held(path, level, warmup=WARMUP, samples=SAMPLES):
+    """The output read once a hold, 10 ns after the falling clock edge, after the warm-up."""
     columns = waveform.read(path, ["time", "v(clk)", "vd"])
     falls = waveform.edges(columns["time"], columns["v(clk)"], level, falling=True)
     if len(falls) != warmup + samples:
         raise waveform.WaveformError(f"{path}: {len(falls)} holds, not {warmup + samples}")
-    held = waveform.at(columns["time"], columns["vd"], falls[warmup:] + DELAY)
-    return {**spectrum.analyse(held, cycles), "offset_mv": np.mean(held) * 1e3}
+    return waveform.at(columns["time"], columns["vd"], falls[warmup:] + DELAY)
+
+
+def sfdr(path, level, warmup=WARMUP, samples=SAMPLES, cycles=CYCLES):
+    """Spectrum and mean of the held output."""
+    samples = held(path, level, warmup, samples)
+    return {**spectrum.analyse(samples, cycles), "offset_mv": np.mean(samples) * 1e3}
 
 
 def feedthrough(path, start, frequency=CYCLES / (SAMPLES * PERIOD), step=50e-12):

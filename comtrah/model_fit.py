@@ -15,78 +15,78 @@ def slope(time, signal):
     return np.gradient(np.asarray(signal, dtype=float), time)
 
 
+# terms of one side in its input v and slope r, as the model writes them
+SLOPE_TERMS = {"r": lambda x, r: r, "v2r": lambda x, r: x**2 * r, "v4r": lambda x, r: x**4 * r,
+               "vr2": lambda x, r: x * r**2, "r3": lambda x, r: r**3}
+
+
+def slope_terms(v, rate, acceleration, jerk, target, terms, what):
+    """Least-squares coefficients of the named one-side terms on a differential target, beside linear
+    and static terms.
+
+    A tone's second and third derivatives make a gain and a phase that differ from tone to tone. They
+    are linear, so the model leaves them out, but the fit must hold them or they land in the slope
+    terms. The static terms are left to the pedestal, which the ramp measures."""
+    v, rate, acceleration, jerk = (np.asarray(x, dtype=float) for x in (v, rate, acceleration, jerk))
+    target = np.asarray(target, dtype=float)
+    count = len(target)
+    if any(x.shape != (2, count) for x in (v, rate, acceleration, jerk)) or count < 24:
+        raise FitError(f"the {what} fit needs 24 or more holds on both sides")
+    if np.ptp(v[0] - v[1]) < 0.2 or np.ptp(rate[0] - rate[1]) <= 0:
+        raise FitError(f"the {what} record spans {np.ptp(v[0] - v[1]) * 1e3:.0f} mV, too little for its terms")
+
+    def differential(term):
+        return term(v[0], rate[0]) - term(v[1], rate[1])
+
+    basis = np.column_stack([differential(SLOPE_TERMS[name]) for name in terms]
+                            + [acceleration[0] - acceleration[1], jerk[0] - jerk[1], np.ones(count), v[0] - v[1],
+                               differential(lambda x, r: x**3), differential(lambda x, r: x**5)])
+    scale = np.max(np.abs(basis), axis=0)
+    if np.any(scale == 0):
+        raise FitError(f"the {what} record leaves a term of the fit at zero")
+
+    # on one tone the slope squared is a polynomial in v, so the terms can't be told apart
+    singular = np.linalg.svd(basis / scale, compute_uv=False)
+    if singular[-1] < 1e-6 * singular[0]:
+        raise FitError(f"the {what} record can't separate slope from level terms; it needs two tones")
+    coefficients, *_ = np.linalg.lstsq(basis / scale, target, rcond=None)
+    return dict(zip(terms, coefficients / scale))
+
+
 def tracking(v, rate, acceleration, jerk, sampled):
-    """Fit the differential sample to the model's tracking terms, tau0 (1 + a2 v^2 + a4 v^4) dv/dt +
-    k2 v (dv/dt)^2 + k3 (dv/dt)^3 on each side, beside linear and static terms.
+    """Fit the differential sample to S1's tracking terms, tau0 (1 + a2 v^2 + a4 v^4) dv/dt +
+    k2 v (dv/dt)^2 + k3 (dv/dt)^3 on each side.
 
     v, rate, acceleration, jerk: input of each side about its common mode at each sampling instant
     and its first three time derivatives there, as pairs of arrays (p side, n side); sampled: the
     differential sample that the capacitors hold. Returns tau0 in s, a2 and a4 in 1/V^2 and 1/V^4,
     k2 in s^2/V^2 and k3 in s^3/V^2. Terms even in v and dv/dt cancel between the sides, so a1 is
     not seen and is returned as zero."""
-    v, rate, acceleration, jerk = (np.asarray(x, dtype=float) for x in (v, rate, acceleration, jerk))
-    sampled = np.asarray(sampled, dtype=float)
-    count = len(sampled)
-    if any(x.shape != (2, count) for x in (v, rate, acceleration, jerk)) or count < 24:
-        raise FitError("the tracking fit needs 24 or more sampling instants on both sides")
-    if np.ptp(v[0] - v[1]) < 0.2 or np.ptp(rate[0] - rate[1]) <= 0:
-        raise FitError(f"the tracking record spans {np.ptp(v[0] - v[1]) * 1e3:.0f} mV, too little to fit tau(v)")
-
-    def differential(term):
-        return term(v[0], rate[0]) - term(v[1], rate[1])
-
-    error = (v[0] - v[1]) - sampled
-
-    # a tone's second and third derivatives make a gain and a phase that differ from tone to tone.
-    # They are linear, so the model leaves them out, but the fit must hold them or they land in
-    # the slope terms. The static terms are left to the pedestal, which the ramp measures
-    basis = np.column_stack([differential(lambda x, r: r), differential(lambda x, r: x**2 * r),
-                             differential(lambda x, r: x**4 * r), differential(lambda x, r: x * r**2),
-                             differential(lambda x, r: r**3), acceleration[0] - acceleration[1], jerk[0] - jerk[1],
-                             np.ones(count), v[0] - v[1], differential(lambda x, r: x**3), differential(lambda x, r: x**5)])
-    scale = np.max(np.abs(basis), axis=0)
-    if np.any(scale == 0):
-        raise FitError("the tracking record leaves a term of the fit at zero")
-
-    # on one tone the slope squared is a polynomial in v, so the terms can't be told apart
-    singular = np.linalg.svd(basis / scale, compute_uv=False)
-    if singular[-1] < 1e-6 * singular[0]:
-        raise FitError("the tracking record can't separate slope from level terms; it needs two tones")
-    coefficients, *_ = np.linalg.lstsq(basis / scale, error, rcond=None)
-    coefficients = coefficients / scale
-    tau0 = coefficients[0]
+    v = np.asarray(v, dtype=float)
+    found = slope_terms(v, rate, acceleration, jerk, (v[0] - v[1]) - np.asarray(sampled, dtype=float),
+                        ["r", "v2r", "v4r", "vr2", "r3"], "tracking")
+    tau0 = found["r"]
     if not tau0 > 0:
         raise FitError(f"tracking time constant {tau0:.3g} s is not positive")
-    return {"tau0": tau0, "a1": 0.0, "a2": coefficients[1] / tau0, "a4": coefficients[2] / tau0,
-            "k2": coefficients[3], "k3": coefficients[4]}
+    return {"tau0": tau0, "a1": 0.0, "a2": found["v2r"] / tau0, "a4": found["v4r"] / tau0, "k2": found["vr2"],
+            "k3": found["r3"]}
 
 
 def freeze(v, rate, acceleration, jerk, tracked_sample, held):
     """Fit what S3's opening adds to the sample, (f1 + f2 v^2) dv/dt + f3 v (dv/dt)^2 + f4 (dv/dt)^3 on
-    each side, beside linear and static terms.
+    each side.
 
     v, rate, acceleration, jerk: as for tracking, at the instants when S3 opens; tracked_sample: the
     differential sample that S1's tracking alone gives there; held: what the capacitors hold 10 ns into
     hold. Returns f1 in s, f2 in s/V^2, f3 in s^2/V^2 and f4 in s^3/V^2."""
-    v, rate, acceleration, jerk = (np.asarray(x, dtype=float) for x in (v, rate, acceleration, jerk))
-    change = np.asarray(tracked_sample, dtype=float) - np.asarray(held, dtype=float)
-    count = len(change)
-    if any(x.shape != (2, count) for x in (v, rate, acceleration, jerk)) or count < 24:
-        raise FitError("the freeze fit needs 24 or more holds on both sides")
+    found = slope_terms(v, rate, acceleration, jerk, np.asarray(tracked_sample, dtype=float) - np.asarray(held, dtype=float),
+                        ["r", "v2r", "vr2", "r3"], "freeze")
+    return {"f1": float(found["r"]), "f2": float(found["v2r"]), "f3": float(found["vr2"]), "f4": float(found["r3"])}
 
-    def differential(term):
-        return term(v[0], rate[0]) - term(v[1], rate[1])
 
-    basis = np.column_stack([differential(lambda x, r: r), differential(lambda x, r: x**2 * r),
-                             differential(lambda x, r: x * r**2), differential(lambda x, r: r**3),
-                             acceleration[0] - acceleration[1], jerk[0] - jerk[1],
-                             np.ones(count), v[0] - v[1], differential(lambda x, r: x**3), differential(lambda x, r: x**5)])
-    scale = np.max(np.abs(basis), axis=0)
-    if np.any(scale == 0):
-        raise FitError("the freeze record leaves a term of the fit at zero")
-    coefficients, *_ = np.linalg.lstsq(basis / scale, change, rcond=None)
-    coefficients = coefficients / scale
-    return {f"f{k + 1}": float(coefficients[k]) for k in range(4)}
+def differential(side, params, inputs, rates):
+    """A one-side function of the model on both sides, p less n."""
+    return side(params, inputs[0], rates[0]) - side(params, inputs[1], rates[1])
 
 
 def tracked(params, v, rate):

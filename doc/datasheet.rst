@@ -291,7 +291,7 @@ Each held sample is computed from the input and its slope at the falling clock e
 
 Terms even in v and dv/dt cancel between the sides of a differential input, so a1 is not fitted and is zero. The second and third time derivatives of the input are fitted beside the tracking and freeze terms and left out of the model, because they are linear and only move a tone's gain and phase. The static parts of those fits are left to p(v), which the ramp measures from input to output.
 
-The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) runs two short block transients (the tracking record and the steps with the ramp), the ota_ac and noise testbenches and the sfdr testbench at once, fits the parameters, writes them to params.txt and to 128_params.svh (``defparam`` lines) in its run folder, and runs the model on the sfdr testbench's record and on a 4096-point record with noise. The table below gives its figures on the extracted core (model rows of ``signoff run signoff/comtrah.toml``).
+The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) runs two short block transients (the tracking record and the steps with the ramp), the ota_ac and noise testbenches and the sfdr testbench at once, fits the parameters, writes them to params.txt and to 128_params.svh (``defparam`` lines) in its run folder, and runs the model on the sfdr testbench's record and on a 4096-point record with noise. The table below gives its figures on the extracted core (model rows of ``signoff run signoff/comtrah.toml``, commit b034484).
 
 .. list-table::
    :header-rows: 1

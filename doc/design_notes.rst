@@ -309,6 +309,15 @@ Testbenches
    * - noise printed no figure once its title was two lines long
      - ngspice takes only the first line of a deck as its title and read the second as an element.
      - A one-line title.
+   * - .ci/run failed in seconds on the planted layout fault of signoff/ota.toml (commit 98f17e5, fresh clone): "the fault's build failed, which is no catch"
+     - The fault builds with ``make layout``, and the joined-finger netlist had joined that target. Its ``signoff extract`` runs the layout-versus-schematic match first, which refuses the faulted layout.
+     - The joined-finger netlist has its own target, ``make extracted``, which the targets that run signoff/comtrah.toml need and ``make layout`` does not. The next .ci/run passed.
+   * - feedthrough's measurement stopped with "a sampling instant lies outside the waveform" once its record was 500 ns (tt, ss_cold and ff_hot)
+     - The 50 ps grid from the start of the record to its last point came out one point long in floating point.
+     - The grid is cut at the record's last point.
+   * - The model bench found 39 of the 40 p1a falls of its tracking record (ss_cold, the record of two tones)
+     - The record's window ended at the last clock fall, and p1a falls 0.3 ns after it.
+     - The window ends 5 ns after the last clock fall.
    * - The model bench stopped with "no data saved for Noise analysis" (model, tt)
      - Its hold deck saved a few node voltages before the noise analysis, and ngspice then keeps no noise data.
      - The model bench runs the ota_ac and noise testbenches themselves, as it runs the sfdr testbench, and ota_ac also prints the feedback factor beta that the model's static gain needs.

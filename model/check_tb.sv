@@ -8,8 +8,8 @@ module check_tb;
 
     // expected outputs, from the model's equations and the parameters below
     localparam real DC_OUT = 0.5013881780695982;
-    localparam real RAMP_OUT = 0.19717640236550188;
-    localparam real RAMP_LATER = 0.19737640236550189;
+    localparam real RAMP_OUT = 0.19386375303456546;
+    localparam real RAMP_LATER = 0.19406375303456547;
     localparam real HD3_DBC = -81.0;
 
     integer failures = 0;
@@ -24,6 +24,10 @@ module check_tb;
     defparam dut_a.A2 = 2.0;
     defparam dut_a.K2 = 1e-14;
     defparam dut_a.K3 = 1e-21;
+    defparam dut_a.F1 = 5e-11;
+    defparam dut_a.F2 = 3e-10;
+    defparam dut_a.F3 = 2e-14;
+    defparam dut_a.F4 = -4e-22;
     defparam dut_a.P0 = 1e-3;
     defparam dut_a.P1 = 2e-3;
     defparam dut_a.P4 = 0.02;
