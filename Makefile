@@ -37,7 +37,7 @@ build/layout/ota.gds: layout/ota.tcl
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
 # the netlist that the T&H testbenches simulate: Magic's, through signoff's extraction, with parallel fingers
-# joined, because one device a finger makes every transient about twice as slow and changes no figure
+# joined, because one device a finger makes every transient about twice as slow (design notes, Run time)
 build/layout/ota_merged.spice: build/layout/ota.gds layout/merge_fingers.py
 	signoff extract signoff/ota.toml ota
 	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice $@
