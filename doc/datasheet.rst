@@ -291,7 +291,7 @@ Each held sample is computed from the input and its slope at the falling clock e
 
 Terms even in v and dv/dt cancel between the sides of a differential input, so a1 is not fitted and is zero. The second and third time derivatives of the input are fitted beside the tracking and freeze terms and left out of the model, because they are linear and only move a tone's gain and phase. The static parts of those fits are left to p(v), which the ramp measures from input to output.
 
-The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) runs two short block transients (the tracking record and the steps with the ramp), the ota_ac and noise testbenches and the sfdr testbench at once, fits the parameters, writes them to params.txt and to 128_params.svh (``defparam`` lines) in its run folder, and runs the model on the sfdr testbench's record and on a 4096-point record with noise. The table below gives its figures on the extracted core (model rows of ``signoff run signoff/comtrah.toml``, commit b034484).
+The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) runs two short block transients (the tracking record and the steps with the ramp), the ota_ac and noise testbenches and the sfdr testbench at once, fits the parameters, writes them to params.txt and to 128_params.svh (``defparam`` lines) in its run folder, and runs the model on the sfdr testbench's record and on a 4096-point record with noise. The table below gives its figures on the extracted core (model rows of ``signoff run signoff/comtrah.toml``, commit 0f04733).
 
 .. list-table::
    :header-rows: 1
@@ -306,13 +306,13 @@ The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) run
      - 79.89
      - 88.31
    * - SFDR of the model, same record without noise (dB)
-     - 91.45
-     - 78.50
-     - 88.71
+     - 91.64
+     - 78.62
+     - 86.75
    * - difference, row model_sfdr (3 dB max)
-     - 1.07
-     - 1.40
-     - 0.40
+     - 0.88
+     - 1.28
+     - 1.55
    * - output noise of the model, noise_uv of the noise testbench (uV)
      - 190.9
      - 178.2
@@ -320,12 +320,12 @@ The model bench (``signoff sim signoff/comtrah.toml model --corner CORNER``) run
    * - SNDR of the model, 1951 cycles in 4096 samples with noise (dB), row sndr (59 dB min, stretch)
      - 64.40
      - 64.85
-     - 63.10
+     - 63.09
 
 Model against the transistors at other tones
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make model-tone CYCLES=N CORNER=C`` runs the model testbench with the sfdr record at N cycles in 128 samples (``signoff sim signoff/comtrah.toml model --corner C --at cycles=N``), fitting the model from the same block runs as at 61 cycles, and prints both SFDRs, the third and fifth harmonics and the difference. Every tone that was run is in the table (ota extracted, -1 dBFS, commit 492d370). The aim is the 3 dB of model_sfdr at every tone, and every tone meets it.
+``make model-tone CYCLES=N CORNER=C`` runs the model testbench with the sfdr record at N cycles in 128 samples (``signoff sim signoff/comtrah.toml model --corner C --at cycles=N``), fitting the model from the same block runs as at 61 cycles, and prints both SFDRs, the third and fifth harmonics and the difference. Every tone that was run is in the table (ota extracted, -1 dBFS, commit 0f04733). The aim is the 3 dB of model_sfdr at every tone, and every tone meets it, within 1.82 dB. The same runs on commit 492d370, whose tracking run also held an unused source, read within 0.25 dB of these at every tone.
 
 .. list-table::
    :header-rows: 1
@@ -349,47 +349,47 @@ Model against the transistors at other tones
    * - tt
      - 37 (11.56 MHz)
      - 91.21 (-91.2, -102.9)
-     - 91.44 (-91.4, -101.2)
+     - 91.44 (-91.4, -101.3)
      - +0.23
    * - tt
      - 49 (15.31 MHz)
      - 91.51 (-91.5, -103.5)
-     - 91.66 (-91.7, -101.2)
-     - +0.15
+     - 91.70 (-91.7, -101.2)
+     - +0.19
    * - tt
      - 61 (19.06 MHz)
      - 92.52 (-92.5, -103.6)
-     - 91.45 (-91.5, -101.2)
-     - -1.07
+     - 91.64 (-91.6, -101.2)
+     - -0.88
    * - ss_cold
      - 13 (4.06 MHz)
      - 94.43 (-94.5, -94.4)
-     - 92.58 (-92.6, -93.0)
-     - -1.85
+     - 92.61 (-92.6, -93.0)
+     - -1.82
    * - ss_cold
      - 25 (7.81 MHz)
      - 93.09 (-93.1, -95.9)
-     - 92.57 (-92.7, -92.6)
+     - 92.57 (-92.9, -92.6)
      - -0.51
    * - ss_cold
      - 37 (11.56 MHz)
      - 90.09 (-90.1, -94.5)
-     - 89.81 (-89.8, -92.0)
-     - -0.28
+     - 90.03 (-90.0, -92.0)
+     - -0.06
    * - ss_cold
      - 49 (15.31 MHz)
      - 83.85 (-83.8, -98.7)
-     - 83.97 (-84.0, -91.3)
-     - +0.12
+     - 84.12 (-84.1, -91.3)
+     - +0.27
    * - ss_cold
      - 61 (19.06 MHz)
      - 79.89 (-79.9, -98.4)
-     - 78.50 (-78.5, -90.5)
-     - -1.40
+     - 78.62 (-78.6, -90.5)
+     - -1.28
 
 At tt the third harmonic of both lies near -91 dBc at every tone and comes mostly from the static error of sample and hold. At ss_cold the transistors' third harmonic grows from -94.5 to -79.9 dBc across the band, because S1 tracks through a resistance that follows both the input level and the current that S1 carries, and the model's slope terms follow it. The fifth harmonic at ss_cold is mostly static (-94 to -96 dBc up to 11.56 MHz) and comes from the hold. The model keeps it near -91 to -93 dBc at 15 and 19 MHz, where a part of the transistors' fifth that grows with frequency cancels some of the static part and leaves -98.5 dBc. The third harmonic sets the SFDR there, so this leaves the SFDR unchanged. The mechanisms and the runs that separated them are in the design review (R22).
 
-The n-side input switch drawn as the wrong cell (tests/faults/s1n_wrong_cell.patch) is a planted fault that the model does not follow, because the model has one tracking term for both halves: the transistors read 56.00, 47.81 and 64.62 dB at tt, ss_cold and ff_hot, and the model 68.89, 59.64 and 75.24 dB, so model_sfdr reads 12.9, 11.8 and 10.6 dB and the fault is caught at every corner (faults of ``signoff run signoff/comtrah.toml``, commit b034484).
+The n-side input switch drawn as the wrong cell (tests/faults/s1n_wrong_cell.patch) is a planted fault that the model does not follow, because the model has one tracking term for both halves: the transistors read 56.00, 47.81 and 64.62 dB at tt, ss_cold and ff_hot, and the model 67.90, 75.77 and 75.14 dB, so model_sfdr reads 11.9, 28.0 and 10.5 dB and the fault is caught at every corner (faults of ``signoff run signoff/comtrah.toml``, commit 0f04733).
 
 Limits not met
 --------------

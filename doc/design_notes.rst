@@ -540,6 +540,9 @@ The model (model/comtrah.sv) computes each held sample from the input and its sl
    * - The model read 14.5 dB above the transistors' third harmonic at ff_hot (model bench with the top plates read 0.3 ns before S3 opens).
      - At ff_hot p1a falls within 0.3 ns of the clock edge, so the top plates were read while the clock generator kicked them. The fit left 27 to 35 uV and took a slope-squared term eight times that at tt.
      - The top plates are read 1 ns before S3 opens, where the fit leaves 0.16 to 2.3 uV at the three corners, and S3's opening has its own term.
+   * - model_sfdr at ff_hot moved from 0.40 to 1.55 dB, and the fault's at ss_cold from 11.8 to 28.0 dB, when the unused level source left the tracking run (``signoff run signoff/comtrah.toml``, commits b034484 and 0f04733, ota extracted). The transistor figures did not move.
+     - The run's time steps changed, and with them the few microvolts of numerical noise on the 60 holds of the tracking record. The slope terms are small, so their fit follows that noise: at ss_cold f3 moved from -1.6e-20 to -2.8e-20 and the other terms by 0.1 to 2 %.
+     - None in this landing. The model's agreement carries a numerical spread of one to two decibels, beside the transistors' own 0.7 dB, inside the 3 dB of model_sfdr. A longer tracking record would narrow it, at the cost of a longer block run.
    * - A first-order tracking equation, dq/dt = (v - q)/tau(v, v - q), integrated over each track phase and fitted with scipy, left 43 uV at ss_cold and read the third harmonic 3 dB low at 19.06 MHz (scratch script on the same records).
      - S1 with the source and the bottom-plate switch is not one pole, and a resistance that follows the drop across S1 misfits the start of each track.
      - Not used. The model keeps the slope polynomial, which fits the same records to 2.3 uV.
@@ -741,4 +744,4 @@ The steps of the redesign, each at tt on the schematic unless it says otherwise:
 Open items
 ----------
 
-Every row of both configurations is met at every corner, the stretch row noise and the rows output_offset and output_cm over their mismatch samples included. The thinnest margins are boost_p_pm at ff_hot (46.0 degrees against 45), boost_p_low at ff_hot (1.08 against 1), which move in opposite directions with boost_p's bandwidth, and loop_pm at ff_hot (63.4 degrees against 60). The model meets model_sfdr at every tone that was run, within 1.85 dB, but keeps the fifth harmonic near its static level at ss_cold above 15 MHz, where the transistors' falls by 7 dB (datasheet, Model). The offset testbench's common mode is still moving by 0.02 to 0.03 mV a hold when it is read (Run time). The review's doubling of the offset from tt to ss_cold was not reproduced, and its cause is not known (see Output offset). The per-device noise budget was not measured again on this circuit. The crossing cases that miss the plan's headroom are listed in the crossing table. signoff/pending holds the MDAC stage and its logic fault, which are not built yet.
+Every row of both configurations is met at every corner, the stretch row noise and the rows output_offset and output_cm over their mismatch samples included. The thinnest margins are boost_p_pm at ff_hot (46.0 degrees against 45), boost_p_low at ff_hot (1.08 against 1), which move in opposite directions with boost_p's bandwidth, and loop_pm at ff_hot (63.4 degrees against 60). The model's agreement moves by one to two decibels with the numerical noise of its tracking record (Model). It meets model_sfdr at every tone that was run, but keeps the fifth harmonic near its static level at ss_cold above 15 MHz, where the transistors' falls by 7 dB (datasheet, Model). The offset testbench's common mode is still moving by 0.02 to 0.03 mV a hold when it is read (Run time). The review's doubling of the offset from tt to ss_cold was not reproduced, and its cause is not known (see Output offset). The per-device noise budget was not measured again on this circuit. The crossing cases that miss the plan's headroom are listed in the crossing table. signoff/pending holds the MDAC stage and its logic fault, which are not built yet.

@@ -301,7 +301,7 @@ Each figure is the SFDR of the 61-in-128 record in dB, with ota extracted. The t
      - 88.06
      - 89.97
 
-The slew term changes nothing, because the fitted slewing threshold (3.3 to 4.1 V, the fastest output slope in hold of 2.6 to 3.9 V/ns times the closed-loop time constant of 1.0 to 1.3 ns) lies above every step that the record makes. The residual of the reset step is 2e-5 to 4e-4 of the step and linear, and that of the previous sample below 2 uV, so together they move the SFDR by 0.05 dB or less. The terms that set the SFDR were the tracking at the sampling instant, the pedestal and the residual of the sampled holds. The table and these figures describe the circuit of the previous landing, before the changes of R18 to R21, and the model as it was before R22. With the buffer of R30 and before R22, the model bench read 91.08, 79.84 and 87.97 dB on the transistors at tt, ss_cold and ff_hot against 89.87, 80.22 and 88.50 dB for the model. The model of R22 reads 91.45, 78.50 and 88.71 dB against 92.52, 79.89 and 88.31 dB (sfdr_delta_db of 1.07, 1.40 and 0.40 dB), the model's SNDR over 4096 points, with the whole noise figure of the noise testbench, is 64.40, 64.85 and 63.10 dB, and with the planted fault s1n_wrong_cell model_sfdr reads 12.9, 11.8 and 10.6 dB (``signoff run signoff/comtrah.toml``, commit b034484).
+The slew term changes nothing, because the fitted slewing threshold (3.3 to 4.1 V, the fastest output slope in hold of 2.6 to 3.9 V/ns times the closed-loop time constant of 1.0 to 1.3 ns) lies above every step that the record makes. The residual of the reset step is 2e-5 to 4e-4 of the step and linear, and that of the previous sample below 2 uV, so together they move the SFDR by 0.05 dB or less. The terms that set the SFDR were the tracking at the sampling instant, the pedestal and the residual of the sampled holds. The table and these figures describe the circuit of the previous landing, before the changes of R18 to R21, and the model as it was before R22. With the buffer of R30 and before R22, the model bench read 91.08, 79.84 and 87.97 dB on the transistors at tt, ss_cold and ff_hot against 89.87, 80.22 and 88.50 dB for the model. The model of R22 reads 91.64, 78.62 and 86.75 dB against 92.52, 79.89 and 88.31 dB (sfdr_delta_db of 0.88, 1.28 and 1.55 dB), the model's SNDR over 4096 points, with the whole noise figure of the noise testbench, is 64.40, 64.85 and 63.09 dB, and with the planted fault s1n_wrong_cell model_sfdr reads 11.9, 28.0 and 10.5 dB (``signoff run signoff/comtrah.toml``, commit 0f04733).
 
 Review of the model
 -------------------
@@ -318,7 +318,7 @@ Review of the model
    * - R22
      - The model was fitted partly on holds of the comparison record. With its fitted parameters unchanged it read 4.9 and 6.3 dB below the transistors at 4.06 and 11.56 MHz at tt, and 6.3 and 11.4 dB at ss_cold, and it had almost no fifth harmonic where the transistors show -91 to -102 dBc.
      - serious
-     - No block record is at a comparison's tone. Each mechanism has its own term fitted from its own record: S1's tracking from the top plates over sines at 5.3, 11.9 and 17.7 MHz, what S3 adds as it opens from the charge held in the same holds, the static error of sample and hold as a quintic from the slow ramp, the residuals of the hold from step pairs. The model then meets 3 dB at every tone of 13, 25, 37, 49 and 61 cycles at tt and ss_cold (datasheet, Model against the transistors at other tones), within 1.85 dB.
+     - No block record is at a comparison's tone. Each mechanism has its own term fitted from its own record: S1's tracking from the top plates over sines at 5.3, 11.9 and 17.7 MHz, what S3 adds as it opens from the charge held in the same holds, the static error of sample and hold as a quintic from the slow ramp, the residuals of the hold from step pairs. The model then meets 3 dB at every tone of 13, 25, 37, 49 and 61 cycles at tt and ss_cold (datasheet, Model against the transistors at other tones), within 1.82 dB (commit 0f04733).
      - The row model_sfdr at every corner, ``make model-tone`` at any tone, and the planted fault s1n_wrong_cell.
 
 The mechanisms were separated at ss_cold on runs of the sfdr testbench at 13, 37 and 61 cycles that also saved both plates of each Cs (scratch copies of the deck as the last whole ``signoff run`` wrote it, ota extracted, not kept). Each figure is the third harmonic against the fundamental, with its phase against the fundamental's third power.

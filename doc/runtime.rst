@@ -1,9 +1,9 @@
 Run times
 =========
 
-CI aims at 30 minutes on 8 cores. One whole run of ``.ci/run`` in a fresh clone of commit b034484 with an empty HOME took 18.3 minutes of wall time and 129.3 CPU-minutes (128.7 user, 0.6 system), with nothing else running, and ended in SIGNOFF PASS on both configurations. In it ``signoff run signoff/ota.toml`` took under a minute, the rows of ``signoff run signoff/comtrah.toml`` 13.7 minutes and its faults 3.9 minutes, most of them the model fault's three model runs side by side (225 to 231 s each). The runs of the two landings before took 43.7 and 56.6 minutes.
+CI aims at 30 minutes on 8 cores. One whole run of ``.ci/run`` in a fresh clone of commit 0f04733 with an empty HOME took 18.5 minutes of wall time and 131.0 CPU-minutes (130.4 user, 0.6 system), with nothing else running, and ended in SIGNOFF PASS on both configurations. In it ``signoff run signoff/ota.toml`` took under a minute, the rows of ``signoff run signoff/comtrah.toml`` 13.8 minutes and its faults 4.0 minutes, most of them the model fault's three model runs side by side (228 to 238 s each). A run of commit b034484 took 18.3 minutes and 129.3 CPU-minutes, and the runs of the two landings before 43.7 and 56.6 minutes.
 
-Each testbench's CPU time below was measured once on one thread at tt with ``/usr/bin/time signoff sim signoff/comtrah.toml BENCH --corner tt --samples 0 -j 1`` (ota_op and cm_gap with ``--schematic``), on commit 492d370, five such commands at a time and nothing else. Each figure includes the netlisting and the 16 operating points of the trim search that the T&H and OTA testbenches make first. Where a row moves the input common mode (settle_input_cm, sfdr_input_cm), that command runs the testbench three times, and the figure below is the third of the measured total. The T&H and OTA testbenches simulate the extracted ota with its parallel fingers joined (design notes, Run time), which halves their time against one device a finger. The model testbench runs its four short ngspice runs beside its sfdr transient, three at a time, so its wall time (230 s at tt) is about half its CPU time. The CPU in CI is the count of runs times the figure at tt, an estimate that comes to 134 CPU-minutes against the 129 measured.
+Each testbench's CPU time below was measured once on one thread at tt with ``/usr/bin/time signoff sim signoff/comtrah.toml BENCH --corner tt --samples 0 -j 1`` (ota_op and cm_gap with ``--schematic``), on commit 492d370, five such commands at a time and nothing else. Each figure includes the netlisting and the 16 operating points of the trim search that the T&H and OTA testbenches make first. Where a row moves the input common mode (settle_input_cm, sfdr_input_cm), that command runs the testbench three times, and the figure below is the third of the measured total. The T&H and OTA testbenches simulate the extracted ota with its parallel fingers joined (design notes, Run time), which halves their time against one device a finger. The model testbench runs its four short ngspice runs beside its sfdr transient, three at a time, so its wall time (230 s at tt) is about half its CPU time. The CPU in CI is the count of runs times the figure at tt, an estimate that comes to 134 CPU-minutes against the 131 measured.
 
 .. list-table::
    :header-rows: 1

@@ -33,9 +33,9 @@ The table below comes from `signoff run signoff/comtrah.toml` on this landing. E
 | bias_spread: Bias current error before trim at 27 C (printed; 27 C; 20 samples) | printed | -3.04 to 3.45 % | -25.32 to -19.59 % | 34.30 to 41.84 % | schematic | printed |
 | bias_drift: Bias current drift from 0 C to 70 C at the trimmed code (printed; 27 C; 20 samples) | printed | 30.47 to 32.73 % | 30.33 to 32.33 % | 31.00 to 32.73 % | schematic | printed |
 | power: Power at 40 MS/s | 5 mW max | 3.62 mW |  |  | extracted ota | met |
-| sndr: SNDR from a 4096-point FFT of the model | 59 dB min (stretch) | 64.4 dB | 64.8 dB | 63.1 dB | model | met |
+| sndr: SNDR from a 4096-point FFT of the model | 59 dB min (stretch) | 64.4 dB | 64.9 dB | 63.1 dB | model | met |
 | noise: Integrated output noise in hold, estimate from .noise with the sampled kT/C added | 250 uV max (stretch) | 190.9 uV | 178.2 uV | 221.7 uV | extracted ota | met |
-| model_sfdr: Model SFDR against transistor SFDR at the same corner | 3 dB max | 1.1 dB | 1.4 dB | 0.4 dB | model | met |
+| model_sfdr: Model SFDR against transistor SFDR at the same corner | 3 dB max | 0.88 dB | 1.3 dB | 1.6 dB | model | met |
 | loop_pm: Main differential loop phase margin in hold | 60 deg min | 69.8 deg | 75.7 deg | 63.4 deg | extracted ota | met |
 | cm_pm: Main common-mode loop phase margin in hold | 45 deg min | 98.6 deg | 100.7 deg | 98.8 deg | extracted ota | met |
 | boost_n_low: NMOS-cascode booster unity-gain frequency over the closed-loop bandwidth | 1 min | 1.70 | 1.72 | 1.63 | extracted ota | met |
@@ -54,7 +54,7 @@ The table below comes from `signoff run signoff/comtrah.toml` on this landing. E
 | sfdr_input_cm: SFDR at -1 dBFS, 19.06 MHz, input common mode at either end of vcm within 0.1 V (cm_offset -0.1 and 0.1) | 60 dB min |  | 77.2, 77.6 dB |  | extracted ota | met |
 | output_offset: Differential output 10 ns into hold with zero differential input, from a supply ramp, mismatch samples at every corner (10 samples) | -20 to 20 mV | -2.726 to 5.611 mV | -2.673 to 5.420 mV | -2.927 to 6.006 mV | extracted ota | met |
 | output_cm: Output common mode 10 ns into hold against vcm, from a supply ramp, mismatch samples at every corner (10 samples) | -4 to 4 mV | -0.802 to 1.258 mV | -0.656 to 1.728 mV | -1.442 to 0.877 mV | extracted ota | met |
-| model.sfdr_db: Model SFDR at -1 dBFS, 61 cycles in 128 samples (printed) | printed | 91.5 dB | 78.5 dB | 88.7 dB | model | printed |
+| model.sfdr_db: Model SFDR at -1 dBFS, 61 cycles in 128 samples (printed) | printed | 91.6 dB | 78.6 dB | 86.8 dB | model | printed |
 
 <!-- results table end -->
 
